@@ -1,0 +1,3 @@
+namespace eval bench {
+    proc write {p dir} { file mkdir [file join $dir sim] }
+}

@@ -1,0 +1,64 @@
+#!/usr/bin/env tclsh
+# ivtrak: generator of differential track-and-hold front ends on IHP SG13G2.
+#   tclsh tcl/ivtrak.tcl gen      VARIANT [BUILD_DIR]   size, print the hand hold step, write netlists,
+#                                                       benches and the Magic layout script
+#   tclsh tcl/ivtrak.tcl size     VARIANT               size and print only (writes nothing)
+#   tclsh tcl/ivtrak.tcl datasheet VARIANT [BUILD_DIR]  hold measured figures against spec/ (see spec.tcl)
+set ivtrak_root [file dirname [file dirname [file normalize [info script]]]]
+foreach f {util kit params limits sizing netlist bench layout spec} {
+    source [file join $ivtrak_root tcl $f.tcl]
+}
+
+proc sized {root name} {
+    set p [params::check [params::load $root $name]]
+    kit::require [dict get $p kit]
+    return [sizing::all $p]
+}
+
+proc report {p} {
+    set e util::eng
+    set lines {}
+    lappend lines "ivtrak [dict get $p name]: hand sizing (lecture: Sample/Holds, MOS Sample-and-Holds Basics)"
+    lappend lines "  period [$e [dict get $p t_period_s] s], track [$e [dict get $p t_track_s] s], tau budget [$e [dict get $p tau_max_s] s] ([format %.2f [dict get $p n_tau]] tau x margin [dict get $p settle_margin])"
+    lappend lines "  C_H [$e [dict get $p ch_f] F] per side ([dict get $p ch_units_per_side] x cap_cmim [dict get $p ch_unit_um] um square; kT/C needs [$e [dict get $p ch_min_f] F])"
+    lappend lines "  tail [$e [dict get $p itail_a] A] per side ([dict get $p tail_units] mirror units of [$e [dict get $p mirror_unit_a] A], W [dict get $p mirror_w_um] um L [dict get $p mirror_l_um] um; slew needs [$e [dict get $p itail_req_a] A])"
+    lappend lines "  EF: [dict get $p ef_n_per_side] x npn13G2 Nx=[dict get $p ef_nx] per side at [$e [dict get $p ic_per_hbt_a] A]; emitter [format %.3f [dict get $p ve_min_v]]..[format %.3f [dict get $p ve_max_v]] V (typ [format %.3f [dict get $p ve_typ_v]] V)"
+    lappend lines "  switch W1 [dict get $p sw_w_um] um L [dict get $p sw_l_um] um (Ron worst [format %.0f [dict get $p ron_worst_ohm]] ohm <= [format %.0f [dict get $p ron_max_ohm]] ohm), dummy W2 = W1/2 = [dict get $p dum_w_um] um"
+    lappend lines "  HBT VCE max [format %.3f [expr {[dict get $p vdd_max_v] - [dict get $p ve_min_v]}]] V (limit [kit::get [dict get $p kit] hbt_vce_max_v] V)"
+    lappend lines "  predicted hold step, single-ended: charge injection [$e [dict get $p hs_ci_se_v] V], clock feedthrough [$e [dict get $p hs_cf_se_v] V], no dummy [$e [dict get $p hs_se_nodummy_v] V], with dummy (1/5) [$e [dict get $p hs_se_pred_v] V]"
+    lappend lines "  predicted hold step, differential at +FS: no dummy [$e [dict get $p hs_diff_nodummy_v] V], with dummy (1/5) [$e [dict get $p hs_diff_pred_v] V]; change over range [$e [dict get $p hs_change_pred_v] V]"
+    lappend lines "  predicted settling [$e [dict get $p settle_pred_s] s] (tau typ [$e [dict get $p tau_typ_s] s]); offset sigma (HBT) [$e [dict get $p offset_sigma_pred_v] V]; IDD [$e [dict get $p idd_pred_a] A]"
+    return [join $lines \n]
+}
+
+proc gen {root name build} {
+    set p [sized $root $name]
+    # every check has passed: only now is anything written
+    puts [report $p]
+    set dir [file join $build $name]
+    file mkdir $dir
+    util::write_file [file join $dir sizing.txt] "[report $p]\n"
+    util::write_file [file join $dir sizing.dict] "$p\n"
+    netlist::write $p [file join $dir netlist]
+    bench::write $p $dir
+    layout::write $p [file join $dir layout]
+    puts "ivtrak: wrote $dir"
+}
+
+proc main {argv} {
+    global ivtrak_root
+    lassign $argv cmd name build
+    if {$build eq ""} { set build [file join $ivtrak_root build] }
+    switch -- $cmd {
+        gen       { gen $ivtrak_root $name $build }
+        size      { puts [report [sized $ivtrak_root $name]] }
+        datasheet { spec::datasheet $ivtrak_root $name $build }
+        default   { error "usage: ivtrak.tcl gen|size|datasheet VARIANT \[BUILD_DIR\]" }
+    }
+}
+
+if {[info exists ::ivtrak_nomain]} return
+if {[catch {main $argv} msg]} {
+    puts stderr $msg
+    exit 1
+}

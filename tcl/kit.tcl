@@ -1,0 +1,68 @@
+# kit: what ivtrak knows of each process kit. Only kits under $PDK_ROOT are used.
+# Device constants below were measured with the kit's own ngspice models (mos_tt, hbt_typ, cap_typ,
+# 27 C) by the decks in kitfit/ (make kitfit re-runs them); they feed the hand sizing, never a bench.
+namespace eval kit {
+    variable known {ihp-sg13g2}
+
+    variable const
+    array set const {
+        ihp-sg13g2,cox_f_per_um2      12.7e-15
+        ihp-sg13g2,cov_f_per_um       0.32e-15
+        ihp-sg13g2,sw_kp_a_per_v2     434e-6
+        ihp-sg13g2,sw_vt0_v           0.595
+        ihp-sg13g2,sw_gamma_sqrtv     0.06
+        ihp-sg13g2,sw_phi_v           0.8
+        ihp-sg13g2,sw_rs_ohm_um       130.0
+        ihp-sg13g2,kp_long_a_per_v2   295e-6
+        ihp-sg13g2,cmim_f_per_um2     1.5e-15
+        ihp-sg13g2,cmim_f_per_um      0.04e-15
+        ihp-sg13g2,vbe100u_cold_v     0.8534
+        ihp-sg13g2,vbe100u_typ_v      0.7900
+        ihp-sg13g2,vbe100u_hot_v      0.6892
+        ihp-sg13g2,hbt_qarea_sigma    0.10
+        ihp-sg13g2,hbt_vce_max_v      1.6
+        ihp-sg13g2,hbt_vcb_max_v      3.8
+        ihp-sg13g2,hbt_vbe_max_v      1.6
+        ihp-sg13g2,hbt_nx_max         10
+        ihp-sg13g2,hbt_ic_max_a_per_nx 3.0e-3
+        ihp-sg13g2,mos_vds_max_v      1.5
+        ihp-sg13g2,mos_vgs_max_v      1.65
+        ihp-sg13g2,mos_w_min_um       0.15
+        ihp-sg13g2,mos_w_max_um       10.0
+        ihp-sg13g2,mos_l_min_um       0.13
+        ihp-sg13g2,mos_l_max_um       10.0
+        ihp-sg13g2,cap_wl_min_um      2.0
+        ihp-sg13g2,cap_wl_max_um      30.0
+    }
+
+    # Stop with "nokit:" unless the kit is known and installed under $PDK_ROOT.
+    proc require {name} {
+        variable known
+        if {$name ni $known} {
+            error "nokit: kit '$name' is unknown to ivtrak (known: $known)"
+        }
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            error "nokit: PDK_ROOT is not set, so kit '$name' cannot be found"
+        }
+        set models [file join $::env(PDK_ROOT) $name libs.tech ngspice models]
+        if {![file isdirectory $models]} {
+            error "nokit: kit '$name' not found under PDK_ROOT=$::env(PDK_ROOT) (no $models)"
+        }
+        return [file join $::env(PDK_ROOT) $name]
+    }
+
+    proc get {name key} {
+        variable const
+        return $const($name,$key)
+    }
+
+    # Corners: generated decks, one per corner (the kit's .if selection does not work in ngspice).
+    # name -> mos hbt cap res temp_C vdd_scale
+    variable corners {
+        tt      {mos mos_tt hbt hbt_typ cap cap_typ res res_typ temp_c 27  vdd_scale 1.00}
+        ss_hot  {mos mos_ss hbt hbt_wcs cap cap_wcs res res_wcs temp_c 125 vdd_scale 0.95}
+        ff_cold {mos mos_ff hbt hbt_bcs cap cap_bcs res res_bcs temp_c -40 vdd_scale 1.05}
+    }
+    proc corners {} { variable corners; return [dict keys $corners] }
+    proc corner {c} { variable corners; return [dict get $corners $c] }
+}

@@ -1,0 +1,95 @@
+# netlist: the block's device list (one source for SPICE, CDL and layout) and its writers.
+namespace eval netlist {
+    variable pins {INP INN OUTP OUTN CK CKDB IBIAS VDD VSS}
+
+    proc cell {p} { return "th_[dict get $p name]" }
+
+    proc mos {name kind d g s b w_um l_um ng} {
+        return [dict create name $name kind $kind nodes [list $d $g $s $b] w_um $w_um l_um $l_um ng $ng]
+    }
+    proc npn {name c b e nx} {
+        return [dict create name $name kind npn nodes [list $c $b $e VSS] nx $nx]
+    }
+    proc cap {name plus minus w_um l_um} {
+        return [dict create name $name kind cap nodes [list $plus $minus] w_um $w_um l_um $l_um]
+    }
+
+    # The circuit, per side: npn13G2 emitter followers (ef_n_per_side separate instances, because
+    # the kit's HBT mismatch is drawn per instance), nmos mirror tail, nmos switch, half-width dummy
+    # (D=S=hold node) on the delayed complementary clock, cap_cmim hold capacitor units.
+    # Shared: bias reference (diode fed by IBIAS), two-inverter drivers for CK and CKDB.
+    proc devices {p} {
+        set devs {}
+        set n [dict get $p ef_n_per_side]
+        foreach side {P N} {
+            set in IN$side; set e E$side; set out OUT$side
+            for {set i 0} {$i < $n} {incr i} {
+                lappend devs [npn Q$side$i VDD $in $e [dict get $p ef_nx]]
+            }
+            set tu [dict get $p tail_units]
+            lappend devs [mos MT$side nmos $e NBIAS VSS VSS \
+                              [expr {$tu * [dict get $p mirror_w_um]}] [dict get $p mirror_l_um] $tu]
+            lappend devs [mos MSW$side nmos $e SW $out VSS [dict get $p sw_w_um] [dict get $p sw_l_um] [dict get $p sw_ng]]
+            lappend devs [mos MD$side  nmos $out SWD $out VSS [dict get $p dum_w_um] [dict get $p sw_l_um] [dict get $p dum_ng]]
+            for {set u 0} {$u < [dict get $p ch_units_per_side]} {incr u} {
+                lappend devs [cap CH$side$u $out VSS [dict get $p ch_unit_um] [dict get $p ch_unit_um]]
+            }
+        }
+        set ru [dict get $p ref_units]
+        lappend devs [mos MREF nmos NBIAS NBIAS VSS VSS \
+                          [expr {$ru * [dict get $p mirror_w_um]}] [dict get $p mirror_l_um] $ru]
+        lassign [dict get $p drv_wn_um] wn1 wn2
+        lassign [dict get $p drv_wp_um] wp1 wp2
+        set l [dict get $p drv_l_um]
+        foreach {tag in mid out} {I CK CKB1 SW J CKDB CKD1 SWD} {
+            lappend devs [mos M${tag}1N nmos $mid $in VSS VSS $wn1 $l 1]
+            lappend devs [mos M${tag}1P pmos $mid $in VDD VDD $wp1 $l 1]
+            lappend devs [mos M${tag}2N nmos $out $mid VSS VSS $wn2 $l 1]
+            lappend devs [mos M${tag}2P pmos $out $mid VDD VDD $wp2 $l 1]
+        }
+        return $devs
+    }
+
+    proc um {v} { return "[format %g $v]u" }
+
+    # ngspice line (subckt instances of the kit's models)
+    proc spice_line {d} {
+        set n [dict get $d name]
+        switch [dict get $d kind] {
+            nmos { return "X$n [dict get $d nodes] sg13_lv_nmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1" }
+            pmos { return "X$n [dict get $d nodes] sg13_lv_pmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1" }
+            npn  { return "X$n [dict get $d nodes] npn13G2 Nx=[dict get $d nx]" }
+            cap  { return "X$n [dict get $d nodes] cap_cmim w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] m=1" }
+        }
+    }
+
+    # CDL line for KLayout LVS (element letters M/Q/C, as xschem's lvs_format)
+    proc cdl_line {d} {
+        set n [dict get $d name]
+        switch [dict get $d kind] {
+            nmos { return "$n [dict get $d nodes] sg13_lv_nmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1" }
+            pmos { return "$n [dict get $d nodes] sg13_lv_pmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1" }
+            npn  { return "$n [dict get $d nodes] npn13G2 le=900n we=70n Nx=[dict get $d nx] m=1" }
+            cap  { return "$n [dict get $d nodes] cap_cmim w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] m=1" }
+        }
+    }
+
+    proc text {p style} {
+        variable pins
+        set cell [cell $p]
+        set out "* $cell: ivtrak [dict get $p name], generated; do not edit\n"
+        append out ".subckt $cell $pins\n"
+        foreach d [devices $p] {
+            append out "[${style}_line $d]\n"
+        }
+        append out ".ends $cell\n"
+        return $out
+    }
+
+    proc write {p dir} {
+        file mkdir $dir
+        set cell [cell $p]
+        util::write_file [file join $dir $cell.spice] [text $p spice]
+        util::write_file [file join $dir $cell.cdl] [text $p cdl]
+    }
+}

@@ -1,0 +1,81 @@
+# params: read one parameter set (a plain Tcl dict in variants/<name>.tcl) and check its ranges.
+namespace eval params {
+    # key -> {min max} (numbers) ; a key missing from the set is an error.
+    variable ranges {
+        fclk_hz            {1e3 1e9}
+        vdd_v              {0.9 1.65}
+        vdd_tol_frac       {0 0.10}
+        vin_cm_v           {0.5 1.6}
+        vin_fs_diff_pp_v   {0.01 1.0}
+        noise_bits         {4 14}
+        settle_frac        {1e-5 0.05}
+        nonoverlap_s       {0 1e-9}
+        dummy_delay_s      {1e-12 1e-9}
+        slew_frac_of_track {0.01 0.5}
+        settle_margin      {1.0 10.0}
+        ef_n_per_side      {1 16}
+        ef_nx              {1 10}
+        ibias_a            {1e-6 1e-3}
+        mirror_unit_a      {1e-6 1e-3}
+        mirror_l_um        {0.13 10}
+        mirror_vov_v       {0.05 0.5}
+        sw_l_um            {0.13 1.0}
+        sw_finger_max_um   {0.15 10.0}
+        drv_l_um           {0.13 1.0}
+        ch_units_per_side  {1 8}
+    }
+    variable enums {
+        switch_kind {nmos tgate}
+        clocking    {direct miller}
+    }
+
+    proc variant_file {root name} {
+        return [file join $root variants $name.tcl]
+    }
+
+    proc load {root name} {
+        set f [variant_file $root $name]
+        if {![file exists $f]} {
+            error "params: no parameter set '$name' (missing file $f)"
+        }
+        set p [namespace eval ::params::sandbox [list source $f]]
+        if {[catch {dict size $p}]} {
+            error "params: $f does not return a Tcl dict"
+        }
+        if {[dict get $p name] ne $name} {
+            error "params: $f names itself '[dict get $p name]', not '$name'"
+        }
+        return $p
+    }
+
+    proc check {p} {
+        variable ranges
+        variable enums
+        foreach key {name kit drv_wn_um drv_wp_um} {
+            if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
+        }
+        dict for {key mm} $ranges {
+            if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
+            set v [dict get $p $key]
+            lassign $mm lo hi
+            if {![string is double -strict $v]} {
+                error "params: parameter '$key' = '$v' is not a number"
+            }
+            if {$v < $lo || $v > $hi} {
+                error "params: parameter '$key' = $v is outside its range \[$lo, $hi\]"
+            }
+        }
+        dict for {key allowed} $enums {
+            if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
+            if {[dict get $p $key] ni $allowed} {
+                error "params: parameter '$key' = '[dict get $p $key]' is not one of: $allowed"
+            }
+        }
+        foreach key {ef_n_per_side ef_nx ch_units_per_side} {
+            if {![string is integer -strict [dict get $p $key]]} {
+                error "params: parameter '$key' = '[dict get $p $key]' must be an integer"
+            }
+        }
+        return $p
+    }
+}

@@ -1,0 +1,25 @@
+# util: file helpers shared by the stages.
+namespace eval util {
+    proc write_file {path text} {
+        set f [open $path w]
+        puts -nonewline $f $text
+        close $f
+    }
+    proc read_file {path} {
+        if {![file exists $path]} { error "missing file: $path" }
+        set f [open $path r]
+        set t [read $f]
+        close $f
+        return $t
+    }
+    # engineering format with unit
+    proc eng {v unit} {
+        if {$v == 0} { return "0 $unit" }
+        foreach {exp pre} {12 T 9 G 6 M 3 k 0 {} -3 m -6 u -9 n -12 p -15 f -18 a} {
+            if {abs($v) >= pow(10, $exp) * 0.9999} {
+                return "[format %.4g [expr {$v / pow(10, $exp)}]] $pre$unit"
+            }
+        }
+        return "[format %.4g $v] $unit"
+    }
+}
