@@ -1,3 +1,291 @@
+# bench: ngspice test benches of a variant, one deck per (bench, corner, case), for the schematic
+# netlist (mode sch) and the extracted layout (mode pex). Each deck writes "key value" lines to
+# results/<mode>/<bench>_<corner>_<case>.txt; spec.tcl reads them. Short forms: a few periods each.
 namespace eval bench {
-    proc write {p dir} { file mkdir [file join $dir sim] }
+    variable modes {sch pex}
+
+    proc fmt {v} { return [format %.6g $v] }
+
+    proc dut_include {p mode} {
+        set cell [netlist::cell $p]
+        switch $mode {
+            sch { return "../../netlist/$cell.spice" }
+            pex { return "../../pex/$cell.pex.spice" }
+        }
+    }
+
+    proc corner_vdd {p c} {
+        return [expr {[dict get $p vdd_v] * [dict get [kit::corner $c] vdd_scale]}]
+    }
+
+    # .lib lines and temperature of one corner (generated deck text, not .if blocks)
+    proc corner_text {c} {
+        set cd [kit::corner $c]
+        set t "* corner $c\n"
+        append t ".lib cornerMOSlv.lib [dict get $cd mos]\n"
+        append t ".lib cornerHBT.lib [dict get $cd hbt]\n"
+        append t ".lib cornerCAP.lib [dict get $cd cap]\n"
+        append t ".temp [dict get $cd temp_c]\n"
+        return $t
+    }
+
+    # Clock phases as XSPICE digital models: d_osc, cross-coupled d_nor non-overlap with d_buffer
+    # delay lines, the dummy's phase delayed by dummy_delay_s and inverted, dac_bridge to the block's
+    # logic-level clock inputs CK (track when high) and CKDB.
+    proc clocks_text {p vdd} {
+        set f [dict get $p fclk_hz]
+        set gap [expr {[dict get $p nonoverlap_s] - 10e-12}]
+        set dly [dict get $p dummy_delay_s]
+        return "* clocks: XSPICE digital phases
+Vcntl cntl 0 0
+aosc cntl clk osc
+.model osc d_osc(cntl_array=\[-1 1\] freq_array=\[[fmt $f] [fmt $f]\] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-12 fall_delay=1e-12)
+ainv clk clkb inv0
+.model inv0 d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+anor1 \[clkb p2d\] p1 nor1
+anor2 \[clk p1d\] p2 nor1
+.model nor1 d_nor(rise_delay=10e-12 fall_delay=10e-12)
+abuf1 p1 p1d gap
+abuf2 p2 p2d gap
+.model gap d_buffer(rise_delay=[fmt $gap] fall_delay=[fmt $gap])
+abufd p1 p1late dly
+.model dly d_buffer(rise_delay=[fmt $dly] fall_delay=[fmt $dly])
+ainvd p1late p1lateb inv0
+adac \[p1 p1lateb\] \[ck ckdb\] dac1
+.model dac1 dac_bridge(out_low=0 out_high=[fmt $vdd] out_undef=[fmt [expr {$vdd/2}]] input_load=1e-15
++ t_rise=30e-12 t_fall=30e-12)
+"
+    }
+
+    proc head_text {p c mode title} {
+        set vdd [corner_vdd $p $c]
+        set t "* ivtrak [dict get $p name] bench $title, corner $c, mode $mode (generated)\n"
+        append t [corner_text $c]
+        append t ".include [dut_include $p $mode]\n"
+        append t ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear\n"
+        # a 1 TOhm shunt on every node: the two-block jitter deck needs it for its operating point;
+        # it adds 0.5 pA at most to the hold node (droop 1 V/s on 0.65 pF, far below what is measured)
+        append t ".option rshunt=1e12\n"
+        append t "VDD vdd 0 [fmt $vdd]\nVSS vss 0 0\n"
+        append t "IB vdd ibias [fmt [dict get $p ibias_a]]\n"
+        append t "XDUT inp inn outp outn ck ckdb ibias vdd vss [netlist::cell $p]\n"
+        return $t
+    }
+
+    # control-language line that appends "key value" to the deck's result file
+    proc put {key expr} { return "let _v = $expr\necho \"$key \$&_v\" >> \$resfile\n" }
+
+    proc control_head {resfile} {
+        return ".control\nset num_threads=1\nset resfile = \"$resfile\"\necho \"# [file tail $resfile]\" > \$resfile\n"
+    }
+
+    # max HBT VCE (collector = VDD) over the whole transient: VDD - lowest emitter
+    proc vce_lines {} {
+        set t "let vce_p = v(vdd) - v(xdut.ep)\nlet vce_n = v(vdd) - v(xdut.en)\n"
+        append t "meas tran vcep max vce_p\nmeas tran vcen max vce_n\n"
+        append t [put vce_max_v "max(vcep, vcen)"]
+        append t "let vcb_p = v(vdd) - v(inp)\nlet vcb_n = v(vdd) - v(inn)\n"
+        append t "meas tran vcbp max vcb_p\nmeas tran vcbn max vcb_n\n"
+        append t [put vcb_max_v "max(vcbp, vcbn)"]
+        return $t
+    }
+
+    # -- hold step, droop, supply current and HBT voltages at one DC differential input ---------
+    # In period k: v0 = output as CK falls (switch still on: the driver delays the gate),
+    # v1 = output 1.5 ns later (switch and dummy settled). Droop: slope from +0.7 to +2.2 ns.
+    proc hold_deck {p c mode vd res} {
+        set vdd [corner_vdd $p $c]
+        set cm [dict get $p vin_cm_v]
+        set tp [dict get $p t_period_s]
+        set k 4
+        set t [head_text $p $c $mode "hold vd=$vd V"]
+        append t [clocks_text $p $vdd]
+        append t "VINP inp 0 [fmt [expr {$cm + $vd/2.0}]]\nVINN inn 0 [fmt [expr {$cm - $vd/2.0}]]\n"
+        append t [control_head $res]
+        append t "tran 2p [fmt [expr {($k + 1.2) * $tp}]] 0 5p\n"
+        append t "let vod = v(outp)-v(outn)\nlet voc = (v(outp)+v(outn))/2\n"
+        append t "meas tran tf when v(ck)=[fmt [expr {$vdd/2}]] fall=$k\n"
+        append t "meas tran trp when v(ck)=[fmt [expr {$vdd/2}]] rise=[expr {$k - 1}]\n"
+        append t "let ta = tf + 0.7e-9\nlet tb = tf + 1.5e-9\nlet tc = tf + 2.2e-9\n"
+        foreach {name sig} {md vod mc voc mp v(outp) mn v(outn)} {
+            append t "meas tran ${name}0 find $sig at=tf\nmeas tran ${name}1 find $sig at=\$&tb\n"
+        }
+        append t "meas tran mda find vod at=\$&ta\nmeas tran mdc find vod at=\$&tc\n"
+        append t "let tpe = trp + [fmt $tp]\nmeas tran iavg avg i(vdd) from=trp to=\$&tpe\n"
+        append t [put vd_in_v [fmt $vd]]
+        append t [put vod_track_v md0]
+        append t [put hs_diff_v "md1 - md0"]
+        append t [put hs_cm_v "mc1 - mc0"]
+        append t [put hs_p_v "mp1 - mp0"]
+        append t [put hs_n_v "mn1 - mn0"]
+        append t [put droop_v_per_s "(mdc - mda) / 1.5e-9"]
+        append t [put idd_a "-iavg"]
+        append t [vce_lines]
+        append t ".endc\n.end\n"
+        return $t
+    }
+
+    # time of the k-th rising edge of CK (track start) in the clock model above: k periods, plus
+    # the non-overlap gap, the nor delay and half the dac_bridge rise (checked by the decks' meas)
+    proc t_track_start {p k} {
+        return [expr {$k * [dict get $p t_period_s] + [dict get $p nonoverlap_s] + 10e-12 + 15e-12}]
+    }
+
+    # -- settling: full-scale differential step at the start of a track phase, both directions ----
+    # final value = output at the end of the track phase 6 periods later (same input);
+    # settled = |vod - final| stays below settle_frac x step from that time on, within the track phase
+    proc settle_deck {p c mode res} {
+        set vdd [corner_vdd $p $c]
+        set cm [dict get $p vin_cm_v]
+        set tp [dict get $p t_period_s]
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set k1 4; set k2 11
+        set t1 [t_track_start $p $k1]; set t2 [t_track_start $p $k2]
+        set tr 20e-12
+        set t [head_text $p $c $mode "settle, full-scale step"]
+        append t [clocks_text $p $vdd]
+        foreach {pin sgn} {P 1 N -1} {
+            set lo [expr {$cm - $sgn * $a}]; set hi [expr {$cm + $sgn * $a}]
+            append t "VIN$pin in[string tolower $pin] 0 pwl(0 [fmt $lo] [fmt $t1] [fmt $lo] [fmt [expr {$t1+$tr}]] [fmt $hi]"
+            append t " [fmt $t2] [fmt $hi] [fmt [expr {$t2+$tr}]] [fmt $lo])\n"
+        }
+        set step [expr {4.0 * $a}]
+        set tol [expr {[dict get $p settle_frac] * $step}]
+        append t [control_head $res]
+        append t "tran 2p [fmt [expr {($k2 + 7.2) * $tp}]] 0 5p\n"
+        append t "let vod = v(outp)-v(outn)\n"
+        set h [fmt [expr {$vdd/2}]]
+        set worst_s "0"; set worst_e "0"
+        foreach {tag k} [list up $k1 dn $k2] {
+            # the track phase that starts at CK rise k ends at CK fall k+1 (CK starts low... see deck)
+            append t "meas tran tr_$tag when v(ck)=$h rise=$k\n"
+            append t "meas tran te_$tag when v(ck)=$h fall=[expr {$k + 1}]\n"
+            append t "meas tran tfin_$tag when v(ck)=$h fall=[expr {$k + 7}]\n"
+            append t "meas tran fin_$tag find vod at=tfin_$tag\n"
+            append t "meas tran end_$tag find vod at=te_$tag\n"
+            append t "let err_$tag = abs(vod - fin_$tag)\n"
+            append t "meas tran ts_$tag when err_$tag=[fmt $tol] cross=LAST from=tr_$tag to=te_$tag\n"
+            append t "let res_$tag = abs(end_$tag - fin_$tag)\n"
+            append t "if res_$tag < [fmt $tol]\n  let st_$tag = ts_$tag - tr_$tag\nelse\n  let st_$tag = 1\nend\n"
+            append t [put settle_${tag}_s st_$tag]
+            append t [put settle_err_${tag}_frac "res_$tag / [fmt $step]"]
+            append t [put step_lag_${tag}_s "tr_$tag - [fmt [expr {$tag eq "up" ? $t1 : $t2}]]"]
+        }
+        append t [put settle_s "max(st_up, st_dn)"]
+        append t [put settle_err_frac "max(res_up, res_dn) / [fmt $step]"]
+        append t [vce_lines]
+        append t ".endc\n.end\n"
+        return $t
+    }
+
+    # -- feedthrough in hold (stretch): hold from 3 ns on, full-scale sine at 0.45 fclk on the input --
+    proc feedthrough_deck {p c mode res} {
+        set vdd [corner_vdd $p $c]
+        set cm [dict get $p vin_cm_v]
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set fin [expr {0.45 * [dict get $p fclk_hz]}]
+        set t [head_text $p $c $mode "feedthrough in hold"]
+        append t "* bench clock sources: one track phase, then hold (dummy on 80 ps later)\n"
+        append t "VCK ck 0 pwl(0 [fmt $vdd] 3n [fmt $vdd] 3.03n 0)\n"
+        set td [expr {3e-9 + [dict get $p dummy_delay_s]}]
+        append t "VCKDB ckdb 0 pwl(0 0 [fmt $td] 0 [fmt [expr {$td + 30e-12}]] [fmt $vdd])\n"
+        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] 6n)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] 6n)\n"
+        append t [control_head $res]
+        append t "tran 5p 40n 0 10p\n"
+        append t "let vod = v(outp)-v(outn)\nlet vid = v(inp)-v(inn)\n"
+        append t "meas tran omax max vod from=10n to=40n\nmeas tran omin min vod from=10n to=40n\n"
+        append t "meas tran imax max vid from=10n to=40n\nmeas tran imin min vid from=10n to=40n\n"
+        append t [put feedthrough_db "db((omax - omin) / (imax - imin))"]
+        append t ".endc\n.end\n"
+        return $t
+    }
+
+    # -- aperture jitter (stretch) from trnoise on the CK input: two identical blocks, one with a
+    # noisy clock; jitter = rms over samples of (difference of held values) / input slope
+    proc jitter_deck {p c mode res} {
+        set vdd [corner_vdd $p $c]
+        set cm [dict get $p vin_cm_v]
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set tp [dict get $p t_period_s]
+        # beat-like input: one cycle short of fclk over 16 periods: samples sweep the sine's phase
+        set fin [expr {[dict get $p fclk_hz] * 15.0 / 16.0}]
+        set nj [dict get $p jitter_noise_v_rms]
+        set t [head_text $p $c $mode "aperture jitter from trnoise"]
+        append t "XDUT2 inp inn outp2 outn2 ckn ckdb ibias vdd vss [netlist::cell $p]\n"
+        append t "VJ ckn ck trnoise([fmt $nj] 5p 0 0)\n"
+        append t [clocks_text $p $vdd]
+        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
+        set n 16
+        append t [control_head $res]
+        append t "tran 2p [fmt [expr {($n + 3.5) * $tp}]] 0 5p\n"
+        append t "let dv = (v(outp2)-v(outn2)) - (v(outp)-v(outn))\n"
+                append t "let acc = 0\nlet cnt = 0\nlet i = 3\n"
+        append t "while i < [expr {$n + 3}]\n"
+        append t "  meas tran tfi when v(ck)=[fmt [expr {$vdd/2}]] fall=\$&i\n"
+        append t "  let th = tfi + 1.5e-9\n"
+        append t "  meas tran dvi find dv at=\$&th\n"
+        append t "  let sli = [fmt [expr {2 * 3.14159265358979 * $fin * 2 * $a}]] * cos([fmt [expr {2 * 3.14159265358979 * $fin}]] * tfi)\n"
+        append t "  if abs(sli) > [fmt [expr {0.5 * 2 * 3.14159265 * $fin * 2 * $a}]]\n"
+        append t "    let acc = acc + (dvi / sli)^2\n    let cnt = cnt + 1\n  end\n"
+        append t "  let i = i + 1\nend\n"
+        append t [put jitter_s "sqrt(acc / cnt)"]
+        append t [put jitter_samples cnt]
+        append t ".endc\n.end\n"
+        return $t
+    }
+
+    # input levels of the hold-step bench: -FS .. +FS differential in five steps
+    proc levels {p} {
+        set fs [expr {[dict get $p vin_fs_diff_pp_v] / 2.0}]
+        set out {}
+        foreach f {-1 -0.5 0 0.5 1} { lappend out [expr {$f * $fs}] }
+        return $out
+    }
+
+    proc case_name {vd} {
+        return [string map {- m . p} [format "vd%+.3f" $vd]]
+    }
+
+    # all decks of one mode: list of {deckfile resultfile text}
+    proc decks {p mode} {
+        set out {}
+        foreach c [kit::corners] {
+            set i 0
+            foreach vd [levels $p] {
+                set base hold_${c}_l$i
+                lappend out [list $base.sp ../../results/$mode/$base.txt [hold_deck $p $c $mode $vd ../../results/$mode/$base.txt]]
+                incr i
+            }
+            foreach b {settle feedthrough jitter} {
+                set base ${b}_$c
+                set r ../../results/$mode/$base.txt
+                lappend out [list $base.sp $r [${b}_deck $p $c $mode $r]]
+            }
+        }
+        return $out
+    }
+
+    proc spiceinit {p dir} {
+        set kitinit [file join [kit::require [dict get $p kit]] libs.tech ngspice .spiceinit]
+        set t [util::read_file $kitinit]
+        append t "\n* ivtrak: one thread per ngspice run\nset num_threads=1\n"
+        util::write_file [file join $dir .spiceinit] $t
+    }
+
+    proc write {p dir} {
+        variable modes
+        foreach mode $modes {
+            set bd [file join $dir benches $mode]
+            file mkdir $bd [file join $dir results $mode]
+            spiceinit $p $bd
+            set list {}
+            foreach d [decks $p $mode] {
+                lassign $d deck res text
+                util::write_file [file join $bd $deck] $text
+                lappend list $deck
+            }
+            util::write_file [file join $bd decks.txt] "[join $list \n]\n"
+        }
+    }
 }

@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # ivtrak: generator of differential track-and-hold front ends on IHP SG13G2.
-#   tclsh tcl/ivtrak.tcl gen      VARIANT [BUILD_DIR]   size, print the hand hold step, write netlists,
+#   tclsh tcl/ivtrak.tcl gen      VARIANT [BUILD_DIR [FAULT]]   size, print the hand hold step, write netlists,
 #                                                       benches and the Magic layout script
 #   tclsh tcl/ivtrak.tcl size     VARIANT               size and print only (writes nothing)
 #   tclsh tcl/ivtrak.tcl datasheet VARIANT [BUILD_DIR]  hold measured figures against spec/ (see spec.tcl)
+#   tclsh tcl/ivtrak.tcl check    VARIANT BUILD_DIR MODE  gate one mode of a build (exit 2 on findings)
 set ivtrak_root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {util kit params limits sizing netlist bench layout spec} {
     source [file join $ivtrak_root tcl $f.tcl]
@@ -31,8 +32,16 @@ proc report {p} {
     return [join $lines \n]
 }
 
-proc gen {root name build} {
+# fault "sch_missize": the schematic's sampling switches drawn at a quarter of their computed
+# width (a key device mis-sized), for the planted-fault test of the spec check.
+proc gen {root name build {fault none}} {
     set p [sized $root $name]
+    set name [dict get $p name]
+    switch -- $fault {
+        none {}
+        sch_missize { dict set p sw_w_um [format %.2f [expr {[dict get $p sw_w_um] / 4.0}]] }
+        default { error "ivtrak: unknown fault '$fault' (none, sch_missize)" }
+    }
     # every check has passed: only now is anything written
     puts [report $p]
     set dir [file join $build $name]
@@ -41,19 +50,27 @@ proc gen {root name build} {
     util::write_file [file join $dir sizing.dict] "$p\n"
     netlist::write $p [file join $dir netlist]
     bench::write $p $dir
-    layout::write $p [file join $dir layout]
+    # a schematic fault has no layout (its switch is drawn nowhere)
+    if {$fault eq "none"} { layout::write $p [file join $dir layout] }
     puts "ivtrak: wrote $dir"
 }
 
 proc main {argv} {
     global ivtrak_root
-    lassign $argv cmd name build
+    lassign $argv cmd name build fault
     if {$build eq ""} { set build [file join $ivtrak_root build] }
+    if {$fault eq ""} { set fault none }
     switch -- $cmd {
-        gen       { gen $ivtrak_root $name $build }
+        gen       { gen $ivtrak_root $name $build $fault }
         size      { puts [report [sized $ivtrak_root $name]] }
         datasheet { spec::datasheet $ivtrak_root $name $build }
-        default   { error "usage: ivtrak.tcl gen|size|datasheet VARIANT \[BUILD_DIR\]" }
+        check     {
+            # check VARIANT BUILD_DIR MODE: print each row's status and the gate's findings
+            set errs [spec::check $ivtrak_root $name $build $fault]
+            puts "gate: [join $errs "\ngate: "]"
+            if {[llength $errs]} { exit 2 }
+        }
+        default   { error "usage: ivtrak.tcl gen|size|datasheet VARIANT|FILE.tcl \[BUILD_DIR \[FAULT\]\]" }
     }
 }
 

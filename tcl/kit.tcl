@@ -14,6 +14,7 @@ namespace eval kit {
         ihp-sg13g2,sw_phi_v           0.8
         ihp-sg13g2,sw_rs_ohm_um       130.0
         ihp-sg13g2,kp_long_a_per_v2   295e-6
+        ihp-sg13g2,nmos_idsat_a_per_um 0.60e-3
         ihp-sg13g2,cmim_f_per_um2     1.5e-15
         ihp-sg13g2,cmim_f_per_um      0.04e-15
         ihp-sg13g2,vbe100u_cold_v     0.8534

@@ -59,13 +59,17 @@ namespace eval limits {
         foreach w [concat [dict get $p drv_wn_um] [dict get $p drv_wp_um]] {
             if {$w < $wmin || $w > $wmax} { fail "driver: W $w um outside the kit range \[$wmin, $wmax\] um (drv_wn_um/drv_wp_um)" }
         }
+    }
+
+    proc cap {p} {
         set s [dict get $p ch_unit_um]
         if {$s < [kc $p cap_wl_min_um] || $s > [kc $p cap_wl_max_um]} {
-            fail "cap_cmim CH unit: w=l=$s um outside the kit generator range \[[kc $p cap_wl_min_um], [kc $p cap_wl_max_um]\] um"
+            fail "cap_cmim CHP0..: unit w=l=$s um outside the kit generator range \[[kc $p cap_wl_min_um], [kc $p cap_wl_max_um]\] um (raise ch_units_per_side or lower noise_bits)"
         }
     }
 
     proc check {p} {
+        cap $p
         hbt $p
         mos $p
         geometry $p

@@ -17,7 +17,7 @@ namespace eval netlist {
     # The circuit, per side: npn13G2 emitter followers (ef_n_per_side separate instances, because
     # the kit's HBT mismatch is drawn per instance), nmos mirror tail, nmos switch, half-width dummy
     # (D=S=hold node) on the delayed complementary clock, cap_cmim hold capacitor units.
-    # Shared: bias reference (diode fed by IBIAS), two-inverter drivers for CK and CKDB.
+    # Shared: bias reference (diode MREF, drain = gate = pin IBIAS, fed by the bias current), two-inverter drivers for CK and CKDB.
     proc devices {p} {
         set devs {}
         set n [dict get $p ef_n_per_side]
@@ -27,7 +27,7 @@ namespace eval netlist {
                 lappend devs [npn Q$side$i VDD $in $e [dict get $p ef_nx]]
             }
             set tu [dict get $p tail_units]
-            lappend devs [mos MT$side nmos $e NBIAS VSS VSS \
+            lappend devs [mos MT$side nmos $e IBIAS VSS VSS \
                               [expr {$tu * [dict get $p mirror_w_um]}] [dict get $p mirror_l_um] $tu]
             lappend devs [mos MSW$side nmos $e SW $out VSS [dict get $p sw_w_um] [dict get $p sw_l_um] [dict get $p sw_ng]]
             lappend devs [mos MD$side  nmos $out SWD $out VSS [dict get $p dum_w_um] [dict get $p sw_l_um] [dict get $p dum_ng]]
@@ -36,8 +36,16 @@ namespace eval netlist {
             }
         }
         set ru [dict get $p ref_units]
-        lappend devs [mos MREF nmos NBIAS NBIAS VSS VSS \
+        lappend devs [mos MREF nmos IBIAS IBIAS VSS VSS \
                           [expr {$ru * [dict get $p mirror_w_um]}] [dict get $p mirror_l_um] $ru]
+        # Layout dummies: one tied-off finger (G=D=S=B=VSS) at each outer end of the mirror row
+        # (MTDUMP MTP MREF MTN MTDUMN), drawn by tcl/layout.tcl so that the outermost tail fingers
+        # see the same poly neighbourhood as the inner ones. They carry no current; they are listed
+        # here so that LVS matches the layout device for device.
+        foreach side {P N} {
+            lappend devs [mos MTDUM$side nmos VSS VSS VSS VSS \
+                              [dict get $p mirror_w_um] [dict get $p mirror_l_um] 1]
+        }
         lassign [dict get $p drv_wn_um] wn1 wn2
         lassign [dict get $p drv_wp_um] wp1 wp2
         set l [dict get $p drv_l_um]

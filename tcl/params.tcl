@@ -22,6 +22,8 @@ namespace eval params {
         sw_l_um            {0.13 1.0}
         sw_finger_max_um   {0.15 10.0}
         drv_l_um           {0.13 1.0}
+        sw_gate_edge_s     {10e-12 1e-9}
+        jitter_noise_v_rms {0 0.1}
         ch_units_per_side  {1 8}
     }
     variable enums {
@@ -33,8 +35,14 @@ namespace eval params {
         return [file join $root variants $name.tcl]
     }
 
+    # name: a parameter set under variants/, or the path of a parameter file (tests/cases/*.tcl)
     proc load {root name} {
-        set f [variant_file $root $name]
+        if {[string match *.tcl $name]} {
+            set f $name
+            set name [file rootname [file tail $name]]
+        } else {
+            set f [variant_file $root $name]
+        }
         if {![file exists $f]} {
             error "params: no parameter set '$name' (missing file $f)"
         }
@@ -51,7 +59,7 @@ namespace eval params {
     proc check {p} {
         variable ranges
         variable enums
-        foreach key {name kit drv_wn_um drv_wp_um} {
+        foreach key {name kit} {
             if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
         }
         dict for {key mm} $ranges {

@@ -177,6 +177,23 @@ namespace eval sizing {
         return $p
     }
 
+    # Switch drivers: the last inverter's nmos discharges the gates of both switches and (through the
+    # other driver) both dummies; its width sets the gate fall time t = C_gate V_DD / (I_dsat W).
+    # The fall time is a design choice (sw_gate_edge_s): a sweep of the driver (0.3/0.5/0.7/1/2 um)
+    # showed the differential hold-step change over the input range shrinking with slower edges
+    # at this switch/EF impedance ratio (the channel-charge split, lecture "A track and hold with a
+    # dummy switch"), while the sampling instant moves with the signal for slow edges.
+    proc driver {p} {
+        set cg_f [expr {2.0 * [dict get $p sw_w_um] * ([kc $p cox_f_per_um2] * [dict get $p sw_l_um] + 2*[kc $p cov_f_per_um])}]
+        set wn2 [expr {$cg_f * [dict get $p vdd_v] / ([kc $p nmos_idsat_a_per_um] * [dict get $p sw_gate_edge_s])}]
+        set wn2 [expr {max(0.3, ceil($wn2 / 0.05 - 1e-9) * 0.05)}]
+        set wn1 [expr {max(0.3, ceil($wn2 / 2.0 / 0.05 - 1e-9) * 0.05)}]
+        dict set p sw_gate_cap_f $cg_f
+        dict set p drv_wn_um [list [format %.2f $wn1] [format %.2f $wn2]]
+        dict set p drv_wp_um [list [format %.2f [expr {2*$wn1}]] [format %.2f [expr {2*$wn2}]]]
+        return $p
+    }
+
     proc supported {p} {
         if {[dict get $p switch_kind] ne "nmos"} {
             error "params: switch_kind '[dict get $p switch_kind]' is not generated yet (only nmos)"
@@ -188,10 +205,11 @@ namespace eval sizing {
 
     proc all {p} {
         supported $p
-        foreach step {timing hold_cap tail levels switch hold_step offset supply} {
-            set p [$step $p]
+        # each limit is checked as soon as its inputs exist, so the message names the first cause
+        foreach step {timing hold_cap limits::cap tail levels limits::hbt limits::mos switch driver
+                      hold_step offset supply limits::geometry} {
+            if {[string match limits::* $step]} { $step $p } else { set p [$step $p] }
         }
-        limits::check $p
         return $p
     }
 }

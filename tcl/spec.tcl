@@ -1,1 +1,278 @@
-namespace eval spec {}
+# spec: hold the measured figures of every corner (schematic and post-layout) against the
+# specification table (spec/spec.tsv), check the unmet list (spec/unmet.tsv), write the datasheet.
+namespace eval spec {
+    variable modes {sch pex}
+
+    proc read_tsv {path ncol} {
+        set rows {}
+        foreach line [split [util::read_file $path] \n] {
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+            set f [split $line \t]
+            if {[llength $f] != $ncol} { error "spec: $path: expected $ncol tab-separated fields: $line" }
+            lappend rows $f
+        }
+        return $rows
+    }
+
+    proc table {root} {
+        set out {}
+        foreach f [read_tsv [file join $root spec spec.tsv] 9] {
+            lassign $f row kind figure cmp limit unit brief revised def
+            if {$kind ni {binding stretch}} { error "spec: row $row: kind '$kind'" }
+            if {$cmp ni {<= >=}} { error "spec: row $row: comparison '$cmp'" }
+            lappend out [dict create row $row kind $kind figure $figure cmp $cmp limit $limit unit $unit \
+                             brief $brief revised $revised def $def]
+        }
+        return $out
+    }
+
+    # A limit may differ from the brief's figure once, by a factor of 2 at most (6 dB for dB rows),
+    # and only with a written reason in the 'revised' column.
+    proc check_revisions {tab} {
+        foreach r $tab {
+            set b [dict get $r brief]; set l [dict get $r limit]
+            if {$b eq "-" || $b == $l} continue
+            if {[dict get $r revised] eq "-"} {
+                error "spec: row [dict get $r row]: limit $l differs from the brief's $b without a written reason"
+            }
+            if {[dict get $r unit] eq "dB"} {
+                if {abs($l - $b) > 6.0} { error "spec: row [dict get $r row]: limit moved more than 6 dB from the brief" }
+            } elseif {$b == 0 || $l / $b > 2.0 || $l / $b < 0.5} {
+                error "spec: row [dict get $r row]: limit moved more than a factor of 2 from the brief"
+            }
+        }
+    }
+
+    proc unmet {root variant} {
+        set out {}
+        foreach f [read_tsv [file join $root spec unmet.tsv] 3] {
+            lassign $f v row reason
+            if {$v eq $variant} { dict set out $row $reason }
+        }
+        return $out
+    }
+
+    # results/<mode>/<deck>.txt -> dict deck -> dict key -> value
+    proc results {dir} {
+        set out {}
+        foreach f [lsort [glob -nocomplain -directory $dir *.txt]] {
+            set d {}
+            foreach line [split [util::read_file $f] \n] {
+                if {$line eq "" || [string index $line 0] eq "#"} continue
+                lassign $line k v
+                if {![string is double -strict $v]} { error "spec: $f: '$k' is not a number: $v" }
+                dict set d $k $v
+            }
+            dict set out [file rootname [file tail $f]] $d
+        }
+        return $out
+    }
+
+    proc values {res pattern key} {
+        set out {}
+        dict for {deck d} $res {
+            if {[string match $pattern $deck] && [dict exists $d $key]} { lappend out [dict get $d $key] }
+        }
+        return $out
+    }
+
+    proc absmax {l} { set m 0.0; foreach v $l { set m [expr {max($m, abs($v))}] }; return $m }
+    proc lmax {l} { return [tcl::mathfunc::max {*}$l] }
+    proc lmin {l} { return [tcl::mathfunc::min {*}$l] }
+
+    # figures of one corner from one mode's results; a figure with no decks is absent
+    proc figures {res c} {
+        set f {}
+        set hs [values $res hold_${c}_l* hs_diff_v]
+        if {[llength $hs]} {
+            dict set f hold_step_v [absmax $hs]
+            dict set f hold_step_change_v [expr {[lmax $hs] - [lmin $hs]}]
+            dict set f hold_step_se_v [absmax [concat [values $res hold_${c}_l* hs_p_v] [values $res hold_${c}_l* hs_n_v]]]
+            dict set f idd_a [lmax [values $res hold_${c}_l* idd_a]]
+            dict set f droop_v_per_s [absmax [values $res hold_${c}_l* droop_v_per_s]]
+        }
+        set st [values $res settle_$c settle_s]
+        if {[llength $st]} { dict set f settle_s [lindex $st 0] }
+        set vce [concat [values $res hold_${c}_l* vce_max_v] [values $res settle_$c vce_max_v]]
+        if {[llength $vce]} { dict set f vce_max_v [lmax $vce] }
+        foreach {key deck} {feedthrough_db feedthrough jitter_s jitter sfdr_db sfdr offset_sigma_v mc} {
+            set v [values $res ${deck}_$c $key]
+            if {[llength $v]} { dict set f $key [lindex $v 0] }
+        }
+        return $f
+    }
+
+    proc limit_value {r sized} {
+        set l [dict get $r limit]
+        if {[dict get $r unit] eq "Tclk"} { return [expr {$l * [dict get $sized t_period_s]}] }
+        return $l
+    }
+
+    proc passes {cmp v lim} {
+        if {$cmp eq "<="} { return [expr {$v <= $lim}] }
+        return [expr {$v >= $lim}]
+    }
+
+    # margin: dB rows in dB, others as a fraction of the limit (positive = inside)
+    proc margin {r v lim} {
+        if {[dict get $r unit] eq "dB"} {
+            return [expr {[dict get $r cmp] eq "<=" ? $lim - $v : $v - $lim}]
+        }
+        if {$lim == 0} { return 0 }
+        return [expr {[dict get $r cmp] eq "<=" ? ($lim - $v) / abs($lim) : ($v - $lim) / abs($lim)}]
+    }
+
+    proc predicted {figure sized} {
+        set map {hold_step_v hs_diff_pred_v hold_step_change_v hs_change_pred_v settle_s settle_pred_s
+                 idd_a idd_pred_a offset_sigma_v offset_sigma_pred_v hold_step_se_v hs_se_pred_v}
+        if {[dict exists $map $figure]} { return [dict get $sized [dict get $map $figure]] }
+        if {$figure eq "vce_max_v"} { return [expr {[dict get $sized vdd_max_v] - [dict get $sized ve_min_v]}] }
+        return ""
+    }
+
+    proc show {v unit} {
+        if {$v eq ""} { return "-" }
+        switch $unit {
+            dB    { return [format "%.1f dB" $v] }
+            Tclk  { return [util::eng $v s] }
+            V/s   { return [util::eng $v V/s] }
+            default { return [util::eng $v $unit] }
+        }
+    }
+
+    # Evaluate every row: list of dicts with per-(mode,corner) values, worst margin, status.
+    proc evaluate {tab allres sized} {
+        variable modes
+        set out {}
+        foreach r $tab {
+            set lim [limit_value $r $sized]
+            set vals {}; set worst ""; set ok 1; set missing 0
+            foreach mode $modes {
+                foreach c [kit::corners] {
+                    set f [figures [dict get $allres $mode] $c]
+                    if {![dict exists $f [dict get $r figure]]} { set missing 1; dict set vals $mode,$c ""; continue }
+                    set v [dict get $f [dict get $r figure]]
+                    dict set vals $mode,$c $v
+                    set m [margin $r $v $lim]
+                    if {$worst eq "" || $m < $worst} { set worst $m }
+                    if {![passes [dict get $r cmp] $v $lim]} { set ok 0 }
+                }
+            }
+            set status [expr {$missing ? "not measured" : ($ok ? "pass" : "FAIL")}]
+            if {$missing && !$ok} { set status FAIL }
+            lappend out [dict merge $r [dict create lim $lim vals $vals worst $worst status $status \
+                                            pred [predicted [dict get $r figure] $sized]]]
+        }
+        return $out
+    }
+
+    # Gate: a binding row that fails or is unmeasured must be on the unmet list; a listed row that
+    # passes everywhere must leave the list; after the first release (spec/released) the list is empty.
+    proc gate {root variant rows} {
+        set um [unmet $root $variant]
+        set errs {}
+        set released [file exists [file join $root spec released]]
+        if {$released && [dict size $um]} { lappend errs "released: the unmet list must be empty" }
+        foreach r $rows {
+            if {[dict get $r kind] ne "binding"} continue
+            set row [dict get $r row]; set st [dict get $r status]
+            if {$st ne "pass" && ![dict exists $um $row]} {
+                lappend errs "binding row $row is '$st' and not on the unmet list"
+            }
+            if {$st eq "pass" && [dict exists $um $row]} {
+                lappend errs "row $row passes at every corner but stands on the unmet list: take it off"
+            }
+        }
+        dict for {row reason} $um {
+            if {$row ni [lmap r $rows {dict get $r row}]} { lappend errs "unmet list names unknown row $row" }
+        }
+        return $errs
+    }
+
+    proc corner_text {c} {
+        set d [kit::corner $c]
+        return "$c = [dict get $d mos]/[dict get $d hbt]/[dict get $d cap], [dict get $d temp_c] C, VDD x [dict get $d vdd_scale]"
+    }
+
+    proc markdown {variant rows sized um} {
+        variable modes
+        set cs [kit::corners]
+        set t "# Datasheet: $variant\n\n"
+        append t "Generated by `make datasheet` (tcl/spec.tcl) from the measured figures of every bench; do not edit.\n"
+        append t "Corners: [join [lmap c $cs {corner_text $c}] {; }].\n"
+        append t "sch = schematic netlist, pex = extracted layout (Magic C+coupling). Margin: fraction of the limit (dB rows: dB).\n\n"
+        set hdr "| row | kind | limit | brief | predicted |"
+        set sep "|---|---|---|---|---|"
+        foreach mode $modes { foreach c $cs { append hdr " $mode $c |"; append sep "---|" } }
+        append hdr " worst margin | status |"; append sep "---|---|"
+        append t "$hdr\n$sep\n"
+        foreach r $rows {
+            set u [dict get $r unit]
+            set limtxt "[dict get $r cmp] [show [dict get $r lim] $u]"
+            if {$u eq "Tclk"} { append limtxt " ([dict get $r limit] Tclk)" }
+            set br [dict get $r brief]
+            set brtxt [expr {$br eq "-" ? "-" : [show [expr {$u eq "Tclk" ? $br * [dict get $sized t_period_s] : $br}] $u]}]
+            set line "| [dict get $r row] | [dict get $r kind] | $limtxt | $brtxt | [show [dict get $r pred] $u] |"
+            foreach mode $modes { foreach c $cs { append line " [show [dict get $r vals $mode,$c] $u] |" } }
+            set w [dict get $r worst]
+            set wt [expr {$w eq "" ? "-" : ($u eq "dB" ? [format "%+.1f dB" $w] : [format "%+.0f %%" [expr {100*$w}]])}]
+            set st [dict get $r status]
+            if {[dict get $r kind] eq "binding" && [dict exists $um [dict get $r row]]} { append st " (unmet list)" }
+            if {[dict get $r kind] eq "stretch"} { append st " (stretch)" }
+            append line " $wt | $st |"
+            append t "$line\n"
+        }
+        append t "\nDefinitions:\n\n"
+        foreach r $rows { append t "- **[dict get $r row]**: [dict get $r def]\n" }
+        return $t
+    }
+
+    proc unmet_text {root variant} {
+        set um [unmet $root $variant]
+        set t "Unmet list ($variant): [dict size $um] row(s)\n"
+        dict for {row reason} $um { append t "  - $row: $reason\n" }
+        return $t
+    }
+
+    # check one mode of a build without writing the datasheet; returns the gate's errors
+    proc check {root variant build mode} {
+        set dir [file join $build $variant]
+        set sized [string trim [util::read_file [file join $dir sizing.dict]]]
+        variable modes
+        set saved $modes
+        set modes [list $mode]
+        set rows [evaluate [table $root] [dict create $mode [results [file join $dir results $mode]]] $sized]
+        set modes $saved
+        foreach r $rows {
+            puts [format "%-18s %-8s %s" [dict get $r row] [dict get $r kind] [dict get $r status]]
+        }
+        return [gate $root $variant $rows]
+    }
+
+    proc datasheet {root variant build} {
+        variable modes
+        set dir [file join $build $variant]
+        set sized [string trim [util::read_file [file join $dir sizing.dict]]]
+        set tab [table $root]
+        check_revisions $tab
+        set allres {}
+        foreach mode $modes {
+            set rd [file join $dir results $mode]
+            set res [results $rd]
+            if {[dict size $res] == 0} { error "spec: no $mode results in $rd (run the sim/postsim stages)" }
+            dict set allres $mode $res
+        }
+        set rows [evaluate $tab $allres $sized]
+        set md [markdown $variant $rows $sized [unmet $root $variant]]
+        util::write_file [file join $dir datasheet.md] $md
+        file mkdir [file join $root datasheets]
+        util::write_file [file join $root datasheets $variant.md] $md
+        puts $md
+        puts [unmet_text $root $variant]
+        set errs [gate $root $variant $rows]
+        if {[llength $errs]} {
+            error "spec: FAIL\n  [join $errs "\n  "]"
+        }
+        puts "spec $variant: every binding row passes or stands on the unmet list"
+    }
+}

@@ -10,7 +10,7 @@ dict create \
     fclk_hz           200e6 \
     vdd_v             1.4 \
     vdd_tol_frac      0.05 \
-    vin_cm_v          1.20 \
+    vin_cm_v          1.10 \
     vin_fs_diff_pp_v  0.40 \
     noise_bits        10 \
     settle_frac       0.001 \
@@ -26,7 +26,7 @@ dict create \
     mirror_vov_v      0.15 \
     sw_l_um           0.13 \
     sw_finger_max_um  3.0 \
-    drv_wn_um         {1.0 2.0} \
-    drv_wp_um         {2.0 4.0} \
+    sw_gate_edge_s    160e-12 \
     drv_l_um          0.13 \
+    jitter_noise_v_rms 1e-3 \
     ch_units_per_side 2

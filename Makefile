@@ -1,0 +1,75 @@
+# ivtrak: the stages of one variant, each producing files the next reads (all under build/<variant>/).
+#   make [VARIANT=fast200_nmos]   generate, simulate, lay out, sign off, extract, re-simulate, datasheet
+#   make test                     the tests CI runs (unit tests, the whole flow, planted faults)
+VARIANT ?= fast200_nmos
+B       := build/$(VARIANT)
+S       := $(B)/stamps
+CELL    := th_$(VARIANT)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+TCL     := tclsh tcl/ivtrak.tcl
+SRC     := $(wildcard tcl/*.tcl) variants/$(VARIANT).tcl
+
+.PHONY: all netlist sim layout drc lvs guardring pex postsim datasheet faults test unit kitfit clean
+all: datasheet
+
+netlist:   $(B)/sizing.dict
+sim:       $(S)/sim
+layout:    $(S)/layout
+drc:       $(S)/drc
+lvs:       $(S)/lvs
+guardring: $(S)/guardring
+pex:       $(S)/pex
+postsim:   $(S)/postsim
+datasheet: $(S)/datasheet
+
+# netlists, benches (sch and pex decks) and the Magic layout script; prints the hand hold step
+$(B)/sizing.dict: $(SRC) $(wildcard scripts/*)
+	$(TCL) gen $(VARIANT)
+
+$(S)/sim: $(B)/sizing.dict
+	scripts/sim.sh $(VARIANT) sch
+	@mkdir -p $(S) && touch $@
+
+$(S)/layout: $(B)/sizing.dict
+	scripts/layout.sh $(VARIANT)
+	@mkdir -p $(S) && touch $@
+
+$(S)/drc: $(S)/layout
+	scripts/drc.sh $(VARIANT)
+	@touch $@
+
+$(S)/lvs: $(S)/layout
+	scripts/lvs.sh $(VARIANT)
+	@touch $@
+
+$(S)/guardring: $(S)/layout
+	scripts/guardring.sh $(VARIANT)
+	@touch $@
+
+$(S)/pex: $(S)/lvs
+	scripts/pex.sh $(VARIANT)
+	@touch $@
+
+$(S)/postsim: $(S)/pex
+	scripts/sim.sh $(VARIANT) pex
+	@touch $@
+
+$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/postsim spec/spec.tsv spec/unmet.tsv
+	$(TCL) datasheet $(VARIANT)
+	@touch $@
+
+faults: $(S)/layout
+	scripts/faults.sh $(VARIANT)
+
+unit:
+	tclsh tests/unit.tcl
+
+test:
+	tests/run.sh
+
+kitfit:
+	kitfit/run.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# The project's tests (what CI runs): unit tests, the whole flow on the default variant
+# (generate, benches at three corners, layout, DRC, LVS, guard ring, PEX, post-layout benches,
+# spec gate and datasheet), the planted layout faults and the planted spec fault. Stage times
+# go to build/times.txt.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+variant=${VARIANT:-fast200_nmos}
+mkdir -p build
+times=build/times.txt; : > "$times"
+fail=0
+stage() {  # stage NAME command...
+  local name=$1; shift
+  local t0=$(date +%s)
+  echo "=== $name"
+  if "$@"; then s=ok; else s=FAILED; fail=1; fi
+  echo "$name $(( $(date +%s) - t0 )) s $s" | tee -a "$times"
+}
+stage unit        tclsh tests/unit.tcl
+stage netlist     make -s VARIANT=$variant netlist
+stage sim         make -s VARIANT=$variant sim
+stage layout      make -s VARIANT=$variant layout
+stage drc         make -s VARIANT=$variant drc
+stage lvs         make -s VARIANT=$variant lvs
+stage guardring   make -s VARIANT=$variant guardring
+stage pex         make -s VARIANT=$variant pex
+stage postsim     make -s VARIANT=$variant postsim
+stage datasheet   make -s VARIANT=$variant datasheet
+stage faults      scripts/faults.sh $variant
+stage spec_fault  scripts/spec_fault.sh $variant
+echo "=== stage times"; cat "$times"
+[ $fail = 0 ] && echo "TESTS PASSED" || echo "TESTS FAILED"
+exit $fail
