@@ -1,0 +1,38 @@
+# common.sh: sourced by the sign-off scripts. Kit paths, the variant folder, small helpers.
+set -u
+IVTRAK_ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+KIT=$PDK_ROOT/$PDK
+MAGICRC=$KIT/libs.tech/magic/ihp-sg13g2.magicrc
+KLDRC=$KIT/libs.tech/klayout/tech/drc/run_drc.py
+KLLVS=$KIT/libs.tech/klayout/tech/lvs/run_lvs.py
+PYTHON_EXE=${PYTHON_EXE:-python3}
+
+die() { echo "$*" >&2; echo "$*"; exit 1; }
+
+# variant folder, checked: needs the sized dict written by `ivtrak.tcl gen`
+variant_dir() {
+    local v=$1
+    [[ $v =~ ^[A-Za-z0-9_]+$ ]] || die "bad variant name '$v'"
+    [[ -d $KIT/libs.tech ]] || die "nokit: $PDK not found under PDK_ROOT=$PDK_ROOT"
+    local b=$IVTRAK_ROOT/build/$v
+    [[ -f $b/sizing.dict ]] || die "no $b/sizing.dict: run 'tclsh tcl/ivtrak.tcl gen $v' first"
+    echo "$b"
+}
+
+# the layout folder of a variant, or of one planted fault
+layout_dir() {  # variant_dir fault
+    if [[ ${2:-none} == none ]]; then echo "$1/layout"; else echo "$1/faults/$2/layout"; fi
+}
+
+# number of parallel KLayout workers: nproc, at most IVTRAK_MAXCPU (default 4)
+ncpu() {
+    local n; n=$(nproc 2>/dev/null || echo 1)
+    local m=${IVTRAK_MAXCPU:-4}
+    (( n > m )) && n=$m
+    echo "$n"
+}
+
+now() { date +%s.%N; }
+elapsed() { awk -v a="$1" -v b="$(now)" 'BEGIN{printf "%.1f", b-a}'; }
