@@ -1,0 +1,96 @@
+# lvs_report.py: read a KLayout LVS database and say whether layout and schematic match.
+#   klayout -zz -rd lvsdb=FILE -rd top=CELL -rd pins="INP INN ..." -r scripts/lvs_report.py
+# PASS needs: the schematic read back with its top circuit, all pins and at least one device
+# (a netlist KLayout cannot read gives an empty reference and a FAIL, never a silent PASS), and
+# every circuit pair of the cross reference in status Match. Lists what does not match.
+import sys
+
+import pya
+
+lvs = pya.LayoutVsSchematic()
+lvs.read(lvsdb)
+ref = lvs.reference
+lay = lvs.netlist()
+xref = lvs.xref()
+want_pins = pins.split()
+problems = []
+
+
+def nm(x):
+    # name/expanded_name are methods or properties depending on the KLayout build
+    if x is None:
+        return '-'
+    for a in ('expanded_name', 'name'):
+        v = getattr(x, a, None)
+        if v is not None:
+            return v() if callable(v) else v
+    return str(x)
+
+
+def circuit(nl, name):
+    if nl is None:
+        return None
+    for c in nl.each_circuit():
+        if nm(c).upper() == name.upper():
+            return c
+    return None
+
+
+rc = circuit(ref, top)
+if rc is None:
+    problems.append(f'schematic has no circuit {top}')
+else:
+    nd = sum(1 for _ in rc.each_device())
+    rp = [nm(p).upper() for p in rc.each_pin()]
+    print(f'schematic {top}: {nd} devices (after simplify), pins {" ".join(rp)}')
+    if nd == 0:
+        problems.append('schematic top circuit has no devices (netlist not understood?)')
+    missing = [p for p in want_pins if p.upper() not in rp]
+    if missing:
+        problems.append('schematic lacks pins ' + ' '.join(missing))
+lc = circuit(lay, top)
+if lc is None:
+    problems.append(f'layout has no circuit {top}')
+else:
+    print(f'layout {top}: {sum(1 for _ in lc.each_device())} devices, '
+          f'pins {" ".join(nm(p) for p in lc.each_pin())}')
+
+St = pya.NetlistCrossReference
+names = {St.Match: 'Match', St.MatchWithWarning: 'MatchWithWarning', St.Mismatch: 'Mismatch',
+         St.NoMatch: 'NoMatch', St.Skipped: 'Skipped', St.None_: 'None'}
+npairs = 0
+for cp in xref.each_circuit_pair():
+    npairs += 1
+    a, b = cp.first(), cp.second()
+    st = cp.status()
+    label = f'{nm(a)} / {nm(b)}'
+    print(f'circuit {label}: {names.get(st, st)}')
+    if st != St.Match:
+        problems.append(f'circuit {label}: {names.get(st, st)}')
+    for np_ in xref.each_net_pair(cp):
+        if np_.status() not in (St.Match,):
+            x, y = np_.first(), np_.second()
+            problems.append(f'  net {nm(x)} / {nm(y)}: '
+                            f'{names.get(np_.status(), np_.status())}')
+    for dp in xref.each_device_pair(cp):
+        if dp.status() not in (St.Match,):
+            x, y = dp.first(), dp.second()
+            def d(dv):
+                if dv is None:
+                    return '-'
+                ps = ' '.join(f'{p.name}={dv.parameter(p.name):.4g}'
+                              for p in dv.device_class().parameter_definitions()
+                              if p.name in ('W', 'L', 'w', 'l', 'A', 'm', 'Nx', 'we', 'le'))
+                return f'{nm(dv)} {nm(dv.device_class())} {ps}'
+            problems.append(f'  device {d(x)} / {d(y)}: {names.get(dp.status(), dp.status())}')
+    for pp in xref.each_pin_pair(cp):
+        if pp.status() not in (St.Match,):
+            x, y = pp.first(), pp.second()
+            problems.append(f'  pin {nm(x)} / {nm(y)}: '
+                            f'{names.get(pp.status(), pp.status())}')
+if npairs == 0:
+    problems.append('no circuit was compared')
+for p in problems:
+    print('PROBLEM ' + p)
+print('LVSDB ' + ('PASS' if not problems else 'FAIL'))
+sys.exit(0 if not problems else 1)
