@@ -403,7 +403,7 @@ namespace eval layout {
         # -- switch and dummy (left of the OUTP stack)
         set ms [dict get $r MSWP]; set mdd [dict get $r MDP]
         set wfs [wf $ms]
-        if {$fault eq "missize"} { set wfs [snap [expr {$wfs * 1.25}]] }
+        if {$fault eq "missize"} { set wfs [expr {round($wfs * 1.25 / 0.05) * 0.05}] }  ;# planted: switch 25 % wider
         set gs [mos_geom nmos $wfs [dict get $ms l_um] [dict get $ms ng]]
         set gdm [mos_geom nmos [wf $mdd] [dict get $mdd l_um] [dict get $mdd ng]]
         lassign [bars [expr {min($wfs, [wf $mdd])}]] yo_s hb_s

@@ -1,0 +1,106 @@
+#!/usr/bin/env bash
+# faults.sh VARIANT: plant each layout fault in a copy (build/<v>/faults/<fault>/), run the check
+# that must catch it, print a table and exit 1 if any fault is not caught or the clean layout is
+# not clean.
+#   nodummy caphalf missize short open -> LVS        spacing -> DRC        ringgap -> guard ring
+# A fault only counts as caught when its check really ran and failed for a layout reason (LVS:
+# a completed comparison that says FAIL; DRC: violations counted in the report; guard ring: the
+# checker's FAIL verdict); a layout that cannot be built is a failure of this script.
+# The clean layout must pass LVS and the guard-ring check here; its DRC result is taken from
+# build/<v>/signoff/drc if that is newer than the GDS, else scripts/drc.sh runs.
+source "$(dirname "$0")/common.sh"
+V=${1:?usage: faults.sh VARIANT}
+B=$(variant_dir "$V") || exit 1
+CELL=th_$V
+SD=$IVTRAK_ROOT/scripts
+OUT=$B/faults
+mkdir -p "$OUT"
+t0=$(now)
+
+check_of() {
+    case $1 in
+        nodummy|caphalf|missize|short|open) echo lvs ;;
+        spacing) echo drc ;;
+        ringgap) echo guardring ;;
+        *) echo unknown ;;
+    esac
+}
+
+# one fault: build, check, write one result line "fault check caught evidence"
+run_fault() {
+    local f=$1 c res ev
+    c=$(check_of "$f")
+    local d=$OUT/$f
+    mkdir -p "$d"
+    if ! "$SD/layout.sh" "$V" "$f" > "$d/layout.out" 2>&1; then
+        echo "$f $c ERROR layout:$(tail -1 "$d/layout.out" | tr ' ' '_')" > "$d/result"
+        return
+    fi
+    "$SD/$c.sh" "$V" "$f" > "$d/check.out" 2>&1
+    local rc=$?
+    res=no; ev=$(tail -1 "$d/check.out")
+    case $c in
+        lvs)
+            if (( rc != 0 )) && grep -q "Comparison mode: FAIL" "$d/signoff/lvs/run_lvs.log" 2>/dev/null; then
+                res=yes; ev=$(grep -m1 -E "PROBLEM   |FINGERS .*schematic" "$d/check.out" || grep -m1 PROBLEM "$d/check.out" || echo "$ev")
+            fi ;;
+        drc)
+            local n; n=$(sed -n 's/^TOTAL //p' "$d/signoff/drc/summary.txt" 2>/dev/null)
+            if (( rc != 0 )) && [[ -n $n ]] && (( n > 0 )); then
+                res=yes; ev=$(grep -v -E "^(TOTAL|REPORTS)" "$d/signoff/drc/summary.txt" | head -1)
+            fi ;;
+        guardring)
+            if (( rc != 0 )) && grep -q "^GUARD RING $CELL: FAIL" "$d/check.out"; then
+                res=yes; ev=$(grep -m1 -v -E "^(GUARD|guardring|outer ring)" "$d/check.out" || echo "$ev")
+            fi ;;
+    esac
+    echo "$f $c $res $(echo "$ev" | sed 's/^ *//' | cut -c1-110)" > "$d/result"
+}
+
+FAULTS=$(tclsh <(echo "source $IVTRAK_ROOT/tcl/layout.tcl; puts [lrange \$layout::faults 1 end]"))
+[[ -n $FAULTS ]] || die "FAULTS $CELL: FAIL, no fault list"
+
+# the clean layout first
+clean_ok=yes
+"$SD/layout.sh" "$V" > "$OUT/clean_layout.out" 2>&1 || clean_ok="no (layout: $(tail -1 "$OUT/clean_layout.out"))"
+if [[ $clean_ok == yes ]]; then
+    "$SD/lvs.sh" "$V" > "$OUT/clean_lvs.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_lvs.out"))"
+    "$SD/guardring.sh" "$V" > "$OUT/clean_guardring.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_guardring.out"))"
+    GDS=$B/layout/$CELL.gds
+    SUM=$B/signoff/drc/summary.txt
+    if [[ -f $SUM && $SUM -nt $GDS ]] && cmp -s <(sed -n 's/^TOTAL //p' "$SUM") <(echo 0); then
+        drcline="DRC $CELL: 0 violations (report of $(date -r "$SUM" +%H:%M:%S), newer than the GDS)"
+    else
+        "$SD/drc.sh" "$V" > "$OUT/clean_drc.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_drc.out"))"
+        drcline=$(tail -1 "$OUT/clean_drc.out")
+    fi
+fi
+
+# the faults, up to ncpu at a time (each check is mostly one process)
+jobs=$(ncpu)
+for f in $FAULTS; do
+    rm -f "$OUT/$f/result"
+    run_fault "$f" &
+    while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
+done
+wait
+
+printf '%-10s %-10s %-7s %s\n' fault check caught evidence
+bad=0
+for f in $FAULTS; do
+    if [[ -s $OUT/$f/result ]]; then
+        read -r ff c res ev < "$OUT/$f/result"
+    else
+        c=$(check_of "$f"); res=ERROR; ev="no result"
+    fi
+    printf '%-10s %-10s %-7s %s\n' "$f" "$c" "$res" "$ev"
+    [[ $res == yes ]] || bad=$((bad + 1))
+done
+echo "clean layout: ${clean_ok}; ${drcline:-DRC not run}"
+echo "faults: $(elapsed "$t0") s"
+if [[ $clean_ok == yes && $bad == 0 ]]; then
+    echo "FAULTS $CELL: PASS ($(echo $FAULTS | wc -w) planted faults caught, clean layout clean)"
+    exit 0
+fi
+echo "FAULTS $CELL: FAIL ($bad fault(s) not caught; clean layout clean: ${clean_ok})"
+exit 1
