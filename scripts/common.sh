@@ -9,7 +9,7 @@ KLDRC=$KIT/libs.tech/klayout/tech/drc/run_drc.py
 KLLVS=$KIT/libs.tech/klayout/tech/lvs/run_lvs.py
 PYTHON_EXE=${PYTHON_EXE:-python3}
 
-die() { echo "$*" >&2; echo "$*"; exit 1; }
+die() { echo "$*"; exit 1; }
 
 # variant folder, checked: needs the sized dict written by `ivtrak.tcl gen`
 variant_dir() {

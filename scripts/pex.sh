@@ -1,0 +1,122 @@
+#!/usr/bin/env bash
+# pex.sh VARIANT -> build/<v>/pex/th_<v>.pex.spice (+ th_<v>.pex_c.spice, th_<v>.pex_rc.spice)
+# Magic parasitic extraction of the layout:
+#   C  : hierarchy flattened in ext2spice, area/fringe caps with coupling, cthresh 0;
+#   RC : the same on a flattened copy of the cell plus extresist (on the hierarchical cell
+#        extresist leaves bulk/bottom-plate nodes floating, see the layout recipe).
+# Both are written as .subckt th_<v> with the pin order of build/<v>/netlist/th_<v>.spice, and both
+# are simulated (.op, kit models tt, against the schematic netlist in the same deck). The RC netlist
+# becomes th_<v>.pex.spice if it simulates and agrees; otherwise the C netlist does (said so).
+# Extraction uses a patched copy of the kit's Magic tech, made in build/<v>/pex/tech_patched:
+#   - ihp-sg13g2.tech, connect: "gec,*m1 gec,*m1" (the npn emitter window gec is not connected to
+#     Metal1, so the emitter floats: IHP-Open-PDK issue #994);
+#   - ihp-sg13g2-extract.tech, npn13g2/npn13g2l/npn13g2v msubcircuit: w1=le l1=we instead of
+#     w1=we l1=le (we and le come out swapped: issue #1010, fixed upstream by PR #1128).
+source "$(dirname "$0")/common.sh"
+V=${1:?usage: pex.sh VARIANT}
+B=$(variant_dir "$V") || exit 1
+CELL=th_$V
+LD=$B/layout
+[[ -s $LD/$CELL.mag && -s $LD/$CELL.gds ]] || die "PEX $CELL: FAIL, no layout in $LD (run scripts/layout.sh $V)"
+SCH=$B/netlist/$CELL.spice
+[[ -s $SCH ]] || die "PEX $CELL: FAIL, no $SCH"
+P=$B/pex
+rm -rf "$P"; mkdir -p "$P"
+t0=$(now)
+
+# -- patched Magic tech
+T=$P/tech_patched
+cp -r "$KIT/libs.tech/magic" "$T"
+sed -i 's/^\(\s*\)pbc,\*m1\(\s\+\)pbc,\*m1$/&\n\1gec,*m1\2gec,*m1/' "$T/ihp-sg13g2.tech"
+sed -i '/device msubcircuit npn13g2[lv]\? /s/error w1=we l1=le/error w1=le l1=we/' "$T/ihp-sg13g2-extract.tech"
+nd=$(diff -r "$KIT/libs.tech/magic" "$T" | grep -c '^[<>]')
+[[ $nd == 7 ]] || die "PEX $CELL: FAIL, the Magic tech patch did not apply as expected ($nd diff lines, want 7: 1 added, 3 changed)"
+RCP=$T/ihp-sg13g2.magicrc
+
+# -- extraction
+PINS=$(sed -n "s/^\.subckt $CELL //p" "$SCH")
+cat > "$P/ext_c.tcl" <<TCL
+addpath $LD
+load $CELL
+select top cell
+extract style ngspice()
+extract path extfiles_c
+extract do capacitance
+extract do coupling
+extract do resistance off
+extract all
+ext2spice lvs
+ext2spice format ngspice
+ext2spice scale off
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -p extfiles_c -o $CELL.pex_c.spice
+quit -noprompt
+TCL
+cat > "$P/ext_rc.tcl" <<TCL
+addpath $LD
+load $CELL
+flatten ${CELL}_flat
+load ${CELL}_flat
+select top cell
+extract style ngspice()
+extract path extfiles_rc
+extract do capacitance
+extract do coupling
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim -p extfiles_rc
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice format ngspice
+ext2spice scale off
+ext2spice extresist on
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice subcircuit top on
+ext2spice -p extfiles_rc -o $CELL.pex_rc.spice
+quit -noprompt
+TCL
+mkdir -p "$P/extfiles_c" "$P/extfiles_rc"
+(cd "$P" && magic -dnull -noconsole -rcfile "$RCP" ext_c.tcl </dev/null > ext_c.log 2>&1)
+tc=$(elapsed "$t0")
+t1=$(now)
+(cd "$P" && timeout -s KILL "${IVTRAK_PEX_RC_TIMEOUT:-600}" magic -dnull -noconsole -rcfile "$RCP" ext_rc.tcl </dev/null > ext_rc.log 2>&1)
+trc=$(elapsed "$t1")
+
+# -- subckt name and pin order as the schematic (the RC copy is named <cell>_flat)
+fix() {  # file -> 0 if the .subckt line carries exactly the schematic pins in order
+    local f=$1
+    [[ -s $f ]] || return 1
+    sed -i -e "s/^\.subckt ${CELL}_flat /.subckt $CELL /I" -e "s/^\.ends ${CELL}_flat/.ends $CELL/I" "$f"
+    local got; got=$(awk -v c="$CELL" 'tolower($1)==".subckt" && $2==c {s=1; sub(/^[^ ]+ [^ ]+ /,""); l=$0; next}
+        s && /^\+/ {sub(/^\+ */,""); l=l" "$0; next} s {print l; exit}' "$f")
+    [[ $(echo $got) == "$(echo $PINS)" ]] || { echo "pin order of $f: '$got' != '$PINS'" >&2; return 1; }
+}
+okc=no; okrc=no
+fix "$P/$CELL.pex_c.spice" && okc=yes
+fix "$P/$CELL.pex_rc.spice" && okrc=yes
+[[ $okc == yes ]] || die "PEX $CELL: FAIL, C extraction: $(grep -m1 -iE 'error|pin order' "$P/ext_c.log")"
+ncap() { grep -c '^C' "$1"; }
+nres() { grep -c '^R' "$1"; }
+echo "C  netlist: $(ncap "$P/$CELL.pex_c.spice") caps, $(grep -c '^X' "$P/$CELL.pex_c.spice") devices ($tc s)"
+[[ $okrc == yes ]] && echo "RC netlist: $(ncap "$P/$CELL.pex_rc.spice") caps, $(nres "$P/$CELL.pex_rc.spice") resistors, $(grep -c '^X' "$P/$CELL.pex_rc.spice") devices ($trc s)"
+
+# -- .op check with the kit models: schematic, C and RC netlists in one deck each
+"$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_c.spice" > "$P/op_c.txt" 2>&1; opc=$?
+oprc=1
+[[ $okrc == yes ]] && { "$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_rc.spice" > "$P/op_rc.txt" 2>&1; oprc=$?; }
+tail -2 "$P/op_c.txt"; [[ $okrc == yes ]] && tail -2 "$P/op_rc.txt"
+if (( oprc == 0 )); then
+    cp "$P/$CELL.pex_rc.spice" "$P/$CELL.pex.spice"; kind=RC
+elif (( opc == 0 )); then
+    cp "$P/$CELL.pex_c.spice" "$P/$CELL.pex.spice"; kind="C (the RC netlist did not pass)"
+else
+    die "PEX $CELL: FAIL, no extracted netlist simulates (see $P/op_*.txt)"
+fi
+echo "pex: $(elapsed "$t0") s"
+echo "PEX $CELL: $P/$CELL.pex.spice = $kind, .subckt $CELL $PINS, .op agrees with the schematic"
