@@ -406,14 +406,14 @@ namespace eval layout {
         if {$fault eq "missize"} { set wfs [expr {round($wfs * 1.25 / 0.05) * 0.05}] }  ;# planted: switch 25 % wider
         set gs [mos_geom nmos $wfs [dict get $ms l_um] [dict get $ms ng]]
         set gdm [mos_geom nmos [wf $mdd] [dict get $mdd l_um] [dict get $mdd ng]]
-        lassign [bars [expr {min($wfs, [wf $mdd])}]] yo_s hb_s
+        lassign [bars $wfs] yo_s hb_s
         set x_dm [expr {$x_left - 1.2 - [dict get $gdm hw]}]
         set x_s [expr {$x_dm - [dict get $gdm hw] - $gap - [dict get $gs hw]}]
         dict set fp wfs $wfs; dict set fp yo_s $yo_s; dict set fp hb_s $hb_s
         dict set fp x_dm $x_dm; dict set fp x_s $x_s
         # y_mid - y_sw: switch bottom, gate pads, the two clock lines
-        set gb [expr {max([dict get $gs gbar], [dict get $gdm gbar])}]
-        set d_swd [expr {$yo_s + $gb + 0.58 + 0.2 + $gap + 0.25}]
+        # (the dummy is centred on the OUTP strap, the switch between its two straps)
+        set d_swd [expr {max($yo_s + [dict get $gs gbar], [dict get $gdm gbar]) + 0.58 + 0.2 + $gap + 0.25}]
         set d_sw [expr {$d_swd + 1.0}]
         set y_mid [expr {$hbt_top + $gap + max($d_sw + 0.25, $Hc/2.0)}]
         dict set fp y_mid $y_mid; dict set fp y_swd [expr {$y_mid - $d_swd}]; dict set fp y_sw [expr {$y_mid - $d_sw}]
@@ -632,7 +632,7 @@ namespace eval layout {
         }
         if {!($fault eq "nodummy" && $side eq "P")} {
             set d [dict get $r MD$side]
-            set g [mos MD$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_dm] $ys]
+            set g [mos MD$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_dm] $y_mid]
             strip_vias $g [strips $g all] $y_mid
             set yp [gate_pad_below $g [dict get $fp x_dm]]
             vwire metal2 [dict get $fp x_dm] [dict get $fp y_swd] $yp 0.4
