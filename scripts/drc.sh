@@ -7,7 +7,7 @@
 # run is retried once, a second failure fails the check.
 #   IVTRAK_MAXCPU (default 4) caps --mp (parallel rule tables); each KLayout process runs
 #   IVTRAK_DRC_THREADS (default 1) threads (run_drc.py --density_thr, which also sets the threads of
-#   the main and maximal decks); IVTRAK_DRC_TIMEOUT (default 900 s) per attempt.
+#   the main and maximal decks); IVTRAK_DRC_TIMEOUT (default 300 s; a clean run takes 25-55 s) per attempt.
 source "$(dirname "$0")/common.sh"
 V=${1:?usage: drc.sh VARIANT [FAULT]}
 F=${2:-none}
@@ -18,7 +18,7 @@ GDS=$L/$CELL.gds
 [[ -s $GDS ]] || die "DRC $CELL: FAIL, no layout $GDS (run scripts/layout.sh $V ${F/none/})"
 S=$(dirname "$L")/signoff/drc
 MP=${IVTRAK_DRC_MP:-$(ncpu)}
-TO=${IVTRAK_DRC_TIMEOUT:-900}
+TO=${IVTRAK_DRC_TIMEOUT:-300}
 t0=$(now)
 for attempt in 1 2; do
     rm -rf "$S"; mkdir -p "$S"

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # layout.sh VARIANT [FAULT] -> build/<v>/layout/th_<v>.gds (or build/<v>/faults/<FAULT>/layout/)
 # Regenerates the Magic script from build/<v>/sizing.dict (tcl/layout.tcl), writes the kit's npn13G2
-# PCell to GDS (scripts/npn_gds.py) and runs Magic in batch with the kit's magicrc.
+# PCell to GDS (scripts/npn_gds.py) and runs Magic in batch with the kit's magicrc. The clean
+# layout is also rendered to build/<v>/th_<v>.png.
 source "$(dirname "$0")/common.sh"
 V=${1:?usage: layout.sh VARIANT [FAULT]}
 F=${2:-none}
@@ -20,4 +21,8 @@ if grep -q "ivtrak layout ERROR" "$D/magic.log" || [[ ! -s $D/$CELL.gds ]]; then
     die "LAYOUT $CELL ($F): FAIL, magic: $(grep -m1 -E 'ivtrak layout ERROR|[Ee]rror' "$D/magic.log")"
 fi
 size=$(sed -n "s/^ivtrak layout: $CELL //p" "$D/magic.log")
+if [[ $F == none ]]; then   # a picture of the clean layout: build/<v>/th_<v>.png
+    klayout -zz -rd gds="$D/$CELL.gds" -rd png="$B/$CELL.png" -rd width=1600 \
+        -r "$IVTRAK_ROOT/scripts/render.py" > "$D/render.log" 2>&1 || echo "layout.sh: no PNG (see $D/render.log)"
+fi
 echo "LAYOUT $CELL ($F): $D/$CELL.gds, $size, $(elapsed "$t0") s"
