@@ -42,7 +42,7 @@ run_fault() {
     case $c in
         lvs)
             if (( rc != 0 )) && grep -q "Comparison mode: FAIL" "$d/signoff/lvs/run_lvs.log" 2>/dev/null; then
-                res=yes; ev=$(grep -m1 -E "PROBLEM   |FINGERS .*schematic" "$d/check.out" || grep -m1 PROBLEM "$d/check.out" || echo "$ev")
+                res=yes; ev=$(grep -m1 "PROBLEM   device" "$d/check.out" || grep -m1 -E "PROBLEM   |FINGERS .*schematic" "$d/check.out" || echo "$ev")
             fi ;;
         drc)
             local n; n=$(sed -n 's/^TOTAL //p' "$d/signoff/drc/summary.txt" 2>/dev/null)
@@ -62,11 +62,17 @@ FAULTS=$(tclsh <(echo "source $IVTRAK_ROOT/tcl/layout.tcl; puts [lrange \$layout
 
 # the clean layout first
 clean_ok=yes
-"$SD/layout.sh" "$V" > "$OUT/clean_layout.out" 2>&1 || clean_ok="no (layout: $(tail -1 "$OUT/clean_layout.out"))"
+# (reused when it is newer than the sized dict and the generator, so that a DRC report made just
+# before by scripts/drc.sh stays valid)
+GDS=$B/layout/$CELL.gds
+if [[ -s $GDS && $GDS -nt $B/sizing.dict && $GDS -nt $IVTRAK_ROOT/tcl/layout.tcl ]]; then
+    echo "reusing $GDS" > "$OUT/clean_layout.out"
+else
+    "$SD/layout.sh" "$V" > "$OUT/clean_layout.out" 2>&1 || clean_ok="no (layout: $(tail -1 "$OUT/clean_layout.out"))"
+fi
 if [[ $clean_ok == yes ]]; then
     "$SD/lvs.sh" "$V" > "$OUT/clean_lvs.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_lvs.out"))"
     "$SD/guardring.sh" "$V" > "$OUT/clean_guardring.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_guardring.out"))"
-    GDS=$B/layout/$CELL.gds
     SUM=$B/signoff/drc/summary.txt
     if [[ -f $SUM && $SUM -nt $GDS ]] && cmp -s <(sed -n 's/^TOTAL //p' "$SUM") <(echo 0); then
         drcline="DRC $CELL: 0 violations (report of $(date -r "$SUM" +%H:%M:%S), newer than the GDS)"

@@ -14,7 +14,10 @@ mkdir -p "$D"
 rm -f "$D"/*.mag "$D"/*.gds "$D"/*.ext
 tclsh "$IVTRAK_ROOT/scripts/layout_gen.tcl" "$B/sizing.dict" "$D" "$F" > "$D/layout_gen.log" 2>&1 \
     || die "LAYOUT $CELL ($F): FAIL, generator: $(tail -1 "$D/layout_gen.log")"
-(cd "$D" && klayout -zz -rd expect=npn.expect -r "$IVTRAK_ROOT/scripts/npn_gds.py") > "$D/npn_gds.log" 2>&1 \
+# the kit's PCell library writes preprocessed modules to $TMPDIR/<module>_pre.py and deletes them:
+# parallel runs sharing /tmp race (FileNotFoundError), so each run gets its own TMPDIR
+mkdir -p "$D/tmp"
+(cd "$D" && TMPDIR="$D/tmp" klayout -zz -rd expect=npn.expect -r "$IVTRAK_ROOT/scripts/npn_gds.py") > "$D/npn_gds.log" 2>&1 \
     || die "LAYOUT $CELL ($F): FAIL, npn PCell: $(grep -m1 -A3 ERROR "$D/npn_gds.log" | tr '\n' ' ')"
 (cd "$D" && magic -dnull -noconsole -rcfile "$MAGICRC" "$CELL.tcl" </dev/null) > "$D/magic.log" 2>&1
 if grep -q "ivtrak layout ERROR" "$D/magic.log" || [[ ! -s $D/$CELL.gds ]]; then
