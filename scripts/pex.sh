@@ -101,6 +101,22 @@ okc=no; okrc=no
 fix "$P/$CELL.pex_c.spice" && okc=yes
 fix "$P/$CELL.pex_rc.spice" && okrc=yes
 [[ $okc == yes ]] || die "PEX $CELL: FAIL, C extraction: $(grep -m1 -iE 'error|pin order' "$P/ext_c.log")"
+# the schematic's internal nets (labelled in the layout) must exist as nodes: the benches probe them
+INTERNAL=$(awk -v pins="$PINS" 'BEGIN { n = split(pins, a, " "); for (i = 1; i <= n; i++) p[a[i]] = 1 }
+    /^X/ { for (i = 2; i <= NF; i++) { if ($i ~ /=/) break; if (!($i in p) && $i != "0") s[$i] = 1 } }
+    END { for (k in s) print k }' "$SCH" | grep -v -E '^(sg13_|npn13|cap_)' | sort | tr '\n' ' ')
+# (extresist may split a net into <net>.t0, <net>.n1 ... without a node of the plain name: then a
+# 1 mOhm probe resistor to its first piece gives the benches a node to read)
+for f in "$P/$CELL.pex_c.spice" "$P/$CELL.pex_rc.spice"; do
+    [[ -s $f ]] || continue
+    for n in $INTERNAL; do
+        grep -q -E "(^| )$n( |$)" "$f" && continue
+        piece=$(grep -o -m1 -E "(^| )$n\.[a-z][0-9]+( |$)" "$f" | head -1 | tr -d ' ')
+        [[ -n $piece ]] || die "PEX $CELL: FAIL, internal net $n of the schematic is not a node of $(basename "$f") (unlabelled in the layout?)"
+        sed -i "/^\.ends/I i * probe node $n for the benches (the net is split by extresist)\nRprobe_$n $n $piece 0.001" "$f"
+    done
+done
+echo "internal nets present: $INTERNAL"
 ncap() { grep -c '^C' "$1"; }
 nres() { grep -c '^R' "$1"; }
 echo "C  netlist: $(ncap "$P/$CELL.pex_c.spice") caps, $(grep -c '^X' "$P/$CELL.pex_c.spice") devices ($tc s)"

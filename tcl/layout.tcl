@@ -136,6 +136,14 @@ namespace eval layout {
         dict set ports $name [list $layer [X $cx] $cy]
     }
 
+    # internal net name (a plain label, not a port): the extracted netlists then carry the
+    # schematic's node names (EP, EN, SW, SWD, CKB1, CKD1), which the benches probe
+    proc netlabel {name layer cx cy} {
+        set x [X $cx]
+        emit "box values [f [expr {$x - 0.1}]] [f [expr {$cy - 0.1}]] [f [expr {$x + 0.1}]] [f [expr {$cy + 0.1}]]"
+        emit "label $name c $layer"
+    }
+
     # ---- device geometry models ---------------------------------------------------------------
     # MOS drawn by the gencell: per-finger width wf, length l, nf fingers. Coordinates relative to
     # the device centre. Strip i (0..nf) is a source/drain column.
@@ -541,6 +549,7 @@ namespace eval layout {
         }
         vwire metal4 $x [lindex $ys 0] [lindex $ys end] 0.8
         foreach y $ys { via 3 $x $y }
+        netlabel E$side metal4 $x [expr {([lindex $ys end-1] + [lindex $ys end]) / 2.0}]
     }
 
     proc draw_drivers {r fp} {
@@ -590,6 +599,7 @@ namespace eval layout {
             set xi [lindex $pads 1]
             via 2 $xo $yo
             hwire metal3 [expr {$xo - 0.2}] [expr {$xi + 0.2}] $yo 0.4
+            netlabel [expr {$chain eq "I" ? "CKB1" : "CKD1"}] metal3 [expr {($xo + $xi) / 2.0}] $yo
             vwire metal3 $xi $yo $y_l 0.4
             via 2 $xi $y_l
             # clock input: Metal4 down to the block's bottom edge
@@ -709,6 +719,8 @@ namespace eval layout {
         set xs [expr {abs([dict get $fp x_s])}]; set xdm [expr {abs([dict get $fp x_dm])}]
         hwire metal3 [expr {-$xs - 0.2}] [expr {$xs + 0.2}] [dict get $fp y_sw] 0.5
         hwire metal3 [expr {-$xdm - 0.2}] [expr {$xdm + 0.2}] [dict get $fp y_swd] 0.5
+        netlabel SW metal3 0 [dict get $fp y_sw]
+        netlabel SWD metal3 0 [dict get $fp y_swd]
     }
 
     proc draw_outer {fp} {
