@@ -60,12 +60,32 @@ namespace eval netlist {
 
     proc um {v} { return "[format %g $v]u" }
 
+    # Source/drain diffusion of the kit's MOS generator (as Magic extracts it): ng+1 strips, source
+    # on the even ones; an outer strip is 0.34 um long, an inner (shared) one 0.38 um. Written on the
+    # schematic's ngspice lines so that the junction capacitances of the hold and emitter nodes are
+    # in the schematic benches too (the extracted netlist has them from the layout).
+    proc diffusion {d} {
+        set ng [dict get $d ng]
+        set wf [expr {[dict get $d w_um] / $ng}]
+        set a {0.0 0.0}; set pp {0.0 0.0}
+        for {set k 0} {$k <= $ng} {incr k} {
+            set outer [expr {$k == 0 || $k == $ng}]
+            set len [expr {$outer ? 0.34 : 0.38}]
+            set per [expr {$outer ? 2*($wf + $len) : $wf + $len}]
+            set i [expr {$k % 2}]
+            lset a $i [expr {[lindex $a $i] + $wf * $len}]
+            lset pp $i [expr {[lindex $pp $i] + $per}]
+        }
+        lassign $a as ad; lassign $pp ps pd
+        return [format "as=%.4gp ad=%.4gp ps=%.4gu pd=%.4gu" $as $ad $ps $pd]
+    }
+
     # ngspice line (subckt instances of the kit's models)
     proc spice_line {d} {
         set n [dict get $d name]
         switch [dict get $d kind] {
-            nmos { return "X$n [dict get $d nodes] sg13_lv_nmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1" }
-            pmos { return "X$n [dict get $d nodes] sg13_lv_pmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1" }
+            nmos { return "X$n [dict get $d nodes] sg13_lv_nmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1 [diffusion $d]" }
+            pmos { return "X$n [dict get $d nodes] sg13_lv_pmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1 [diffusion $d]" }
             npn  { return "X$n [dict get $d nodes] npn13G2 Nx=[dict get $d nx]" }
             cap  { return "X$n [dict get $d nodes] cap_cmim w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] m=1" }
         }

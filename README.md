@@ -1,0 +1,107 @@
+# ivtrak
+
+A Tcl generator for a family of differential track-and-hold (T/H) front ends on IHP SG13G2:
+one parameter set in, everything out. From a plain Tcl dict (`variants/<name>.tcl`) it sizes the
+block from the lecture's equations (`../shared/refs`, "Sample/Holds ..."), prints the hand-computed
+hold step, and writes the SPICE and CDL netlists, the ngspice benches (three corners, schematic and
+extracted) and the Magic Tcl layout; the flow then signs the layout off (KLayout DRC full deck,
+KLayout LVS with device sizes, guard-ring check), extracts it, runs the benches again and holds
+every measured figure against the specification table.
+
+## Two commands
+
+On a machine of the `chip` kind (tools and the kit are installed; nothing is downloaded):
+
+```sh
+make            # main job, default variant fast200_nmos: generate, simulate, lay out, sign off,
+                # extract, simulate again, write datasheets/fast200_nmos.md
+make test       # the tests CI runs (.ci/run calls this): unit tests, the whole flow, planted faults
+```
+
+`PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
+kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `klayout` module.
+
+## Stages (Makefile targets; each writes files the next reads, all under `build/<variant>/`)
+
+| target | does | writes |
+|---|---|---|
+| `netlist` | `tclsh tcl/ivtrak.tcl gen V`: size, print the hand hold step, write everything generated | `sizing.txt`, `sizing.dict`, `netlist/th_V.{spice,cdl}`, `benches/{sch,pex}/*.sp`, `layout/th_V.tcl` |
+| `sim` | all schematic decks, one ngspice thread each, `nproc` in parallel (`scripts/sim.sh V sch`) | `results/sch/*.txt` |
+| `layout` | Magic builds the block (`scripts/layout.sh`) | `layout/th_V.gds`, `th_V.png` |
+| `drc` | kit `run_drc.py`, full + maximal deck, no density (a block, not a finished tile) | `signoff/drc/` |
+| `lvs` | kit `run_lvs.py --run_mode=deep` against the generated CDL (W, L, ng, Nx, cap w/l) | `signoff/lvs/` |
+| `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
+| `pex` | Magic extraction (RC on a flattened copy, C with coupling) | `pex/th_V.pex.spice` |
+| `postsim` | the same decks on the extracted netlist (`scripts/sim.sh V pex`) | `results/pex/*.txt` |
+| `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list checked | `datasheets/V.md` |
+
+Other targets: `make faults` (planted layout faults), `make unit`, `make kitfit` (re-runs the decks
+whose results are the device constants in `tcl/kit.tcl`), `make clean`.
+
+## Source map
+
+- `variants/*.tcl` parameter sets (plain dicts, every number with its unit in the key).
+- `tcl/` one namespace per stage: `params` (load, ranges), `kit` (known kits, `nokit:`, constants,
+  corners), `sizing` (lecture equations), `limits` (device limits, HBT breakdown), `netlist`
+  (the one device list behind SPICE, CDL and layout), `bench`, `layout`, `spec`; `ivtrak.tcl` is
+  the command.
+- `scripts/` tool drivers (bash, Magic Tcl, KLayout Python); `docs/layout-signoff.md` describes them
+  and the kit bugs they work around.
+- `spec/spec.tsv` the specification table (data), `spec/unmet.tsv` the unmet list.
+- `tests/` unit tests (`unit.tcl`), the test runner (`run.sh`), `tests/cases/` parameter sets the
+  project wrote to be refused; `tests/fixtures/` is for files taken from elsewhere (none yet).
+- `kitfit/` the characterisation decks behind `tcl/kit.tcl`.
+
+## The circuit (variant `fast200_nmos`, first small form of the 200 MS/s front end)
+
+Per side: 8 separate npn13G2 (Nx=1) emitter followers in parallel (the kit draws HBT mismatch
+once per instance, so N instances average it: sigma ~ 3.7 mV/sqrt(N)), an sg13_lv_nmos mirror tail,
+an sg13_lv_nmos sampling switch, a half-width dummy switch (W2 = W1/2, D = S = hold node, half the
+fingers) on the delayed complementary clock, and two cap_cmim hold-capacitor units placed
+common-centroid with the other side's (P N / N P). Shared: the mirror reference (pin IBIAS, fed by
+the bias current), two-inverter CMOS drivers for CK -> switch gates and CKDB -> dummy gates, mirror
+end dummies, a p+ guard ring around the block and one around every HBT. Pins:
+`INP INN OUTP OUTN CK CKDB IBIAS VDD VSS`; the hold nodes are the outputs.
+
+**Supply 1.4 V +- 5 % (hand analysis).** (1) HBT breakdown: the collector sits on VDD, so VCE <= VDD
+even with the emitter at ground: 1.47 V < BVCEO 1.6 V in every corner and over every transient,
+by construction. (2) lv MOS limits: VDS <= 1.5 V (model header), VGS <= 1.65 V (process spec):
+1.47 V holds both. (3) Switch drive: 1.4 V instead of 1.2 V lowers Ron at the highest emitter level
+(the recipe measured 10-15 dB of SFDR for the same step). (4) EF headroom: the base never rises above
+the collector (VBC <= 0 at VDD - 5 %, checked by `limits::hbt`).
+
+**Sizing in code (`tcl/sizing.tcl`)**, each step citing the lecture: C_H from kT/C for 10 bits on a
+0.4 Vpp differential span; the tail from the slew of C_H in 10 % of the track time; W1 from the
+settling budget tau = (Ron + 1/gm) C_H with 0.1 % in the track time and a margin of 1.5, Ron at the
+highest emitter and lowest supply (square-law fit to the kit's Ron, `kitfit/ron.sp`); dummy W2 = W1/2;
+the hold step from "MOS Sample-and-Holds Basics" (charge injection -Cox W L Veff / 2C_H, clock
+feedthrough -Cox W Lov VDD / C_H) and the lecture's "less than about 1/5" for the dummy; the driver
+from the gate fall time (a design choice, see the comment in `sizing::driver`). The generator prints
+all of it before any bench runs (`make netlist`).
+
+A parameter set that breaks a limit is refused before anything is written, with the device and the
+limit named: HBT VCE/VCB/VBC, MOS VDS/VGS, W/L/cap/Nx outside the kit's generator ranges. An unknown
+kit, or one missing under `$PDK_ROOT`, stops with `nokit: ...`.
+
+## Specification, datasheet, unmet list
+
+`spec/spec.tsv` holds every row of the brief (six binding, three stretch) plus the HBT VCE row and
+a single-ended hold-step stretch row; the brief's figure stands beside each limit (a limit may move
+once, by a factor of 2 / 6 dB at most, with a written reason; `spec::check_revisions` refuses more).
+`make datasheet` holds each figure at tt, ss_hot and ff_cold, schematic and post-layout, writes
+`datasheets/<variant>.md` (limit, brief, predicted, each corner, worst margin, pass/fail) and fails
+when a binding row fails or is unmeasured and is not on the unmet list, or when a row on the list
+now passes. The unmet list is `spec/unmet.tsv`; CI prints it. Once `spec/released` exists the list
+must be empty and any miss fails.
+
+Planted faults caught in CI: dummy switch removed, one hold-cap unit halved, switch mis-sized in the
+layout, a net shorted, a net opened (all LVS), a metal spacing cut (DRC), a guard-ring gap (guard-ring
+check), and the switch mis-sized in the schematic (the spec check: settling fails).
+
+## Packages
+
+Everything used is already on the machine (Magic, KLayout with `$PYTHON_EXE`, ngspice 45, Tcl 8.6,
+the IHP SG13G2 kit under `$PDK_ROOT`); the project installs nothing. The brief mentions xschem "where
+it helps": the netlists are generated as SPICE/CDL directly from the device list, so no xschem
+schematic is used. Netgen is not used for sign-off: it does not match the kit's HBT class here
+(see `docs/layout-signoff.md`); KLayout LVS is the sign-off.
