@@ -80,25 +80,23 @@ namespace eval netlist {
         return [format "as=%.4gp ad=%.4gp ps=%.4gu pd=%.4gu" $as $ad $ps $pd]
     }
 
-    # ngspice line (subckt instances of the kit's models)
-    proc spice_line {d} {
-        set n [dict get $d name]
+    # One instance line. style spice: ngspice subckt instances of the kit's models (X prefix, S/D
+    # diffusion geometry); style cdl: KLayout LVS (element letters M/Q/C as xschem's lvs_format;
+    # every device name already starts with its letter).
+    proc line {d style} {
+        set n [expr {$style eq "spice" ? "X" : ""}][dict get $d name]
+        set head "$n [dict get $d nodes]"
         switch [dict get $d kind] {
-            nmos { return "X$n [dict get $d nodes] sg13_lv_nmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1 [diffusion $d]" }
-            pmos { return "X$n [dict get $d nodes] sg13_lv_pmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1 [diffusion $d]" }
-            npn  { return "X$n [dict get $d nodes] npn13G2 Nx=[dict get $d nx]" }
-            cap  { return "X$n [dict get $d nodes] cap_cmim w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] m=1" }
-        }
-    }
-
-    # CDL line for KLayout LVS (element letters M/Q/C, as xschem's lvs_format)
-    proc cdl_line {d} {
-        set n [dict get $d name]
-        switch [dict get $d kind] {
-            nmos { return "$n [dict get $d nodes] sg13_lv_nmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1" }
-            pmos { return "$n [dict get $d nodes] sg13_lv_pmos w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1" }
-            npn  { return "$n [dict get $d nodes] npn13G2 le=900n we=70n Nx=[dict get $d nx] m=1" }
-            cap  { return "$n [dict get $d nodes] cap_cmim w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] m=1" }
+            nmos - pmos {
+                set t "$head sg13_lv_[dict get $d kind] w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] ng=[dict get $d ng] m=1"
+                if {$style eq "spice"} { append t " [diffusion $d]" }
+                return $t
+            }
+            npn {
+                if {$style eq "spice"} { return "$head npn13G2 Nx=[dict get $d nx]" }
+                return "$head npn13G2 le=900n we=70n Nx=[dict get $d nx] m=1"
+            }
+            cap { return "$head cap_cmim w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] m=1" }
         }
     }
 
@@ -108,7 +106,7 @@ namespace eval netlist {
         set out "* $cell: ivtrak [dict get $p name], generated; do not edit\n"
         append out ".subckt $cell $pins\n"
         foreach d [devices $p] {
-            append out "[${style}_line $d]\n"
+            append out "[line $d $style]\n"
         }
         append out ".ends $cell\n"
         return $out
