@@ -179,10 +179,13 @@ namespace eval sizing {
 
     # Switch drivers: the last inverter's nmos discharges the gates of both switches and (through the
     # other driver) both dummies; its width sets the gate fall time t = C_gate V_DD / (I_dsat W).
-    # The fall time is a design choice (sw_gate_edge_s): a sweep of the driver (0.3/0.5/0.7/1/2 um)
-    # showed the differential hold-step change over the input range shrinking with slower edges
-    # at this switch/EF impedance ratio (the channel-charge split, lecture "A track and hold with a
-    # dummy switch"), while the sampling instant moves with the signal for slow edges.
+    # The fall time is a design choice (sw_gate_edge_s). The lecture ("A track and hold with a dummy
+    # switch") asks for a fast clock waveform: with slow edges the channel charge leaves through the
+    # low-impedance emitter side while the half-width dummy still takes its whole charge from C_H,
+    # so the cancellation, and the hold-step change over the input range, depend on the edge, which
+    # the extracted SW line (wire C, R) slows. Measured differential change, worst of tt/ss_hot/
+    # ff_cold, sch/pex (fast200_nmos at vin_cm 1.10 V, settle_margin 1.5): 300 ps 366/924 uV,
+    # 160 ps 170/657, 80 ps 340/496, 60 ps 396/225, 45 ps 454/114, 30 ps 512/216 uV.
     proc driver {p} {
         set cg_f [expr {2.0 * [dict get $p sw_w_um] * ([kc $p cox_f_per_um2] * [dict get $p sw_l_um] + 2*[kc $p cov_f_per_um])}]
         set wn2 [expr {$cg_f * [dict get $p vdd_v] / ([kc $p nmos_idsat_a_per_um] * [dict get $p sw_gate_edge_s])}]

@@ -95,6 +95,8 @@ namespace eval spec {
         if {[llength $st]} { dict set f settle_s [lindex $st 0] }
         set vce [concat [values $res hold_${c}_l* vce_max_v] [values $res settle_$c vce_max_v]]
         if {[llength $vce]} { dict set f vce_max_v [lmax $vce] }
+        set vcb [concat [values $res hold_${c}_l* vcb_max_v] [values $res settle_$c vcb_max_v]]
+        if {[llength $vcb]} { dict set f vcb_max_v [lmax $vcb] }
         foreach {key deck} {feedthrough_db feedthrough jitter_s jitter sfdr_db sfdr offset_sigma_v mc} {
             set v [values $res ${deck}_$c $key]
             if {[llength $v]} { dict set f $key [lindex $v 0] }
@@ -127,6 +129,7 @@ namespace eval spec {
                  idd_a idd_pred_a offset_sigma_v offset_sigma_pred_v hold_step_se_v hs_se_pred_v}
         if {[dict exists $map $figure]} { return [dict get $sized [dict get $map $figure]] }
         if {$figure eq "vce_max_v"} { return [expr {[dict get $sized vdd_max_v] - [dict get $sized ve_min_v]}] }
+        if {$figure eq "vcb_max_v"} { return [expr {[dict get $sized vdd_max_v] - [dict get $sized vin_min_v]}] }
         return ""
     }
 

@@ -11,12 +11,12 @@ export PDK=ihp-sg13g2
 variant=${VARIANT:-fast200_nmos}
 mkdir -p build
 times=build/times.txt; : > "$times"
-fail=0
+fail=0; npass=0; nfail=0
 stage() {  # stage NAME command...
   local name=$1; shift
   local t0=$(date +%s)
   echo "=== $name"
-  if "$@"; then s=ok; else s=FAILED; fail=1; fi
+  if "$@"; then s=ok; npass=$((npass + 1)); else s=FAILED; fail=1; nfail=$((nfail + 1)); fi
   echo "$name $(( $(date +%s) - t0 )) s $s" | tee -a "$times"
 }
 stage unit        tclsh tests/unit.tcl
@@ -33,4 +33,5 @@ stage faults      scripts/faults.sh $variant
 stage spec_fault  scripts/spec_fault.sh $variant
 echo "=== stage times"; cat "$times"
 [ $fail = 0 ] && echo "TESTS PASSED" || echo "TESTS FAILED"
+echo "$npass passed, $nfail failed" | tee build/test_summary.txt
 exit $fail

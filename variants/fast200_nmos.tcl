@@ -2,6 +2,16 @@
 # Plain Tcl dict. Every number carries its unit in the key name. Read by tcl/params.tcl.
 # Values that are inputs of the hand sizing (tcl/sizing.tcl) are design choices; the device sizes
 # themselves (switch W, hold cap, tail current, mirror units) are computed, not written here.
+# Choices measured on the whole flow (schematic and extracted, tt/ss_hot/ff_cold), 2026-12-16:
+#  - sw_gate_edge_s 45 ps: the lecture's "fast clock waveform for good cancellation" (dummy switch).
+#    At 160 ps the extracted layout (SW line load slows the real edge) gave a hold-step change of
+#    657 uV at ff_cold; at 30-60 ps the change no longer depends much on the edge (sch 400-460 uV,
+#    pex 50-230 uV), 45 ps being the best of both.
+#  - vin_cm_v 1.05 V: 50 mV more switch overdrive at the top of the range (ss_hot sets Ron);
+#    lowest emitter 0.10 V (hand, -40 C typ VBE): the tail mirror measured within 1.5 % of its
+#    current at ff_cold -FS.
+#  - settle_margin 1.8: the hand Ron is a tt fit; at ss_hot the extracted settling measured 2.37 ns
+#    of 2.5 ns with 1.5, 2.02 ns with 1.8.
 dict create \
     name              fast200_nmos \
     kit               ihp-sg13g2 \
@@ -10,14 +20,14 @@ dict create \
     fclk_hz           200e6 \
     vdd_v             1.4 \
     vdd_tol_frac      0.05 \
-    vin_cm_v          1.10 \
+    vin_cm_v          1.05 \
     vin_fs_diff_pp_v  0.40 \
     noise_bits        10 \
     settle_frac       0.001 \
     nonoverlap_s      120e-12 \
     dummy_delay_s     80e-12 \
     slew_frac_of_track 0.10 \
-    settle_margin     1.5 \
+    settle_margin     1.8 \
     ef_n_per_side     8 \
     ef_nx             1 \
     ibias_a           100e-6 \
@@ -26,7 +36,7 @@ dict create \
     mirror_vov_v      0.15 \
     sw_l_um           0.13 \
     sw_finger_max_um  3.0 \
-    sw_gate_edge_s    160e-12 \
+    sw_gate_edge_s    45e-12 \
     drv_l_um          0.13 \
     jitter_noise_v_rms 1e-3 \
     ch_units_per_side 2

@@ -72,11 +72,12 @@ the collector (VBC <= 0 at VDD - 5 %, checked by `limits::hbt`).
 
 **Sizing in code (`tcl/sizing.tcl`)**, each step citing the lecture: C_H from kT/C for 10 bits on a
 0.4 Vpp differential span; the tail from the slew of C_H in 10 % of the track time; W1 from the
-settling budget tau = (Ron + 1/gm) C_H with 0.1 % in the track time and a margin of 1.5, Ron at the
+settling budget tau = (Ron + 1/gm) C_H with 0.1 % in the track time and a margin of 1.8, Ron at the
 highest emitter and lowest supply (square-law fit to the kit's Ron, `kitfit/ron.sp`); dummy W2 = W1/2;
 the hold step from "MOS Sample-and-Holds Basics" (charge injection -Cox W L Veff / 2C_H, clock
 feedthrough -Cox W Lov VDD / C_H) and the lecture's "less than about 1/5" for the dummy; the driver
-from the gate fall time (a design choice, see the comment in `sizing::driver`). The generator prints
+from a fast gate fall time, 45 ps (the lecture's "fast clock waveform"; the measured sweep is in
+`sizing::driver` and the choices in `variants/fast200_nmos.tcl`). The generator prints
 all of it before any bench runs (`make netlist`).
 
 A parameter set that breaks a limit is refused before anything is written, with the device and the
@@ -85,7 +86,7 @@ kit, or one missing under `$PDK_ROOT`, stops with `nokit: ...`.
 
 ## Specification, datasheet, unmet list
 
-`spec/spec.tsv` holds every row of the brief (six binding, three stretch) plus the HBT VCE row and
+`spec/spec.tsv` holds every row of the brief (six binding, three stretch) plus the HBT VCE and VCB rows and
 a single-ended hold-step stretch row; the brief's figure stands beside each limit (a limit may move
 once, by a factor of 2 / 6 dB at most, with a written reason; `spec::check_revisions` refuses more).
 `make datasheet` holds each figure at tt, ss_hot and ff_cold, schematic and post-layout, writes
