@@ -134,5 +134,6 @@ elif (( opc == 0 )); then
 else
     die "PEX $CELL: FAIL, no extracted netlist simulates (see $P/op_*.txt)"
 fi
+echo "$kind" > "$P/kind.txt"   # read by the datasheet
 echo "pex: $(elapsed "$t0") s"
 echo "PEX $CELL: $P/$CELL.pex.spice = $kind, .subckt $CELL $PINS, .op agrees with the schematic"

@@ -3,6 +3,7 @@
 # results/<mode>/<bench>_<corner>_<case>.txt; spec.tcl reads them. Short forms: a few periods each.
 namespace eval bench {
     variable modes {sch pex}
+    variable clk_edge_s 30e-12   ;# rise/fall time of the logic-level clocks at the block's CK/CKDB pins
 
     proc fmt {v} { return [format %.6g $v] }
 
@@ -54,7 +55,7 @@ abufd p1 p1late dly
 ainvd p1late p1lateb inv0
 adac \[p1 p1lateb\] \[ck ckdb\] dac1
 .model dac1 dac_bridge(out_low=0 out_high=[fmt $vdd] out_undef=[fmt [expr {$vdd/2}]] input_load=1e-15
-+ t_rise=30e-12 t_fall=30e-12)
++ t_rise=[fmt $bench::clk_edge_s] t_fall=[fmt $bench::clk_edge_s])
 "
     }
 
@@ -189,7 +190,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "* bench clock sources: one track phase, then hold (dummy on 80 ps later)\n"
         append t "VCK ck 0 pwl(0 [fmt $vdd] 3n [fmt $vdd] 3.03n 0)\n"
         set td [expr {3e-9 + [dict get $p dummy_delay_s]}]
-        append t "VCKDB ckdb 0 pwl(0 0 [fmt $td] 0 [fmt [expr {$td + 30e-12}]] [fmt $vdd])\n"
+        append t "VCKDB ckdb 0 pwl(0 0 [fmt $td] 0 [fmt [expr {$td + $bench::clk_edge_s}]] [fmt $vdd])\n"
         append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] 6n)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] 6n)\n"
         append t [control_head $res]
         append t "tran 5p 40n 0 10p\n"
@@ -201,8 +202,29 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return $t
     }
 
-    # -- aperture jitter (stretch) from trnoise on the CK input: two identical blocks, one with a
-    # noisy clock; jitter = rms over samples of (difference of held values) / input slope
+    # Transient noise source in trnoise's own form (a Gaussian sample every dt_s, linear between),
+    # written as a PWL from a fixed seed: ngspice 45's trnoise fills its Gaussian pool from a
+    # generator seeded with the process id (wallace.c, initw: srand(getpid())), so neither
+    # 'setseed', '.option seed' nor 'set rndseed' makes it repeat; measured: 9-19 fs from run to
+    # run of one deck. Box-Muller on Tcl's own seeded rand().
+    proc noise_pwl {name np nn sigma_v dt_s tstop_s seed} {
+        expr {srand($seed)}
+        set n [expr {int(ceil($tstop_s / $dt_s)) + 1}]
+        set pts {}
+        for {set i 0} {$i < $n} {incr i} {
+            set u1 [expr {1.0 - rand()}]; set u2 [expr {rand()}]
+            set g [expr {sqrt(-2.0 * log($u1)) * cos(2.0 * 3.14159265358979 * $u2)}]
+            lappend pts "[fmt [expr {$i * $dt_s}]] [fmt [expr {$sigma_v * $g}]]"
+        }
+        set t "$name $np $nn pwl("
+        for {set i 0} {$i < $n} {incr i 8} {
+            append t "\n+ [join [lrange $pts $i [expr {$i + 7}]] { }]"
+        }
+        return "$t)\n"
+    }
+
+    # -- aperture jitter (stretch) from transient noise on the CK input: two identical blocks, one
+    # with a noisy clock; jitter = rms over samples of (difference of held values) / input slope
     proc jitter_deck {p c mode res} {
         set vdd [corner_vdd $p $c]
         set cm [dict get $p vin_cm_v]
@@ -211,16 +233,18 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         # beat-like input: one cycle short of fclk over 16 periods: samples sweep the sine's phase
         set fin [expr {[dict get $p fclk_hz] * 15.0 / 16.0}]
         set nj [dict get $p jitter_noise_v_rms]
-        set t [head_text $p $c $mode "aperture jitter from trnoise"]
+        set n 16
+        set tstop [expr {($n + 3.5) * $tp}]
+        set t [head_text $p $c $mode "aperture jitter from transient noise"]
         append t "XDUT2 inp inn outp2 outn2 ckn ckdb ibias vdd vss [netlist::cell $p]\n"
-        append t "VJ ckn ck trnoise([fmt $nj] 5p 0 0)\n"
+        append t "* transient noise on the clock, [fmt $nj] V rms, a sample every 5 ps (fixed seed 1)\n"
+        append t [noise_pwl VJ ckn ck $nj 5e-12 $tstop 1]
         append t [clocks_text $p $vdd]
         append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
-        set n 16
         append t [control_head $res]
-        append t "tran 2p [fmt [expr {($n + 3.5) * $tp}]] 0 5p\n"
+        append t "tran 2p [fmt $tstop] 0 5p\n"
         append t "let dv = (v(outp2)-v(outn2)) - (v(outp)-v(outn))\n"
-                append t "let acc = 0\nlet cnt = 0\nlet i = 3\n"
+        append t "let acc = 0\nlet cnt = 0\nlet i = 3\n"
         append t "while i < [expr {$n + 3}]\n"
         append t "  meas tran tfi when v(ck)=[fmt [expr {$vdd/2}]] fall=\$&i\n"
         append t "  let th = tfi + 1.5e-9\n"

@@ -26,8 +26,8 @@ proc report {p} {
     lappend lines "  EF: [dict get $p ef_n_per_side] x npn13G2 Nx=[dict get $p ef_nx] per side at [$e [dict get $p ic_per_hbt_a] A]; emitter [format %.3f [dict get $p ve_min_v]]..[format %.3f [dict get $p ve_max_v]] V (typ [format %.3f [dict get $p ve_typ_v]] V)"
     lappend lines "  switch W1 [dict get $p sw_w_um] um L [dict get $p sw_l_um] um (Ron worst [format %.0f [dict get $p ron_worst_ohm]] ohm <= [format %.0f [dict get $p ron_max_ohm]] ohm), dummy W2 = W1/2 = [dict get $p dum_w_um] um"
     lappend lines "  HBT VCE max [format %.3f [expr {[dict get $p vdd_max_v] - [dict get $p ve_min_v]}]] V (limit [kit::get [dict get $p kit] hbt_vce_max_v] V)"
-    lappend lines "  predicted hold step, single-ended: charge injection [$e [dict get $p hs_ci_se_v] V], clock feedthrough [$e [dict get $p hs_cf_se_v] V], no dummy [$e [dict get $p hs_se_nodummy_v] V], with dummy (1/5) [$e [dict get $p hs_se_pred_v] V]"
-    lappend lines "  predicted hold step, differential at +FS: no dummy [$e [dict get $p hs_diff_nodummy_v] V], with dummy (1/5) [$e [dict get $p hs_diff_pred_v] V]; change over range [$e [dict get $p hs_change_pred_v] V]"
+    lappend lines "  predicted hold step, single-ended: charge injection [$e [dict get $p hs_ci_se_v] V], clock feedthrough [$e [dict get $p hs_cf_se_v] V], no dummy [$e [dict get $p hs_se_nodummy_v] V], with dummy |dv| <= 1/5 of that: [$e [dict get $p hs_se_pred_v] V]"
+    lappend lines "  predicted hold step, differential at +FS: no dummy [$e [dict get $p hs_diff_nodummy_v] V], with dummy <= 1/5: [$e [dict get $p hs_diff_pred_v] V]; change over range <= [$e [dict get $p hs_change_pred_v] V]"
     lappend lines "  predicted settling [$e [dict get $p settle_pred_s] s] (tau typ [$e [dict get $p tau_typ_s] s]); offset sigma (HBT) [$e [dict get $p offset_sigma_pred_v] V]; IDD [$e [dict get $p idd_pred_a] A]"
     return [join $lines \n]
 }

@@ -152,7 +152,8 @@ namespace eval sizing {
         dict set p hs_ci_se_v   $dv_mid
         dict set p hs_cf_se_v   $dv_cf
         dict set p hs_se_nodummy_v [expr {$dv_mid + $dv_cf}]
-        dict set p hs_se_pred_v [expr {($dv_mid + $dv_cf) / 5.0}]
+        # the dummy leaves a residual of either sign: the lecture's 1/5 bounds its magnitude
+        dict set p hs_se_pred_v [expr {abs($dv_mid + $dv_cf) / 5.0}]
         # differential at +FS: side P at +span, side N at -span; CF and the common part cancel
         dict set p hs_diff_nodummy_v [expr {$dv_hi - $dv_lo}]
         dict set p hs_diff_pred_v    [expr {($dv_hi - $dv_lo) / 5.0}]

@@ -70,6 +70,12 @@ by construction. (2) lv MOS limits: VDS <= 1.5 V (model header), VGS <= 1.65 V (
 (the recipe measured 10-15 dB of SFDR for the same step). (4) EF headroom: the base never rises above
 the collector (VBC <= 0 at VDD - 5 %, checked by `limits::hbt`).
 
+**Input common mode 1.05 V, +-0.1 V per side.** The switch overdrive is smallest at the top of the
+range in ss_hot (lowest VBE, lowest supply), which sets W1; 1.05 V rather than 1.10 V gives 50 mV of
+it back. The lowest emitter (0.10 V by hand, -40 C) leaves the tail mirror at the edge of
+saturation: measured at ff_cold, the supply current is 1.3 % lower at +-FS (one side at its lowest
+emitter) than at 0 (about 2.5 % of that tail).
+
 **Sizing in code (`tcl/sizing.tcl`)**, each step citing the lecture: C_H from kT/C for 10 bits on a
 0.4 Vpp differential span; the tail from the slew of C_H in 10 % of the track time; W1 from the
 settling budget tau = (Ron + 1/gm) C_H with 0.1 % in the track time and a margin of 1.8, Ron at the
@@ -83,6 +89,19 @@ all of it before any bench runs (`make netlist`).
 A parameter set that breaks a limit is refused before anything is written, with the device and the
 limit named: HBT VCE/VCB/VBC, MOS VDS/VGS, W/L/cap/Nx outside the kit's generator ranges. An unknown
 kit, or one missing under `$PDK_ROOT`, stops with `nokit: ...`.
+
+## Benches (`tcl/bench.tcl`, one deck per bench, corner and level; short forms)
+
+Clock phases are XSPICE digital models (d_osc, cross-coupled d_nor with d_buffer delay lines for the
+non-overlap, a delayed inverted phase for the dummy, dac_bridge to the block's CK/CKDB pins); the
+block's own inverters drive the switch gates. Per corner: `hold_*` (five DC differential levels
+-FS..+FS: hold step per side and differential, droop, supply current, HBT VCE/VCB over the whole
+transient), `settle_*` (full-scale differential step at the start of a track phase, both
+directions), `feedthrough_*` (hold, full-scale sine at 0.45 fclk), `jitter_*` (two blocks, one
+with 1 mV rms transient noise on its CK; the held difference over the input slope). The noise is
+trnoise's form (a Gaussian sample every 5 ps, linear between) written as a PWL from a fixed seed:
+ngspice 45's trnoise seeds its Gaussian pool from the process id (`initw()` in `wallace.c`), so no
+seed option makes it repeat.
 
 ## Specification, datasheet, unmet list
 
