@@ -97,9 +97,19 @@ fix() {  # file -> 0 if the .subckt line carries exactly the schematic pins in o
         s && /^\+/ {sub(/^\+ */,""); l=l" "$0; next} s {print l; exit}' "$f")
     [[ $(echo $got) == "$(echo $PINS)" ]] || { echo "pin order of $f: '$got' != '$PINS'" >&2; return 1; }
 }
+# Magic writes the R and C elements in an order (and with names) that change from run to run, and
+# the element order moves the simulated figures by about 1 uV: write them sorted, renamed in order
+canon() {  # file: header and devices as written, then the sorted R/C elements, then .ends
+    local f=$1
+    { grep -v -E '^[CR]|^\.ends' "$f"
+      grep -E '^[CR]' "$f" | awk '{a = $2; b = $3; if (a > b) { t = a; a = b; b = t }; print substr($1, 1, 1), a, b, $4}' \
+          | LC_ALL=C sort | awk '{k = $1; print k (n[k]++), $2, $3, $4}'
+      grep -E '^\.ends' "$f"
+    } > "$f.canon" && mv "$f.canon" "$f"
+}
 okc=no; okrc=no
-fix "$P/$CELL.pex_c.spice" && okc=yes
-fix "$P/$CELL.pex_rc.spice" && okrc=yes
+fix "$P/$CELL.pex_c.spice" && okc=yes && canon "$P/$CELL.pex_c.spice"
+fix "$P/$CELL.pex_rc.spice" && okrc=yes && canon "$P/$CELL.pex_rc.spice"
 [[ $okc == yes ]] || die "PEX $CELL: FAIL, C extraction: $(grep -m1 -iE 'error|pin order' "$P/ext_c.log")"
 # the schematic's internal nets (labelled in the layout) must exist as nodes: the benches probe them
 INTERNAL=$(awk -v pins="$PINS" 'BEGIN { n = split(pins, a, " "); for (i = 1; i <= n; i++) p[a[i]] = 1 }

@@ -7,17 +7,17 @@ sch = schematic netlist, pex = extracted layout (Magic, RC extraction with coupl
 | row | kind | limit | brief | predicted | sch tt | sch ss_hot | sch ff_cold | pex tt | pex ss_hot | pex ff_cold | worst margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | offset_sigma | binding | <= 2 mV | 2 mV | 1.293 mV | - | - | - | - | - | - | - | not measured (unmet list) |
-| hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 220.1 uV | 167.9 uV | 195.5 uV | 171.2 uV | 197.7 uV | 194 uV | +78 % | pass |
-| hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 440.2 uV | 335.8 uV | 391 uV | 51.2 uV | 112.4 uV | 113.1 uV | +12 % | pass |
+| hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 220.1 uV | 167.9 uV | 195.5 uV | 171.2 uV | 197.7 uV | 192.8 uV | +78 % | pass |
+| hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 440.2 uV | 335.8 uV | 391 uV | 51.1 uV | 112.3 uV | 112.1 uV | +12 % | pass |
 | sfdr | binding | >= 50.0 dB | 50.0 dB | - | - | - | - | - | - | - | - | not measured (unmet list) |
 | settling | binding | <= 2.5 ns (0.5 Tclk) | 2.5 ns | 1.027 ns | 1.004 ns | 1.8 ns | 724.8 ps | 1.147 ns | 2.016 ns | 832.5 ps | +19 % | pass |
 | supply_current | binding | <= 5 mA | 5 mA | 1.221 mA | 1.137 mA | 1.187 mA | 1.102 mA | 1.153 mA | 1.204 mA | 1.119 mA | +76 % | pass |
 | hbt_vce | binding | <= 1.6 V | 1.6 V | 1.366 V | 1.232 V | 1.069 V | 1.362 V | 1.229 V | 1.067 V | 1.359 V | +15 % | pass |
 | hbt_vcb | binding | <= 1.6 V | 1.6 V | 520 mV | 450 mV | 380 mV | 520 mV | 450 mV | 380 mV | 520 mV | +68 % | pass |
-| droop | stretch | <= 80 kV/s | - | - | 66.67 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 13.33 V/s | 533.3 V/s | +99 % | pass (stretch) |
+| droop | stretch | <= 80 kV/s | - | - | 66.67 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 66.67 V/s | 466.7 V/s | +99 % | pass (stretch) |
 | feedthrough | stretch | <= -60.0 dB | - | - | -139.4 dB | -141.2 dB | -137.7 dB | -50.9 dB | -51.7 dB | -50.0 dB | -10.0 dB | FAIL (stretch) |
-| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 16.05 fs | 21.9 fs | 11.27 fs | 22.27 fs | 26.36 fs | 16.27 fs | +97 % | pass (stretch) |
-| hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 917.4 uV | 916.9 uV | 947.8 uV | 90.3 uV | 117.4 uV | 157.6 uV | +5 % | pass (stretch) |
+| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 16.05 fs | 21.9 fs | 11.27 fs | 22.26 fs | 26.36 fs | 16.27 fs | +97 % | pass (stretch) |
+| hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 917.4 uV | 916.9 uV | 947.8 uV | 90.3 uV | 117.4 uV | 157.5 uV | +5 % | pass (stretch) |
 
 Definitions:
 
