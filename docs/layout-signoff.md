@@ -31,3 +31,5 @@ Kit problems worked around (kit left unchanged):
 - The kit's PCell library writes `$TMPDIR/<module>_pre.py` and deletes it: parallel KLayout runs
   sharing /tmp race; `layout.sh` gives each run its own TMPDIR.
 - Magic `extresist` may leave no node of a net's plain name: `pex.sh` adds a 1 mOhm probe resistor.
+- Magic writes the extracted R and C elements in an order (and with names) that changes from run to
+  run, which moved the simulated figures by about 1 uV: `pex.sh` sorts them and renames them in order.
