@@ -26,6 +26,16 @@ layout_dir() {  # variant_dir fault
     if [[ ${2:-none} == none ]]; then echo "$1/layout"; else echo "$1/faults/$2/layout"; fi
 }
 
+# the layout a sign-off check reads: sets B (variant folder), CELL, L (layout folder) and GDS, and
+# stops with "<CHECK> <cell>: FAIL, no layout ..." when the GDS is missing
+signoff_layout() {  # variant fault check
+    B=$(variant_dir "$1") || exit 1
+    CELL=th_$1
+    L=$(layout_dir "$B" "$2")
+    GDS=$L/$CELL.gds
+    [[ -s $GDS ]] || die "$3 $CELL: FAIL, no layout $GDS (run scripts/layout.sh $1 ${2/none/})"
+}
+
 # number of parallel KLayout workers: nproc, at most IVTRAK_MAXCPU (default 4)
 ncpu() {
     local n; n=$(nproc 2>/dev/null || echo 1)

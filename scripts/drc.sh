@@ -11,11 +11,7 @@
 source "$(dirname "$0")/common.sh"
 V=${1:?usage: drc.sh VARIANT [FAULT]}
 F=${2:-none}
-B=$(variant_dir "$V") || exit 1
-CELL=th_$V
-L=$(layout_dir "$B" "$F")
-GDS=$L/$CELL.gds
-[[ -s $GDS ]] || die "DRC $CELL: FAIL, no layout $GDS (run scripts/layout.sh $V ${F/none/})"
+signoff_layout "$V" "$F" DRC
 S=$(dirname "$L")/signoff/drc
 MP=${IVTRAK_DRC_MP:-$(ncpu)}
 TO=${IVTRAK_DRC_TIMEOUT:-300}

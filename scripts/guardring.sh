@@ -4,14 +4,11 @@
 source "$(dirname "$0")/common.sh"
 V=${1:?usage: guardring.sh VARIANT [FAULT]}
 F=${2:-none}
-B=$(variant_dir "$V") || exit 1
-CELL=th_$V
-L=$(layout_dir "$B" "$F")
-[[ -s $L/$CELL.gds ]] || die "GUARD RING $CELL: FAIL, no layout $L/$CELL.gds"
+signoff_layout "$V" "$F" "GUARD RING"
 S=$(dirname "$L")/signoff
 mkdir -p "$S"
 t0=$(now)
-klayout -zz -rd gds="$L/$CELL.gds" -rd top="$CELL" -r "$IVTRAK_ROOT/scripts/guardring.py" > "$S/guardring.txt" 2>&1
+klayout -zz -rd gds="$GDS" -rd top="$CELL" -r "$IVTRAK_ROOT/scripts/guardring.py" > "$S/guardring.txt" 2>&1
 rc=$?
 grep -v "^GUARD RING" "$S/guardring.txt"
 echo "guardring: $(elapsed "$t0") s"

@@ -9,12 +9,8 @@
 source "$(dirname "$0")/common.sh"
 V=${1:?usage: lvs.sh VARIANT [FAULT]}
 F=${2:-none}
-B=$(variant_dir "$V") || exit 1
-CELL=th_$V
-L=$(layout_dir "$B" "$F")
-GDS=$L/$CELL.gds
+signoff_layout "$V" "$F" LVS
 CDL=$B/netlist/$CELL.cdl
-[[ -s $GDS ]] || die "LVS $CELL: FAIL, no layout $GDS"
 [[ -s $CDL ]] || die "LVS $CELL: FAIL, no schematic $CDL"
 S=$(dirname "$L")/signoff/lvs
 rm -rf "$S"; mkdir -p "$S"

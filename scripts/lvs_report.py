@@ -58,6 +58,16 @@ else:
 St = pya.NetlistCrossReference
 names = {St.Match: 'Match', St.MatchWithWarning: 'MatchWithWarning', St.Mismatch: 'Mismatch',
          St.NoMatch: 'NoMatch', St.Skipped: 'Skipped', St.None_: 'None'}
+
+
+def pair_problems(kind, pairs):
+    """net or pin pairs of one circuit pair that do not match"""
+    for pr in pairs:
+        if pr.status() not in (St.Match,):
+            problems.append(f'  {kind} {nm(pr.first())} / {nm(pr.second())}: '
+                            f'{names.get(pr.status(), pr.status())}')
+
+
 npairs = 0
 for cp in xref.each_circuit_pair():
     npairs += 1
@@ -67,11 +77,7 @@ for cp in xref.each_circuit_pair():
     print(f'circuit {label}: {names.get(st, st)}')
     if st != St.Match:
         problems.append(f'circuit {label}: {names.get(st, st)}')
-    for np_ in xref.each_net_pair(cp):
-        if np_.status() not in (St.Match,):
-            x, y = np_.first(), np_.second()
-            problems.append(f'  net {nm(x)} / {nm(y)}: '
-                            f'{names.get(np_.status(), np_.status())}')
+    pair_problems('net', xref.each_net_pair(cp))
     for dp in xref.each_device_pair(cp):
         if dp.status() not in (St.Match,):
             x, y = dp.first(), dp.second()
@@ -83,11 +89,7 @@ for cp in xref.each_circuit_pair():
                               if p.name in ('W', 'L', 'w', 'l', 'A', 'm', 'Nx', 'we', 'le'))
                 return f'{nm(dv)} {nm(dv.device_class())} {ps}'
             problems.append(f'  device {d(x)} / {d(y)}: {names.get(dp.status(), dp.status())}')
-    for pp in xref.each_pin_pair(cp):
-        if pp.status() not in (St.Match,):
-            x, y = pp.first(), pp.second()
-            problems.append(f'  pin {nm(x)} / {nm(y)}: '
-                            f'{names.get(pp.status(), pp.status())}')
+    pair_problems('pin', xref.each_pin_pair(cp))
 if npairs == 0:
     problems.append('no circuit was compared')
 for p in problems:

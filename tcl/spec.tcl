@@ -93,10 +93,11 @@ namespace eval spec {
         }
         set st [values $res settle_$c settle_s]
         if {[llength $st]} { dict set f settle_s [lindex $st 0] }
-        set vce [concat [values $res hold_${c}_l* vce_max_v] [values $res settle_$c vce_max_v]]
-        if {[llength $vce]} { dict set f vce_max_v [lmax $vce] }
-        set vcb [concat [values $res hold_${c}_l* vcb_max_v] [values $res settle_$c vcb_max_v]]
-        if {[llength $vcb]} { dict set f vcb_max_v [lmax $vcb] }
+        # HBT voltages: the largest over every transient of the corner
+        foreach key {vce_max_v vcb_max_v} {
+            set v [concat [values $res hold_${c}_l* $key] [values $res settle_$c $key]]
+            if {[llength $v]} { dict set f $key [lmax $v] }
+        }
         foreach {key deck} {feedthrough_db feedthrough jitter_s jitter sfdr_db sfdr offset_sigma_v mc} {
             set v [values $res ${deck}_$c $key]
             if {[llength $v]} { dict set f $key [lindex $v 0] }
