@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 TCL     := tclsh tcl/ivtrak.tcl
 SRC     := $(wildcard tcl/*.tcl) variants/$(VARIANT).tcl
 
-.PHONY: all netlist sim layout drc lvs guardring pex postsim datasheet faults test unit kitfit clean
+.PHONY: all deps netlist sim layout drc lvs guardring pex postsim datasheet faults mccheck test unit kitfit clean
 all: datasheet
 
 netlist:   $(B)/sizing.dict
@@ -56,11 +56,20 @@ $(S)/postsim: $(S)/pex
 	@touch $@
 
 $(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/postsim spec/spec.tsv spec/unmet.tsv
+	scripts/deps.sh
 	$(TCL) datasheet $(VARIANT)
 	@touch $@
 
 faults: $(S)/layout
 	scripts/faults.sh $(VARIANT)
+
+# Monte Carlo bench checks: mismatch is active (sch and pex), the same seed repeats byte for byte
+mccheck: $(S)/pex
+	tclsh tests/mc_checks.tcl $(VARIANT)
+
+# Debian packages the flow uses that the machine may lack (gnuplot for the datasheet's plots)
+deps:
+	scripts/deps.sh
 
 unit:
 	tclsh tests/unit.tcl

@@ -10,7 +10,7 @@ dir=$build/$variant/benches/$mode
 res=$build/$variant/results/$mode
 export PDK=ihp-sg13g2
 [ -f "$dir/decks.txt" ] || { echo "sim: no decks in $dir (run the netlist stage first)"; exit 1; }
-rm -f "$res"/*.txt; mkdir -p "$res"
+rm -f "$res"/*.txt "$res"/*.wave; mkdir -p "$res"
 jobs=${IVTRAK_JOBS:-$(nproc)}
 cd "$dir"
 list=$(mktemp); trap 'rm -f "$list"' EXIT

@@ -19,13 +19,16 @@ namespace eval bench {
         return [expr {[dict get $p vdd_v] * [dict get [kit::corner $c] vdd_scale]}]
     }
 
-    # .lib lines and temperature of one corner (generated deck text, not .if blocks)
-    proc corner_text {c} {
+    # .lib lines and temperature of one corner (generated deck text, not .if blocks); with
+    # mismatch 1 the kit's local-mismatch sections of the same corner (<section>_mismatch: one draw
+    # per instance, cornerMOSlv mos_tt_mismatch, cornerHBT hbt_typ_mismatch, cornerCAP cap_typ_mismatch)
+    proc corner_text {c {mismatch 0}} {
         set cd [kit::corner $c]
-        set t "* corner $c\n"
-        append t ".lib cornerMOSlv.lib [dict get $cd mos]\n"
-        append t ".lib cornerHBT.lib [dict get $cd hbt]\n"
-        append t ".lib cornerCAP.lib [dict get $cd cap]\n"
+        set sfx [expr {$mismatch ? "_mismatch" : ""}]
+        set t "* corner $c[expr {$mismatch ? ", local mismatch" : ""}]\n"
+        append t ".lib cornerMOSlv.lib [dict get $cd mos]$sfx\n"
+        append t ".lib cornerHBT.lib [dict get $cd hbt]$sfx\n"
+        append t ".lib cornerCAP.lib [dict get $cd cap]$sfx\n"
         append t ".temp [dict get $cd temp_c]\n"
         return $t
     }
@@ -59,10 +62,10 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
 "
     }
 
-    proc head_text {p c mode title} {
+    proc head_text {p c mode title {mismatch 0}} {
         set vdd [corner_vdd $p $c]
         set t "* ivtrak [dict get $p name] bench $title, corner $c, mode $mode (generated)\n"
-        append t [corner_text $c]
+        append t [corner_text $c $mismatch]
         append t ".include [dut_include $p $mode]\n"
         append t ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear\n"
         # a 1 TOhm shunt on every node: the two-block jitter deck needs it for its operating point;
@@ -172,9 +175,16 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
             append t [put settle_${tag}_s st_$tag]
             append t [put settle_err_${tag}_frac "res_$tag / [fmt $step]"]
             append t [put step_lag_${tag}_s "tr_$tag - [fmt [expr {$tag eq "up" ? $t1 : $t2}]]"]
+            # for the datasheet's settling plot (tcl/plot.tcl)
+            append t [put track_${tag}_s tr_$tag]
+            append t [put track_end_${tag}_s te_$tag]
+            append t [put final_${tag}_v fin_$tag]
         }
         append t [put settle_s "max(st_up, st_dn)"]
         append t [put settle_err_frac "max(res_up, res_dn) / [fmt $step]"]
+        append t [put step_v [fmt $step]]
+        # the differential output waveform (build only, never committed) for the settling plot
+        append t "wrdata [file rootname $res].wave vod\n"
         append t [vce_lines]
         append t ".endc\n.end\n"
         return $t
@@ -259,6 +269,94 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return $t
     }
 
+    # Held samples of the differential output, one per clock period, late in the hold phase:
+    # t_early_s before CK rises (the switch is still off: its gate rises two inverter delays after
+    # CK). Writes "<prefix><i> value" for i = 0 .. n-1, starting at CK rise first.
+    variable t_early_s 50e-12
+    proc sample_lines {p vdd prefix first n} {
+        set h [fmt [expr {$vdd/2}]]
+        set t "let i = 0\nwhile i < $n\n"
+        append t "  let r = i + $first\n"
+        append t "  meas tran tck when v(ck)=$h rise=\$&r\n"
+        append t "  let ts = tck - [fmt $bench::t_early_s]\n"
+        append t "  meas tran sv find vod at=\$&ts\n"
+        append t "  echo \"$prefix\$&i \$&sv\" >> \$resfile\n"
+        append t "  let i = i + 1\nend\n"
+        return $t
+    }
+
+    # -- SFDR by the lecture's beat test ("A Popular Method for Testing S/Hs") on a coherent record:
+    # kind beat:    fin = fclk (1 + k/N), k odd and coprime with N: the held output beats at k fclk/N
+    # kind nyquist: fin = fclk (N/2 - 1)/N (no beat; stretch row)
+    # Full-scale differential sine at the input common mode; after sfdr_warmup_periods, one held
+    # sample per period (sample_lines) for N periods; the FFT (rectangular window) is taken in Tcl
+    # (tcl/dsp.tcl) from the samples this deck writes.
+    proc sfdr_fin_hz {p kind} {
+        set f [dict get $p fclk_hz]; set n [dict get $p fft_n]
+        switch $kind {
+            beat    { return [expr {$f * (1.0 + double([dict get $p beat_k]) / $n)}] }
+            nyquist { return [expr {$f * ($n / 2 - 1) / double($n)}] }
+        }
+    }
+    proc sfdr_bin {p kind} {
+        set n [dict get $p fft_n]
+        return [expr {$kind eq "beat" ? [dict get $p beat_k] : $n / 2 - 1}]
+    }
+    proc sfdr_deck {p c mode kind res} {
+        set vdd [corner_vdd $p $c]
+        set cm [dict get $p vin_cm_v]
+        set tp [dict get $p t_period_s]
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set fin [sfdr_fin_hz $p $kind]
+        set n [dict get $p fft_n]; set w [dict get $p sfdr_warmup_periods]
+        set tstop [expr {($w + $n + 1.2) * $tp}]
+        set t [head_text $p $c $mode "SFDR $kind, fin [fmt $fin] Hz, $n samples after $w periods"]
+        append t [clocks_text $p $vdd]
+        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
+        append t [control_head $res]
+        append t "tran 2p [fmt $tstop] 0 5p\n"
+        append t "let vod = v(outp)-v(outn)\n"
+        append t [put fin_hz [fmt $fin]]
+        append t [put fft_n $n]
+        append t [put fund_bin [sfdr_bin $p $kind]]
+        append t [put fs_amp_v [fmt [expr {2.0 * $a}]]]
+        append t [sample_lines $p $vdd s $w $n]
+        append t [vce_lines]
+        append t ".endc\n.end\n"
+        return $t
+    }
+
+    # -- Monte Carlo offset: the kit's local-mismatch sections (corner_text mismatch 1), zero
+    # differential input at the common mode, the held differential output (sample_lines' instant)
+    # at the mc_sample_rise-th CK rise. runs iterations from one fixed seed: setseed, then reset so
+    # that the first iteration draws from it too, then tran / reset per run (recipe: ngspice-sg13g2 2).
+    # Writes "offset_v_<i> value" per run. mismatch 0 gives the same deck on the plain sections.
+    proc mc_deck {p c mode seed runs res {mismatch 1}} {
+        set vdd [corner_vdd $p $c]
+        set cm [dict get $p vin_cm_v]
+        set tp [dict get $p t_period_s]
+        set k [dict get $p mc_sample_rise]
+        set tstop [expr {($k + 0.2) * $tp}]
+        set h [fmt [expr {$vdd/2}]]
+        set t [head_text $p $c $mode "Monte Carlo offset, seed $seed, $runs runs" $mismatch]
+        append t [clocks_text $p $vdd]
+        append t "VINP inp 0 [fmt $cm]\nVINN inn 0 [fmt $cm]\n"
+        append t [control_head $res]
+        append t "setseed $seed\nreset\n"
+        append t "let run = 0\nwhile run < $runs\n"
+        append t "  tran 2p [fmt $tstop] 0 5p\n"
+        append t "  meas tran tck when v(ck)=$h rise=$k\n"
+        append t "  let ts = tck - [fmt $bench::t_early_s]\n"
+        append t "  meas tran hp find v(outp) at=\$&ts\n  meas tran hn find v(outn) at=\$&ts\n"
+        append t "  let ov = hp - hn\n"
+        append t "  echo \"offset_v_\$&run \$&ov\" >> \$resfile\n"
+        append t "  destroy all\n  reset\n  let run = run + 1\nend\n"
+        append t [put mc_runs $runs]
+        append t [put mc_seed $seed]
+        append t ".endc\n.end\n"
+        return $t
+    }
+
     # input levels of the hold-step bench: -FS .. +FS differential in five steps
     proc levels {p} {
         set fs [expr {[dict get $p vin_fs_diff_pp_v] / 2.0}]
@@ -286,9 +384,27 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
                 set r ../../results/$mode/$base.txt
                 lappend out [list $base.sp $r [${b}_deck $p $c $mode $r]]
             }
+            foreach kind {beat nyquist} {
+                set base sfdr_${kind}_$c
+                set r ../../results/$mode/$base.txt
+                lappend out [list $base.sp $r [sfdr_deck $p $c $mode $kind $r]]
+            }
+        }
+        # Monte Carlo at tt only (mismatch is local; the kit's mismatch sections are typical ones):
+        # mc_decks decks of mc_runs_<mode> runs each, each from its own fixed seed
+        foreach c [mc_corners] {
+            set nd [dict get $p mc_decks_$mode]
+            for {set j 0} {$j < $nd} {incr j} {
+                set base mc_${c}_s$j
+                set r ../../results/$mode/$base.txt
+                lappend out [list $base.sp $r [mc_deck $p $c $mode [mc_seed $p $j] [dict get $p mc_runs_$mode] $r]]
+            }
         }
         return $out
     }
+
+    proc mc_corners {} { return {tt} }
+    proc mc_seed {p j} { return [expr {[dict get $p mc_seed0] + $j}] }
 
     proc spiceinit {p dir} {
         set kitinit [file join [kit::require [dict get $p kit]] libs.tech ngspice .spiceinit]

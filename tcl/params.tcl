@@ -25,7 +25,19 @@ namespace eval params {
         sw_gate_edge_s     {10e-12 1e-9}
         jitter_noise_v_rms {0 0.1}
         ch_units_per_side  {1 8}
+        fft_n              {16 1024}
+        beat_k             {1 511}
+        sfdr_warmup_periods {1 100}
+        mc_sample_rise     {2 100}
+        mc_seed0           {1 2147483647}
+        mc_decks_sch       {1 64}
+        mc_runs_sch        {2 1000}
+        mc_decks_pex       {1 64}
+        mc_runs_pex        {2 1000}
     }
+    # Monte Carlo sizes the datasheet relies on (issue 5): the schematic sigma from at least 100
+    # runs (95 % interval of sigma about -12 % / +16 %), the extracted one from at least 30 (-20 % / +33 %)
+    variable mc_min_runs {sch 100 pex 30}
     variable enums {
         switch_kind {nmos tgate}
         clocking    {direct miller}
@@ -79,11 +91,31 @@ namespace eval params {
                 error "params: parameter '$key' = '[dict get $p $key]' is not one of: $allowed"
             }
         }
-        foreach key {ef_n_per_side ef_nx ch_units_per_side} {
+        foreach key {ef_n_per_side ef_nx ch_units_per_side fft_n beat_k sfdr_warmup_periods mc_sample_rise
+                     mc_seed0 mc_decks_sch mc_runs_sch mc_decks_pex mc_runs_pex} {
             if {![string is integer -strict [dict get $p $key]]} {
                 error "params: parameter '$key' = '[dict get $p $key]' must be an integer"
             }
         }
+        beat $p
+        variable mc_min_runs
+        dict for {mode nmin} $mc_min_runs {
+            set n [expr {[dict get $p mc_decks_$mode] * [dict get $p mc_runs_$mode]}]
+            if {$n < $nmin} {
+                error "params: mc_decks_$mode x mc_runs_$mode = $n Monte Carlo runs, fewer than the $nmin the $mode offset needs"
+            }
+        }
         return $p
+    }
+
+    # Beat test on a coherent record (lecture: "A Popular Method for Testing S/Hs"): the beat bin k
+    # odd, coprime with N and below N/2, so that the N held samples see N distinct phases of the sine.
+    proc beat {p} {
+        set n [dict get $p fft_n]; set k [dict get $p beat_k]
+        if {$k % 2 == 0} { error "params: parameter 'beat_k' = $k must be odd" }
+        if {2 * $k >= $n} { error "params: parameter 'beat_k' = $k must be below fft_n/2 = [expr {$n / 2}]" }
+        set a $n; set b $k
+        while {$b} { set t [expr {$a % $b}]; set a $b; set b $t }
+        if {$a != 1} { error "params: parameter 'beat_k' = $k is not coprime with fft_n = $n (common factor $a)" }
     }
 }

@@ -162,6 +162,33 @@ namespace eval sizing {
         return $p
     }
 
+    # SFDR of the beat test from the tracking error of the switch + follower (settling paragraph):
+    # the held sample lags the input by tau(v) dv/dt, tau(v) = (Ron(v) + 1/gm_EF) C_H. With
+    # tau(v) = tau0 + tau1 (v - V0) + tau2 (v - V0)^2 per side and v = V0 + A sin(wt), the tau2 term
+    # gives a third harmonic of amplitude tau2 A^3 w / 4 per side; the differential pair cancels the
+    # even (tau1) term and doubles both the fundamental (2A) and HD3, so
+    #   HD3 = tau2 A^2 w / 4 = (tau(V0 + A) - 2 tau(V0) + tau(V0 - A)) w / 8.
+    # Typical: VDD, typical emitter; worst: lowest VDD and the hot (highest) emitter level.
+    proc distortion {p} {
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set w [dict get $p sw_w_um]; set ch [dict get $p ch_f]; set ref [dict get $p r_ef_ohm]
+        set hot_shift [expr {[dict get $p ve_max_v] - ([dict get $p ve_typ_v] + $a)}]
+        foreach {tag vg v0} [list typ [dict get $p vdd_v] [dict get $p ve_typ_v] \
+                                 worst [dict get $p vdd_min_v] [expr {[dict get $p ve_typ_v] + $hot_shift}]] {
+            set t {}
+            foreach v [list [expr {$v0 - $a}] $v0 [expr {$v0 + $a}]] {
+                lappend t [expr {([sw_ron_ohm $p $w $vg $v] + $ref) * $ch}]
+            }
+            lassign $t tm t0 tp
+            foreach {kind fin} [list beat [expr {[dict get $p fclk_hz] * (1.0 + double([dict get $p beat_k]) / [dict get $p fft_n])}] \
+                                    nyq  [expr {[dict get $p fclk_hz] * ([dict get $p fft_n] / 2 - 1) / double([dict get $p fft_n])}]] {
+                set hd3 [expr {abs($tp - 2.0 * $t0 + $tm) * 2.0 * 3.14159265358979 * $fin / 8.0}]
+                dict set p sfdr_${kind}_${tag}_pred_db [expr {-20.0 * log10(max($hd3, 1e-12))}]
+            }
+        }
+        return $p
+    }
+
     # Offset sigma from HBT Is mismatch (kit: one agauss(1,0.1) per instance, not per area):
     # sigma(dVBE) = sqrt(2) VT sigma_area / sqrt(N) for N instances per side.
     proc offset {p} {
@@ -211,7 +238,7 @@ namespace eval sizing {
         supported $p
         # each limit is checked as soon as its inputs exist, so the message names the first cause
         foreach step {timing hold_cap limits::cap tail levels limits::hbt limits::mos switch driver
-                      hold_step offset supply limits::geometry} {
+                      hold_step distortion offset supply limits::geometry} {
             if {[string match limits::* $step]} { $step $p } else { set p [$step $p] }
         }
         return $p

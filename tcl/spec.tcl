@@ -16,12 +16,20 @@ namespace eval spec {
 
     proc table {root} {
         set out {}
-        foreach f [read_tsv [file join $root spec spec.tsv] 9] {
-            lassign $f row kind figure cmp limit unit brief revised def
+        foreach f [read_tsv [file join $root spec spec.tsv] 10] {
+            lassign $f row kind figure cmp limit unit brief revised corners def
             if {$kind ni {binding stretch}} { error "spec: row $row: kind '$kind'" }
             if {$cmp ni {<= >=}} { error "spec: row $row: comparison '$cmp'" }
+            if {$corners eq "all"} {
+                set corners [kit::corners]
+            } else {
+                set corners [split $corners ,]
+                foreach c $corners {
+                    if {$c ni [kit::corners]} { error "spec: row $row: unknown corner '$c'" }
+                }
+            }
             lappend out [dict create row $row kind $kind figure $figure cmp $cmp limit $limit unit $unit \
-                             brief $brief revised $revised def $def]
+                             brief $brief revised $revised corners $corners def $def]
         }
         return $out
     }
@@ -80,7 +88,44 @@ namespace eval spec {
     proc lmax {l} { return [tcl::mathfunc::max {*}$l] }
     proc lmin {l} { return [tcl::mathfunc::min {*}$l] }
 
-    # figures of one corner from one mode's results; a figure with no decks is absent
+    # values of every key that starts with prefix, in the decks that match pattern (deck order,
+    # then key order: Monte Carlo runs of several seeds in one list)
+    proc values_prefix {res pattern prefix} {
+        set out {}
+        dict for {deck d} $res {
+            if {![string match $pattern $deck]} continue
+            set keys [lsearch -all -inline -glob [dict keys $d] $prefix*]
+            foreach k [lsort -dictionary $keys] { lappend out [dict get $d $k] }
+        }
+        return $out
+    }
+
+    # the held samples of one SFDR deck, in order, and its fundamental bin; "" without the deck
+    proc sfdr_record {res deck} {
+        if {![dict exists $res $deck]} { return "" }
+        set d [dict get $res $deck]
+        set n [expr {int([dict get $d fft_n])}]
+        set x {}
+        for {set i 0} {$i < $n} {incr i} {
+            if {![dict exists $d s$i]} { error "spec: $deck: held sample s$i missing" }
+            lappend x [dict get $d s$i]
+        }
+        return [list $x [expr {int([dict get $d fund_bin])}] [dict get $d fs_amp_v]]
+    }
+
+    # the spectrum of one SFDR deck (dsp::sfdr) or "" without the deck
+    proc sfdr_of {res deck} {
+        set r [sfdr_record $res $deck]
+        if {$r eq ""} { return "" }
+        lassign $r x k fs
+        return [dict merge [dsp::sfdr $x $k] [dict create fs_amp_v $fs]]
+    }
+
+    # Monte Carlo offsets of one corner (every seed's deck), "" without decks
+    proc mc_offsets {res c} { return [values_prefix $res mc_${c}_s* offset_v_] }
+
+    # figures of one corner from one mode's results; a figure with no decks is absent.
+    # "<figure>:note" keys carry what the datasheet prints beside a value (spur order, interval).
     proc figures {res c} {
         set f {}
         set hs [values $res hold_${c}_l* hs_diff_v]
@@ -95,12 +140,26 @@ namespace eval spec {
         if {[llength $st]} { dict set f settle_s [lindex $st 0] }
         # HBT voltages: the largest over every transient of the corner
         foreach key {vce_max_v vcb_max_v} {
-            set v [concat [values $res hold_${c}_l* $key] [values $res settle_$c $key]]
+            set v [concat [values $res hold_${c}_l* $key] [values $res settle_$c $key] \
+                       [values $res sfdr_*_$c $key]]
             if {[llength $v]} { dict set f $key [lmax $v] }
         }
-        foreach {key deck} {feedthrough_db feedthrough jitter_s jitter sfdr_db sfdr offset_sigma_v mc} {
+        foreach {key deck} {feedthrough_db feedthrough jitter_s jitter} {
             set v [values $res ${deck}_$c $key]
             if {[llength $v]} { dict set f $key [lindex $v 0] }
+        }
+        foreach {key deck} {sfdr_db sfdr_beat sfdr_nyq_db sfdr_nyquist} {
+            set sp [sfdr_of $res ${deck}_$c]
+            if {$sp eq ""} continue
+            dict set f $key [dict get $sp sfdr_db]
+            dict set f $key:note "HD[dict get $sp spur_order]"
+        }
+        set off [mc_offsets $res $c]
+        if {[llength $off] >= 2} {
+            set st [dsp::stats $off]
+            dict set f offset_sigma_v [dict get $st sigma]
+            dict set f offset_sigma_v:note [format "\[%s, %s\] n=%d" \
+                [util::eng [dict get $st sigma_lo] V] [util::eng [dict get $st sigma_hi] V] [dict get $st n]]
         }
         return $f
     }
@@ -127,7 +186,8 @@ namespace eval spec {
 
     proc predicted {figure sized} {
         set map {hold_step_v hs_diff_pred_v hold_step_change_v hs_change_pred_v settle_s settle_pred_s
-                 idd_a idd_pred_a offset_sigma_v offset_sigma_pred_v hold_step_se_v hs_se_pred_v}
+                 idd_a idd_pred_a offset_sigma_v offset_sigma_pred_v hold_step_se_v hs_se_pred_v
+                 sfdr_db sfdr_beat_worst_pred_db sfdr_nyq_db sfdr_nyq_worst_pred_db}
         if {[dict exists $map $figure]} { return [dict get $sized [dict get $map $figure]] }
         # clock noise over the CK edge slope: sigma_t = sigma_v t_edge / VDD
         if {$figure eq "jitter_s"} {
@@ -140,6 +200,7 @@ namespace eval spec {
 
     proc show {v unit} {
         if {$v eq ""} { return "-" }
+        if {$v eq "n/a"} { return "n/a" }
         switch $unit {
             dB    { return [format "%.1f dB" $v] }
             Tclk  { return [util::eng $v s] }
@@ -154,13 +215,17 @@ namespace eval spec {
         set out {}
         foreach r $tab {
             set lim [limit_value $r $sized]
-            set vals {}; set worst ""; set ok 1; set missing 0
+            set vals {}; set notes {}; set worst ""; set ok 1; set missing 0
             foreach mode $modes {
                 foreach c [kit::corners] {
+                    if {$c ni [dict get $r corners]} { dict set vals $mode,$c "n/a"; continue }
                     set f [figures [dict get $allres $mode] $c]
                     if {![dict exists $f [dict get $r figure]]} { set missing 1; dict set vals $mode,$c ""; continue }
                     set v [dict get $f [dict get $r figure]]
                     dict set vals $mode,$c $v
+                    if {[dict exists $f [dict get $r figure]:note]} {
+                        dict set notes $mode,$c [dict get $f [dict get $r figure]:note]
+                    }
                     set m [margin $r $v $lim]
                     if {$worst eq "" || $m < $worst} { set worst $m }
                     if {![passes [dict get $r cmp] $v $lim]} { set ok 0 }
@@ -168,7 +233,7 @@ namespace eval spec {
             }
             set status [expr {$missing ? "not measured" : ($ok ? "pass" : "FAIL")}]
             if {$missing && !$ok} { set status FAIL }
-            lappend out [dict merge $r [dict create lim $lim vals $vals worst $worst status $status \
+            lappend out [dict merge $r [dict create lim $lim vals $vals notes $notes worst $worst status $status \
                                             pred [predicted [dict get $r figure] $sized]]]
         }
         return $out
@@ -177,9 +242,11 @@ namespace eval spec {
     # Gate: a binding row that fails or is unmeasured must be on the unmet list; a listed row that
     # passes everywhere must leave the list; after the first release (spec/released) the list is empty.
     proc gate {root variant rows} {
-        set um [unmet $root $variant]
+        return [gate_on [unmet $root $variant] [file exists [file join $root spec released]] $rows]
+    }
+    # the gate on a given unmet list (dict row -> reason) and release state
+    proc gate_on {um released rows} {
         set errs {}
-        set released [file exists [file join $root spec released]]
         if {$released && [dict size $um]} { lappend errs "released: the unmet list must be empty" }
         foreach r $rows {
             if {[dict get $r kind] ne "binding"} continue
@@ -202,7 +269,47 @@ namespace eval spec {
         return "$c = [dict get $d mos]/[dict get $d hbt]/[dict get $d cap], [dict get $d temp_c] C, VDD x [dict get $d vdd_scale]"
     }
 
-    proc markdown {variant rows sized um pexkind} {
+    # the beat-test and Monte Carlo figures behind the sfdr, sfdr_nyquist and offset_sigma rows
+    proc details {allres rows} {
+        variable modes
+        set t "\nSFDR records (one held sample per period, late in hold; rectangular window, coherent):\n\n"
+        append t "| mode | corner | test | fin | fund. bin | fundamental | SFDR | worst spur bin | order | spur |\n"
+        append t "|---|---|---|---|---|---|---|---|---|---|\n"
+        foreach mode $modes {
+            foreach c [kit::corners] {
+                foreach kind {beat nyquist} {
+                    set res [dict get $allres $mode]
+                    set sp [sfdr_of $res sfdr_${kind}_$c]
+                    if {$sp eq ""} continue
+                    set fs [dict get $sp fs_amp_v]
+                    set k [lindex [sfdr_record $res sfdr_${kind}_$c] 1]
+                    append t [format "| %s | %s | %s | %s | %d | %.2f dBFS | %.1f dB | %d | HD%s | %.1f dBFS |\n" \
+                        $mode $c $kind [util::eng [dict get $res sfdr_${kind}_$c fin_hz] Hz] $k \
+                        [expr {20*log10([dict get $sp fund_v] / $fs)}] [dict get $sp sfdr_db] \
+                        [dict get $sp spur_bin] [dict get $sp spur_order] [expr {20*log10([dict get $sp spur_v] / $fs)}]]
+                }
+            }
+        }
+        set lim ""
+        foreach r $rows { if {[dict get $r row] eq "offset_sigma"} { set lim [dict get $r lim] } }
+        append t "\nMonte Carlo offset (kit local-mismatch sections, zero differential input, held output; sigma's 95 % interval from chi-square):\n\n"
+        append t "| mode | corner | runs | seeds | mean | sigma | 95 % interval of sigma | limit |\n|---|---|---|---|---|---|---|---|\n"
+        foreach mode $modes {
+            set res [dict get $allres $mode]
+            foreach c [bench::mc_corners] {
+                set off [mc_offsets $res $c]
+                if {[llength $off] < 2} continue
+                set st [dsp::stats $off]
+                set seeds [lsort -integer -unique [values $res mc_${c}_s* mc_seed]]
+                set seeds [lmap x $seeds {expr {int($x)}}]
+                append t "| $mode | $c | [dict get $st n] | [join $seeds {, }] | [util::eng [dict get $st mean] V] | [util::eng [dict get $st sigma] V] |"
+                append t " [util::eng [dict get $st sigma_lo] V] .. [util::eng [dict get $st sigma_hi] V] | [expr {$lim eq "" ? "-" : [util::eng $lim V]}] |\n"
+            }
+        }
+        return $t
+    }
+
+    proc markdown {variant rows sized um pexkind allres plots} {
         variable modes
         set cs [kit::corners]
         set t "# Datasheet: $variant\n\n"
@@ -221,7 +328,13 @@ namespace eval spec {
             set br [dict get $r brief]
             set brtxt [expr {$br eq "-" ? "-" : [show [expr {$u eq "Tclk" ? $br * [dict get $sized t_period_s] : $br}] $u]}]
             set line "| [dict get $r row] | [dict get $r kind] | $limtxt | $brtxt | [show [dict get $r pred] $u] |"
-            foreach mode $modes { foreach c $cs { append line " [show [dict get $r vals $mode,$c] $u] |" } }
+            foreach mode $modes {
+                foreach c $cs {
+                    set cell [show [dict get $r vals $mode,$c] $u]
+                    if {[dict exists $r notes $mode,$c]} { append cell " [dict get $r notes $mode,$c]" }
+                    append line " $cell |"
+                }
+            }
             set w [dict get $r worst]
             set wt [expr {$w eq "" ? "-" : ($u eq "dB" ? [format "%+.1f dB" $w] : [format "%+.0f %%" [expr {100*$w}]])}]
             set st [dict get $r status]
@@ -229,6 +342,11 @@ namespace eval spec {
             if {[dict get $r kind] eq "stretch"} { append st " (stretch)" }
             append line " $wt | $st |"
             append t "$line\n"
+        }
+        append t [details $allres $rows]
+        if {[llength $plots]} {
+            append t "\nPlots:\n\n"
+            foreach pl $plots { append t "- [lindex $pl 0]: !\[[lindex $pl 0]\]([lindex $pl 1])\n" }
         }
         append t "\nDefinitions:\n\n"
         foreach r $rows { append t "- **[dict get $r row]**: [dict get $r def]\n" }
@@ -273,7 +391,8 @@ namespace eval spec {
         set rows [evaluate $tab $allres $sized]
         set kf [file join $dir pex kind.txt]
         set pexkind [expr {[file exists $kf] ? [string trim [util::read_file $kf]] : "unknown"}]
-        set md [markdown $variant $rows $sized [unmet $root $variant] $pexkind]
+        set plots [plot::all $root $variant $build $allres $modes $rows $sized]
+        set md [markdown $variant $rows $sized [unmet $root $variant] $pexkind $allres $plots]
         util::write_file [file join $dir datasheet.md] $md
         file mkdir [file join $root datasheets]
         util::write_file [file join $root datasheets $variant.md] $md

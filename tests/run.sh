@@ -31,6 +31,7 @@ stage postsim     make -s VARIANT=$variant postsim
 stage datasheet   make -s VARIANT=$variant datasheet
 stage faults      scripts/faults.sh $variant
 stage spec_fault  scripts/spec_fault.sh $variant
+stage mccheck     tclsh tests/mc_checks.tcl $variant
 echo "=== stage times"; cat "$times"
 [ $fail = 0 ] && echo "TESTS PASSED" || echo "TESTS FAILED"
 echo "$npass passed, $nfail failed" | tee build/test_summary.txt

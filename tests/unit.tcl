@@ -75,17 +75,134 @@ check "netlist has [expr {2*[dict get $p ef_n_per_side]}] HBTs" \
 source [file join $root tcl spec.tcl]
 set rows [list [dict create row hold_step kind binding status FAIL] [dict create row sfdr kind binding status pass] \
               [dict create row offset_sigma kind binding status "not measured"] [dict create row droop kind stretch status FAIL]]
-set errs [spec::gate $root fast200_nmos $rows]
+set um {sfdr "listed" offset_sigma "not yet measured"}
+set errs [spec::gate_on $um 0 $rows]
 check "gate: failing row off the list caught" [expr {[lsearch -glob $errs "*hold_step*not on the unmet list*"] >= 0}] $errs
 check "gate: passing row on the list caught" [expr {[lsearch -glob $errs "*sfdr passes*"] >= 0}] $errs
 check "gate: unmeasured listed row accepted" [expr {[lsearch -glob $errs "*offset_sigma*"] < 0}] $errs
 check "gate: stretch row gates nothing" [expr {[lsearch -glob $errs "*droop*"] < 0}] $errs
+check "gate: an unmet list naming an unknown row is refused" \
+    [expr {[lsearch -glob [spec::gate_on {no_such_row x} 0 $rows] "*unknown row no_such_row*"] >= 0}]
+# after a release: a listed row is an error, and a binding miss fails even if it were listed
+set pass_rows [list [dict create row sfdr kind binding status pass] [dict create row droop kind stretch status FAIL]]
+check "gate released: all binding rows pass, empty list: no error" [expr {[spec::gate_on {} 1 $pass_rows] eq ""}]
+check "gate released: a row on the unmet list is an error" \
+    [expr {[lsearch -glob [spec::gate_on {sfdr x} 1 $pass_rows] "released: *"] >= 0}]
+check "gate released: a binding miss is an error" \
+    [expr {[llength [spec::gate_on {} 1 [list [dict create row sfdr kind binding status FAIL]]]] == 1}]
 # limit revisions: more than a factor 2 from the brief is refused
 set bad [list [dict create row x unit V brief 1e-3 limit 3e-3 revised "hand analysis"]]
 check "revision over 2x refused" [catch {spec::check_revisions $bad}]
 set bad [list [dict create row x unit V brief 1e-3 limit 1.5e-3 revised -]]
 check "revision without a reason refused" [catch {spec::check_revisions $bad}]
 check "spec table of the project is valid" [expr {![catch {spec::check_revisions [spec::table $root]} e]}] $e
+
+# -- the corners every generated deck uses are the spec's: model sections, temperature, supply ------
+source [file join $root tcl bench.tcl]
+set spec_corners {tt {mos_tt hbt_typ cap_typ 27 1.00} ss_hot {mos_ss hbt_wcs cap_wcs 125 0.95}
+                  ff_cold {mos_ff hbt_bcs cap_bcs -40 1.05}}
+check "kit corners are the datasheet's three (tt, ss_hot, ff_cold)" [expr {[kit::corners] eq [dict keys $spec_corners]}] [kit::corners]
+set bad {}
+set nmc 0
+foreach mode {sch pex} {
+    foreach d [bench::decks $p $mode] {
+        lassign $d deck res text
+        set c ""
+        foreach cc [dict keys $spec_corners] { if {[string match *_${cc}.sp $deck] || [string match *_${cc}_*.sp $deck]} { set c $cc } }
+        if {$c eq ""} { lappend bad "$deck: no corner in its name"; continue }
+        lassign [dict get $spec_corners $c] mos hbt cap temp scale
+        set sfx [expr {[string match mc_* $deck] ? "_mismatch" : ""}]
+        if {$sfx ne ""} { incr nmc }
+        foreach want [list ".lib cornerMOSlv.lib $mos$sfx" ".lib cornerHBT.lib $hbt$sfx" ".lib cornerCAP.lib $cap$sfx" \
+                          ".temp $temp" "VDD vdd 0 [format %.6g [expr {[dict get $p vdd_v] * $scale}]]" \
+                          ".include ../../[expr {$mode eq "sch" ? "netlist" : "pex"}]/th_fast200_nmos[expr {$mode eq "sch" ? "" : ".pex"}].spice"] {
+            if {[string first "$want\n" $text] < 0} { lappend bad "$mode/$deck lacks '$want'" }
+        }
+        if {[regexp -all -line {^\.lib } $text] != 3} { lappend bad "$mode/$deck: [regexp -all -line {^\.lib } $text] .lib lines" }
+    }
+}
+check "every deck: its corner's sections, temperature, supply and netlist" [expr {$bad eq ""}] [join $bad "; "]
+check "Monte Carlo decks on the mismatch sections: [expr {[dict get $p mc_decks_sch] + [dict get $p mc_decks_pex]}] decks" \
+    [expr {$nmc == [dict get $p mc_decks_sch] + [dict get $p mc_decks_pex]}] $nmc
+
+# -- dsp: the spectrum and the statistics behind the sfdr and offset_sigma rows --------------------
+source [file join $root tcl dsp.tcl]
+proc near {a b tol} { return [expr {abs($a - $b) <= $tol}] }
+foreach {q df ref} {0.025 99 73.361 0.975 99 128.422 0.025 29 16.047 0.975 29 45.722 0.025 4 0.4844 0.975 4 11.143} {
+    set v [dsp::chi2_quantile $q $df]
+    check "chi-square quantile q=$q df=$df = $ref (table)" [near $v $ref [expr {2e-4 * $ref}]] "got $v"
+}
+# a coherent record: fundamental amplitude a in bin k of n, harmonics {order dBc phase}, a DC offset
+proc record {n k a harms {dc 0.0}} {
+    set x {}
+    for {set i 0} {$i < $n} {incr i} {
+        set v [expr {$dc + $a * sin(2 * 3.14159265358979 * $k * $i / $n + 0.3)}]
+        foreach {h dbc ph} $harms {
+            set v [expr {$v + $a * pow(10, $dbc / 20.0) * sin(2 * 3.14159265358979 * $h * $k * $i / $n + $ph)}]
+        }
+        lappend x $v
+    }
+    return $x
+}
+set r [dsp::sfdr [record 64 7 0.2 {3 -60 0.1 2 -70 0.7} 0.05] 7]
+check "sfdr: HD3 -60 dBc, HD2 -70 dBc, DC offset: SFDR 60 dB" [near [dict get $r sfdr_db] 60.0 1e-6] [dict get $r sfdr_db]
+check "sfdr: worst spur in bin 21, order 3" [expr {[dict get $r spur_bin] == 21 && [dict get $r spur_order] == 3}] \
+    "bin [dict get $r spur_bin] order [dict get $r spur_order]"
+check "sfdr: fundamental amplitude 0.2 V (peak, one-sided)" [near [dict get $r fund_v] 0.2 1e-9] [dict get $r fund_v]
+set r [dsp::sfdr [record 64 7 0.2 {2 -55 0.2 3 -65 0.0}] 7]
+check "sfdr: HD2 -55 dBc above HD3: SFDR 55 dB, bin 14, order 2" \
+    [expr {[near [dict get $r sfdr_db] 55.0 1e-6] && [dict get $r spur_bin] == 14 && [dict get $r spur_order] == 2}] $r
+# near Nyquist: tone in bin 31 of 64, HD3 folds to bin 29 (93 - 64), HD2 to bin 2
+set r [dsp::sfdr [record 64 31 0.2 {3 -52 0.4}] 31]
+check "sfdr: Nyquist tone, HD3 folds to bin 29" [expr {[dict get $r spur_bin] == 29 && [dict get $r spur_order] == 3 \
+    && [near [dict get $r sfdr_db] 52.0 1e-6]}] $r
+# sample statistics: {1 2 3 4 5}: sigma sqrt(2.5); 95 % interval sqrt(4/11.143) .. sqrt(4/0.4844) times it
+set st [dsp::stats {1 2 3 4 5}]
+check "stats: mean 3, sigma sqrt(2.5) (n - 1)" [expr {[near [dict get $st mean] 3.0 1e-12] && [near [dict get $st sigma] [expr {sqrt(2.5)}] 1e-12]}] $st
+check "stats: 95 % interval of sigma 0.9473 .. 4.5437" \
+    [expr {[near [dict get $st sigma_lo] 0.94727 2e-4] && [near [dict get $st sigma_hi] 4.5437 1e-3]}] $st
+
+# -- spec gate on the sfdr (>=, minimum over corners) and offset_sigma (<=, tt only) rows ----------
+# results of one mode: beat records at SFDR sfdr_db(corner), Monte Carlo offsets of sigma sig_v
+proc synth_results {sfdr_by_corner sig_v} {
+    set res {}
+    dict for {c sdb} $sfdr_by_corner {
+        set d [dict create fft_n 64 fund_bin 7 fs_amp_v 0.2 fin_hz 2.21875e8]
+        set i 0
+        foreach v [record 64 7 0.2 [list 3 [expr {-$sdb}] 0.1]] { dict set d s$i $v; incr i }
+        dict set res sfdr_beat_$c $d
+    }
+    # 100 offsets scaled to a sample sigma of exactly sig_v
+    set z {}
+    for {set i 0} {$i < 100} {incr i} { lappend z [expr {sin(1.7 * $i) + 0.3 * cos(0.37 * $i * $i)}] }
+    set s [dsp::sigma $z]
+    set d [dict create mc_seed 1]
+    set i 0
+    foreach v $z { dict set d offset_v_$i [expr {$v / $s * $sig_v}]; incr i }
+    dict set res mc_tt_s0 $d
+    return $res
+}
+proc gate_rows {sfdr_sch sfdr_pex sig_sch sig_pex} {
+    global root
+    set tab [lsearch -all -inline -regexp [spec::table $root] {row (sfdr|offset_sigma) }]
+    set allres [dict create sch [synth_results $sfdr_sch $sig_sch] pex [synth_results $sfdr_pex $sig_pex]]
+    set rows {}
+    foreach r [spec::evaluate $tab $allres $::p] { dict set rows [dict get $r row] $r }
+    return $rows
+}
+set ok3 {tt 50.05 ss_hot 50.02 ff_cold 51.0}
+set rows [gate_rows $ok3 $ok3 1.99e-3 1.99e-3]
+check "gate sfdr: 50.02 dB (just inside >= 50) passes" [expr {[dict get $rows sfdr status] eq "pass"}] [dict get $rows sfdr status]
+check "gate sfdr: worst margin is the minimum over corners (+0.02 dB)" [near [dict get $rows sfdr worst] 0.02 1e-6] [dict get $rows sfdr worst]
+check "gate offset_sigma: 1.99 mV (just inside <= 2 mV) passes" [expr {[dict get $rows offset_sigma status] eq "pass"}] [dict get $rows offset_sigma status]
+check "gate offset_sigma: measured at tt only (other corners n/a)" \
+    [expr {[dict get $rows offset_sigma vals sch,ss_hot] eq "n/a" && [near [dict get $rows offset_sigma vals pex,tt] 1.99e-3 1e-12]}] \
+    [dict get $rows offset_sigma vals]
+set rows [gate_rows $ok3 {tt 50.05 ss_hot 49.98 ff_cold 51.0} 1.99e-3 2.01e-3]
+check "gate sfdr: 49.98 dB at one corner (just past >= 50) fails" [expr {[dict get $rows sfdr status] eq "FAIL"}] [dict get $rows sfdr status]
+check "gate offset_sigma: 2.01 mV (just past <= 2 mV) fails" [expr {[dict get $rows offset_sigma status] eq "FAIL"}] [dict get $rows offset_sigma status]
+check "gate: a failing binding row off the unmet list is an error" \
+    [expr {[lsearch -glob [spec::gate $root nokit_variant [dict values $rows]] "*sfdr*not on the unmet list*"] >= 0}]
 
 file delete -force $tmp
 puts "unit: $count checks, $failures failed"

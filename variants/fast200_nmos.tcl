@@ -39,4 +39,13 @@ dict create \
     sw_gate_edge_s    45e-12 \
     drv_l_um          0.13 \
     jitter_noise_v_rms 1e-3 \
-    ch_units_per_side 2
+    ch_units_per_side 2 \
+    fft_n             64 \
+    beat_k            7 \
+    sfdr_warmup_periods 4 \
+    mc_sample_rise    3 \
+    mc_seed0          1001 \
+    mc_decks_sch      4 \
+    mc_runs_sch       25 \
+    mc_decks_pex      2 \
+    mc_runs_pex       16

@@ -34,9 +34,11 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
 | `pex` | Magic extraction (RC on a flattened copy, C with coupling) | `pex/th_V.pex.spice` |
 | `postsim` | the same decks on the extracted netlist (`scripts/sim.sh V pex`) | `results/pex/*.txt` |
-| `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list checked | `datasheets/V.md` |
+| `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list and the release checked; `tcl/plot.tcl` draws the plots (gnuplot) | `datasheets/V.md`, `datasheets/V_*.png` |
 
-Other targets: `make faults` (planted layout faults), `make unit`, `make kitfit` (re-runs the decks
+Other targets: `make faults` (planted layout faults), `make mccheck` (the Monte Carlo bench's own
+checks: mismatch active on sch and pex, same seed byte-identical), `make unit`, `make deps` (installs
+Debian's gnuplot-nox if missing; the datasheet stage calls it), `make kitfit` (re-runs the decks
 whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 
 ## Source map
@@ -44,13 +46,15 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 - `variants/*.tcl` parameter sets (plain dicts, every number with its unit in the key).
 - `tcl/` one namespace per stage: `params` (load, ranges), `kit` (known kits, `nokit:`, constants,
   corners), `sizing` (lecture equations), `limits` (device limits, HBT breakdown), `netlist`
-  (the one device list behind SPICE, CDL and layout), `bench`, `layout`, `spec`; `ivtrak.tcl` is
+  (the one device list behind SPICE, CDL and layout), `bench`, `layout`, `dsp` (DFT, SFDR and spur
+  order, sigma and its chi-square interval), `plot` (the datasheet's PNGs), `spec`; `ivtrak.tcl` is
   the command.
 - `scripts/` tool drivers (bash, Magic Tcl, KLayout Python); `docs/layout-signoff.md` describes them
   and the kit bugs they work around.
 - `spec/spec.tsv` the specification table (data), `spec/unmet.tsv` the unmet list.
-- `tests/` unit tests (`unit.tcl`), the test runner (`run.sh`), `tests/cases/` parameter sets the
-  project wrote to be refused; `tests/fixtures/` is for files taken from elsewhere (none yet).
+- `tests/` unit tests (`unit.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the test runner
+  (`run.sh`), `tests/cases/` parameter sets the project wrote to be refused; `tests/fixtures/` is
+  for files taken from elsewhere (none yet).
 - `kitfit/` the characterisation decks behind `tcl/kit.tcl`.
 
 ## The circuit (variant `fast200_nmos`, first small form of the 200 MS/s front end)
@@ -104,16 +108,40 @@ trnoise's form (a Gaussian sample every 5 ps, linear between) written as a PWL f
 ngspice 45's trnoise seeds its Gaussian pool from the process id (`initw()` in `wallace.c`), so no
 seed option makes it repeat.
 
+`sfdr_beat_*` is the lecture's beat test ("A Popular Method for Testing S/Hs") on a coherent record:
+fin = fclk (1 + k/N) with N = `fft_n` = 64 and k = `beat_k` = 7 (odd, coprime with N; the parameter
+check refuses other k), a full-scale differential sine (0.4 Vpp) at the input common mode; after
+`sfdr_warmup_periods` = 4 periods, one held sample per period 50 ps before CK rises (late in hold;
+the switch gate rises two inverter delays later), 64 samples written by the deck. `tcl/dsp.tcl`
+takes the DFT in Tcl (rectangular window), SFDR = fundamental over the largest other bin (DC
+excluded: the offset is a row of its own), and names the spur's harmonic order (the smallest h
+whose alias h k mod N lands in that bin). `sfdr_nyquist_*` is the same with fin = fclk (N/2 - 1)/N
+(stretch row). `mc_tt_s*` are the Monte Carlo offset decks: the kit's mismatch sections
+(`mos_tt_mismatch`, `hbt_typ_mismatch`, `cap_typ_mismatch`), both inputs at the common mode, the
+held differential output at the 3rd CK rise, `reset` per run; `mc_decks_sch` x `mc_runs_sch` =
+4 x 25 runs on the schematic and 2 x 16 on the extracted netlist, each deck from its own fixed
+seed (`setseed mc_seed0 + j`). `docs/sfdr-mc.md` gives the choices, the hand prediction of the
+SFDR and the evidence that the short forms measure what the long ones do.
+
 ## Specification, datasheet, unmet list
 
-`spec/spec.tsv` holds every row of the brief (six binding, three stretch) plus the HBT VCE and VCB rows and
-a single-ended hold-step stretch row; the brief's figure stands beside each limit (a limit may move
+`spec/spec.tsv` holds every row of the brief (six binding, three stretch) plus the HBT VCE and VCB rows,
+a single-ended hold-step stretch row and the near-Nyquist SFDR stretch row; its `corners` column
+says where a row is measured (`all`, or `tt` for the Monte Carlo offset: the kit's mismatch sections
+are typical ones); the brief's figure stands beside each limit (a limit may move
 once, by a factor of 2 / 6 dB at most, with a written reason; `spec::check_revisions` refuses more).
 `make datasheet` holds each figure at tt, ss_hot and ff_cold, schematic and post-layout, writes
 `datasheets/<variant>.md` (limit, brief, predicted, each corner, worst margin, pass/fail) and fails
 when a binding row fails or is unmeasured and is not on the unmet list, or when a row on the list
 now passes. The unmet list is `spec/unmet.tsv`; CI prints it. Once `spec/released` exists the list
-must be empty and any miss fails.
+must be empty and any miss fails. The datasheet also lists every SFDR record (fundamental, SFDR,
+worst spur bin and order) and the Monte Carlo statistics (runs, seeds, mean, sigma and its 95 %
+interval from chi-square), and links four plots: the beat-test spectra, the offset histogram with
+the limit's Gaussian, the hold step against input level, the settling error of the worst corner.
+
+**Release 0.1** (`spec/released`: version, date, the commit of the datasheet) was cut when every
+binding row passed at every corner, schematic and extracted, with the unmet list empty. From then
+on a binding miss fails CI; `.ci/run` prints the release beside the (empty) unmet list.
 
 Planted faults caught in CI: dummy switch removed, one hold-cap unit halved, switch mis-sized in the
 layout, a net shorted, a net opened (all LVS), a metal spacing cut (DRC), a guard-ring gap (guard-ring
@@ -121,8 +149,10 @@ check), and the switch mis-sized in the schematic (the spec check: settling fail
 
 ## Packages
 
-Everything used is already on the machine (Magic, KLayout with `$PYTHON_EXE`, ngspice 45, Tcl 8.6,
-the IHP SG13G2 kit under `$PDK_ROOT`); the project installs nothing. The brief mentions xschem "where
+Everything else used is already on the machine (Magic, KLayout with `$PYTHON_EXE`, ngspice 45,
+Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`). The plots need gnuplot: `scripts/deps.sh` (called by
+`make datasheet` and by `.ci/run`) installs Debian's `gnuplot-nox` with `apt-get` when it is
+missing. FFT and statistics are Tcl (`tcl/dsp.tcl`), no numpy. The brief mentions xschem "where
 it helps": the netlists are generated as SPICE/CDL directly from the device list, so no xschem
 schematic is used. Netgen is not used for sign-off: it does not match the kit's HBT class here
 (see `docs/layout-signoff.md`); KLayout LVS is the sign-off.

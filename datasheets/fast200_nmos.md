@@ -6,30 +6,63 @@ sch = schematic netlist, pex = extracted layout (Magic, RC extraction with coupl
 
 | row | kind | limit | brief | predicted | sch tt | sch ss_hot | sch ff_cold | pex tt | pex ss_hot | pex ff_cold | worst margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset_sigma | binding | <= 2 mV | 2 mV | 1.293 mV | - | - | - | - | - | - | - | not measured (unmet list) |
+| offset_sigma | binding | <= 2 mV | 2 mV | 1.293 mV | 1.361 mV [1.195 mV, 1.581 mV] n=100 | n/a | n/a | 1.415 mV [1.135 mV, 1.882 mV] n=32 | n/a | n/a | +29 % | pass |
 | hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 220.1 uV | 167.9 uV | 195.5 uV | 171.2 uV | 197.7 uV | 192.8 uV | +78 % | pass |
 | hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 440.2 uV | 335.8 uV | 391 uV | 51.1 uV | 112.3 uV | 112.1 uV | +12 % | pass |
-| sfdr | binding | >= 50.0 dB | 50.0 dB | - | - | - | - | - | - | - | - | not measured (unmet list) |
+| sfdr | binding | >= 50.0 dB | 50.0 dB | 49.5 dB | 59.3 dB HD3 | 53.6 dB HD3 | 60.1 dB HD3 | 59.8 dB HD3 | 53.6 dB HD3 | 60.4 dB HD3 | +3.6 dB | pass |
 | settling | binding | <= 2.5 ns (0.5 Tclk) | 2.5 ns | 1.027 ns | 1.004 ns | 1.8 ns | 724.8 ps | 1.147 ns | 2.016 ns | 832.5 ps | +19 % | pass |
 | supply_current | binding | <= 5 mA | 5 mA | 1.221 mA | 1.137 mA | 1.187 mA | 1.102 mA | 1.153 mA | 1.204 mA | 1.119 mA | +76 % | pass |
 | hbt_vce | binding | <= 1.6 V | 1.6 V | 1.366 V | 1.232 V | 1.069 V | 1.362 V | 1.229 V | 1.067 V | 1.359 V | +15 % | pass |
 | hbt_vcb | binding | <= 1.6 V | 1.6 V | 520 mV | 450 mV | 380 mV | 520 mV | 450 mV | 380 mV | 520 mV | +68 % | pass |
 | droop | stretch | <= 80 kV/s | - | - | 66.67 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 66.67 V/s | 466.7 V/s | +99 % | pass (stretch) |
 | feedthrough | stretch | <= -60.0 dB | - | - | -139.4 dB | -141.2 dB | -137.7 dB | -50.9 dB | -51.7 dB | -50.0 dB | -10.0 dB | FAIL (stretch) |
+| sfdr_nyquist | stretch | >= 50.0 dB | - | 56.7 dB | 63.2 dB HD3 | 54.6 dB HD3 | 61.7 dB HD3 | 63.1 dB HD3 | 54.6 dB HD3 | 61.8 dB HD3 | +4.6 dB | pass (stretch) |
 | aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 16.05 fs | 21.9 fs | 11.27 fs | 22.26 fs | 26.36 fs | 16.27 fs | +97 % | pass (stretch) |
 | hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 917.4 uV | 916.9 uV | 947.8 uV | 90.3 uV | 117.4 uV | 157.5 uV | +5 % | pass (stretch) |
 
+SFDR records (one held sample per period, late in hold; rectangular window, coherent):
+
+| mode | corner | test | fin | fund. bin | fundamental | SFDR | worst spur bin | order | spur |
+|---|---|---|---|---|---|---|---|---|---|
+| sch | tt | beat | 221.9 MHz | 7 | -0.31 dBFS | 59.3 dB | 21 | HD3 | -59.6 dBFS |
+| sch | tt | nyquist | 96.88 MHz | 31 | -0.19 dBFS | 63.2 dB | 29 | HD3 | -63.4 dBFS |
+| sch | ss_hot | beat | 221.9 MHz | 7 | -0.64 dBFS | 53.6 dB | 21 | HD3 | -54.2 dBFS |
+| sch | ss_hot | nyquist | 96.88 MHz | 31 | -0.26 dBFS | 54.6 dB | 29 | HD3 | -54.9 dBFS |
+| sch | ff_cold | beat | 221.9 MHz | 7 | -0.23 dBFS | 60.1 dB | 21 | HD3 | -60.3 dBFS |
+| sch | ff_cold | nyquist | 96.88 MHz | 31 | -0.17 dBFS | 61.7 dB | 29 | HD3 | -61.8 dBFS |
+| pex | tt | beat | 221.9 MHz | 7 | -0.39 dBFS | 59.8 dB | 21 | HD3 | -60.2 dBFS |
+| pex | tt | nyquist | 96.88 MHz | 31 | -0.23 dBFS | 63.1 dB | 29 | HD3 | -63.4 dBFS |
+| pex | ss_hot | beat | 221.9 MHz | 7 | -0.74 dBFS | 53.6 dB | 21 | HD3 | -54.4 dBFS |
+| pex | ss_hot | nyquist | 96.88 MHz | 31 | -0.30 dBFS | 54.6 dB | 29 | HD3 | -54.9 dBFS |
+| pex | ff_cold | beat | 221.9 MHz | 7 | -0.31 dBFS | 60.4 dB | 21 | HD3 | -60.7 dBFS |
+| pex | ff_cold | nyquist | 96.88 MHz | 31 | -0.21 dBFS | 61.8 dB | 29 | HD3 | -62.1 dBFS |
+
+Monte Carlo offset (kit local-mismatch sections, zero differential input, held output; sigma's 95 % interval from chi-square):
+
+| mode | corner | runs | seeds | mean | sigma | 95 % interval of sigma | limit |
+|---|---|---|---|---|---|---|---|
+| sch | tt | 100 | 1001, 1002, 1003, 1004 | 39.33 uV | 1.361 mV | 1.195 mV .. 1.581 mV | 2 mV |
+| pex | tt | 32 | 1001, 1002 | 141.5 uV | 1.415 mV | 1.135 mV .. 1.882 mV | 2 mV |
+
+Plots:
+
+- beat-test spectrum: ![beat-test spectrum](fast200_nmos_spectrum.png)
+- Monte Carlo offset: ![Monte Carlo offset](fast200_nmos_offset.png)
+- hold step vs input: ![hold step vs input](fast200_nmos_hold_step.png)
+- settling, worst corner: ![settling, worst corner](fast200_nmos_settling.png)
+
 Definitions:
 
-- **offset_sigma**: Monte Carlo sigma of the differential output offset (fixed seed, local mismatch)
+- **offset_sigma**: Monte Carlo sigma of the held differential output at zero differential input (kit local-mismatch sections, fixed seeds; tt only: mismatch sections are typical ones)
 - **hold_step**: largest |differential hold step| over five DC input levels -FS..+FS (output as CK falls vs 1.5 ns later)
 - **hold_step_change**: max - min of the differential hold step over the five input levels
-- **sfdr**: SFDR of the held output by the lecture's beat test, coherent FFT
+- **sfdr**: SFDR of the held differential output by the lecture beat test: fin = fclk (1 + k/N), N = 64 held samples (one per period, late in hold), coherent FFT, fundamental over the largest other bin (DC excluded)
 - **settling**: time from the start of track to 0.1 % of a full-scale differential step, both directions
 - **supply_current**: average VDD current over one clock period (bias reference included), worst input level
 - **hbt_vce**: largest VCE of any npn13G2 over every transient (brief: keep every HBT below breakdown near 1.6 V)
 - **hbt_vcb**: largest VCB of any npn13G2 over every transient (held at the brief's 1.6 V; the device BVCBO is 3.8 V min)
 - **droop**: hold-node droop rate in hold (target: 0.1 % of the 0.2 V single-sided span per 2.5 ns)
 - **feedthrough**: differential output / input in hold, full-scale sine at 0.45 fclk
+- **sfdr_nyquist**: SFDR of the held differential output with a coherent tone near Nyquist, fin = fclk (N/2 - 1)/N, N = 64 held samples, no beat
 - **aperture_jitter**: rms sampling-time error from transient noise (1 mV rms, trnoise form, fixed seed) on the CK input
 - **hold_step_se**: largest |single-ended hold step| (common mode; cancelled by a differential load)
