@@ -15,7 +15,11 @@ jobs=${IVTRAK_JOBS:-$(nproc)}
 cd "$dir"
 list=$(mktemp); trap 'rm -f "$list"' EXIT
 while read -r deck; do case $deck in $only) echo "$deck";; esac; done < decks.txt > "$list"
-xargs -P "$jobs" -I{} sh -c 'ngspice -b {} > {}.log 2>&1; echo "rc $?" >> {}.log' < "$list"
+# each deck's wall time goes to its log ("wall N s") and to deck_times.tsv (deck, seconds)
+xargs -P "$jobs" -I{} sh -c 's=$(date +%s.%N); ngspice -b {} > {}.log 2>&1; echo "rc $?" >> {}.log; e=$(date +%s.%N); awk -v s=$s -v e=$e "BEGIN { printf \"wall %.1f s\\n\", e - s }" >> {}.log' < "$list"
+while read -r deck; do
+  printf '%s\t%s\n' "$deck" "$(sed -n 's/^wall \([0-9.]*\) s$/\1/p' "$deck.log" | tail -1)"
+done < "$list" > deck_times.tsv
 fail=0
 # ngspice -b exits 0 after a failed analysis or a failed measurement inside .control: read the log
 bad='aborted|could not be simulated|Error: RHS|no such vector|is not available|fatal error|rc [1-9]'

@@ -84,6 +84,18 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return ".control\nset num_threads=1\nset resfile = \"$resfile\"\necho \"# [file tail $resfile]\" > \$resfile\n"
     }
 
+    # The start of every clocked deck: models, DUT, XSPICE clocks, the input sources, the control
+    # head, one transient to tstop_s (5 ps maximum step) and the differential output vod.
+    proc clocked_deck {p c mode title inputs res tstop_s} {
+        set t [head_text $p $c $mode $title]
+        append t [clocks_text $p [corner_vdd $p $c]]
+        append t $inputs
+        append t [control_head $res]
+        append t "tran 2p [fmt $tstop_s] 0 5p\n"
+        append t "let vod = v(outp)-v(outn)\n"
+        return $t
+    }
+
     # max HBT VCE (collector = VDD) over the whole transient: VDD - lowest emitter
     proc vce_lines {} {
         set t "let vce_p = v(vdd) - v(xdut.ep)\nlet vce_n = v(vdd) - v(xdut.en)\n"
@@ -103,12 +115,9 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set cm [dict get $p vin_cm_v]
         set tp [dict get $p t_period_s]
         set k 4
-        set t [head_text $p $c $mode "hold vd=$vd V"]
-        append t [clocks_text $p $vdd]
-        append t "VINP inp 0 [fmt [expr {$cm + $vd/2.0}]]\nVINN inn 0 [fmt [expr {$cm - $vd/2.0}]]\n"
-        append t [control_head $res]
-        append t "tran 2p [fmt [expr {($k + 1.2) * $tp}]] 0 5p\n"
-        append t "let vod = v(outp)-v(outn)\nlet voc = (v(outp)+v(outn))/2\n"
+        set in "VINP inp 0 [fmt [expr {$cm + $vd/2.0}]]\nVINN inn 0 [fmt [expr {$cm - $vd/2.0}]]\n"
+        set t [clocked_deck $p $c $mode "hold vd=$vd V" $in $res [expr {($k + 1.2) * $tp}]]
+        append t "let voc = (v(outp)+v(outn))/2\n"
         append t "meas tran tf when v(ck)=[fmt [expr {$vdd/2}]] fall=$k\n"
         append t "meas tran trp when v(ck)=[fmt [expr {$vdd/2}]] rise=[expr {$k - 1}]\n"
         append t "let ta = tf + 0.7e-9\nlet tb = tf + 1.5e-9\nlet tc = tf + 2.2e-9\n"
@@ -147,18 +156,15 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set k1 4; set k2 11
         set t1 [t_track_start $p $k1]; set t2 [t_track_start $p $k2]
         set tr 20e-12
-        set t [head_text $p $c $mode "settle, full-scale step"]
-        append t [clocks_text $p $vdd]
+        set in ""
         foreach {pin sgn} {P 1 N -1} {
             set lo [expr {$cm - $sgn * $a}]; set hi [expr {$cm + $sgn * $a}]
-            append t "VIN$pin in[string tolower $pin] 0 pwl(0 [fmt $lo] [fmt $t1] [fmt $lo] [fmt [expr {$t1+$tr}]] [fmt $hi]"
-            append t " [fmt $t2] [fmt $hi] [fmt [expr {$t2+$tr}]] [fmt $lo])\n"
+            append in "VIN$pin in[string tolower $pin] 0 pwl(0 [fmt $lo] [fmt $t1] [fmt $lo] [fmt [expr {$t1+$tr}]] [fmt $hi]"
+            append in " [fmt $t2] [fmt $hi] [fmt [expr {$t2+$tr}]] [fmt $lo])\n"
         }
         set step [expr {4.0 * $a}]
         set tol [expr {[dict get $p settle_frac] * $step}]
-        append t [control_head $res]
-        append t "tran 2p [fmt [expr {($k2 + 7.2) * $tp}]] 0 5p\n"
-        append t "let vod = v(outp)-v(outn)\n"
+        set t [clocked_deck $p $c $mode "settle, full-scale step" $in $res [expr {($k2 + 7.2) * $tp}]]
         set h [fmt [expr {$vdd/2}]]
         set worst_s "0"; set worst_e "0"
         foreach {tag k} [list up $k1 dn $k2] {
@@ -310,12 +316,8 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set fin [sfdr_fin_hz $p $kind]
         set n [dict get $p fft_n]; set w [dict get $p sfdr_warmup_periods]
         set tstop [expr {($w + $n + 1.2) * $tp}]
-        set t [head_text $p $c $mode "SFDR $kind, fin [fmt $fin] Hz, $n samples after $w periods"]
-        append t [clocks_text $p $vdd]
-        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
-        append t [control_head $res]
-        append t "tran 2p [fmt $tstop] 0 5p\n"
-        append t "let vod = v(outp)-v(outn)\n"
+        set in "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
+        set t [clocked_deck $p $c $mode "SFDR $kind, fin [fmt $fin] Hz, $n samples after $w periods" $in $res $tstop]
         append t [put fin_hz [fmt $fin]]
         append t [put fft_n $n]
         append t [put fund_bin [sfdr_bin $p $kind]]

@@ -83,6 +83,11 @@ check "gate: unmeasured listed row accepted" [expr {[lsearch -glob $errs "*offse
 check "gate: stretch row gates nothing" [expr {[lsearch -glob $errs "*droop*"] < 0}] $errs
 check "gate: an unmet list naming an unknown row is refused" \
     [expr {[lsearch -glob [spec::gate_on {no_such_row x} 0 $rows] "*unknown row no_such_row*"] >= 0}]
+check "release file of the project is well formed (or absent)" [expr {![catch {spec::release $root} e]}] $e
+set good "version\t0.1\ndate\t2026-12-16\nvariants\tfast200_nmos\ndatasheet_commit\t[string repeat a 40]\n"
+check "release file: a good one parses" [expr {[dict get [spec::release_parse $good x] version] eq "0.1"}]
+check "release file: a short commit is refused" [catch {spec::release_parse [string map {aaaaaaaaaa aaaa} $good] x}]
+check "release file: a missing version is refused" [catch {spec::release_parse [regsub {version\t0.1\n} $good ""] x}]
 # after a release: a listed row is an error, and a binding miss fails even if it were listed
 set pass_rows [list [dict create row sfdr kind binding status pass] [dict create row droop kind stretch status FAIL]]
 check "gate released: all binding rows pass, empty list: no error" [expr {[spec::gate_on {} 1 $pass_rows] eq ""}]

@@ -18,8 +18,9 @@ make            # main job, default variant fast200_nmos: generate, simulate, la
 make test       # the tests CI runs (.ci/run calls this): unit tests, the whole flow, planted faults
 ```
 
-`make test` (and so CI) took 15 min on 2 cores (`taskset -c 0,1`; post-layout benches 8 min of it)
-and 8 min on 8. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
+`make test` (and so CI) took 19.5 min on 2 cores (`taskset -c 0,1`; schematic benches 5 min,
+post-layout benches 11 min of it) and about 8 min on 8. Per-deck wall times are written to
+`build/<v>/benches/<mode>/deck_times.tsv`. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
 kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `klayout` module.
 
 ## Stages (Makefile targets; each writes files the next reads, all under `build/<variant>/`)
