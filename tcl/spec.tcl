@@ -212,6 +212,11 @@ namespace eval spec {
     # Evaluate every row: list of dicts with per-(mode,corner) values, worst margin, status.
     proc evaluate {tab allres sized} {
         variable modes
+        # the figures of every (mode, corner) once: they hold the DFTs and the Monte Carlo statistics
+        set figs {}
+        foreach mode $modes {
+            foreach c [kit::corners] { dict set figs $mode,$c [figures [dict get $allres $mode] $c] }
+        }
         set out {}
         foreach r $tab {
             set lim [limit_value $r $sized]
@@ -219,7 +224,7 @@ namespace eval spec {
             foreach mode $modes {
                 foreach c [kit::corners] {
                     if {$c ni [dict get $r corners]} { dict set vals $mode,$c "n/a"; continue }
-                    set f [figures [dict get $allres $mode] $c]
+                    set f [dict get $figs $mode,$c]
                     if {![dict exists $f [dict get $r figure]]} { set missing 1; dict set vals $mode,$c ""; continue }
                     set v [dict get $f [dict get $r figure]]
                     dict set vals $mode,$c $v
