@@ -84,13 +84,19 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return ".control\nset num_threads=1\nset resfile = \"$resfile\"\necho \"# [file tail $resfile]\" > \$resfile\n"
     }
 
-    # The start of every clocked deck: models, DUT, XSPICE clocks, the input sources, the control
-    # head, one transient to tstop_s (5 ps maximum step) and the differential output vod.
-    proc clocked_deck {p c mode title inputs res tstop_s} {
-        set t [head_text $p $c $mode $title]
+    # The start of every clocked deck: models (mismatch 1: the kit's local-mismatch sections), DUT,
+    # XSPICE clocks, the input sources and the control head.
+    proc clocked_head {p c mode title inputs res {mismatch 0}} {
+        set t [head_text $p $c $mode $title $mismatch]
         append t [clocks_text $p [corner_vdd $p $c]]
         append t $inputs
         append t [control_head $res]
+        return $t
+    }
+
+    # clocked_head, one transient to tstop_s (5 ps maximum step) and the differential output vod
+    proc clocked_deck {p c mode title inputs res tstop_s} {
+        set t [clocked_head $p $c $mode $title $inputs $res]
         append t "tran 2p [fmt $tstop_s] 0 5p\n"
         append t "let vod = v(outp)-v(outn)\n"
         return $t
@@ -279,12 +285,16 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # t_early_s before CK rises (the switch is still off: its gate rises two inverter delays after
     # CK). Writes "<prefix><i> value" for i = 0 .. n-1, starting at CK rise first.
     variable t_early_s 50e-12
+    # the held instant ts: t_early_s before the rise-th CK rise (rise: a number or "\$&var")
+    proc held_instant_lines {vdd rise} {
+        set t "  meas tran tck when v(ck)=[fmt [expr {$vdd/2}]] rise=$rise\n"
+        append t "  let ts = tck - [fmt $bench::t_early_s]\n"
+        return $t
+    }
     proc sample_lines {p vdd prefix first n} {
-        set h [fmt [expr {$vdd/2}]]
         set t "let i = 0\nwhile i < $n\n"
         append t "  let r = i + $first\n"
-        append t "  meas tran tck when v(ck)=$h rise=\$&r\n"
-        append t "  let ts = tck - [fmt $bench::t_early_s]\n"
+        append t [held_instant_lines $vdd "\$&r"]
         append t "  meas tran sv find vod at=\$&ts\n"
         append t "  echo \"$prefix\$&i \$&sv\" >> \$resfile\n"
         append t "  let i = i + 1\nend\n"
@@ -296,31 +306,20 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # kind nyquist: fin = fclk (N/2 - 1)/N (no beat; stretch row)
     # Full-scale differential sine at the input common mode; after sfdr_warmup_periods, one held
     # sample per period (sample_lines) for N periods; the FFT (rectangular window) is taken in Tcl
-    # (tcl/dsp.tcl) from the samples this deck writes.
-    proc sfdr_fin_hz {p kind} {
-        set f [dict get $p fclk_hz]; set n [dict get $p fft_n]
-        switch $kind {
-            beat    { return [expr {$f * (1.0 + double([dict get $p beat_k]) / $n)}] }
-            nyquist { return [expr {$f * ($n / 2 - 1) / double($n)}] }
-        }
-    }
-    proc sfdr_bin {p kind} {
-        set n [dict get $p fft_n]
-        return [expr {$kind eq "beat" ? [dict get $p beat_k] : $n / 2 - 1}]
-    }
+    # (tcl/dsp.tcl) from the samples this deck writes. Tones: sizing::sfdr_fin_hz, sizing::sfdr_bin.
     proc sfdr_deck {p c mode kind res} {
         set vdd [corner_vdd $p $c]
         set cm [dict get $p vin_cm_v]
         set tp [dict get $p t_period_s]
         set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
-        set fin [sfdr_fin_hz $p $kind]
+        set fin [sizing::sfdr_fin_hz $p $kind]
         set n [dict get $p fft_n]; set w [dict get $p sfdr_warmup_periods]
         set tstop [expr {($w + $n + 1.2) * $tp}]
         set in "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
         set t [clocked_deck $p $c $mode "SFDR $kind, fin [fmt $fin] Hz, $n samples after $w periods" $in $res $tstop]
         append t [put fin_hz [fmt $fin]]
         append t [put fft_n $n]
-        append t [put fund_bin [sfdr_bin $p $kind]]
+        append t [put fund_bin [sizing::sfdr_bin $p $kind]]
         append t [put fs_amp_v [fmt [expr {2.0 * $a}]]]
         append t [sample_lines $p $vdd s $w $n]
         append t [vce_lines]
@@ -339,16 +338,12 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set tp [dict get $p t_period_s]
         set k [dict get $p mc_sample_rise]
         set tstop [expr {($k + 0.2) * $tp}]
-        set h [fmt [expr {$vdd/2}]]
-        set t [head_text $p $c $mode "Monte Carlo offset, seed $seed, $runs runs" $mismatch]
-        append t [clocks_text $p $vdd]
-        append t "VINP inp 0 [fmt $cm]\nVINN inn 0 [fmt $cm]\n"
-        append t [control_head $res]
+        set t [clocked_head $p $c $mode "Monte Carlo offset, seed $seed, $runs runs" \
+                   "VINP inp 0 [fmt $cm]\nVINN inn 0 [fmt $cm]\n" $res $mismatch]
         append t "setseed $seed\nreset\n"
         append t "let run = 0\nwhile run < $runs\n"
         append t "  tran 2p [fmt $tstop] 0 5p\n"
-        append t "  meas tran tck when v(ck)=$h rise=$k\n"
-        append t "  let ts = tck - [fmt $bench::t_early_s]\n"
+        append t [held_instant_lines $vdd $k]
         append t "  meas tran hp find v(outp) at=\$&ts\n  meas tran hn find v(outn) at=\$&ts\n"
         append t "  let ov = hp - hn\n"
         append t "  echo \"offset_v_\$&run \$&ov\" >> \$resfile\n"

@@ -28,7 +28,7 @@ proc report {p} {
     lappend lines "  HBT VCE max [format %.3f [expr {[dict get $p vdd_max_v] - [dict get $p ve_min_v]}]] V (limit [kit::get [dict get $p kit] hbt_vce_max_v] V)"
     lappend lines "  predicted hold step, single-ended: charge injection [$e [dict get $p hs_ci_se_v] V], clock feedthrough [$e [dict get $p hs_cf_se_v] V], no dummy [$e [dict get $p hs_se_nodummy_v] V], with dummy |dv| <= 1/5 of that: [$e [dict get $p hs_se_pred_v] V]"
     lappend lines "  predicted hold step, differential at +FS: no dummy [$e [dict get $p hs_diff_nodummy_v] V], with dummy <= 1/5: [$e [dict get $p hs_diff_pred_v] V]; change over range <= [$e [dict get $p hs_change_pred_v] V]"
-    lappend lines "  predicted SFDR from the curvature of tau(v) = (Ron(v) + 1/gm) C_H, HD3 = (tau(+A) - 2 tau(0) + tau(-A)) w / 8: beat test [format %.1f [dict get $p sfdr_beat_typ_pred_db]] dB typ, [format %.1f [dict get $p sfdr_beat_worst_pred_db]] dB worst (VDD min, hot emitter); near Nyquist [format %.1f [dict get $p sfdr_nyq_typ_pred_db]] / [format %.1f [dict get $p sfdr_nyq_worst_pred_db]] dB"
+    lappend lines "  predicted SFDR from the curvature of tau(v) = (Ron(v) + 1/gm) C_H, HD3 = (tau(+A) - 2 tau(0) + tau(-A)) w / 8: beat test [format %.1f [dict get $p sfdr_beat_typ_pred_db]] dB typ, [format %.1f [dict get $p sfdr_beat_worst_pred_db]] dB worst (VDD min, hot emitter); near Nyquist [format %.1f [dict get $p sfdr_nyquist_typ_pred_db]] / [format %.1f [dict get $p sfdr_nyquist_worst_pred_db]] dB"
     lappend lines "  predicted settling [$e [dict get $p settle_pred_s] s] (tau typ [$e [dict get $p tau_typ_s] s]); offset sigma (HBT) [$e [dict get $p offset_sigma_pred_v] V]; IDD [$e [dict get $p idd_pred_a] A]"
     return [join $lines \n]
 }

@@ -162,6 +162,21 @@ namespace eval sizing {
         return $p
     }
 
+    # Test tones of the SFDR benches (lecture: "A Popular Method for Testing S/Hs"), coherent with
+    # fft_n samples: beat fin = fclk (1 + k/N), the held output beats at k fclk/N (bin k);
+    # nyquist fin = fclk (N/2 - 1)/N (bin N/2 - 1, no beat).
+    proc sfdr_fin_hz {p kind} {
+        set f [dict get $p fclk_hz]; set n [dict get $p fft_n]
+        # (::switch: this namespace has a proc of that name, the switch sizing step)
+        ::switch $kind {
+            beat    { return [expr {$f * (1.0 + double([dict get $p beat_k]) / $n)}] }
+            nyquist { return [expr {$f * ($n / 2 - 1) / double($n)}] }
+        }
+    }
+    proc sfdr_bin {p kind} {
+        return [expr {$kind eq "beat" ? [dict get $p beat_k] : [dict get $p fft_n] / 2 - 1}]
+    }
+
     # SFDR of the beat test from the tracking error of the switch + follower (settling paragraph):
     # the held sample lags the input by tau(v) dv/dt, tau(v) = (Ron(v) + 1/gm_EF) C_H. With
     # tau(v) = tau0 + tau1 (v - V0) + tau2 (v - V0)^2 per side and v = V0 + A sin(wt), the tau2 term
@@ -180,9 +195,8 @@ namespace eval sizing {
                 lappend t [expr {([sw_ron_ohm $p $w $vg $v] + $ref) * $ch}]
             }
             lassign $t tm t0 tp
-            foreach {kind fin} [list beat [expr {[dict get $p fclk_hz] * (1.0 + double([dict get $p beat_k]) / [dict get $p fft_n])}] \
-                                    nyq  [expr {[dict get $p fclk_hz] * ([dict get $p fft_n] / 2 - 1) / double([dict get $p fft_n])}]] {
-                set hd3 [expr {abs($tp - 2.0 * $t0 + $tm) * 2.0 * 3.14159265358979 * $fin / 8.0}]
+            foreach kind {beat nyquist} {
+                set hd3 [expr {abs($tp - 2.0 * $t0 + $tm) * 2.0 * 3.14159265358979 * [sfdr_fin_hz $p $kind] / 8.0}]
                 dict set p sfdr_${kind}_${tag}_pred_db [expr {-20.0 * log10(max($hd3, 1e-12))}]
             }
         }

@@ -118,7 +118,7 @@ namespace eval spec {
         set r [sfdr_record $res $deck]
         if {$r eq ""} { return "" }
         lassign $r x k fs
-        return [dict merge [dsp::sfdr $x $k] [dict create fs_amp_v $fs]]
+        return [dict merge [dsp::sfdr $x $k] [dict create fs_amp_v $fs fund_bin $k]]
     }
 
     # Monte Carlo offsets of one corner (every seed's deck), "" without decks
@@ -187,7 +187,7 @@ namespace eval spec {
     proc predicted {figure sized} {
         set map {hold_step_v hs_diff_pred_v hold_step_change_v hs_change_pred_v settle_s settle_pred_s
                  idd_a idd_pred_a offset_sigma_v offset_sigma_pred_v hold_step_se_v hs_se_pred_v
-                 sfdr_db sfdr_beat_worst_pred_db sfdr_nyq_db sfdr_nyq_worst_pred_db}
+                 sfdr_db sfdr_beat_worst_pred_db sfdr_nyq_db sfdr_nyquist_worst_pred_db}
         if {[dict exists $map $figure]} { return [dict get $sized [dict get $map $figure]] }
         # clock noise over the CK edge slope: sigma_t = sigma_v t_edge / VDD
         if {$figure eq "jitter_s"} {
@@ -311,9 +311,8 @@ namespace eval spec {
                     set sp [sfdr_of $res sfdr_${kind}_$c]
                     if {$sp eq ""} continue
                     set fs [dict get $sp fs_amp_v]
-                    set k [lindex [sfdr_record $res sfdr_${kind}_$c] 1]
                     append t [format "| %s | %s | %s | %s | %d | %.2f dBFS | %.1f dB | %d | HD%s | %.1f dBFS |\n" \
-                        $mode $c $kind [util::eng [dict get $res sfdr_${kind}_$c fin_hz] Hz] $k \
+                        $mode $c $kind [util::eng [dict get $res sfdr_${kind}_$c fin_hz] Hz] [dict get $sp fund_bin] \
                         [expr {20*log10([dict get $sp fund_v] / $fs)}] [dict get $sp sfdr_db] \
                         [dict get $sp spur_bin] [dict get $sp spur_order] [expr {20*log10([dict get $sp spur_v] / $fs)}]]
                 }
