@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 TCL     := tclsh tcl/ivtrak.tcl
 SRC     := $(wildcard tcl/*.tcl) variants/$(VARIANT).tcl
 
-.PHONY: all deps netlist sim layout drc lvs guardring pex postsim datasheet faults mccheck test unit kitfit clean
+.PHONY: all deps netlist sim layout drc lvs guardring pex devsim postsim datasheet faults mccheck test unit kitfit clean
 all: datasheet
 
 netlist:   $(B)/sizing.dict
@@ -20,6 +20,7 @@ drc:       $(S)/drc
 lvs:       $(S)/lvs
 guardring: $(S)/guardring
 pex:       $(S)/pex
+devsim:    $(S)/devsim
 postsim:   $(S)/postsim
 datasheet: $(S)/datasheet
 
@@ -51,11 +52,18 @@ $(S)/pex: $(S)/lvs
 	scripts/pex.sh $(VARIANT)
 	@touch $@
 
+# the devices-only extraction in the schematic's hold and settle benches at tt, held to the
+# schematic's figures (10 uV / 1 %): the two netlists describe each device alike
+$(S)/devsim: $(S)/pex $(S)/sim
+	scripts/sim.sh $(VARIANT) dev
+	$(TCL) devcheck $(VARIANT)
+	@touch $@
+
 $(S)/postsim: $(S)/pex
 	scripts/sim.sh $(VARIANT) pex
 	@touch $@
 
-$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/postsim spec/spec.tsv spec/unmet.tsv
+$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/devsim $(S)/postsim spec/spec.tsv spec/unmet.tsv
 	scripts/deps.sh
 	$(TCL) datasheet $(VARIANT)
 	@touch $@

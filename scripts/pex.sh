@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# pex.sh VARIANT -> build/<v>/pex/th_<v>.pex.spice (+ th_<v>.pex_c.spice, th_<v>.pex_rc.spice)
+# pex.sh VARIANT -> build/<v>/pex/th_<v>.pex.spice (+ th_<v>.pex_c.spice, th_<v>.pex_rc.spice,
+#                   th_<v>.pex_dev.spice: devices only)
 # Magic parasitic extraction of the layout:
 #   C  : hierarchy flattened in ext2spice, area/fringe caps with coupling, cthresh 0;
 #   RC : the same on a flattened copy of the cell plus extresist (on the hierarchical cell
@@ -107,10 +108,24 @@ canon() {  # file: header and devices as written, then the sorted R/C elements, 
       grep -E '^\.ends' "$f"
     } > "$f.canon" && mv "$f.canon" "$f"
 }
+# Magic's finger devices back into the schematic's devices (ng, as/ad/ps/pd as the kit's formulas
+# give them): scripts/pex_merge.tcl; Magic's own netlist is kept as <file>.magic
+merge() {  # file
+    local f=$1
+    cp "$f" "$f.magic"
+    tclsh "$IVTRAK_ROOT/scripts/pex_merge.tcl" "$SCH" "$f.magic" "$f" > "$f.merge.txt" 2>&1 \
+        || die "PEX $CELL: FAIL, $(tail -1 "$f.merge.txt")"
+}
 okc=no; okrc=no
 fix "$P/$CELL.pex_c.spice" && okc=yes && canon "$P/$CELL.pex_c.spice"
 fix "$P/$CELL.pex_rc.spice" && okrc=yes && canon "$P/$CELL.pex_rc.spice"
 [[ $okc == yes ]] || die "PEX $CELL: FAIL, C extraction: $(grep -m1 -iE 'error|pin order' "$P/ext_c.log")"
+merge "$P/$CELL.pex_c.spice"
+[[ $okrc == yes ]] && merge "$P/$CELL.pex_rc.spice"
+head -1 "$P/$CELL.pex_c.spice.merge.txt"
+# devices only (no R, no C): the merged C netlist without its capacitors; the benches' "dev" mode
+# compares it with the schematic (the two must differ by nothing but netlist text)
+grep -v -E '^C' "$P/$CELL.pex_c.spice" > "$P/$CELL.pex_dev.spice"
 # the schematic's internal nets (labelled in the layout) must exist as nodes: the benches probe them
 INTERNAL=$(awk -v pins="$PINS" 'BEGIN { n = split(pins, a, " "); for (i = 1; i <= n; i++) p[a[i]] = 1 }
     /^X/ { for (i = 2; i <= NF; i++) { if ($i ~ /=/) break; if (!($i in p) && $i != "0") s[$i] = 1 } }
@@ -133,6 +148,8 @@ echo "C  netlist: $(ncap "$P/$CELL.pex_c.spice") caps, $(grep -c '^X' "$P/$CELL.
 [[ $okrc == yes ]] && echo "RC netlist: $(ncap "$P/$CELL.pex_rc.spice") caps, $(nres "$P/$CELL.pex_rc.spice") resistors, $(grep -c '^X' "$P/$CELL.pex_rc.spice") devices ($trc s)"
 
 # -- .op check with the kit models: schematic, C and RC netlists in one deck each
+"$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_dev.spice" > "$P/op_dev.txt" 2>&1 \
+    || die "PEX $CELL: FAIL, the devices-only netlist: $(tail -1 "$P/op_dev.txt")"
 "$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_c.spice" > "$P/op_c.txt" 2>&1; opc=$?
 oprc=1
 [[ $okrc == yes ]] && { "$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_rc.spice" > "$P/op_rc.txt" 2>&1; oprc=$?; }

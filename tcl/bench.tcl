@@ -2,7 +2,10 @@
 # netlist (mode sch) and the extracted layout (mode pex). Each deck writes "key value" lines to
 # results/<mode>/<bench>_<corner>_<case>.txt; spec.tcl reads them. Short forms: a few periods each.
 namespace eval bench {
-    variable modes {sch pex}
+    # sch: the schematic netlist; pex: the extracted layout (R, C); dev: the extracted devices only
+    # (no R, no C) in the schematic's benches, hold and settle at tt (the two netlists' device text
+    # must give the same figures: spec::devcheck)
+    variable modes {sch pex dev}
     variable clk_edge_s 30e-12   ;# rise/fall time of the logic-level clocks at the block's CK/CKDB pins
 
     proc fmt {v} { return [format %.6g $v] }
@@ -12,6 +15,7 @@ namespace eval bench {
         switch $mode {
             sch { return "../../netlist/$cell.spice" }
             pex { return "../../pex/$cell.pex.spice" }
+            dev { return "../../pex/$cell.pex_dev.spice" }
         }
     }
 
@@ -369,18 +373,19 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # all decks of one mode: list of {deckfile resultfile text}
     proc decks {p mode} {
         set out {}
-        foreach c [kit::corners] {
+        foreach c [expr {$mode eq "dev" ? "tt" : [kit::corners]}] {
             set i 0
             foreach vd [levels $p] {
                 set base hold_${c}_l$i
                 lappend out [list $base.sp ../../results/$mode/$base.txt [hold_deck $p $c $mode $vd ../../results/$mode/$base.txt]]
                 incr i
             }
-            foreach b {settle feedthrough jitter} {
+            foreach b [expr {$mode eq "dev" ? "settle" : "settle feedthrough jitter"}] {
                 set base ${b}_$c
                 set r ../../results/$mode/$base.txt
                 lappend out [list $base.sp $r [${b}_deck $p $c $mode $r]]
             }
+            if {$mode eq "dev"} continue
             foreach kind {beat nyquist} {
                 set base sfdr_${kind}_$c
                 set r ../../results/$mode/$base.txt
@@ -389,6 +394,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         }
         # Monte Carlo at tt only (mismatch is local; the kit's mismatch sections are typical ones):
         # mc_decks decks of mc_runs_<mode> runs each, each from its own fixed seed
+        if {$mode eq "dev"} { return $out }
         foreach c [mc_corners] {
             set nd [dict get $p mc_decks_$mode]
             for {set j 0} {$j < $nd} {incr j} {

@@ -5,6 +5,7 @@
 #   tclsh tcl/ivtrak.tcl size     VARIANT               size and print only (writes nothing)
 #   tclsh tcl/ivtrak.tcl datasheet VARIANT [BUILD_DIR]  hold measured figures against spec/ (see spec.tcl)
 #   tclsh tcl/ivtrak.tcl check    VARIANT BUILD_DIR MODE  gate one mode of a build (exit 2 on findings)
+#   tclsh tcl/ivtrak.tcl devcheck VARIANT [BUILD_DIR]   devices-only extraction vs schematic (exit 2)
 set ivtrak_root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {util kit params limits sizing netlist bench layout dsp plot spec} {
     source [file join $ivtrak_root tcl $f.tcl]
@@ -71,7 +72,13 @@ proc main {argv} {
             puts "gate: [join $errs "\ngate: "]"
             if {[llength $errs]} { exit 2 }
         }
-        default   { error "usage: ivtrak.tcl gen|size|datasheet VARIANT|FILE.tcl \[BUILD_DIR \[FAULT\]\]" }
+        devcheck  {
+            # devcheck VARIANT [BUILD_DIR]: devices-only extraction vs schematic (spec::devcheck)
+            set errs [spec::devcheck $name $build]
+            if {[llength $errs]} { puts "devcheck: FAIL\n  [join $errs "\n  "]"; exit 2 }
+            puts "devcheck $name: devices-only extraction within 10 uV / 1 % of the schematic at tt"
+        }
+        default   { error "usage: ivtrak.tcl gen|size|datasheet|check|devcheck VARIANT|FILE.tcl \[BUILD_DIR \[FAULT\]\]" }
     }
 }
 

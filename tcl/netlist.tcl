@@ -4,8 +4,10 @@ namespace eval netlist {
 
     proc cell {p} { return "th_[dict get $p name]" }
 
-    proc mos {name kind d g s b w_um l_um ng} {
-        return [dict create name $name kind $kind nodes [list $d $g $s $b] w_um $w_um l_um $l_um ng $ng]
+    # even: the terminal (s or d) on the even source/drain strips 0, 2, .. of the kit's generator
+    # (the outer strips when ng is even); the layout draws it so (tcl/layout.tcl)
+    proc mos {name kind d g s b w_um l_um ng {even s}} {
+        return [dict create name $name kind $kind nodes [list $d $g $s $b] w_um $w_um l_um $l_um ng $ng even $even]
     }
     proc npn {name c b e nx} {
         return [dict create name $name kind npn nodes [list $c $b $e VSS] nx $nx]
@@ -36,8 +38,9 @@ namespace eval netlist {
             }
         }
         set ru [dict get $p ref_units]
+        # (the diode's drain/gate IBIAS is on the even strips: layout::draw_mirror ties them to the gate)
         lappend devs [mos MREF nmos IBIAS IBIAS VSS VSS \
-                          [expr {$ru * [dict get $p mirror_w_um]}] [dict get $p mirror_l_um] $ru]
+                          [expr {$ru * [dict get $p mirror_w_um]}] [dict get $p mirror_l_um] $ru d]
         # Layout dummies: one tied-off finger (G=D=S=B=VSS) at each outer end of the mirror row
         # (MTDUMP MTP MREF MTN MTDUMN), drawn by tcl/layout.tcl so that the outermost tail fingers
         # see the same poly neighbourhood as the inner ones. They carry no current; they are listed
@@ -60,23 +63,27 @@ namespace eval netlist {
 
     proc um {v} { return "[format %g $v]u" }
 
-    # Source/drain diffusion of the kit's MOS generator (as Magic extracts it): ng+1 strips, source
-    # on the even ones; an outer strip is 0.34 um long, an inner (shared) one 0.38 um. Written on the
-    # schematic's ngspice lines so that the junction capacitances of the hold and emitter nodes are
-    # in the schematic benches too (the extracted netlist has them from the layout).
+    # Source/drain diffusion of the kit's MOS generator, in the kit model's own convention
+    # (sg13g2_moslv_mod.lib, "MOS-Subckt with D/S-overlap possibility": z1 = 0.34 um outer strip,
+    # z2 = 0.38 um inner strip, each strip's whole perimeter 2 (w/ng + z) counted with its net; for an
+    # even ng with the source outside this is the kit's own as/ad/ps/pd formula). ng+1 strips, the
+    # terminal `even` (s or d) on strips 0, 2, ... Written on both netlists' MOS lines (the schematic's
+    # and, by scripts/pex_merge.tcl, the extracted one's), so that the model sees each device alike.
     proc diffusion {d} {
         set ng [dict get $d ng]
         set wf [expr {[dict get $d w_um] / $ng}]
         set a {0.0 0.0}; set pp {0.0 0.0}
         for {set k 0} {$k <= $ng} {incr k} {
-            set outer [expr {$k == 0 || $k == $ng}]
-            set len [expr {$outer ? 0.34 : 0.38}]
-            set per [expr {$outer ? 2*($wf + $len) : $wf + $len}]
+            set len [expr {$k == 0 || $k == $ng ? 0.34 : 0.38}]
             set i [expr {$k % 2}]
             lset a $i [expr {[lindex $a $i] + $wf * $len}]
-            lset pp $i [expr {[lindex $pp $i] + $per}]
+            lset pp $i [expr {[lindex $pp $i] + 2 * ($wf + $len)}]
         }
-        lassign $a as ad; lassign $pp ps pd
+        if {[dict get $d even] eq "s"} {
+            lassign $a as ad; lassign $pp ps pd
+        } else {
+            lassign $a ad as; lassign $pp pd ps
+        }
         return [format "as=%.4gp ad=%.4gp ps=%.4gu pd=%.4gu" $as $ad $ps $pd]
     }
 

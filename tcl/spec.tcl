@@ -408,6 +408,42 @@ namespace eval spec {
         return [gate $root $variant $rows]
     }
 
+    # The devices-only extraction against the schematic (bench mode dev, tt): the two netlists give
+    # the devices to the models in one form, so every figure of the hold and settle decks must agree
+    # within 10 uV (volts; volts per second: 10 uV over the 1.5 ns droop window) or 1 % (others).
+    # Returns {lines errors}.
+    proc devcheck_tol {key ref} {
+        if {[string match *_v_per_s $key]} { return [expr {10e-6 / 1.5e-9}] }
+        if {[string match *_v $key]} { return 10e-6 }
+        return [expr {0.01 * abs($ref)}]
+    }
+    proc devcheck_compare {sch dev} {
+        set lines {}; set errs {}
+        set keys {hs_diff_v hs_p_v hs_n_v hs_cm_v vod_track_v idd_a droop_v_per_s vce_max_v vcb_max_v
+                  settle_s settle_up_s settle_dn_s}
+        dict for {deck d} $dev {
+            if {![dict exists $sch $deck]} { lappend errs "dev deck $deck has no schematic twin"; continue }
+            foreach k $keys {
+                if {![dict exists $d $k]} continue
+                if {![dict exists $sch $deck $k]} { lappend errs "$deck: $k missing in the schematic result"; continue }
+                set a [dict get $sch $deck $k]; set b [dict get $d $k]
+                set tol [devcheck_tol $k $a]
+                set ok [expr {abs($b - $a) <= $tol}]
+                lappend lines [format "%-16s %-16s sch %-12.6g dev %-12.6g diff %-11.3g tol %-9.3g %s" \
+                                   $deck $k $a $b [expr {$b - $a}] $tol [expr {$ok ? "ok" : "FAIL"}]]
+                if {!$ok} { lappend errs "$deck $k: devices-only [util::eng $b {}] vs schematic [util::eng $a {}] (tolerance [util::eng $tol {}])" }
+            }
+        }
+        if {[dict size $dev] == 0} { lappend errs "no devices-only results" }
+        return [list $lines $errs]
+    }
+    proc devcheck {variant build} {
+        set dir [file join $build $variant results]
+        lassign [devcheck_compare [results [file join $dir sch]] [results [file join $dir dev]]] lines errs
+        puts [join $lines \n]
+        return $errs
+    }
+
     proc datasheet {root variant build} {
         variable modes
         set dir [file join $build $variant]

@@ -27,6 +27,7 @@ stage drc         make -s VARIANT=$variant drc
 stage lvs         make -s VARIANT=$variant lvs
 stage guardring   make -s VARIANT=$variant guardring
 stage pex         make -s VARIANT=$variant pex
+stage devsim      make -s VARIANT=$variant devsim
 stage postsim     make -s VARIANT=$variant postsim
 stage datasheet   make -s VARIANT=$variant datasheet
 stage faults      scripts/faults.sh $variant

@@ -109,7 +109,8 @@ set spec_corners {tt {mos_tt hbt_typ cap_typ 27 1.00} ss_hot {mos_ss hbt_wcs cap
 check "kit corners are the datasheet's three (tt, ss_hot, ff_cold)" [expr {[kit::corners] eq [dict keys $spec_corners]}] [kit::corners]
 set bad {}
 set nmc 0
-foreach mode {sch pex} {
+set include {sch netlist/th_fast200_nmos.spice pex pex/th_fast200_nmos.pex.spice dev pex/th_fast200_nmos.pex_dev.spice}
+foreach mode {sch pex dev} {
     foreach d [bench::decks $p $mode] {
         lassign $d deck res text
         set c ""
@@ -120,13 +121,16 @@ foreach mode {sch pex} {
         if {$sfx ne ""} { incr nmc }
         foreach want [list ".lib cornerMOSlv.lib $mos$sfx" ".lib cornerHBT.lib $hbt$sfx" ".lib cornerCAP.lib $cap$sfx" \
                           ".temp $temp" "VDD vdd 0 [format %.6g [expr {[dict get $p vdd_v] * $scale}]]" \
-                          ".include ../../[expr {$mode eq "sch" ? "netlist" : "pex"}]/th_fast200_nmos[expr {$mode eq "sch" ? "" : ".pex"}].spice"] {
+                          ".include ../../[dict get $include $mode]"] {
             if {[string first "$want\n" $text] < 0} { lappend bad "$mode/$deck lacks '$want'" }
         }
         if {[regexp -all -line {^\.lib } $text] != 3} { lappend bad "$mode/$deck: [regexp -all -line {^\.lib } $text] .lib lines" }
     }
 }
 check "every deck: its corner's sections, temperature, supply and netlist" [expr {$bad eq ""}] [join $bad "; "]
+set devdecks [lmap d [bench::decks $p dev] {lindex $d 0}]
+check "devices-only decks: hold and settle at tt" \
+    [expr {$devdecks eq {hold_tt_l0.sp hold_tt_l1.sp hold_tt_l2.sp hold_tt_l3.sp hold_tt_l4.sp settle_tt.sp}}] $devdecks
 check "Monte Carlo decks on the mismatch sections: [expr {[dict get $p mc_decks_sch] + [dict get $p mc_decks_pex]}] decks" \
     [expr {$nmc == [dict get $p mc_decks_sch] + [dict get $p mc_decks_pex]}] $nmc
 
@@ -208,6 +212,24 @@ check "gate sfdr: 49.98 dB at one corner (just past >= 50) fails" [expr {[dict g
 check "gate offset_sigma: 2.01 mV (just past <= 2 mV) fails" [expr {[dict get $rows offset_sigma status] eq "FAIL"}] [dict get $rows offset_sigma status]
 check "gate: a failing binding row off the unmet list is an error" \
     [expr {[lsearch -glob [spec::gate $root nokit_variant [dict values $rows]] "*sfdr*not on the unmet list*"] >= 0}]
+
+# -- devcheck: devices-only extraction vs schematic, 10 uV (volts) / 1 % (others), each side -------
+proc devpair {key a b} {
+    return [spec::devcheck_compare [dict create hold_tt_l0 [dict create $key $a]] [dict create hold_tt_l0 [dict create $key $b]]]
+}
+foreach {what key a b ok} {
+    "hold step 9 uV above (just inside 10 uV)"      hs_diff_v 200e-6 209e-6 1
+    "hold step 11 uV above (just past)"             hs_diff_v 200e-6 211e-6 0
+    "hold step 11 uV below (just past)"             hs_p_v    200e-6 189e-6 0
+    "settling 0.9 % longer (just inside 1 %)"       settle_s  1e-9   1.009e-9 1
+    "settling 1.1 % shorter (just past)"            settle_s  1e-9   0.989e-9 0
+    "supply current 1.1 % higher (just past)"       idd_a     1e-3   1.011e-3 0
+} {
+    lassign [devpair $key $a $b] lines errs
+    check "devcheck: $what [expr {$ok ? "passes" : "fails"}]" [expr {$ok ? $errs eq "" : $errs ne ""}] $errs
+}
+lassign [spec::devcheck_compare [dict create hold_tt_l0 {hs_diff_v 0}] {}] lines errs
+check "devcheck: no devices-only results fails" [expr {$errs ne ""}]
 
 file delete -force $tmp
 puts "unit: $count checks, $failures failed"

@@ -8,18 +8,18 @@ sch = schematic netlist, pex = extracted layout (Magic, RC extraction with coupl
 | row | kind | limit | brief | predicted | sch tt | sch ss_hot | sch ff_cold | pex tt | pex ss_hot | pex ff_cold | worst margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | offset_sigma | binding | <= 2 mV | 2 mV | 1.293 mV | 1.361 mV [1.195 mV, 1.581 mV] n=100 | n/a | n/a | 1.415 mV [1.135 mV, 1.882 mV] n=32 | n/a | n/a | +29 % | pass |
-| hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 220.1 uV | 167.9 uV | 195.5 uV | 171.2 uV | 197.8 uV | 193.9 uV | +78 % | pass |
-| hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 440.2 uV | 335.8 uV | 391 uV | 51.1 uV | 112.4 uV | 113.9 uV | +12 % | pass |
+| hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 220.1 uV | 167.9 uV | 195.5 uV | 171.2 uV | 197.7 uV | 192.8 uV | +78 % | pass |
+| hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 440.2 uV | 335.8 uV | 391 uV | 51.1 uV | 112.3 uV | 112.1 uV | +12 % | pass |
 | sfdr | binding | >= 50.0 dB | 50.0 dB | 49.5 dB | 59.3 dB HD3 | 53.6 dB HD3 | 60.1 dB HD3 | 59.8 dB HD3 | 53.6 dB HD3 | 60.4 dB HD3 | +3.6 dB | pass |
 | settling | binding | <= 2.5 ns (0.5 Tclk) | 2.5 ns | 1.027 ns | 1.004 ns | 1.8 ns | 724.8 ps | 1.147 ns | 2.016 ns | 832.5 ps | +19 % | pass |
 | supply_current | binding | <= 5 mA | 5 mA | 1.221 mA | 1.137 mA | 1.187 mA | 1.102 mA | 1.153 mA | 1.204 mA | 1.119 mA | +76 % | pass |
 | hbt_vce | binding | <= 1.6 V | 1.6 V | 1.366 V | 1.232 V | 1.069 V | 1.362 V | 1.229 V | 1.067 V | 1.359 V | +15 % | pass |
 | hbt_vcb | binding | <= 1.6 V | 1.6 V | 520 mV | 450 mV | 380 mV | 520 mV | 450 mV | 380 mV | 520 mV | +68 % | pass |
-| droop | stretch | <= 80 kV/s | - | - | 66.67 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 13.33 V/s | 533.3 V/s | +99 % | pass (stretch) |
+| droop | stretch | <= 80 kV/s | - | - | 66.67 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 66.67 V/s | 466.7 V/s | +99 % | pass (stretch) |
 | feedthrough | stretch | <= -60.0 dB | - | - | -139.4 dB | -141.2 dB | -137.7 dB | -50.9 dB | -51.7 dB | -50.0 dB | -10.0 dB | FAIL (stretch) |
-| sfdr_nyquist | stretch | >= 50.0 dB | - | 56.7 dB | 63.2 dB HD3 | 54.6 dB HD3 | 61.7 dB HD3 | 63.1 dB HD3 | 54.6 dB HD3 | 61.9 dB HD3 | +4.6 dB | pass (stretch) |
-| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 16.05 fs | 21.9 fs | 11.27 fs | 22.26 fs | 26.35 fs | 16.27 fs | +97 % | pass (stretch) |
-| hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 917.4 uV | 916.9 uV | 947.8 uV | 90.3 uV | 117.4 uV | 157.8 uV | +5 % | pass (stretch) |
+| sfdr_nyquist | stretch | >= 50.0 dB | - | 56.7 dB | 63.2 dB HD3 | 54.6 dB HD3 | 61.7 dB HD3 | 63.1 dB HD3 | 54.6 dB HD3 | 61.8 dB HD3 | +4.6 dB | pass (stretch) |
+| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 16.05 fs | 21.9 fs | 11.27 fs | 22.26 fs | 26.36 fs | 16.27 fs | +97 % | pass (stretch) |
+| hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 917.4 uV | 916.9 uV | 947.8 uV | 90.3 uV | 117.4 uV | 157.5 uV | +5 % | pass (stretch) |
 
 SFDR records (one held sample per period, late in hold; rectangular window, coherent):
 
@@ -36,7 +36,7 @@ SFDR records (one held sample per period, late in hold; rectangular window, cohe
 | pex | ss_hot | beat | 221.9 MHz | 7 | -0.74 dBFS | 53.6 dB | 21 | HD3 | -54.4 dBFS |
 | pex | ss_hot | nyquist | 96.88 MHz | 31 | -0.30 dBFS | 54.6 dB | 29 | HD3 | -54.9 dBFS |
 | pex | ff_cold | beat | 221.9 MHz | 7 | -0.31 dBFS | 60.4 dB | 21 | HD3 | -60.7 dBFS |
-| pex | ff_cold | nyquist | 96.88 MHz | 31 | -0.21 dBFS | 61.9 dB | 29 | HD3 | -62.1 dBFS |
+| pex | ff_cold | nyquist | 96.88 MHz | 31 | -0.21 dBFS | 61.8 dB | 29 | HD3 | -62.1 dBFS |
 
 Monte Carlo offset (kit local-mismatch sections, zero differential input, held output; sigma's 95 % interval from chi-square):
 
