@@ -120,6 +120,14 @@ okc=no; okrc=no
 fix "$P/$CELL.pex_c.spice" && okc=yes && canon "$P/$CELL.pex_c.spice"
 fix "$P/$CELL.pex_rc.spice" && okrc=yes && canon "$P/$CELL.pex_rc.spice"
 [[ $okc == yes ]] || die "PEX $CELL: FAIL, C extraction: $(grep -m1 -iE 'error|pin order' "$P/ext_c.log")"
+# extresist counts every coupling capacitor twice (once more to the substrate, magic #550): the RC
+# netlist's ground capacitance per net is brought back to the extraction's (scripts/pex_coupling.tcl)
+if [[ $okrc == yes ]]; then
+    cp "$P/$CELL.pex_rc.spice" "$P/$CELL.pex_rc.spice.extresist"
+    tclsh "$IVTRAK_ROOT/scripts/pex_coupling.tcl" "$P/extfiles_rc/${CELL}_flat.ext" "$P/$CELL.pex_rc.spice.extresist" \
+        "$P/$CELL.pex_rc.spice" VSS > "$P/coupling.txt" 2>&1 || die "PEX $CELL: FAIL, $(tail -1 "$P/coupling.txt")"
+    head -1 "$P/coupling.txt"
+fi
 merge "$P/$CELL.pex_c.spice"
 [[ $okrc == yes ]] && merge "$P/$CELL.pex_rc.spice"
 head -1 "$P/$CELL.pex_c.spice.merge.txt"

@@ -11,8 +11,8 @@
 # or one (npn13G2 Nx=1, cap_cmim unit); the merged device is written with the schematic's name,
 # model and parameters (w l ng m and the as/ad/ps/pd of netlist::diffusion, the kit's formulas for
 # its generator's geometry) on the nodes of its first finger (drain and source sorted by net as in
-# the schematic); the other fingers' terminal pieces (RC extraction: "OUTP.t3") are tied to the
-# first finger's by 1 mOhm, as the model joins its fingers. Every extracted device must be taken, and the totals must agree (W sum, L,
+# the schematic); the other fingers' terminal pieces (RC extraction: "OUTP.t3") are joined to the
+# first finger's (renamed in the R/C elements), as the model joins its fingers. Every extracted device must be taken, and the totals must agree (W sum, L,
 # finger count, cap w/l): else an error names the device. Magic's own junction areas are printed
 # beside the schematic's for the record.
 proc die {msg} { puts stderr "pex_merge: $msg"; exit 1 }
@@ -103,7 +103,7 @@ foreach line [read_lines $ext] {
     incr nx
 }
 
-set lines {}; set report {}; set ties {}
+set lines {}; set report {}; set join [dict create]
 foreach s $sdevs {
     set k [key $s]
     set name [dict get $s name]
@@ -123,15 +123,15 @@ foreach s $sdevs {
         if {[net $fd] ne [net [lindex [dict get $s nodes] 0]]} { set nodes [list $fs $fg $fd $fb] }
     }
     # the kit's ng model joins its fingers at one node per terminal: the other fingers' pieces are
-    # tied to the first finger's, terminal by terminal, by 1 mOhm (the fingers stay in parallel as
-    # drawn; only the few-ohm straps between the fingers of one device leave the RC paths)
+    # joined to the first finger's, terminal by terminal (the fingers stay in parallel as drawn;
+    # only the few-ohm straps between the fingers of one device leave the RC paths)
     foreach f [lrange $fingers 1 end] {
         set fn [dict get $f nodes]
         if {[kind [dict get $s model]] eq "mos" && [net [lindex $fn 0]] ne [net [lindex $nodes 0]]} {
             lassign $fn a b c e; set fn [list $c $b $a $e]
         }
         foreach n $fn to $nodes {
-            if {$n ne $to && "$n $to" ni $ties} { lappend ties "$n $to" }
+            if {$n ne $to} { dict set join $n $to }
         }
     }
     switch [kind [dict get $s model]] {
@@ -169,9 +169,23 @@ set f [open $out w]
 puts $f [join $head \n]
 puts $f "* devices in the schematic's form (scripts/pex_merge.tcl): [llength $sdevs] devices from $nx extracted"
 puts $f [join $lines \n]
-set i 0
-foreach t $ties { puts $f "Rfinger[incr i] $t 0.001" }
-puts -nonewline $f [join $rest \n]
+# the joined pieces renamed in the wiring; an element left between one node and itself goes
+set nrest {}; set gone 0
+foreach line $rest {
+    set w [regexp -inline -all {\S+} $line]
+    if {[string match {[RrCc]*} [lindex $w 0]] && [llength $w] >= 4} {
+        foreach i {1 2} {
+            set n [lindex $w $i]
+            while {[dict exists $join $n]} { set n [dict get $join $n] }
+            lset w $i $n
+        }
+        if {[lindex $w 1] eq [lindex $w 2]} { incr gone; continue }
+        set line [join $w " "]
+    }
+    lappend nrest $line
+}
+puts $f "* [dict size $join] finger terminal pieces joined to their device's first finger; $gone R/C elements left between one node and itself dropped"
+puts -nonewline $f [join $nrest \n]
 close $f
 puts "pex_merge: [llength $sdevs] schematic devices from $nx extracted devices -> [file tail $out]"
 puts [join $report \n]
