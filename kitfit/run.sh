@@ -7,3 +7,12 @@ export PDK=ihp-sg13g2
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run"/ && echo 'set num_threads=1' >> "$run/.spiceinit"
 cd "$run"
 for d in gate_cap ron kp_long; do echo "== $d"; ngspice -b $d.sp 2>&1 | grep -E "=|^[0-9]+\s"; done
+# driver edges: t = k C / Wn + t0, from two loads at Wn = 2 um (drv_fall_k_ohm_um, drv_fall_t0_s, ...)
+echo "== edge"
+ngspice -b edge.sp 2>&1 | grep '^EDGE' | awk '{c[NR] = $3 + 0; f[NR] = $5; r[NR] = $7}
+    END { for (k = 1; k <= 2; k++) { s = (k == 1 ? "fall" : "rise"); a = (k == 1 ? f[1] : r[1]); b = (k == 1 ? f[2] : r[2])
+          kk = (b - a) / 50e-15 * 2; printf "drv_%s_k_ohm_um %.0f drv_%s_t0_s %.3g\n", s, kk, s, a - kk * 25e-15 / 2 } }'
+# wiring and gencell capacitance as Magic extracts it (layout::wire_load)
+echo "== wirecap"
+magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" "$here/wirecap.tcl" </dev/null > wirecap.log 2>&1
+awk -f "$here/wirecap.awk" wirecap.spice

@@ -78,6 +78,20 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "VDD vdd 0 [fmt $vdd]\nVSS vss 0 0\n"
         append t "IB vdd ibias [fmt [dict get $p ibias_a]]\n"
         append t "XDUT inp inn outp outn ck ckdb ibias vdd vss [netlist::cell $p]\n"
+        append t [par_text $p $mode xdut]
+        return $t
+    }
+
+    # The clock lines' parasitic load that the device models lack (wiring and gencells, estimated
+    # from the floorplan by sizing::driver) on a schematic or devices-only DUT: bench-side elements
+    # on the DUT's internal nodes, never in the block's netlist. The extracted netlist has its own.
+    proc par_text {p mode dut} {
+        if {$mode eq "pex"} { return "" }
+        set t "* estimated wiring and gencell load of the clock lines (sizing::driver; bench-side)\n"
+        # (CK, CKDB: pins, driven by the ideal clock bridge; their load changes nothing)
+        foreach n {SW SWD CKB1 CKD1} {
+            append t "CPAR_${n}_$dut $dut.[string tolower $n] 0 [fmt [dict get $p ${n}_bench_f]]\n"
+        }
         return $t
     }
 
@@ -136,6 +150,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         }
         append t "meas tran mda find vod at=\$&ta\nmeas tran mdc find vod at=\$&tc\n"
         append t "let tpe = trp + [fmt $tp]\nmeas tran iavg avg i(vdd) from=trp to=\$&tpe\n"
+        append t [edge_lines $vdd]
         append t [put vd_in_v [fmt $vd]]
         append t [put vod_track_v md0]
         append t [put hs_diff_v "md1 - md0"]
@@ -144,8 +159,23 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t [put hs_n_v "mn1 - mn0"]
         append t [put droop_v_per_s "(mdc - mda) / 1.5e-9"]
         append t [put idd_a "-iavg"]
+        foreach e {sw_fall sw_rise swd_rise swd_fall} { append t [put ${e}_s $e] }
         append t [vce_lines]
         append t ".endc\n.end\n"
+        return $t
+    }
+
+    # Edges of the switch-gate lines (90-10 % / 10-90 % of the supply) after the CK fall at tf: SW
+    # falls and SWD rises at the hold start, SW rises and SWD falls at the next track start.
+    # Vectors sw_fall, sw_rise, swd_rise, swd_fall.
+    proc edge_lines {vdd} {
+        set lo [fmt [expr {0.1 * $vdd}]]; set hi [fmt [expr {0.9 * $vdd}]]
+        set t ""
+        foreach {net dir a b} [list sw fall $hi $lo sw rise $lo $hi swd rise $lo $hi swd fall $hi $lo] {
+            append t "meas tran ${net}_${dir}_a when v(xdut.$net)=$a $dir=1 td=\$&tf\n"
+            append t "meas tran ${net}_${dir}_b when v(xdut.$net)=$b $dir=1 td=\$&tf\n"
+            append t "let ${net}_${dir} = ${net}_${dir}_b - ${net}_${dir}_a\n"
+        }
         return $t
     }
 
@@ -263,6 +293,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set tstop [expr {($n + 3.5) * $tp}]
         set t [head_text $p $c $mode "aperture jitter from transient noise"]
         append t "XDUT2 inp inn outp2 outn2 ckn ckdb ibias vdd vss [netlist::cell $p]\n"
+        append t [par_text $p $mode xdut2]
         append t "* transient noise on the clock, [fmt $nj] V rms, a sample every 5 ps (fixed seed 1)\n"
         append t [noise_pwl VJ ckn ck $nj 5e-12 $tstop 1]
         append t [clocks_text $p $vdd]

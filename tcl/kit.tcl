@@ -1,6 +1,11 @@
 # kit: what ivtrak knows of each process kit. Only kits under $PDK_ROOT are used.
 # Device constants below were measured with the kit's own ngspice models (mos_tt, hbt_typ, cap_typ,
 # 27 C) by the decks in kitfit/ (make kitfit re-runs them); they feed the hand sizing, never a bench.
+# drv_*: the block's two-inverter driver, 90-10 % fall / 10-90 % rise t = k C_load / Wn + t0
+# (kitfit/edge.sp); metal*, *_pair, gencell_*: capacitance as Magic extracts it with the kit's tech
+# (kitfit/wirecap.tcl: lines over the substrate C/L = w area + 2 fringe; two Metal3 lines at the
+# layout's 0.5 um gap, per line in all; the gate node of a gencell finger, the drain node of a
+# one-finger gencell per um of W, as the layout draws them).
 namespace eval kit {
     variable known {ihp-sg13g2}
 
@@ -14,7 +19,23 @@ namespace eval kit {
         ihp-sg13g2,sw_phi_v           0.8
         ihp-sg13g2,sw_rs_ohm_um       130.0
         ihp-sg13g2,kp_long_a_per_v2   295e-6
-        ihp-sg13g2,nmos_idsat_a_per_um 0.60e-3
+        ihp-sg13g2,drv_fall_k_ohm_um  2218
+        ihp-sg13g2,drv_fall_t0_s      14.0e-12
+        ihp-sg13g2,drv_rise_k_ohm_um  2685
+        ihp-sg13g2,drv_rise_t0_s      13.8e-12
+        ihp-sg13g2,metal1_area_f_per_um2 0.0358e-15
+        ihp-sg13g2,metal1_fringe_f_per_um 0.0396e-15
+        ihp-sg13g2,metal2_area_f_per_um2 0.0189e-15
+        ihp-sg13g2,metal2_fringe_f_per_um 0.0348e-15
+        ihp-sg13g2,metal3_area_f_per_um2 0.0126e-15
+        ihp-sg13g2,metal3_fringe_f_per_um 0.0314e-15
+        ihp-sg13g2,metal4_area_f_per_um2 0.0095e-15
+        ihp-sg13g2,metal4_fringe_f_per_um 0.0291e-15
+        ihp-sg13g2,metal3_pair_gap_um 0.5
+        ihp-sg13g2,metal3_pair_f_per_um 0.1220e-15
+        ihp-sg13g2,gencell_gate_f_per_finger 0.40e-15
+        ihp-sg13g2,gencell_ndrain_f_per_um 0.52e-15
+        ihp-sg13g2,gencell_pdrain_f_per_um 0.43e-15
         ihp-sg13g2,cmim_f_per_um2     1.5e-15
         ihp-sg13g2,cmim_f_per_um      0.04e-15
         ihp-sg13g2,vbe100u_cold_v     0.8534

@@ -31,6 +31,8 @@ namespace eval layout {
     variable lines {}
     variable ports {}
     variable mx 1          ;# x mirror of the side being drawn: 1 = P (left), -1 = N (right)
+    variable net ""        ;# the net being drawn (on_net), "" for untracked geometry
+    variable wires {}      ;# rectangles drawn on a tracked net: {net layer x0 y0 x1 y1} (um)
 
     # ---- rules and fixed geometry (um) --------------------------------------------------------
     variable ring_w 0.8    ;# p+ tap ring width (psd); Metal1 inset 0.07, psc strip 0.16 in the middle
@@ -65,6 +67,15 @@ namespace eval layout {
             error "layout: empty $layer rectangle ($x0 $y0 $x1 $y1)"
         }
         emit "box values [f $a] [f $y0] [f $b] [f $y1]; paint $layer"
+        variable net
+        if {$net ne ""} { variable wires; lappend wires [list $net $layer $a $y0 $b $y1] }
+    }
+    # draw body with its rectangles recorded as wiring of net (the wire-load estimate, wire_load)
+    proc on_net {n body} {
+        variable net
+        set saved $net; set net $n
+        uplevel 1 $body
+        set net $saved
     }
     proc crect {layer cx cy w h} {
         rect $layer [expr {$cx - $w/2.0}] [expr {$cy - $h/2.0}] [expr {$cx + $w/2.0}] [expr {$cy + $h/2.0}]
@@ -569,11 +580,11 @@ namespace eval layout {
         set yv [expr {[dict get $fp y_m] - [dict get $fp yo_m]}]
         vwire metal4 0 $yv $y_pt 0.8
         via 3 0 $yv
-        foreach chain {I J} m {1 -1} in {CK CKDB} out {SW SWD} {
+        foreach chain {I J} m {1 -1} in {CK CKDB} mid {CKB1 CKD1} out {SW SWD} {
             set mx $m
             set cxs [list [expr {-1.5 * $pc}] [expr {-0.5 * $pc}]]
             set outs {}; set pads {}
-            foreach st {1 2} cx $cxs {
+            foreach st {1 2} cx $cxs nin [list $in $mid] nout [list $mid $out] {
                 set dn [dict get $r M${chain}${st}N]; set dp [dict get $r M${chain}${st}P]
                 set yn [expr {$y_g1 - [dict get $dn w_um] / 2.0 - 0.22}]
                 set yp [expr {$y_g2 + [dict get $dp w_um] / 2.0 + 0.22}]
@@ -581,12 +592,14 @@ namespace eval layout {
                 set gp [mos M${chain}${st}P pmos [dict get $dp w_um] [dict get $dp l_um] 1 $cx $yp]
                 set x0 [sx $gn 0]; set x1 [sx $gn 1]
                 # common gate and its input pad
-                rect metal1 $x0 [expr {$y_g1 - 0.08}] $x1 [expr {$y_g2 + 0.08}]
-                rect metal1 $x1 [expr {$y_l - 0.2}] [expr {$x1 + 0.7}] [expr {$y_l + 0.2}]
-                set xin [expr {$x1 + 0.45}]
-                via 1 $xin $y_l
+                on_net $nin {
+                    rect metal1 $x0 [expr {$y_g1 - 0.08}] $x1 [expr {$y_g2 + 0.08}]
+                    rect metal1 $x1 [expr {$y_l - 0.2}] [expr {$x1 + 0.7}] [expr {$y_l + 0.2}]
+                    set xin [expr {$x1 + 0.45}]
+                    via 1 $xin $y_l
+                }
                 # output column (strip 0 of both), sources (strip 1) to the taps
-                vwire metal2 $x0 $yn $yp 0.2
+                on_net $nout { vwire metal2 $x0 $yn $yp 0.2 }
                 vwire metal2 $x1 $y_pt $yn 0.2
                 via 1 $x1 $y_pt
                 vwire metal2 $x1 $yp $y_nt 0.2
@@ -597,22 +610,28 @@ namespace eval layout {
             # stage 1 output -> stage 2 input (Metal3 jog)
             lassign [lindex $outs 0] xo yo
             set xi [lindex $pads 1]
-            via 2 $xo $yo
-            hwire metal3 [expr {$xo - 0.2}] [expr {$xi + 0.2}] $yo 0.4
-            netlabel [expr {$chain eq "I" ? "CKB1" : "CKD1"}] metal3 [expr {($xo + $xi) / 2.0}] $yo
-            vwire metal3 $xi $yo $y_l 0.4
-            via 2 $xi $y_l
+            on_net $mid {
+                via 2 $xo $yo
+                hwire metal3 [expr {$xo - 0.2}] [expr {$xi + 0.2}] $yo 0.4
+                vwire metal3 $xi $yo $y_l 0.4
+                via 2 $xi $y_l
+            }
+            netlabel $mid metal3 [expr {($xo + $xi) / 2.0}] $yo
             # clock input: Metal4 down to the block's bottom edge
             set xc [lindex $pads 0]
-            stack 2 4 $xc $y_l
-            vwire metal4 $xc 0 $y_l 0.4
+            on_net $in {
+                stack 2 4 $xc $y_l
+                vwire metal4 $xc 0 $y_l 0.4
+            }
             pin $in metal4 $xc 0.4
             # stage 2 output: Metal4 up to its clock line under the caps
             set xo [lindex [lindex $outs 1] 0]
-            stack 2 4 $xo $y_l
             set yl [dict get $fp [expr {$out eq "SW" ? "y_sw" : "y_swd"}]]
-            vwire metal4 $xo $y_l $yl 0.4
-            via 3 $xo $yl
+            on_net $out {
+                stack 2 4 $xo $y_l
+                vwire metal4 $xo $y_l $yl 0.4
+                via 3 $xo $yl
+            }
         }
         set mx 1
     }
@@ -633,9 +652,11 @@ namespace eval layout {
         hwire metal3 [expr {[sx $g [lindex $out 0]] - 0.2}] $x_left $y_mid $hb
         set xt [dict get $fp x_trunk]
         hwire metal3 [expr {min($xt, [sx $g [lindex $ep 0]]) - 0.4}] [expr {max($xt, [sx $g [lindex $ep end]]) + 0.4}] [expr {$ys - $yo}] $hb
-        set yp [gate_pad_below $g [dict get $fp x_s]]
-        vwire metal2 [dict get $fp x_s] [dict get $fp y_sw] $yp 0.4
-        via 2 [dict get $fp x_s] [dict get $fp y_sw]
+        on_net SW {
+            set yp [gate_pad_below $g [dict get $fp x_s]]
+            vwire metal2 [dict get $fp x_s] [dict get $fp y_sw] $yp 0.4
+            via 2 [dict get $fp x_s] [dict get $fp y_sw]
+        }
         if {$fault eq "short" && $side eq "P"} {
             # planted: OUTP strap shorted to the EP strap
             rect metal3 [expr {[dict get $fp x_s] - 0.2}] [expr {$ys - $yo}] [expr {[dict get $fp x_s] + 0.2}] $y_mid
@@ -644,9 +665,11 @@ namespace eval layout {
             set d [dict get $r MD$side]
             set g [mos MD$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_dm] $y_mid]
             strip_vias $g [strips $g all] $y_mid
-            set yp [gate_pad_below $g [dict get $fp x_dm]]
-            vwire metal2 [dict get $fp x_dm] [dict get $fp y_swd] $yp 0.4
-            via 2 [dict get $fp x_dm] [dict get $fp y_swd]
+            on_net SWD {
+                set yp [gate_pad_below $g [dict get $fp x_dm]]
+                vwire metal2 [dict get $fp x_dm] [dict get $fp y_swd] $yp 0.4
+                via 2 [dict get $fp x_dm] [dict get $fp y_swd]
+            }
         }
     }
 
@@ -717,8 +740,8 @@ namespace eval layout {
         pin OUTN metal7 $xr $y_mid
         # clock lines under the cap array (Metal3), switch gates to drivers
         set xs [expr {abs([dict get $fp x_s])}]; set xdm [expr {abs([dict get $fp x_dm])}]
-        hwire metal3 [expr {-$xs - 0.2}] [expr {$xs + 0.2}] [dict get $fp y_sw] 0.5
-        hwire metal3 [expr {-$xdm - 0.2}] [expr {$xdm + 0.2}] [dict get $fp y_swd] 0.5
+        on_net SW { hwire metal3 [expr {-$xs - 0.2}] [expr {$xs + 0.2}] [dict get $fp y_sw] 0.5 }
+        on_net SWD { hwire metal3 [expr {-$xdm - 0.2}] [expr {$xdm + 0.2}] [dict get $fp y_swd] 0.5 }
         netlabel SW metal3 0 [dict get $fp y_sw]
         netlabel SWD metal3 0 [dict get $fp y_swd]
     }
@@ -761,16 +784,17 @@ namespace eval layout {
         ] \n]
     }
 
-    proc write {p dir {fault none}} {
+    # draw the whole block in memory (lines, ports, wires); returns the floorplan
+    proc draw {p fault} {
         variable faults; variable lines; variable ports; variable placed; variable mx
+        variable wires; variable net
         if {$fault ni $faults} {
             error "layout: unknown fault '$fault' (known: $faults)"
         }
-        set lines {}; set ports {}; set placed {}; set mx 1
+        set lines {}; set ports {}; set placed {}; set mx 1; set wires {}; set net ""
         set devs [netlist::devices $p]
         set r [roles $p $devs]
         set fp [plan $r $fault]
-        set cell [netlist::cell $p]
         draw_outer $fp
         draw_mirror $r $fp
         foreach side {P N} m {1 -1} {
@@ -789,6 +813,13 @@ namespace eval layout {
                 error "layout: no placement for device $n"
             }
         }
+        return $fp
+    }
+
+    proc write {p dir {fault none}} {
+        variable lines; variable ports
+        set fp [draw $p $fault]
+        set cell [netlist::cell $p]
         # ports in the netlist pin order
         set i 0
         foreach name $netlist::pins {
@@ -812,5 +843,47 @@ namespace eval layout {
         foreach k {bbox C B E} { append ex "$k [dict get $g $k]\n" }
         util::write_file [file join $dir npn.expect] $ex
         return [list $W $H]
+    }
+
+    # ---- wire load of the clock and switch-gate nets (sizing::driver) --------------------------
+    # From the rectangles the drawing records on each tracked net (on_net): every Metal1..Metal4
+    # rectangle area x area C + perimeter x fringe C (kit: Magic's extraction of lines over the
+    # substrate, kitfit/wirecap.tcl); two facing Metal3 lines of different nets at the kit's pair
+    # gap: per um of their common run the pair's capacitance in place of the lone line's (coupling
+    # counted as load: the neighbour line is quiet, or switches later). Overlaps of a net's own
+    # rectangles (via pads on lines) are counted twice: a few tenths of a fF. Returns a dict
+    # net -> {wire_f C metal_um2 A pair_um L}.
+    proc wire_load {p} {
+        variable wires
+        draw $p none
+        set kit [dict get $p kit]
+        set out [dict create]
+        foreach w $wires {
+            lassign $w n layer x0 y0 x1 y1
+            if {![regexp {^metal[1-4]$} $layer]} continue
+            set a [expr {($x1 - $x0) * ($y1 - $y0)}]
+            set c [expr {$a * [kit::get $kit ${layer}_area_f_per_um2] + 2.0 * ($x1 - $x0 + $y1 - $y0) * [kit::get $kit ${layer}_fringe_f_per_um]}]
+            dict set out $n wire_f [expr {([dict exists $out $n wire_f] ? [dict get $out $n wire_f] : 0.0) + $c}]
+            dict set out $n metal_um2 [expr {([dict exists $out $n metal_um2] ? [dict get $out $n metal_um2] : 0.0) + $a}]
+            if {![dict exists $out $n pair_um]} { dict set out $n pair_um 0.0 }
+        }
+        # facing Metal3 lines of two nets at the pair gap (horizontal runs)
+        set gap [kit::get $kit metal3_pair_gap_um]
+        set lone [expr {0.5 * [kit::get $kit metal3_area_f_per_um2] + 2.0 * [kit::get $kit metal3_fringe_f_per_um]}]
+        foreach a $wires {
+            lassign $a na la ax0 ay0 ax1 ay1
+            if {$la ne "metal3" || $ax1 - $ax0 < 5.0} continue
+            foreach b $wires {
+                lassign $b nb lb bx0 by0 bx1 by1
+                if {$lb ne "metal3" || $nb eq $na || $bx1 - $bx0 < 5.0} continue
+                set g [expr {max($by0 - $ay1, $ay0 - $by1)}]
+                if {abs($g - $gap) > 0.01} continue
+                set run [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+                if {$run <= 0} continue
+                dict set out $na pair_um [expr {[dict get $out $na pair_um] + $run}]
+                dict set out $na wire_f [expr {[dict get $out $na wire_f] + $run * ([kit::get $kit metal3_pair_f_per_um] - $lone)}]
+            }
+        }
+        return $out
     }
 }

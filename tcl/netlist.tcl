@@ -49,10 +49,12 @@ namespace eval netlist {
             lappend devs [mos MTDUM$side nmos VSS VSS VSS VSS \
                               [dict get $p mirror_w_um] [dict get $p mirror_l_um] 1]
         }
-        lassign [dict get $p drv_wn_um] wn1 wn2
-        lassign [dict get $p drv_wp_um] wp1 wp2
+        # drv_wn_um, drv_wp_um: {stage 1, stage 2} of the SW chain (I), then of the SWD chain (J)
         set l [dict get $p drv_l_um]
         foreach {tag in mid out} {I CK CKB1 SW J CKDB CKD1 SWD} {
+            set k [expr {$tag eq "I" ? 0 : 2}]
+            lassign [lrange [dict get $p drv_wn_um] $k [expr {$k + 1}]] wn1 wn2
+            lassign [lrange [dict get $p drv_wp_um] $k [expr {$k + 1}]] wp1 wp2
             lappend devs [mos M${tag}1N nmos $mid $in VSS VSS $wn1 $l 1]
             lappend devs [mos M${tag}1P pmos $mid $in VDD VDD $wp1 $l 1]
             lappend devs [mos M${tag}2N nmos $out $mid VSS VSS $wn2 $l 1]

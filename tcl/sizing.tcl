@@ -219,23 +219,89 @@ namespace eval sizing {
         return $p
     }
 
-    # Switch drivers: the last inverter's nmos discharges the gates of both switches and (through the
-    # other driver) both dummies; its width sets the gate fall time t = C_gate V_DD / (I_dsat W).
-    # The fall time is a design choice (sw_gate_edge_s). The lecture ("A track and hold with a dummy
-    # switch") asks for a fast clock waveform: with slow edges the channel charge leaves through the
-    # low-impedance emitter side while the half-width dummy still takes its whole charge from C_H,
-    # so the cancellation, and the hold-step change over the input range, depend on the edge, which
-    # the extracted SW line (wire C, R) slows. Measured differential change, worst of tt/ss_hot/
-    # ff_cold, sch/pex (fast200_nmos at vin_cm 1.10 V, settle_margin 1.5): 300 ps 366/924 uV,
-    # 160 ps 170/657, 80 ps 340/496, 60 ps 396/225, 45 ps 454/114, 30 ps 512/216 uV.
+    # Switch-gate drivers. The lecture ("A track and hold with a dummy switch") asks for a fast
+    # clock waveform: with slow edges the channel charge leaves through the low-impedance emitter
+    # side while the half-width dummy still takes its whole charge from C_H, so the cancellation,
+    # and the hold-step change over the input range, depend on the edge. The edge is a design
+    # choice (sw_gate_edge_s, 90-10 %); each line's critical edge is sized to it: SW falls (switch
+    # off) and SWD rises (dummy on) at the start of hold. Load of a line: the gates on it (gate_cap_f)
+    # + its wiring as the floorplan draws it (layout::wire_load) +
+    # the gencells' own parasitics (gate fingers; the driver's drain, which grows with it).
+    # Edge t = k C / Wn + t0 (kitfit/edge.sp, the block's two-stage chain, stage 1 half of stage 2,
+    # wp = 2 wn), t0 scaled by stage 1's load (stage-2 gates + its wiring) over the kit chain's.
+    # The floorplan depends on the sizes: iterated until the widths repeat.
+    # Gate load of a switch (or dummy) of width w_um over the 90-10 % window of its edge: the overlap
+    # capacitance over the whole window, the channel only while the gate is a threshold above the
+    # channel (source at the typical emitter level): its charge Cox W L (0.9 VDD - Vs - Vt) spread
+    # over the window's 0.8 VDD.
+    proc gate_cap_f {p w_um} {
+        set vdd [dict get $p vdd_v]; set vs [dict get $p ve_typ_v]
+        set vch [expr {max(0.0, 0.9 * $vdd - $vs - [sw_vt_v $p $vs])}]
+        return [expr {$w_um * ([kc $p cox_f_per_um2] * [dict get $p sw_l_um] * $vch / (0.8 * $vdd) + 2*[kc $p cov_f_per_um])}]
+    }
+    proc driver_cin_f {p wn_um l_um} {
+        return [expr {3.0 * $wn_um * ([kc $p cox_f_per_um2] * $l_um + 2*[kc $p cov_f_per_um])}]
+    }
+    proc drive_w {p edge load_f self_f_per_um t0_s} {
+        # t = k (C + c_self W) / W + t0  ->  W = k C / (t - t0 - k c_self)
+        set k [kc $p drv_${edge}_k_ohm_um]
+        set room [expr {[dict get $p sw_gate_edge_s] - $t0_s - $k * $self_f_per_um}]
+        if {$room <= 0} {
+            error [format "sizing: sw_gate_edge_s %.4g s is faster than the driver can make (%.3g s with no load)" \
+                       [dict get $p sw_gate_edge_s] [expr {$t0_s + $k * $self_f_per_um}]]
+        }
+        return [expr {max(0.3, ceil($k * $load_f / $room / 0.05 - 1e-9) * 0.05)}]
+    }
+    proc edge_s {p edge load_f self_f_per_um t0_s wn_um} {
+        return [expr {[kc $p drv_${edge}_k_ohm_um] * ($load_f + $self_f_per_um * $wn_um) / $wn_um + $t0_s}]
+    }
     proc driver {p} {
-        set cg_f [expr {2.0 * [dict get $p sw_w_um] * ([kc $p cox_f_per_um2] * [dict get $p sw_l_um] + 2*[kc $p cov_f_per_um])}]
-        set wn2 [expr {$cg_f * [dict get $p vdd_v] / ([kc $p nmos_idsat_a_per_um] * [dict get $p sw_gate_edge_s])}]
-        set wn2 [expr {max(0.3, ceil($wn2 / 0.05 - 1e-9) * 0.05)}]
-        set wn1 [expr {max(0.3, ceil($wn2 / 2.0 / 0.05 - 1e-9) * 0.05)}]
-        dict set p sw_gate_cap_f $cg_f
-        dict set p drv_wn_um [list [format %.2f $wn1] [format %.2f $wn2]]
-        dict set p drv_wp_um [list [format %.2f [expr {2*$wn1}]] [format %.2f [expr {2*$wn2}]]]
+        set l [dict get $p drv_l_um]
+        set self [expr {[kc $p gencell_ndrain_f_per_um] + 2.0 * [kc $p gencell_pdrain_f_per_um]}]
+        set gf [kc $p gencell_gate_f_per_finger]
+        # gates on each line (model): both switches (SW), both dummies (SWD)
+        dict set p sw_gate_cap_f  [expr {2.0 * [gate_cap_f $p [dict get $p sw_w_um]]}]
+        dict set p swd_gate_cap_f [expr {2.0 * [gate_cap_f $p [dict get $p dum_w_um]]}]
+        set fingers [dict create SW [expr {2 * [dict get $p sw_ng]}] SWD [expr {2 * [dict get $p dum_ng]}]]
+        set wn {0.3 0.3 0.3 0.3}
+        for {set it 0} {$it < 10} {incr it} {
+            dict set p drv_wn_um $wn
+            dict set p drv_wp_um [lmap w $wn {format %.2f [expr {2 * $w}]}]
+            set wl [layout::wire_load $p]
+            set new {}
+            foreach line {SW SWD} mid {CKB1 CKD1} in {CK CKDB} edge {fall rise} {
+                set w2 [lindex $wn [expr {$line eq "SW" ? 1 : 3}]]
+                # parasitics outside the device models (wiring, gencell gate fingers): the benches'
+                # estimated load on the schematic (bench::wire_load_text); the driver's own drain
+                # gencell goes with its width (self)
+                dict set p ${line}_wire_f [dict get $wl $line wire_f]
+                dict set p ${line}_par_f [expr {[dict get $wl $line wire_f] + [dict get $fingers $line] * $gf}]
+                dict set p ${mid}_par_f [expr {[dict get $wl $mid wire_f] + $self * $w2 / 2.0 + 2 * $gf}]
+                dict set p ${in}_par_f [expr {[dict get $wl $in wire_f] + 2 * $gf}]
+                set load [expr {[dict get $p [string tolower $line]_gate_cap_f] + [dict get $p ${line}_par_f]}]
+                # stage 1's load against the kit chain's (the next stage's gates alone)
+                set cin [driver_cin_f $p $w2 $l]
+                set t0 [expr {[kc $p drv_${edge}_t0_s] * ($cin + [dict get $p ${mid}_par_f]) / $cin}]
+                set w2n [drive_w $p $edge $load $self $t0]
+                lappend new [format %.2f [expr {max(0.3, ceil($w2n / 2.0 / 0.05 - 1e-9) * 0.05)}]] [format %.2f $w2n]
+                dict set p ${line}_load_f $load
+                dict set p ${line}_edge_pred_s [edge_s $p $edge $load $self $t0 $w2n]
+            }
+            if {$new eq $wn} break
+            set wn $new
+        }
+        if {$new ne $wn} { error "sizing: the driver sizes do not settle with the floorplan (last: $wn, $new)" }
+        dict set p drv_wn_um $wn
+        dict set p drv_wp_um [lmap w $wn {format %.2f [expr {2 * $w}]}]
+        # the parasitic load of each line outside the device models, with its driver's own drain
+        # gencell: stands in the schematic benches as a bench-side element (bench::par_text)
+        foreach line {SW SWD} k {1 3} {
+            dict set p ${line}_bench_f [expr {[dict get $p ${line}_par_f] + $self * [lindex $wn $k]}]
+        }
+        foreach n {CKB1 CKD1 CK CKDB} { dict set p ${n}_bench_f [dict get $p ${n}_par_f] }
+        # the designed edges: SW falls, SWD rises (hold start); printed before any bench
+        dict set p sw_fall_pred_s [dict get $p SW_edge_pred_s]
+        dict set p swd_rise_pred_s [dict get $p SWD_edge_pred_s]
         return $p
     }
 
