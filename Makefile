@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 TCL     := tclsh tcl/ivtrak.tcl
 SRC     := $(wildcard tcl/*.tcl) variants/$(VARIANT).tcl
 
-.PHONY: all deps netlist sim layout drc lvs guardring pex devsim postsim datasheet faults mccheck test unit kitfit clean
+.PHONY: all deps netlist sim layout drc lvs guardring centroid pex devsim postsim datasheet faults mccheck test unit kitfit clean
 all: datasheet
 
 netlist:   $(B)/sizing.dict
@@ -19,6 +19,7 @@ layout:    $(S)/layout
 drc:       $(S)/drc
 lvs:       $(S)/lvs
 guardring: $(S)/guardring
+centroid:  $(S)/centroid
 pex:       $(S)/pex
 devsim:    $(S)/devsim
 postsim:   $(S)/postsim
@@ -48,6 +49,10 @@ $(S)/guardring: $(S)/layout
 	scripts/guardring.sh $(VARIANT)
 	@touch $@
 
+$(S)/centroid: $(S)/layout
+	scripts/centroid.sh $(VARIANT)
+	@touch $@
+
 $(S)/pex: $(S)/lvs
 	scripts/pex.sh $(VARIANT)
 	@touch $@
@@ -63,7 +68,7 @@ $(S)/postsim: $(S)/pex
 	scripts/sim.sh $(VARIANT) pex
 	@touch $@
 
-$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/devsim $(S)/postsim spec/spec.tsv spec/unmet.tsv
+$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim spec/spec.tsv spec/unmet.tsv
 	scripts/deps.sh
 	$(TCL) datasheet $(VARIANT)
 	@touch $@

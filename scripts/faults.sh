@@ -3,11 +3,14 @@
 # that must catch it, print a table and exit 1 if any fault is not caught or the clean layout is
 # not clean.
 #   nodummy caphalf missize short open -> LVS        spacing -> DRC        ringgap -> guard ring
+#   ccswap -> common centroid
 # A fault only counts as caught when its check really ran and failed for a layout reason (LVS:
-# a completed comparison that says FAIL; DRC: violations counted in the report; guard ring: the
-# checker's FAIL verdict); a layout that cannot be built is a failure of this script.
-# The clean layout must pass LVS and the guard-ring check here; its DRC result is taken from
-# build/<v>/signoff/drc if that is newer than the GDS, else scripts/drc.sh runs.
+# a completed comparison that says FAIL; DRC: violations counted in the report; guard ring and
+# common centroid: the checker's FAIL verdict); a layout that cannot be built is a failure of
+# this script.
+# The clean layout must pass LVS, the guard-ring and the common-centroid check here; its DRC
+# result is taken from build/<v>/signoff/drc if that is newer than the GDS, else scripts/drc.sh
+# runs.
 source "$(dirname "$0")/common.sh"
 V=${1:?usage: faults.sh VARIANT}
 B=$(variant_dir "$V") || exit 1
@@ -22,6 +25,7 @@ check_of() {
         nodummy|caphalf|missize|short|open) echo lvs ;;
         spacing) echo drc ;;
         ringgap) echo guardring ;;
+        ccswap) echo centroid ;;
         *) echo unknown ;;
     esac
 }
@@ -53,6 +57,10 @@ run_fault() {
             if (( rc != 0 )) && grep -q "^GUARD RING $CELL: FAIL" "$d/check.out"; then
                 res=yes; ev=$(grep -m1 -v -E "^(GUARD|guardring|outer ring)" "$d/check.out" || echo "$ev")
             fi ;;
+        centroid)
+            if (( rc != 0 )) && grep -q "^COMMON CENTROID $CELL: FAIL" "$d/check.out"; then
+                res=yes; ev=$(sed -n "s/^COMMON CENTROID $CELL: FAIL: //p" "$d/check.out")
+            fi ;;
     esac
     echo "$f $c $res $(echo "$ev" | sed 's/^ *//' | cut -c1-110)" > "$d/result"
 }
@@ -73,6 +81,7 @@ fi
 if [[ $clean_ok == yes ]]; then
     "$SD/lvs.sh" "$V" > "$OUT/clean_lvs.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_lvs.out"))"
     "$SD/guardring.sh" "$V" > "$OUT/clean_guardring.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_guardring.out"))"
+    "$SD/centroid.sh" "$V" > "$OUT/clean_centroid.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_centroid.out"))"
     SUM=$B/signoff/drc/summary.txt
     if [[ -f $SUM && $SUM -nt $GDS ]] && cmp -s <(sed -n 's/^TOTAL //p' "$SUM") <(echo 0); then
         drcline="DRC $CELL: 0 violations (report of $(date -r "$SUM" +%H:%M:%S), newer than the GDS)"

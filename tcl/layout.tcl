@@ -27,7 +27,7 @@
 #
 # Planted faults (for scripts/faults.sh): see variable faults below.
 namespace eval layout {
-    variable faults {none nodummy caphalf short open spacing ringgap missize}
+    variable faults {none nodummy caphalf short open spacing ringgap missize ccswap}
     variable lines {}
     variable ports {}
     variable mx 1          ;# x mirror of the side being drawn: 1 = P (left), -1 = N (right)
@@ -673,6 +673,27 @@ namespace eval layout {
         }
     }
 
+    # P/N assignment of the hold cap array: a list of 2 rows (row 0 at the bottom), each a list of
+    # k letters P (OUTP) or N (OUTN), columns left to right. Checkerboard P N P .. / N P N ..: along
+    # every row and column the sides alternate, and for an even k both sides share one centroid
+    # (an odd k cannot on 2 rows: each row would need k/2 units of a side). draw_caps routes any
+    # map. Planted fault ccswap: the two units of column 0 trade rows (N N P .. / P P N ..), so
+    # the centroids part and row neighbours repeat, while connectivity, LVS and DRC stay clean.
+    proc cap_map {k fault} {
+        set m {}
+        for {set row 0} {$row < 2} {incr row} {
+            set cols {}
+            for {set c 0} {$c < $k} {incr c} { lappend cols [expr {($row + $c) % 2 == 0 ? "P" : "N"}] }
+            lappend m $cols
+        }
+        if {$fault eq "ccswap"} {
+            set a [lindex $m 0 0]
+            lset m 0 0 [lindex $m 1 0]
+            lset m 1 0 $a
+        }
+        return $m
+    }
+
     proc draw_caps {r fp} {
         variable mx
         set mx 1
@@ -681,13 +702,14 @@ namespace eval layout {
         set cg [dict get $fp cg]; set Wc [dict get $fp Wc]; set Hc [dict get $fp Hc]
         set y_mid [dict get $fp y_mid]
         set cp [dict get $r CHP]; set cn [dict get $r CHN]
+        set map [cap_map $k $fault]
         set ip 0; set in 0
         set pcells {}; set ncells {}
         for {set row 0} {$row < 2} {incr row} {
             for {set c 0} {$c < $k} {incr c} {
                 set x [expr {-$Wc / 2.0 + $ucw / 2.0 + $c * ($ucw + $cg)}]
                 set y [expr {$y_mid + ($row - 0.5) * ($uch + $cg)}]
-                if {($row + $c) % 2 == 0} {
+                if {[lindex $map $row $c] eq "P"} {
                     set d [lindex $cp $ip]; incr ip
                     set l [dict get $d l_um]
                     if {$fault eq "caphalf" && $ip == [llength $cp]} { set l [snap [expr {$l / 2.0}]] }
@@ -710,7 +732,9 @@ namespace eval layout {
             foreach dx {-0.7 0 0.7} { stack 1 5 [expr {$x + $dx}] $yr }
         }
         # top plates: TopVia2 on every unit; OUTP = buses above and below + left column,
-        # OUTN = one bus along the middle gap
+        # OUTN = one bus along the middle gap. Each P unit is strapped outward (row 0 down to the
+        # lower bus, row 1 up to the upper one), each N unit inward to the middle bus, every strap
+        # over its own unit only: any P/N map of cap_map is routed without crossings.
         set xl [dict get $fp x_left]; set xr [expr {-$xl}]
         set yb [dict get $fp y_bus_bot]; set yt [dict get $fp y_bus_top]
         vwire metal7 $xl [expr {$yb - 1.05}] [expr {$yt + 1.05}] 2.1

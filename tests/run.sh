@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # The project's tests (what CI runs): unit tests, the whole flow on the default variant
-# (generate, benches at three corners, layout, DRC, LVS, guard ring, PEX, post-layout benches,
-# spec gate and datasheet), the planted layout faults and the planted spec fault. Stage times
-# go to build/times.txt.
+# (generate, benches at three corners, layout, DRC, LVS, guard ring, common centroid, PEX,
+# post-layout benches, spec gate and datasheet), the planted layout faults and the planted spec
+# fault. Stage times go to build/times.txt.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -26,6 +26,7 @@ stage layout      make -s VARIANT=$variant layout
 stage drc         make -s VARIANT=$variant drc
 stage lvs         make -s VARIANT=$variant lvs
 stage guardring   make -s VARIANT=$variant guardring
+stage centroid    make -s VARIANT=$variant centroid
 stage pex         make -s VARIANT=$variant pex
 stage devsim      make -s VARIANT=$variant devsim
 stage postsim     make -s VARIANT=$variant postsim

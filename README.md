@@ -5,8 +5,8 @@ one parameter set in, everything out. From a plain Tcl dict (`variants/<name>.tc
 block from the lecture's equations (`../shared/refs`, "Sample/Holds ..."), prints the hand-computed
 hold step, and writes the SPICE and CDL netlists, the ngspice benches (three corners, schematic and
 extracted) and the Magic Tcl layout; the flow then signs the layout off (KLayout DRC full deck,
-KLayout LVS with device sizes, guard-ring check), extracts it, runs the benches again and holds
-every measured figure against the specification table.
+KLayout LVS with device sizes, guard-ring check, common-centroid check of the hold caps), extracts
+it, runs the benches again and holds every measured figure against the specification table.
 
 ## Two commands
 
@@ -33,6 +33,7 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | `drc` | kit `run_drc.py`, full + maximal deck, no density (a block, not a finished tile) | `signoff/drc/` |
 | `lvs` | kit `run_lvs.py --run_mode=deep` against the generated CDL (W, L, ng, Nx, cap w/l) | `signoff/lvs/` |
 | `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
+| `centroid` | KLayout Python: hold-cap units assigned to OUTP/OUTN by connectivity; equal count and size, one centroid (0.01 um), P/N alternate along rows and columns | `signoff/centroid.txt` |
 | `pex` | Magic extraction (RC on a flattened copy, C with coupling) | `pex/th_V.pex.spice` |
 | `postsim` | the same decks on the extracted netlist (`scripts/sim.sh V pex`) | `results/pex/*.txt` |
 | `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list and the release checked; `tcl/plot.tcl` draws the plots (gnuplot) | `datasheets/V.md`, `datasheets/V_*.png` |
@@ -146,7 +147,9 @@ on a binding miss fails CI; `.ci/run` prints the release beside the (empty) unme
 
 Planted faults caught in CI: dummy switch removed, one hold-cap unit halved, switch mis-sized in the
 layout, a net shorted, a net opened (all LVS), a metal spacing cut (DRC), a guard-ring gap (guard-ring
-check), and the switch mis-sized in the schematic (the spec check: settling fails).
+check), one P and one N hold-cap unit swapped with their routing (`ccswap`: DRC, LVS and guard ring
+stay clean; the common-centroid check fails on the centroid offset and the interleave), and the
+switch mis-sized in the schematic (the spec check: settling fails).
 
 ## Packages
 

@@ -11,9 +11,31 @@ All sign-off scripts read only `build/<v>/` (plus the kit) and write to `build/<
 | `scripts/drc.sh V [FAULT]` | kit `run_drc.py`, full + maximal deck, `--no_density`; counts the .lyrdb; SIGKILL timeout + "generated an exception" guard, one retry | 25-32 s (`--mp 4`), 54-60 s (`--mp 2`) |
 | `scripts/lvs.sh V [FAULT]` | kit `run_lvs.py --run_mode=deep` vs `netlist/th_V.cdl`; lvsdb read back; finger counts | 8 s |
 | `scripts/guardring.sh V [FAULT]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), own ring around every npn | 2 s |
+| `scripts/centroid.sh V [FAULT]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
 | `scripts/pex.sh V` | Magic C (coupling) and RC (flattened copy) extraction with a patched tech copy; `.op` against the schematic | 2 s |
-| `scripts/faults.sh V` | nodummy caphalf missize short open -> LVS, spacing -> DRC, ringgap -> guard ring | 60 s (4 cpu), 86 s (2 cpu) |
-| `scripts/layout_sweep.sh V [--drc]` | the generator on the sizes of `tests/cases/layout_sweep.tcl` | 40 s (150 s with DRC) |
+| `scripts/faults.sh V` | nodummy caphalf missize short open -> LVS, spacing -> DRC, ringgap -> guard ring, ccswap -> common centroid | 60 s (4 cpu, before ccswap), 99 s (2 cpu, clean DRC report reused) |
+| `scripts/layout_sweep.sh V [--drc]` | the generator on the sizes of `tests/cases/layout_sweep.tcl` (layout, LVS, guard ring, common centroid) | 40 s (150 s with DRC); 67 s with the centroid check on 2 cpu |
+
+**Common-centroid check (`scripts/centroid.py`).** Each MIM polygon (36/0) is one cap_cmim unit.
+Its net comes from connectivity, not from its place: `pya.LayoutToNetlist` on the flattened cell
+connects MIM -> Vmim (129/0, and TopVia1 125/0 inside the MIM, as the kit's LVS deck does) ->
+TopMetal1 (126/0) -> TopVia2 (133/0) -> TopMetal2 (134/0) and the metal stack below it (Metal1..Metal5
+and their vias; the MIM is not joined to its Metal5 bottom plate), and the two nets are those of
+the pin labels OUTP and OUTN (Magic writes them on TopMetal2's text layer 134/25, the LVS deck's
+pins). PASS needs every unit on OUTP or OUTN (two different nets), as many on each, all of one
+size; the area-weighted centroids of the two sides within 0.01 um (the generator's 0.005 um grid
+lets each unit centre sit one step off in x and y, so rounding alone parts the centroids by up to
+0.007 um; a misplaced unit moves them by micrometres); and the units on a full grid whose rows and
+columns alternate P/N. It prints the centroids, their offset and the P/N map, e.g. for the clean
+`fast200_nmos` (`N P` over `P N`) and for `ccswap` (`P P` over `N N`, offset 16.9 um).
+The P/N map of the generator comes from one place, `layout::cap_map`; `ccswap` only changes that
+map (the two units of column 0 trade rows) and `draw_caps` routes any map, so the fault is DRC-,
+LVS- and guard-ring-clean. The check also fails a layout whose caps are not paired: on `caphalf`
+(one P unit of half length) it reports `units not all the same size` (and the centroid offset,
+4.0 um). An odd number of units per side has no common centroid on 2 rows (each row would need
+half of a side's units); the check then FAILs with `no common centroid exists for 3 unit(s) per
+side on a 2 x 3 grid` (sweep cases `s_odd`, k = 3, and `s_small`, k = 1), which
+`layout_sweep.sh` prints and does not count; `s_large` (k = 4) passes.
 
 Environment: `IVTRAK_MAXCPU` (default 4) caps parallel KLayout work; `IVTRAK_DRC_THREADS` (1),
 `IVTRAK_DRC_TIMEOUT` (300 s per attempt), `IVTRAK_LVS_TIMEOUT` (600 s), `IVTRAK_PEX_RC_TIMEOUT` (600 s).
