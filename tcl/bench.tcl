@@ -132,8 +132,13 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     }
 
     # -- hold step, droop, supply current and HBT voltages at one DC differential input ---------
-    # In period k: v0 = output as CK falls (switch still on: the driver delays the gate),
-    # v1 = output 1.5 ns later (switch and dummy settled). Droop: slope from +0.7 to +2.2 ns.
+    # In period k, by the switch gate's own crossing: tsw = SW falls through 90 % of the supply
+    # (the first crossing after CK falls at tf); v0 = tracked output t_ref_s before it, before the
+    # CK edge reaches the output (measured: flat to 1 uV from 1.5 ns to 50 ps before CK's 50 %
+    # point, moved -26 uV after extraction at it); v1 = output 1.5 ns after tsw (switch and dummy
+    # settled). track_drift_v: v0 against the output 1 ns earlier (the reference is flat).
+    # Droop: slope from tf + 0.7 to + 2.2 ns.
+    variable t_ref_s 150e-12
     proc hold_deck {p c mode vd res} {
         set vdd [corner_vdd $p $c]
         set cm [dict get $p vin_cm_v]
@@ -144,10 +149,13 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "let voc = (v(outp)+v(outn))/2\n"
         append t "meas tran tf when v(ck)=[fmt [expr {$vdd/2}]] fall=$k\n"
         append t "meas tran trp when v(ck)=[fmt [expr {$vdd/2}]] rise=[expr {$k - 1}]\n"
-        append t "let ta = tf + 0.7e-9\nlet tb = tf + 1.5e-9\nlet tc = tf + 2.2e-9\n"
+        append t "meas tran tsw when v(xdut.sw)=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tf\n"
+        append t "let t0 = tsw - [fmt $bench::t_ref_s]\nlet tq = t0 - 1e-9\nlet tb = tsw + 1.5e-9\n"
+        append t "let ta = tf + 0.7e-9\nlet tc = tf + 2.2e-9\n"
         foreach {name sig} {md vod mc voc mp v(outp) mn v(outn)} {
-            append t "meas tran ${name}0 find $sig at=tf\nmeas tran ${name}1 find $sig at=\$&tb\n"
+            append t "meas tran ${name}0 find $sig at=\$&t0\nmeas tran ${name}1 find $sig at=\$&tb\n"
         }
+        append t "meas tran mdq find vod at=\$&tq\n"
         append t "meas tran mda find vod at=\$&ta\nmeas tran mdc find vod at=\$&tc\n"
         append t "let tpe = trp + [fmt $tp]\nmeas tran iavg avg i(vdd) from=trp to=\$&tpe\n"
         append t [edge_lines $vdd]
@@ -157,6 +165,8 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t [put hs_cm_v "mc1 - mc0"]
         append t [put hs_p_v "mp1 - mp0"]
         append t [put hs_n_v "mn1 - mn0"]
+        append t [put track_drift_v "md0 - mdq"]
+        append t [put t_ref_before_ck_s "tf - t0"]
         append t [put droop_v_per_s "(mdc - mda) / 1.5e-9"]
         append t [put idd_a "-iavg"]
         foreach e {sw_fall sw_rise swd_rise swd_fall} { append t [put ${e}_s $e] }

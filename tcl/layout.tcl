@@ -732,7 +732,7 @@ namespace eval layout {
             foreach dx {-0.7 0 0.7} { stack 1 5 [expr {$x + $dx}] $yr }
         }
         # top plates: TopVia2 on every unit; OUTP = buses above and below + left column,
-        # OUTN = one bus along the middle gap. Each P unit is strapped outward (row 0 down to the
+        # OUTN = one bus along the middle gap + right column. Each P unit is strapped outward (row 0 down to the
         # lower bus, row 1 up to the upper one), each N unit inward to the middle bus, every strap
         # over its own unit only: any P/N map of cap_map is routed without crossings.
         set xl [dict get $fp x_left]; set xr [expr {-$xl}]
@@ -757,6 +757,10 @@ namespace eval layout {
             set xmin [expr {min($xmin, $x)}]
         }
         hwire metal7 [expr {$xmin - 1.05}] [expr {$xr + 1.05}] $y_mid 2.1
+        # OUTN's column at the right edge, the mirror of OUTP's: the two outputs then couple alike
+        # to the clock lines below (measured without it: SW-OUTP 0.275 fF, SW-OUTN 0.236 fF, a
+        # -123 uV differential hold step at zero input after extraction) and see the same wiring C
+        vwire metal7 $xr [expr {$yb - 1.05}] [expr {$yt + 1.05}] 2.1
         foreach x [list $xl $xr] {
             stack 3 7 $x $y_mid
         }

@@ -136,6 +136,12 @@ namespace eval spec {
             dict set f idd_a [lmax [values $res hold_${c}_l* idd_a]]
             dict set f droop_v_per_s [absmax [values $res hold_${c}_l* droop_v_per_s]]
         }
+        # switch-gate edges: SW falling at the hold start (the same in every hold deck: the worst)
+        set sf [values $res hold_${c}_l* sw_fall_s]
+        if {[llength $sf]} {
+            dict set f sw_fall_max_s [lmax $sf]
+            dict set f sw_fall_min_s [lmin $sf]
+        }
         set st [values $res settle_$c settle_s]
         if {[llength $st]} { dict set f settle_s [lindex $st 0] }
         # HBT voltages: the largest over every transient of the corner
@@ -166,7 +172,9 @@ namespace eval spec {
 
     proc limit_value {r sized} {
         set l [dict get $r limit]
+        # time limits in clock periods (Tclk) or in the designed switch-gate edge (Tedge)
         if {[dict get $r unit] eq "Tclk"} { return [expr {$l * [dict get $sized t_period_s]}] }
+        if {[dict get $r unit] eq "Tedge"} { return [expr {$l * [dict get $sized sw_gate_edge_s]}] }
         return $l
     }
 
@@ -187,7 +195,8 @@ namespace eval spec {
     proc predicted {figure sized} {
         set map {hold_step_v hs_diff_pred_v hold_step_change_v hs_change_pred_v settle_s settle_pred_s
                  idd_a idd_pred_a offset_sigma_v offset_sigma_pred_v hold_step_se_v hs_se_pred_v
-                 sfdr_db sfdr_beat_worst_pred_db sfdr_nyq_db sfdr_nyquist_worst_pred_db}
+                 sfdr_db sfdr_beat_worst_pred_db sfdr_nyq_db sfdr_nyquist_worst_pred_db
+                 sw_fall_max_s sw_fall_pred_s sw_fall_min_s sw_fall_pred_s}
         if {[dict exists $map $figure]} { return [dict get $sized [dict get $map $figure]] }
         # clock noise over the CK edge slope: sigma_t = sigma_v t_edge / VDD
         if {$figure eq "jitter_s"} {
@@ -203,7 +212,7 @@ namespace eval spec {
         if {$v eq "n/a"} { return "n/a" }
         switch $unit {
             dB    { return [format "%.1f dB" $v] }
-            Tclk  { return [util::eng $v s] }
+            Tclk - Tedge { return [util::eng $v s] }
             V/s   { return [util::eng $v V/s] }
             default { return [util::eng $v $unit] }
         }
@@ -357,7 +366,7 @@ namespace eval spec {
         foreach r $rows {
             set u [dict get $r unit]
             set limtxt "[dict get $r cmp] [show [dict get $r lim] $u]"
-            if {$u eq "Tclk"} { append limtxt " ([dict get $r limit] Tclk)" }
+            if {$u in {Tclk Tedge}} { append limtxt " ([dict get $r limit] $u)" }
             set br [dict get $r brief]
             set brtxt [expr {$br eq "-" ? "-" : [show [expr {$u eq "Tclk" ? $br * [dict get $sized t_period_s] : $br}] $u]}]
             set line "| [dict get $r row] | [dict get $r kind] | $limtxt | $brtxt | [show [dict get $r pred] $u] |"
@@ -419,8 +428,8 @@ namespace eval spec {
     }
     proc devcheck_compare {sch dev} {
         set lines {}; set errs {}
-        set keys {hs_diff_v hs_p_v hs_n_v hs_cm_v vod_track_v idd_a droop_v_per_s vce_max_v vcb_max_v
-                  settle_s settle_up_s settle_dn_s}
+        set keys {hs_diff_v hs_p_v hs_n_v hs_cm_v vod_track_v track_drift_v idd_a droop_v_per_s vce_max_v
+                  vcb_max_v settle_s settle_up_s settle_dn_s sw_fall_s sw_rise_s swd_rise_s swd_fall_s}
         dict for {deck d} $dev {
             if {![dict exists $sch $deck]} { lappend errs "dev deck $deck has no schematic twin"; continue }
             foreach k $keys {

@@ -60,7 +60,7 @@ check "hand hold step printed" [string match "*predicted hold step, single-ended
 
 # sizing follows the lecture: dummy W2 = W1/2, same L
 source [file join $root tcl util.tcl]
-foreach f {kit params limits sizing netlist} { source [file join $root tcl $f.tcl] }
+foreach f {kit params limits sizing netlist layout} { source [file join $root tcl $f.tcl] }
 set p [sizing::all [params::check [params::load $root fast200_nmos]]]
 check "dummy W2 = W1/2" [expr {abs([dict get $p dum_w_um] * 2 - [dict get $p sw_w_um]) < 1e-9}]
 check "hold-step prediction: differential below single-ended no-dummy" \
@@ -212,6 +212,32 @@ check "gate sfdr: 49.98 dB at one corner (just past >= 50) fails" [expr {[dict g
 check "gate offset_sigma: 2.01 mV (just past <= 2 mV) fails" [expr {[dict get $rows offset_sigma status] eq "FAIL"}] [dict get $rows offset_sigma status]
 check "gate: a failing binding row off the unmet list is an error" \
     [expr {[lsearch -glob [spec::gate $root nokit_variant [dict values $rows]] "*sfdr*not on the unmet list*"] >= 0}]
+
+# -- spec gate on the switch-gate edge rows: limits in designed edges (Tedge x sw_gate_edge_s);
+# gate_fall (<=) takes the slowest hold deck of every corner, gate_fall_min (>=) the fastest
+proc edge_rows {falls} {
+    global root
+    set tab [lsearch -all -inline -regexp [spec::table $root] {row gate_fall(_min)? }]
+    set res {}
+    dict for {c fl} $falls {
+        set i 0
+        foreach f $fl { dict set res hold_${c}_l$i [dict create sw_fall_s $f]; incr i }
+    }
+    set rows {}
+    foreach r [spec::evaluate $tab [dict create sch $res pex $res] $::p] { dict set rows [dict get $r row] $r }
+    return $rows
+}
+set te [dict get $p sw_gate_edge_s]
+check "spec gate_fall: limit is 1.25 x the designed edge" \
+    [expr {abs([dict get [edge_rows [dict create tt $te ss_hot $te ff_cold $te]] gate_fall lim] - 1.25 * $te) < 1e-18}]
+foreach {what fl row want} [list \
+    "one deck 1.26 edges (just past <=)"   [list $te [expr {1.26 * $te}]] gate_fall FAIL \
+    "slowest deck 1.24 edges (just inside)" [list $te [expr {1.24 * $te}]] gate_fall pass \
+    "one deck 0.74 edges (just past >=)"   [list $te [expr {0.74 * $te}]] gate_fall_min FAIL \
+    "fastest deck 0.76 edges (just inside)" [list $te [expr {0.76 * $te}]] gate_fall_min pass] {
+    set rows [edge_rows [dict create tt $te ss_hot $fl ff_cold $te]]
+    check "spec $row: $what -> $want (stretch)" [expr {[dict get $rows $row status] eq $want}] [dict get $rows $row status]
+}
 
 # -- devcheck: devices-only extraction vs schematic, 10 uV (volts) / 1 % (others), each side -------
 proc devpair {key a b} {
