@@ -46,3 +46,23 @@ ncpu() {
 
 now() { date +%s.%N; }
 elapsed() { awk -v a="$1" -v b="$(now)" 'BEGIN{printf "%.1f", b-a}'; }
+
+# a KLayout Python layout check: klayout_check VARIANT FAULT NAME "VERDICT PREFIX" runs
+# scripts/NAME.py on the layout GDS into <layout folder>/../signoff/NAME.txt, prints its findings,
+# the time and its verdict line ("<VERDICT PREFIX> <cell>: PASS|FAIL ..."); returns the checker's
+# exit code, 1 when it printed no verdict
+klayout_check() {
+    local v=$1 f=$2 name=$3 head=$4
+    signoff_layout "$v" "$f" "$head"
+    local s; s=$(dirname "$L")/signoff
+    mkdir -p "$s"
+    local t0; t0=$(now)
+    klayout -zz -rd gds="$GDS" -rd top="$CELL" -r "$IVTRAK_ROOT/scripts/$name.py" > "$s/$name.txt" 2>&1
+    local rc=$?
+    grep -v "^$head" "$s/$name.txt"
+    echo "$name: $(elapsed "$t0") s"
+    local line; line=$(grep "^$head" "$s/$name.txt")
+    [[ -n $line ]] || { echo "$head $CELL: FAIL (checker error, see $s/$name.txt)"; return 1; }
+    echo "$line"
+    return $rc
+}

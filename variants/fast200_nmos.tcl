@@ -3,10 +3,11 @@
 # Values that are inputs of the hand sizing (tcl/sizing.tcl) are design choices; the device sizes
 # themselves (switch W, hold cap, tail current, mirror units) are computed, not written here.
 # Choices measured on the whole flow (schematic and extracted, tt/ss_hot/ff_cold), 2026-12-16:
-#  - sw_gate_edge_s 45 ps: the lecture's "fast clock waveform for good cancellation" (dummy switch).
-#    At 160 ps the extracted layout (SW line load slows the real edge) gave a hold-step change of
-#    657 uV at ff_cold; at 30-60 ps the change no longer depends much on the edge (sch 400-460 uV,
-#    pex 50-230 uV), 45 ps being the best of both.
+#  - sw_gate_edge_s 45 ps (90-10 %): the lecture's "fast clock waveform for good cancellation" (dummy
+#    switch). At 160 ps the extracted layout gave a hold-step change of 657 uV at ff_cold; at 30-60 ps
+#    the change no longer depends much on the edge (sch 400-460 uV). Since 2026-12-17 the drivers
+#    are sized for it on the drawn load (wiring estimated from the floorplan), and the extracted
+#    edge measures 46 ps at tt (docs/postlayout.md).
 #  - vin_cm_v 1.05 V: 50 mV more switch overdrive at the top of the range (ss_hot sets Ron);
 #    lowest emitter 0.10 V (hand, -40 C typ VBE): the tail mirror measured within 1.5 % of its
 #    current at ff_cold -FS.

@@ -34,7 +34,8 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | `lvs` | kit `run_lvs.py --run_mode=deep` against the generated CDL (W, L, ng, Nx, cap w/l) | `signoff/lvs/` |
 | `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
 | `centroid` | KLayout Python: hold-cap units assigned to OUTP/OUTN by connectivity; equal count and size, one centroid (0.01 um), P/N alternate along rows and columns | `signoff/centroid.txt` |
-| `pex` | Magic extraction (RC on a flattened copy, C with coupling) | `pex/th_V.pex.spice` |
+| `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist | `pex/th_V.pex.spice`, `pex/th_V.pex_dev.spice` |
+| `devsim` | the devices-only extraction in the schematic's hold and settle decks at tt, every figure within 10 uV / 1 % of the schematic's (`spec::devcheck`) | `results/dev/*.txt` |
 | `postsim` | the same decks on the extracted netlist (`scripts/sim.sh V pex`) | `results/pex/*.txt` |
 | `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list and the release checked; `tcl/plot.tcl` draws the plots (gnuplot) | `datasheets/V.md`, `datasheets/V_*.png` |
 
@@ -88,10 +89,17 @@ emitter) than at 0 (about 2.5 % of that tail).
 settling budget tau = (Ron + 1/gm) C_H with 0.1 % in the track time and a margin of 1.8, Ron at the
 highest emitter and lowest supply (square-law fit to the kit's Ron, `kitfit/ron.sp`); dummy W2 = W1/2;
 the hold step from "MOS Sample-and-Holds Basics" (charge injection -Cox W L Veff / 2C_H, clock
-feedthrough -Cox W Lov VDD / C_H) and the lecture's "less than about 1/5" for the dummy; the driver
-from a fast gate fall time, 45 ps (the lecture's "fast clock waveform"; the measured sweep is in
-`sizing::driver` and the choices in `variants/fast200_nmos.tcl`). The generator prints
-all of it before any bench runs (`make netlist`).
+feedthrough -Cox W Lov VDD / C_H) and the lecture's "less than about 1/5" for the dummy; the drivers
+from a fast gate edge, 45 ps 90-10 % (the lecture's "fast clock waveform"; the choice is in
+`variants/fast200_nmos.tcl`) on the load the layout draws: the generator draws the block in memory,
+estimates each clock line's wiring and gencell capacitance from the rectangles it draws
+(`layout::wire_load`, constants from Magic's extraction of test structures, `kitfit/wirecap.tcl`),
+adds the switches' gate charge inside the edge window, and sizes each line's driver for its critical
+edge (SW falls, SWD rises at the hold start; t = k C / Wn + t0 of the block's two-stage chain,
+`kitfit/edge.sp`), iterating with the floorplan. The generator prints all of it, the predicted edges
+included, before any bench runs (`make netlist`). The estimated wiring load stands in the schematic
+benches as bench-side capacitors on the DUT's SW/SWD/CKB1/CKD1 nodes, never in the block's netlist.
+`docs/postlayout.md` gives the estimate against the extraction and the edges at every corner.
 
 A parameter set that breaks a limit is refused before anything is written, with the device and the
 limit named: HBT VCE/VCB/VBC, MOS VDS/VGS, W/L/cap/Nx outside the kit's generator ranges. An unknown
@@ -102,8 +110,9 @@ kit, or one missing under `$PDK_ROOT`, stops with `nokit: ...`.
 Clock phases are XSPICE digital models (d_osc, cross-coupled d_nor with d_buffer delay lines for the
 non-overlap, a delayed inverted phase for the dummy, dac_bridge to the block's CK/CKDB pins); the
 block's own inverters drive the switch gates. Per corner: `hold_*` (five DC differential levels
--FS..+FS: hold step per side and differential, droop, supply current, HBT VCE/VCB over the whole
-transient), `settle_*` (full-scale differential step at the start of a track phase, both
+-FS..+FS: hold step per side and differential, the tracked value taken 150 ps before the switch
+gate's own 90 % crossing and the held one 1.5 ns after it; droop, supply current, the four gate
+edges of SW and SWD, HBT VCE/VCB over the whole transient), `settle_*` (full-scale differential step at the start of a track phase, both
 directions), `feedthrough_*` (hold, full-scale sine at 0.45 fclk), `jitter_*` (two blocks, one
 with 1 mV rms transient noise on its CK; the held difference over the input slope). The noise is
 trnoise's form (a Gaussian sample every 5 ps, linear between) written as a PWL from a fixed seed:
@@ -128,7 +137,9 @@ SFDR and the evidence that the short forms measure what the long ones do.
 ## Specification, datasheet, unmet list
 
 `spec/spec.tsv` holds every row of the brief (six binding, three stretch) plus the HBT VCE and VCB rows,
-a single-ended hold-step stretch row and the near-Nyquist SFDR stretch row; its `corners` column
+a single-ended hold-step stretch row, the near-Nyquist SFDR stretch row and two stretch rows on the
+switch-gate fall time (`gate_fall`, `gate_fall_min`: within 25 % of the designed edge, limits in
+`Tedge` = `sw_gate_edge_s`, predicted from the sizing); its `corners` column
 says where a row is measured (`all`, or `tt` for the Monte Carlo offset: the kit's mismatch sections
 are typical ones); the brief's figure stands beside each limit (a limit may move
 once, by a factor of 2 / 6 dB at most, with a written reason; `spec::check_revisions` refuses more).

@@ -7,43 +7,45 @@ sch = schematic netlist, pex = extracted layout (Magic, RC extraction with coupl
 
 | row | kind | limit | brief | predicted | sch tt | sch ss_hot | sch ff_cold | pex tt | pex ss_hot | pex ff_cold | worst margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset_sigma | binding | <= 2 mV | 2 mV | 1.293 mV | 1.361 mV [1.195 mV, 1.581 mV] n=100 | n/a | n/a | 1.415 mV [1.135 mV, 1.882 mV] n=32 | n/a | n/a | +29 % | pass |
-| hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 220.1 uV | 167.9 uV | 195.5 uV | 171.2 uV | 197.7 uV | 192.8 uV | +78 % | pass |
-| hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 440.2 uV | 335.8 uV | 391 uV | 51.1 uV | 112.3 uV | 112.1 uV | +12 % | pass |
-| sfdr | binding | >= 50.0 dB | 50.0 dB | 49.5 dB | 59.3 dB HD3 | 53.6 dB HD3 | 60.1 dB HD3 | 59.8 dB HD3 | 53.6 dB HD3 | 60.4 dB HD3 | +3.6 dB | pass |
-| settling | binding | <= 2.5 ns (0.5 Tclk) | 2.5 ns | 1.027 ns | 1.004 ns | 1.8 ns | 724.8 ps | 1.147 ns | 2.016 ns | 832.5 ps | +19 % | pass |
-| supply_current | binding | <= 5 mA | 5 mA | 1.221 mA | 1.137 mA | 1.187 mA | 1.102 mA | 1.153 mA | 1.204 mA | 1.119 mA | +76 % | pass |
-| hbt_vce | binding | <= 1.6 V | 1.6 V | 1.366 V | 1.232 V | 1.069 V | 1.362 V | 1.229 V | 1.067 V | 1.359 V | +15 % | pass |
+| offset_sigma | binding | <= 2 mV | 2 mV | 1.293 mV | 1.361 mV [1.195 mV, 1.581 mV] n=100 | n/a | n/a | 1.208 mV [968.2 uV, 1.606 mV] n=32 | n/a | n/a | +32 % | pass |
+| hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 212.8 uV | 164.6 uV | 188.8 uV | 317.5 uV | 261.7 uV | 304.1 uV | +68 % | pass |
+| hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 425.6 uV | 329.2 uV | 377.4 uV | 342.4 uV | 261.2 uV | 276.5 uV | +15 % | pass |
+| sfdr | binding | >= 50.0 dB | 50.0 dB | 49.5 dB | 59.6 dB HD3 | 53.6 dB HD3 | 60.2 dB HD3 | 59.7 dB HD3 | 53.9 dB HD3 | 60.3 dB HD3 | +3.6 dB | pass |
+| settling | binding | <= 2.5 ns (0.5 Tclk) | 2.5 ns | 1.027 ns | 1.013 ns | 1.816 ns | 730.9 ps | 1.08 ns | 1.914 ns | 786.3 ps | +23 % | pass |
+| supply_current | binding | <= 5 mA | 5 mA | 1.221 mA | 1.151 mA | 1.2 mA | 1.116 mA | 1.153 mA | 1.203 mA | 1.118 mA | +76 % | pass |
+| hbt_vce | binding | <= 1.6 V | 1.6 V | 1.366 V | 1.231 V | 1.068 V | 1.362 V | 1.231 V | 1.068 V | 1.362 V | +15 % | pass |
 | hbt_vcb | binding | <= 1.6 V | 1.6 V | 520 mV | 450 mV | 380 mV | 520 mV | 450 mV | 380 mV | 520 mV | +68 % | pass |
-| droop | stretch | <= 80 kV/s | - | - | 66.67 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 66.67 V/s | 466.7 V/s | +99 % | pass (stretch) |
-| feedthrough | stretch | <= -60.0 dB | - | - | -139.4 dB | -141.2 dB | -137.7 dB | -50.9 dB | -51.7 dB | -50.0 dB | -10.0 dB | FAIL (stretch) |
-| sfdr_nyquist | stretch | >= 50.0 dB | - | 56.7 dB | 63.2 dB HD3 | 54.6 dB HD3 | 61.7 dB HD3 | 63.1 dB HD3 | 54.6 dB HD3 | 61.8 dB HD3 | +4.6 dB | pass (stretch) |
-| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 16.05 fs | 21.9 fs | 11.27 fs | 22.26 fs | 26.36 fs | 16.27 fs | +97 % | pass (stretch) |
-| hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 917.4 uV | 916.9 uV | 947.8 uV | 90.3 uV | 117.4 uV | 157.5 uV | +5 % | pass (stretch) |
+| droop | stretch | <= 80 kV/s | - | - | 133.3 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 13.33 V/s | 533.3 V/s | +99 % | pass (stretch) |
+| feedthrough | stretch | <= -60.0 dB | - | - | -139.4 dB | -141.2 dB | -137.7 dB | -50.7 dB | -51.5 dB | -49.9 dB | -10.1 dB | FAIL (stretch) |
+| sfdr_nyquist | stretch | >= 50.0 dB | - | 56.7 dB | 63.4 dB HD3 | 54.7 dB HD3 | 61.7 dB HD3 | 63.1 dB HD3 | 54.6 dB HD3 | 61.7 dB HD3 | +4.6 dB | pass (stretch) |
+| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 18.88 fs | 24.02 fs | 12.9 fs | 19.05 fs | 23.98 fs | 13 fs | +98 % | pass (stretch) |
+| hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 892.8 uV | 880.6 uV | 941 uV | 1.057 mV | 1.004 mV | 1.161 mV | -16 % | FAIL (stretch) |
+| gate_fall | stretch | <= 56.25 ps (1.25 Tedge) | - | 44.9 ps | 43.92 ps | 60.73 ps | 34.31 ps | 46.23 ps | 63.98 ps | 36.4 ps | -14 % | FAIL (stretch) |
+| gate_fall_min | stretch | >= 33.75 ps (0.75 Tedge) | - | 44.9 ps | 43.89 ps | 60.61 ps | 34.23 ps | 46.2 ps | 63.76 ps | 36.32 ps | +1 % | pass (stretch) |
 
 SFDR records (one held sample per period, late in hold; rectangular window, coherent):
 
 | mode | corner | test | fin | fund. bin | fundamental | SFDR | worst spur bin | order | spur |
 |---|---|---|---|---|---|---|---|---|---|
-| sch | tt | beat | 221.9 MHz | 7 | -0.31 dBFS | 59.3 dB | 21 | HD3 | -59.6 dBFS |
-| sch | tt | nyquist | 96.88 MHz | 31 | -0.19 dBFS | 63.2 dB | 29 | HD3 | -63.4 dBFS |
+| sch | tt | beat | 221.9 MHz | 7 | -0.31 dBFS | 59.6 dB | 21 | HD3 | -59.9 dBFS |
+| sch | tt | nyquist | 96.88 MHz | 31 | -0.19 dBFS | 63.4 dB | 29 | HD3 | -63.5 dBFS |
 | sch | ss_hot | beat | 221.9 MHz | 7 | -0.64 dBFS | 53.6 dB | 21 | HD3 | -54.2 dBFS |
-| sch | ss_hot | nyquist | 96.88 MHz | 31 | -0.26 dBFS | 54.6 dB | 29 | HD3 | -54.9 dBFS |
-| sch | ff_cold | beat | 221.9 MHz | 7 | -0.23 dBFS | 60.1 dB | 21 | HD3 | -60.3 dBFS |
+| sch | ss_hot | nyquist | 96.88 MHz | 31 | -0.26 dBFS | 54.7 dB | 29 | HD3 | -54.9 dBFS |
+| sch | ff_cold | beat | 221.9 MHz | 7 | -0.23 dBFS | 60.2 dB | 21 | HD3 | -60.4 dBFS |
 | sch | ff_cold | nyquist | 96.88 MHz | 31 | -0.17 dBFS | 61.7 dB | 29 | HD3 | -61.8 dBFS |
-| pex | tt | beat | 221.9 MHz | 7 | -0.39 dBFS | 59.8 dB | 21 | HD3 | -60.2 dBFS |
-| pex | tt | nyquist | 96.88 MHz | 31 | -0.23 dBFS | 63.1 dB | 29 | HD3 | -63.4 dBFS |
-| pex | ss_hot | beat | 221.9 MHz | 7 | -0.74 dBFS | 53.6 dB | 21 | HD3 | -54.4 dBFS |
+| pex | tt | beat | 221.9 MHz | 7 | -0.38 dBFS | 59.7 dB | 21 | HD3 | -60.1 dBFS |
+| pex | tt | nyquist | 96.88 MHz | 31 | -0.22 dBFS | 63.1 dB | 29 | HD3 | -63.3 dBFS |
+| pex | ss_hot | beat | 221.9 MHz | 7 | -0.72 dBFS | 53.9 dB | 21 | HD3 | -54.6 dBFS |
 | pex | ss_hot | nyquist | 96.88 MHz | 31 | -0.30 dBFS | 54.6 dB | 29 | HD3 | -54.9 dBFS |
-| pex | ff_cold | beat | 221.9 MHz | 7 | -0.31 dBFS | 60.4 dB | 21 | HD3 | -60.7 dBFS |
-| pex | ff_cold | nyquist | 96.88 MHz | 31 | -0.21 dBFS | 61.8 dB | 29 | HD3 | -62.1 dBFS |
+| pex | ff_cold | beat | 221.9 MHz | 7 | -0.29 dBFS | 60.3 dB | 21 | HD3 | -60.6 dBFS |
+| pex | ff_cold | nyquist | 96.88 MHz | 31 | -0.20 dBFS | 61.7 dB | 29 | HD3 | -61.9 dBFS |
 
 Monte Carlo offset (kit local-mismatch sections, zero differential input, held output; sigma's 95 % interval from chi-square):
 
 | mode | corner | runs | seeds | mean | sigma | 95 % interval of sigma | limit |
 |---|---|---|---|---|---|---|---|
-| sch | tt | 100 | 1001, 1002, 1003, 1004 | 39.33 uV | 1.361 mV | 1.195 mV .. 1.581 mV | 2 mV |
-| pex | tt | 32 | 1001, 1002 | 141.5 uV | 1.415 mV | 1.135 mV .. 1.882 mV | 2 mV |
+| sch | tt | 100 | 1001, 1002, 1003, 1004 | 39.29 uV | 1.361 mV | 1.195 mV .. 1.581 mV | 2 mV |
+| pex | tt | 32 | 1001, 1002 | -42.84 uV | 1.208 mV | 968.2 uV .. 1.606 mV | 2 mV |
 
 Plots:
 
@@ -55,7 +57,7 @@ Plots:
 Definitions:
 
 - **offset_sigma**: Monte Carlo sigma of the held differential output at zero differential input (kit local-mismatch sections, fixed seeds; tt only: mismatch sections are typical ones)
-- **hold_step**: largest |differential hold step| over five DC input levels -FS..+FS (output as CK falls vs 1.5 ns later)
+- **hold_step**: largest |differential hold step| over five DC input levels -FS..+FS (tracked output 150 ps before the switch gate SW starts to fall, at its 90 % crossing, vs the held output 1.5 ns after that crossing)
 - **hold_step_change**: max - min of the differential hold step over the five input levels
 - **sfdr**: SFDR of the held differential output by the lecture beat test: fin = fclk (1 + k/N), N = 64 held samples (one per period, late in hold), coherent FFT, fundamental over the largest other bin (DC excluded)
 - **settling**: time from the start of track to 0.1 % of a full-scale differential step, both directions
@@ -67,3 +69,5 @@ Definitions:
 - **sfdr_nyquist**: SFDR of the held differential output with a coherent tone near Nyquist, fin = fclk (N/2 - 1)/N, N = 64 held samples, no beat
 - **aperture_jitter**: rms sampling-time error from transient noise (1 mV rms, trnoise form, fixed seed) on the CK input
 - **hold_step_se**: largest |single-ended hold step| (common mode; cancelled by a differential load)
+- **gate_fall**: switch-gate (SW) fall time, 90-10 % of the supply, at the hold start: at most 25 % over the designed edge sw_gate_edge_s (the sizing's edge on the drawn load)
+- **gate_fall_min**: switch-gate (SW) fall time, 90-10 % of the supply, at the hold start: at least 25 % under the designed edge sw_gate_edge_s
