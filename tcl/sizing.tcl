@@ -219,17 +219,6 @@ namespace eval sizing {
         return $p
     }
 
-    # Switch-gate drivers. The lecture ("A track and hold with a dummy switch") asks for a fast
-    # clock waveform: with slow edges the channel charge leaves through the low-impedance emitter
-    # side while the half-width dummy still takes its whole charge from C_H, so the cancellation,
-    # and the hold-step change over the input range, depend on the edge. The edge is a design
-    # choice (sw_gate_edge_s, 90-10 %); each line's critical edge is sized to it: SW falls (switch
-    # off) and SWD rises (dummy on) at the start of hold. Load of a line: the gates on it (gate_cap_f)
-    # + its wiring as the floorplan draws it (layout::wire_load) +
-    # the gencells' own parasitics (gate fingers; the driver's drain, which grows with it).
-    # Edge t = k C / Wn + t0 (kitfit/edge.sp, the block's two-stage chain, stage 1 half of stage 2,
-    # wp = 2 wn), t0 scaled by stage 1's load (stage-2 gates + its wiring) over the kit chain's.
-    # The floorplan depends on the sizes: iterated until the widths repeat.
     # Gate load of a switch (or dummy) of width w_um over the 90-10 % window of its edge: the overlap
     # capacitance over the whole window, the channel only while the gate is a threshold above the
     # channel (source at the typical emitter level): its charge Cox W L (0.9 VDD - Vs - Vt) spread
@@ -255,6 +244,17 @@ namespace eval sizing {
     proc edge_s {p edge load_f self_f_per_um t0_s wn_um} {
         return [expr {[kc $p drv_${edge}_k_ohm_um] * ($load_f + $self_f_per_um * $wn_um) / $wn_um + $t0_s}]
     }
+    # Switch-gate drivers. The lecture ("A track and hold with a dummy switch") asks for a fast
+    # clock waveform: with slow edges the channel charge leaves through the low-impedance emitter
+    # side while the half-width dummy still takes its whole charge from C_H, so the cancellation,
+    # and the hold-step change over the input range, depend on the edge. The edge is a design
+    # choice (sw_gate_edge_s, 90-10 %); each line's critical edge is sized to it: SW falls (switch
+    # off) and SWD rises (dummy on) at the start of hold. Load of a line: the gates on it (gate_cap_f)
+    # + its wiring as the floorplan draws it (layout::wire_load) +
+    # the gencells' own parasitics (gate fingers; the driver's drain, which grows with it).
+    # Edge t = k C / Wn + t0 (kitfit/edge.sp, the block's two-stage chain, stage 1 half of stage 2,
+    # wp = 2 wn), t0 scaled by stage 1's load (stage-2 gates + its wiring) over the kit chain's.
+    # The floorplan depends on the sizes: iterated until the widths repeat.
     proc driver {p} {
         set l [dict get $p drv_l_um]
         set self [expr {[kc $p gencell_ndrain_f_per_um] + 2.0 * [kc $p gencell_pdrain_f_per_um]}]
@@ -269,15 +269,14 @@ namespace eval sizing {
             dict set p drv_wp_um [lmap w $wn {format %.2f [expr {2 * $w}]}]
             set wl [layout::wire_load $p]
             set new {}
-            foreach line {SW SWD} mid {CKB1 CKD1} in {CK CKDB} edge {fall rise} {
+            foreach line {SW SWD} mid {CKB1 CKD1} edge {fall rise} pred {sw_fall_pred_s swd_rise_pred_s} {
                 set w2 [lindex $wn [expr {$line eq "SW" ? 1 : 3}]]
                 # parasitics outside the device models (wiring, gencell gate fingers): the benches'
-                # estimated load on the schematic (bench::wire_load_text); the driver's own drain
+                # estimated load on the schematic (bench::par_text); the driver's own drain
                 # gencell goes with its width (self)
                 dict set p ${line}_wire_f [dict get $wl $line wire_f]
                 dict set p ${line}_par_f [expr {[dict get $wl $line wire_f] + [dict get $fingers $line] * $gf}]
                 dict set p ${mid}_par_f [expr {[dict get $wl $mid wire_f] + $self * $w2 / 2.0 + 2 * $gf}]
-                dict set p ${in}_par_f [expr {[dict get $wl $in wire_f] + 2 * $gf}]
                 set load [expr {[dict get $p [string tolower $line]_gate_cap_f] + [dict get $p ${line}_par_f]}]
                 # stage 1's load against the kit chain's (the next stage's gates alone)
                 set cin [driver_cin_f $p $w2 $l]
@@ -285,7 +284,8 @@ namespace eval sizing {
                 set w2n [drive_w $p $edge $load $self $t0]
                 lappend new [format %.2f [expr {max(0.3, ceil($w2n / 2.0 / 0.05 - 1e-9) * 0.05)}]] [format %.2f $w2n]
                 dict set p ${line}_load_f $load
-                dict set p ${line}_edge_pred_s [edge_s $p $edge $load $self $t0 $w2n]
+                # the designed edges: SW falls, SWD rises (hold start); printed before any bench
+                dict set p $pred [edge_s $p $edge $load $self $t0 $w2n]
             }
             if {$new eq $wn} break
             set wn $new
@@ -298,10 +298,7 @@ namespace eval sizing {
         foreach line {SW SWD} k {1 3} {
             dict set p ${line}_bench_f [expr {[dict get $p ${line}_par_f] + $self * [lindex $wn $k]}]
         }
-        foreach n {CKB1 CKD1 CK CKDB} { dict set p ${n}_bench_f [dict get $p ${n}_par_f] }
-        # the designed edges: SW falls, SWD rises (hold start); printed before any bench
-        dict set p sw_fall_pred_s [dict get $p SW_edge_pred_s]
-        dict set p swd_rise_pred_s [dict get $p SWD_edge_pred_s]
+        foreach n {CKB1 CKD1} { dict set p ${n}_bench_f [dict get $p ${n}_par_f] }
         return $p
     }
 
