@@ -731,10 +731,10 @@ namespace eval layout {
             vwire metal5 $x [expr {$y_mid + $Hc / 2.0 - 1.0}] $yr 2.0
             foreach dx {-0.7 0 0.7} { stack 1 5 [expr {$x + $dx}] $yr }
         }
-        # top plates: TopVia2 on every unit; OUTP = buses above and below + left column,
-        # OUTN = one bus along the middle gap + right column. Each P unit is strapped outward (row 0 down to the
-        # lower bus, row 1 up to the upper one), each N unit inward to the middle bus, every strap
-        # over its own unit only: any P/N map of cap_map is routed without crossings.
+        # top plates: TopVia2 on every unit; OUTP = buses above and below + left column, OUTN = one
+        # bus along the middle gap + right column. Each P unit is strapped outward (row 0 down to
+        # the lower bus, row 1 up to the upper one), each N unit inward to the middle bus, every
+        # strap over its own unit only: any P/N map of cap_map is routed without crossings.
         set xl [dict get $fp x_left]; set xr [expr {-$xl}]
         set yb [dict get $fp y_bus_bot]; set yt [dict get $fp y_bus_top]
         vwire metal7 $xl [expr {$yb - 1.05}] [expr {$yt + 1.05}] 2.1
