@@ -18,8 +18,8 @@ make            # main job, default variant fast200_nmos: generate, simulate, la
 make test       # the tests CI runs (.ci/run calls this): unit tests, the whole flow, planted faults
 ```
 
-`make test` (and so CI) took 19.5 min on 2 cores (`taskset -c 0,1`; schematic benches 5 min,
-post-layout benches 11 min of it) and about 8 min on 8. Per-deck wall times are written to
+`.ci/run` (and so `make test`) took 13.3 min on 2 cores (`taskset -c 0,1`, 2026-12-17; schematic
+benches 4.5 min, post-layout benches 5.3 min, planted faults 1.7 min of it) and 5.7 min on 6. Per-deck wall times are written to
 `build/<v>/benches/<mode>/deck_times.tsv`. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
 kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `klayout` module.
 
