@@ -76,6 +76,14 @@ proc key {d} {
     }
 }
 
+# an extracted MOS's nodes with drain and source in the order of schematic device s (by net)
+proc oriented {s nodes} {
+    if {[kind [dict get $s model]] ne "mos"} { return $nodes }
+    lassign $nodes d g src b
+    if {[net $d] ne [net [lindex [dict get $s nodes] 0]]} { return [list $src $g $d $b] }
+    return $nodes
+}
+
 lassign $argv sch ext out
 if {$out eq ""} { die "usage: tclsh pex_merge.tcl SCHEMATIC.spice EXTRACTED.spice OUT.spice" }
 
@@ -116,21 +124,12 @@ foreach s $sdevs {
     set fingers [lrange [dict get $groups $k] 0 [expr {$need - 1}]]
     dict set groups $k [lrange [dict get $groups $k] $need end]
     set f0 [lindex $fingers 0]
-    set nodes [dict get $f0 nodes]
-    # (drain and source sorted by net as in the schematic)
-    if {[kind [dict get $s model]] eq "mos"} {
-        lassign $nodes fd fg fs fb
-        if {[net $fd] ne [net [lindex [dict get $s nodes] 0]]} { set nodes [list $fs $fg $fd $fb] }
-    }
+    set nodes [oriented $s [dict get $f0 nodes]]
     # the kit's ng model joins its fingers at one node per terminal: the other fingers' pieces are
     # joined to the first finger's, terminal by terminal (the fingers stay in parallel as drawn;
     # only the few-ohm straps between the fingers of one device leave the RC paths)
     foreach f [lrange $fingers 1 end] {
-        set fn [dict get $f nodes]
-        if {[kind [dict get $s model]] eq "mos" && [net [lindex $fn 0]] ne [net [lindex $nodes 0]]} {
-            lassign $fn a b c e; set fn [list $c $b $a $e]
-        }
-        foreach n $fn to $nodes {
+        foreach n [oriented $s [dict get $f nodes]] to $nodes {
             if {$n ne $to} { dict set join $n $to }
         }
     }

@@ -880,7 +880,7 @@ namespace eval layout {
     # gap: per um of their common run the pair's capacitance in place of the lone line's (coupling
     # counted as load: the neighbour line is quiet, or switches later). Overlaps of a net's own
     # rectangles (via pads on lines) are counted twice: a few tenths of a fF. Returns a dict
-    # net -> {wire_f C metal_um2 A pair_um L}.
+    # net -> {wire_f C}.
     proc wire_load {p} {
         variable wires
         draw $p none
@@ -892,8 +892,6 @@ namespace eval layout {
             set a [expr {($x1 - $x0) * ($y1 - $y0)}]
             set c [expr {$a * [kit::get $kit ${layer}_area_f_per_um2] + 2.0 * ($x1 - $x0 + $y1 - $y0) * [kit::get $kit ${layer}_fringe_f_per_um]}]
             dict set out $n wire_f [expr {([dict exists $out $n wire_f] ? [dict get $out $n wire_f] : 0.0) + $c}]
-            dict set out $n metal_um2 [expr {([dict exists $out $n metal_um2] ? [dict get $out $n metal_um2] : 0.0) + $a}]
-            if {![dict exists $out $n pair_um]} { dict set out $n pair_um 0.0 }
         }
         # facing Metal3 lines of two nets at the pair gap (horizontal runs)
         set gap [kit::get $kit metal3_pair_gap_um]
@@ -908,7 +906,6 @@ namespace eval layout {
                 if {abs($g - $gap) > 0.01} continue
                 set run [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
                 if {$run <= 0} continue
-                dict set out $na pair_um [expr {[dict get $out $na pair_um] + $run}]
                 dict set out $na wire_f [expr {[dict get $out $na wire_f] + $run * ([kit::get $kit metal3_pair_f_per_um] - $lone)}]
             }
         }

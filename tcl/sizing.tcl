@@ -274,7 +274,6 @@ namespace eval sizing {
                 # parasitics outside the device models (wiring, gencell gate fingers): the benches'
                 # estimated load on the schematic (bench::par_text); the driver's own drain
                 # gencell goes with its width (self)
-                dict set p ${line}_wire_f [dict get $wl $line wire_f]
                 dict set p ${line}_par_f [expr {[dict get $wl $line wire_f] + [dict get $fingers $line] * $gf}]
                 dict set p ${mid}_par_f [expr {[dict get $wl $mid wire_f] + $self * $w2 / 2.0 + 2 * $gf}]
                 set load [expr {[dict get $p [string tolower $line]_gate_cap_f] + [dict get $p ${line}_par_f]}]
