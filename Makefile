@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 TCL     := tclsh tcl/ivtrak.tcl
 SRC     := $(wildcard tcl/*.tcl) variants/$(VARIANT).tcl
 
-.PHONY: all deps netlist sim layout drc lvs guardring centroid pex devsim postsim datasheet faults mccheck test unit kitfit clean
+.PHONY: all deps netlist sim layout drc lvs guardring centroid pex devsim postsim xsim xpostsim xcheck datasheet faults mccheck mutants test unit kitfit clean
 all: datasheet
 
 netlist:   $(B)/sizing.dict
@@ -23,6 +23,9 @@ centroid:  $(S)/centroid
 pex:       $(S)/pex
 devsim:    $(S)/devsim
 postsim:   $(S)/postsim
+xsim:      $(S)/xsim
+xpostsim:  $(S)/xpostsim
+xcheck:    $(S)/xcheck
 datasheet: $(S)/datasheet
 
 # netlists, benches (sch and pex decks) and the Magic layout script; prints the hand hold step
@@ -68,7 +71,22 @@ $(S)/postsim: $(S)/pex
 	scripts/sim.sh $(VARIANT) pex
 	@touch $@
 
-$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim spec/spec.tsv spec/unmet.tsv
+# the cross-check family (tcl/xbench.tcl: PWL clocks, own timing and sample instants, waveforms
+# measured by tcl/xmeas.tcl) on the schematic and on the extracted netlist, and every figure of
+# the primary benches held to it (tcl/xcheck.tcl: 10 % or a floor near zero)
+$(S)/xsim: $(B)/sizing.dict
+	scripts/sim.sh $(VARIANT) xsch
+	@mkdir -p $(S) && touch $@
+
+$(S)/xpostsim: $(S)/pex
+	scripts/sim.sh $(VARIANT) xpex
+	@touch $@
+
+$(S)/xcheck: $(S)/sim $(S)/postsim $(S)/xsim $(S)/xpostsim
+	$(TCL) xcheck $(VARIANT)
+	@touch $@
+
+$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim $(S)/xcheck spec/spec.tsv spec/unmet.tsv
 	scripts/deps.sh
 	$(TCL) datasheet $(VARIANT)
 	@touch $@
@@ -80,12 +98,19 @@ faults: $(S)/layout
 mccheck: $(S)/pex
 	tclsh tests/mc_checks.tcl $(VARIANT)
 
+# planted measurement slips in a scratch copy of the primary measurement, each caught by the
+# cross-check or the spec gate's row tests (tests/mutants.tcl; after xcheck)
+mutants: $(S)/xcheck
+	tclsh tests/mutants.tcl $(VARIANT)
+
 # Debian packages the flow uses that the machine may lack (gnuplot for the datasheet's plots)
 deps:
 	scripts/deps.sh
 
 unit:
 	tclsh tests/unit.tcl
+	tclsh tests/gate.tcl
+	tclsh tests/xcheck_fake.tcl
 
 test:
 	tests/run.sh

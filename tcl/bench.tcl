@@ -290,7 +290,12 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     }
 
     # -- aperture jitter (stretch) from transient noise on the CK input: two identical blocks, one
-    # with a noisy clock; jitter = rms over samples of (difference of held values) / input slope
+    # with a noisy clock; each sample's time error = (difference of held values) / (the quiet
+    # block's held-node slope just before its aperture: over the 20 ps before its switch gate SW
+    # falls through 90 % of the supply); jitter = rms over the samples where that slope is at least
+    # half the input's largest. (The input's slope at CK's 50 % fall, used before, is read at
+    # another instant than the aperture: the cross-check's timing route measured up to 12 fs
+    # apart on single samples at ss_hot.)
     proc jitter_deck {p c mode res} {
         set vdd [corner_vdd $p $c]
         set cm [dict get $p vin_cm_v]
@@ -310,15 +315,20 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
         append t [control_head $res]
         append t "tran 2p [fmt $tstop] 0 5p\n"
-        append t "let dv = (v(outp2)-v(outn2)) - (v(outp)-v(outn))\n"
+        append t "let vq = v(outp)-v(outn)\nlet dv = (v(outp2)-v(outn2)) - vq\n"
         append t "let acc = 0\nlet cnt = 0\nlet i = 3\n"
         append t "while i < [expr {$n + 3}]\n"
         append t "  meas tran tfi when v(ck)=[fmt [expr {$vdd/2}]] fall=\$&i\n"
         append t "  let th = tfi + 1.5e-9\n"
         append t "  meas tran dvi find dv at=\$&th\n"
-        append t "  let sli = [fmt [expr {2 * 3.14159265358979 * $fin * 2 * $a}]] * cos([fmt [expr {2 * 3.14159265358979 * $fin}]] * tfi)\n"
+        append t "  meas tran t90 when v(xdut.sw)=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tfi\n"
+        append t "  let t70 = t90 - 20e-12\n"
+        append t "  meas tran qa find vq at=\$&t70\n  meas tran qb find vq at=\$&t90\n"
+        append t "  let sli = (qb - qa) / 20e-12\n"
         append t "  if abs(sli) > [fmt [expr {0.5 * 2 * 3.14159265 * $fin * 2 * $a}]]\n"
-        append t "    let acc = acc + (dvi / sli)^2\n    let cnt = cnt + 1\n  end\n"
+        append t "    let acc = acc + (dvi / sli)^2\n    let cnt = cnt + 1\n"
+        # each sample's time error, for the cross-check (tcl/xcheck.tcl)
+        append t "    let dti = dvi / sli\n    echo \"jit_dt_\$&i \$&dti\" >> \$resfile\n  end\n"
         append t "  let i = i + 1\nend\n"
         append t [put jitter_s "sqrt(acc / cnt)"]
         append t [put jitter_samples cnt]

@@ -6,8 +6,9 @@
 #   tclsh tcl/ivtrak.tcl datasheet VARIANT [BUILD_DIR]  hold measured figures against spec/ (see spec.tcl)
 #   tclsh tcl/ivtrak.tcl check    VARIANT BUILD_DIR MODE  gate one mode of a build (exit 2 on findings)
 #   tclsh tcl/ivtrak.tcl devcheck VARIANT [BUILD_DIR]   devices-only extraction vs schematic (exit 2)
+#   tclsh tcl/ivtrak.tcl xcheck   VARIANT [BUILD_DIR]   cross-check decks vs the primary benches (exit 2)
 set ivtrak_root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {util kit params limits sizing netlist bench layout dsp plot spec} {
+foreach f {util kit params limits sizing netlist bench xbench layout dsp xmeas plot spec xcheck} {
     source [file join $ivtrak_root tcl $f.tcl]
 }
 
@@ -53,6 +54,7 @@ proc gen {root name build {fault none}} {
     util::write_file [file join $dir sizing.dict] "$p\n"
     netlist::write $p [file join $dir netlist]
     bench::write $p $dir
+    xbench::write $p $dir
     # a schematic fault has no layout (its switch is drawn nowhere)
     if {$fault eq "none"} { layout::write $p [file join $dir layout] }
     puts "ivtrak: wrote $dir"
@@ -79,7 +81,11 @@ proc main {argv} {
             if {[llength $errs]} { puts "devcheck: FAIL\n  [join $errs "\n  "]"; exit 2 }
             puts "devcheck $name: devices-only extraction within 10 uV / 1 % of the schematic at tt"
         }
-        default   { error "usage: ivtrak.tcl gen|size|datasheet|check|devcheck VARIANT|FILE.tcl \[BUILD_DIR \[FAULT\]\]" }
+        xcheck    {
+            # xcheck VARIANT [BUILD_DIR]: the cross-check family against the primary benches
+            if {[xcheck::run $name $build]} { puts "xcheck: FAIL"; exit 2 }
+        }
+        default   { error "usage: ivtrak.tcl gen|size|datasheet|check|devcheck|xcheck VARIANT|FILE.tcl \[BUILD_DIR \[FAULT\]\]" }
     }
 }
 

@@ -226,6 +226,12 @@ namespace eval spec {
         foreach mode $modes {
             foreach c [kit::corners] { dict set figs $mode,$c [figures [dict get $allres $mode] $c] }
         }
+        return [evaluate_figures $tab $figs $sized]
+    }
+    # the rows against figures given per "mode,corner" (dict figure -> value); a <= row's worst is
+    # its largest figure over the modes and corners, a >= row's its smallest (the least margin)
+    proc evaluate_figures {tab figs sized} {
+        variable modes
         set out {}
         foreach r $tab {
             set lim [limit_value $r $sized]
@@ -297,7 +303,12 @@ namespace eval spec {
             }
         }
         dict for {row reason} $um {
-            if {$row ni [lmap r $rows {dict get $r row}]} { lappend errs "unmet list names unknown row $row" }
+            set r [lsearch -inline -index 1 -exact [lmap r $rows {list row [dict get $r row] kind [dict get $r kind]}] $row]
+            if {$r eq ""} {
+                lappend errs "unmet list names unknown row $row"
+            } elseif {[lindex $r 3] ne "binding"} {
+                lappend errs "unmet list names stretch row $row: only binding rows stand on it"
+            }
         }
         return $errs
     }
@@ -346,7 +357,7 @@ namespace eval spec {
         return $t
     }
 
-    proc markdown {variant rows sized um pexkind allres plots rel} {
+    proc markdown {variant rows sized um pexkind allres plots rel {xcheck ""}} {
         variable modes
         set cs [kit::corners]
         set t "# Datasheet: $variant\n\n"
@@ -386,6 +397,10 @@ namespace eval spec {
             append t "$line\n"
         }
         append t [details $allres $rows]
+        if {$xcheck ne ""} {
+            append t "\nCross-check: every figure measured again by another deck family (PWL clocks, its own timing and sample instants) and another measurement path (waveforms measured by tcl/xmeas.tcl); the largest disagreement per figure over tt and ss_hot, schematic and extracted (tolerance: 10 %, or the floor near zero of tcl/xcheck.tcl):\n\n"
+            append t $xcheck
+        }
         if {[llength $plots]} {
             append t "\nPlots:\n\n"
             foreach pl $plots { append t "- [lindex $pl 0]: !\[[lindex $pl 0]\]([lindex $pl 1])\n" }
@@ -470,7 +485,9 @@ namespace eval spec {
         set kf [file join $dir pex kind.txt]
         set pexkind [expr {[file exists $kf] ? [string trim [util::read_file $kf]] : "unknown"}]
         set plots [plot::all $root $variant $build $allres $modes $rows $sized]
-        set md [markdown $variant $rows $sized [unmet $root $variant] $pexkind $allres $plots [release $root]]
+        set xf [file join $dir xcheck.md]
+        set xc [expr {[file exists $xf] ? [util::read_file $xf] : ""}]
+        set md [markdown $variant $rows $sized [unmet $root $variant] $pexkind $allres $plots [release $root] $xc]
         util::write_file [file join $dir datasheet.md] $md
         file mkdir [file join $root datasheets]
         util::write_file [file join $root datasheets $variant.md] $md

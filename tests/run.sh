@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
-# The project's tests (what CI runs): unit tests, the whole flow on the default variant
+# The project's tests (what CI runs): unit tests, the spec gate row by row, both measurement
+# paths on a behavioural block with known answers, the whole flow on the default variant
 # (generate, benches at three corners, layout, DRC, LVS, guard ring, common centroid, PEX,
-# post-layout benches, spec gate and datasheet), the planted layout faults and the planted spec
-# fault. Stage times go to build/times.txt.
+# post-layout benches, the cross-check family against them, spec gate and datasheet), the planted
+# layout faults, the planted spec fault and the planted measurement slips. Stage times go to
+# build/times.txt.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -20,6 +22,8 @@ stage() {  # stage NAME command...
   echo "$name $(( $(date +%s) - t0 )) s $s" | tee -a "$times"
 }
 stage unit        tclsh tests/unit.tcl
+stage gate        tclsh tests/gate.tcl
+stage xfake       tclsh tests/xcheck_fake.tcl
 stage netlist     make -s VARIANT=$variant netlist
 stage sim         make -s VARIANT=$variant sim
 stage layout      make -s VARIANT=$variant layout
@@ -30,10 +34,14 @@ stage centroid    make -s VARIANT=$variant centroid
 stage pex         make -s VARIANT=$variant pex
 stage devsim      make -s VARIANT=$variant devsim
 stage postsim     make -s VARIANT=$variant postsim
+stage xsim        make -s VARIANT=$variant xsim
+stage xpostsim    make -s VARIANT=$variant xpostsim
+stage xcheck      make -s VARIANT=$variant xcheck
 stage datasheet   make -s VARIANT=$variant datasheet
 stage faults      scripts/faults.sh $variant
 stage spec_fault  scripts/spec_fault.sh $variant
 stage mccheck     tclsh tests/mc_checks.tcl $variant
+stage mutants     tclsh tests/mutants.tcl $variant
 echo "=== stage times"; cat "$times"
 [ $fail = 0 ] && echo "TESTS PASSED" || echo "TESTS FAILED"
 echo "$npass passed, $nfail failed" | tee build/test_summary.txt

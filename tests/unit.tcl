@@ -171,6 +171,70 @@ check "stats: mean 3, sigma sqrt(2.5) (n - 1)" [expr {[near [dict get $st mean] 
 check "stats: 95 % interval of sigma 0.9473 .. 4.5437" \
     [expr {[near [dict get $st sigma_lo] 0.94727 2e-4] && [near [dict get $st sigma_hi] 4.5437 1e-3]}] $st
 
+# -- the cross-check path's routines (tcl/xmeas.tcl) on the same synthetic records and on synthetic
+# waveforms with known answers ----------------------------------------------------------------------
+source [file join $root tcl xmeas.tcl]
+foreach {what x k sdb bin order} [list \
+    "HD3 -60 dBc over HD2 -70 dBc, DC offset" [record 64 7 0.2 {3 -60 0.1 2 -70 0.7} 0.05] 7 60.0 21 3 \
+    "HD2 -55 dBc over HD3 -65 dBc"            [record 64 7 0.2 {2 -55 0.2 3 -65 0.0}] 7 55.0 14 2 \
+    "Nyquist tone, HD3 folds to bin 29"        [record 64 31 0.2 {3 -52 0.4}] 31 52.0 29 3] {
+    set r [xmeas::sfdr $x $k]
+    check "xmeas sfdr: $what: SFDR $sdb dB, bin $bin, order $order" [expr {[near [dict get $r sfdr_db] $sdb 1e-6] \
+        && [dict get $r spur_bin] == $bin && [dict get $r spur_order] == $order && [near [dict get $r fund_v] 0.2 1e-9]}] $r
+}
+check "xmeas tone_bin: beat 221.875 MHz at 200 MHz, N 64 -> bin 7; 96.875 MHz -> 31" \
+    [expr {[xmeas::tone_bin 221.875e6 200e6 64] == 7 && [xmeas::tone_bin 96.875e6 200e6 64] == 31}]
+# a known Gaussian sample set: 100 Box-Muller draws (fixed seed) scaled to a sample sigma of exactly
+# 1 mV: both paths give 1 mV; its 95 % interval is 1 mV x sqrt(99 / 128.422 .. 99 / 73.361) (table)
+expr {srand(20261217)}
+set g {}
+for {set i 0} {$i < 100} {incr i} {
+    lappend g [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * 3.14159265358979 * rand())}]
+}
+set s0 [dsp::sigma $g]
+set g [lmap v $g {expr {$v / $s0 * 1e-3}}]
+set st [dsp::stats $g]
+lassign [xmeas::moments $g] xm xs
+check "Gaussian set: dsp sigma 1 mV" [near [dict get $st sigma] 1e-3 1e-15] [dict get $st sigma]
+check "Gaussian set: xmeas (Welford) sigma 1 mV, same mean" [expr {[near $xs 1e-3 1e-15] && [near $xm [dict get $st mean] 1e-15]}] "$xm $xs"
+check "Gaussian set: 95 % interval 0.8780 .. 1.1617 mV" \
+    [expr {[near [dict get $st sigma_lo] [expr {1e-3 * sqrt(99 / 128.422)}] 2e-7] && [near [dict get $st sigma_hi] [expr {1e-3 * sqrt(99 / 73.361)}] 2e-7]}] $st
+# waveforms: a ramp's crossings, a window mean and slope, a tone's amplitude on an uneven time grid
+set t {}; set v {}; set y {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set tt [expr {$i * 1e-12 + ($i % 3) * 0.3e-12}]
+    lappend t $tt; lappend v [expr {1.4 - 1.4 * $tt / 1e-9}]
+    lappend y [expr {0.01 + 0.2 * sin(2 * 3.14159265358979 * 5e9 * $tt + 0.4)}]
+}
+check "xmeas crossings: a falling ramp crosses 0.7 V at 0.5 ns" \
+    [near [lindex [xmeas::crossings $t $v 0.7 fall 0 2e-9] 0] 0.5e-9 1e-16] [xmeas::crossings $t $v 0.7 fall 0 2e-9]
+check "xmeas crossings: no rising crossing on a falling ramp" [expr {[xmeas::crossings $t $v 0.7 rise 0 2e-9] eq ""}]
+check "xmeas mean: ramp mean over 0.2 .. 0.6 ns is 0.84 V" [near [xmeas::mean $t $v 0.2e-9 0.6e-9] 0.84 1e-9]
+check "xmeas slope: -1.4 V/ns" [near [xmeas::slope $t $v 0.2e-9 0.6e-9] -1.4e9 1e-3]
+check "xmeas tone_amp: 0.2 V at 5 GHz over 9 whole cycles (uneven grid)" [near [xmeas::tone_amp $t $y 5e9 0.1e-9 1.9e-9] 0.2 1e-5]
+check "xmeas window outside the record is refused" [catch {xmeas::mean $t $v 1.9e-9 2.5e-9}]
+# settling: an exponential of tau_up 100 ps after the up step and tau_dn 150 ps after the down step
+# (each from the track start): settled after tau ln(1 / settle_frac), the slower one the figure
+set fa [dict create tf0_s 1e-9 tclk_s 5e-9 thigh_s 2.38e-9 vdd_v 1.4 up_hold 1 dn_hold 7 step_v 0.4 settle_frac 0.001]
+set tu [xmeas::tr $fa 1]; set td [xmeas::tr $fa 7]
+set t {}; set op {}; set on {}
+for {set i 0} {$i <= 70000} {incr i} {
+    set tt [expr {$i * 1e-12}]
+    if {$tt < $tu} { set vd -0.2 } elseif {$tt < $td} { set vd [expr {0.2 - 0.4 * exp(-($tt - $tu) / 100e-12)}] } else {
+        set vd [expr {-0.2 + 0.4 * exp(-($tt - $td) / 150e-12)}] }
+    lappend t $tt; lappend op [expr {0.3 + $vd / 2}]; lappend on [expr {0.3 - $vd / 2}]
+}
+set blk [dict create time $t v(outp) $op v(outn) $on v(xdut.ep) [lrepeat [llength $t] 0.2] v(xdut.en) [lrepeat [llength $t] 0.2] \
+             v(inp) [lrepeat [llength $t] 1.0] v(inn) [lrepeat [llength $t] 1.0]]
+set r [xmeas::settle $fa $blk]
+foreach {tag tau sgn} {up 100e-12 1 dn 150e-12 -1} {
+    check "xmeas settle: $tag = tau ln 1000 ([format %.1f [expr {$tau * log(1000) * 1e12}]] ps)" \
+        [near [dict get $r settle_${tag}_s] [expr {$tau * log(1000)}] 1e-12] [dict get $r settle_${tag}_s]
+    check "xmeas settle: $tag final [expr {$sgn * 0.2}] V, step [expr {$sgn * 0.4}] V" \
+        [expr {[near [dict get $r final_${tag}_v] [expr {$sgn * 0.2}] 1e-9] && [near [dict get $r step_${tag}_v] [expr {$sgn * 0.4}] 1e-9]}] $r
+}
+check "xmeas settle: settle_s is the slower (down) step" [near [dict get $r settle_s] [expr {150e-12 * log(1000)}] 1e-12] $r
+
 # -- spec gate on the sfdr (>=, minimum over corners) and offset_sigma (<=, tt only) rows ----------
 # results of one mode: beat records at SFDR sfdr_db(corner), Monte Carlo offsets of sigma sig_v
 proc synth_results {sfdr_by_corner sig_v} {

@@ -1,0 +1,316 @@
+# xbench: the cross-check deck family, written apart from tcl/bench.tcl so that every figure of
+# the datasheet is measured a second time by another deck and another measurement path.
+#  - stimulus: PWL clock sources at the block's CK/CKDB pins (no XSPICE), with their own time
+#    origin (the first hold starts at xbench::tf0_s, not where the XSPICE oscillator puts it);
+#    the five DC levels of the hold step in one staircase deck; the input sines with their own
+#    phase; the Monte Carlo offset and the settling step in other periods than the primary's;
+#  - measurement: no ngspice 'meas'. Each deck writes its waveforms with wrdata (build only,
+#    never committed) and the stimulus facts the script needs ("key value" lines); tcl/xmeas.tcl
+#    reads both and measures with its own routines (window means, interpolated crossings,
+#    Goertzel spectrum, its own aggregation over levels and decks).
+# What is shared with the primary decks is what defines the figure, not how it is measured: the
+# DUT netlist (and the schematic's bench-side wiring load), the corner's model sections,
+# temperature and supply, the clock conditions (period, non-overlap, dummy delay, edge), the test
+# tones, the input levels and amplitudes, the Monte Carlo seeds (the same draws: a sigma of 25
+# runs can only be compared tightly on the same draws) and the jitter noise record (the same
+# noise at the same clock edges, for the same reason; bench::noise_pwl writes it).
+# Corners: tt and the extreme corner where most rows are worst (ss_hot), schematic and extracted.
+namespace eval xbench {
+    variable modes {xsch xpex}
+    variable corners {tt ss_hot}
+    # end of the first track phase (CK 50 % fall), the origin of this family's clock schedule;
+    # the primary's first CK fall is at T/2 + 26 ps
+    variable tf0_s 1.0e-9
+
+    proc fmt {v} { return [format %.6g $v] }
+    proc primary_mode {xmode} { return [string range $xmode 1 end] }
+
+    # Clock schedule: dict tf0 (first CK 50 % fall), tclk, thigh (CK high, 50 % to 50 %), dly (the
+    # dummy phase CKDB: CK inverted and delayed), edge (0-100 % ramp of both pins).
+    # Hold phase k lasts from tf(k) = tf0 + k tclk to tr(k) = tf(k) + tclk - thigh.
+    proc schedule {p {tf0 ""}} {
+        variable tf0_s
+        set t [dict get $p t_period_s]
+        return [dict create tf0 [expr {$tf0 eq "" ? $tf0_s : $tf0}] tclk $t \
+                    thigh [expr {$t / 2.0 - [dict get $p nonoverlap_s]}] \
+                    dly [dict get $p dummy_delay_s] edge $bench::clk_edge_s]
+    }
+    # The primary's own schedule (XSPICE clocks: CK rises at k T + nonoverlap + 25 ps and falls at
+    # k T + T/2 + 26 ps, 50 % points; tests/xcheck.tcl holds it to the primary's measured edges):
+    # the jitter decks use it, so that the noise record meets the clock at the same instants.
+    proc primary_schedule {p} {
+        set t [dict get $p t_period_s]
+        set s [schedule $p [expr {$t / 2.0 + 26e-12}]]
+        dict set s thigh [expr {$t / 2.0 + 26e-12 - ([dict get $p nonoverlap_s] + 25e-12)}]
+        return $s
+    }
+    proc tf {s k} { return [expr {[dict get $s tf0] + $k * [dict get $s tclk]}] }
+    proc tr {s k} { return [expr {[tf $s $k] + [dict get $s tclk] - [dict get $s thigh]}] }
+
+    # PWL of a logic line that is high at t = 0, falls (50 %) at each time of falls and rises at each
+    # time of rises (sorted, alternating), with linear ramps of the schedule's edge
+    proc pwl_line {name node vdd falls rises edge} {
+        set h [expr {$edge / 2.0}]
+        set pts [list 0 [fmt $vdd]]
+        foreach f $falls r $rises {
+            lappend pts [fmt [expr {$f - $h}]] [fmt $vdd] [fmt [expr {$f + $h}]] 0
+            if {$r ne ""} { lappend pts [fmt [expr {$r - $h}]] 0 [fmt [expr {$r + $h}]] [fmt $vdd] }
+        }
+        return "$name $node 0 pwl([join $pts { }])\n"
+    }
+
+    # CK high in track; CKDB low while CK is high, each edge delayed by the dummy delay (CKDB
+    # starts low: the dummy off at t = 0 with the block tracking). nper periods.
+    proc clocks_text {s vdd nper} {
+        set fall {}; set rise {}
+        for {set k 0} {$k < $nper} {incr k} { lappend fall [tf $s $k]; lappend rise [tr $s $k] }
+        set d [dict get $s dly]; set e [dict get $s edge]
+        set t "* clocks: PWL sources at the block pins (cross-check family; no XSPICE)\n"
+        append t [pwl_line VCK ck $vdd $fall $rise $e]
+        # CKDB: the complement of CK delayed by d: it rises d after CK falls, falls d after CK rises
+        set h [expr {$e / 2.0}]
+        set pts [list 0 0]
+        foreach f $fall r $rise {
+            lappend pts [fmt [expr {$f + $d - $h}]] 0 [fmt [expr {$f + $d + $h}]] [fmt $vdd]
+            lappend pts [fmt [expr {$r + $d - $h}]] [fmt $vdd] [fmt [expr {$r + $d + $h}]] 0
+        }
+        append t "VCKDB ckdb 0 pwl([join $pts { }])\n"
+        return $t
+    }
+
+    # model sections, DUT (with the schematic's bench-side wiring load), supply and bias
+    proc head {p c xmode title {mismatch 0}} {
+        set mode [primary_mode $xmode]
+        set vdd [bench::corner_vdd $p $c]
+        set t "* ivtrak [dict get $p name] cross-check deck: $title, corner $c, mode $xmode (generated by tcl/xbench.tcl)\n"
+        append t [bench::corner_text $c $mismatch]
+        append t ".include [bench::dut_include $p $mode]\n"
+        append t ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear rshunt=1e12\n"
+        append t "VDD vdd 0 [fmt $vdd]\nVSS vss 0 0\nIB vdd ibias [fmt [dict get $p ibias_a]]\n"
+        append t "XDUT inp inn outp outn ck ckdb ibias vdd vss [netlist::cell $p]\n"
+        append t [bench::par_text $p $mode xdut]
+        return $t
+    }
+
+    # .control start: one thread, the fact lines of the stimulus into the deck's .txt
+    proc control {res facts} {
+        set t ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+        append t "echo \"# [file tail $res] (cross-check: stimulus facts; the figures come from tcl/xmeas.tcl)\" > $res\n"
+        dict for {k v} $facts { append t "echo \"$k [fmt $v]\" >> $res\n" }
+        return $t
+    }
+    proc sched_facts {s vdd} {
+        return [dict create tf0_s [dict get $s tf0] tclk_s [dict get $s tclk] thigh_s [dict get $s thigh] vdd_v $vdd]
+    }
+    proc wave {res} { return "[file rootname $res].wave" }
+    variable probes {v(outp) v(outn) v(xdut.sw) v(xdut.swd) v(xdut.ep) v(xdut.en) v(inp) v(inn) i(vdd)}
+
+    # -- hold step, droop, supply current, gate edges, HBT voltages: one deck, the five DC levels
+    # -FS..+FS (level j: j-th of levels) in a staircase of its own order: zero first (from the
+    # operating point, like a DC deck: the zero level's tracked output carries no thermal memory),
+    # then -FS/2, -FS, +FS/2, +FS; each level from a track start for nlev periods, measured in its
+    # last hold. The input moves only in track (30 ps after the track start, a 20 ps ramp).
+    variable nlev 3
+    variable order {2 1 0 3 4}
+    proc levels {p} {
+        set fs [expr {[dict get $p vin_fs_diff_pp_v] / 2.0}]
+        return [lmap f {-1 -0.5 0 0.5 1} { expr {$f * $fs} }]
+    }
+    proc hold_deck {p c xmode res} {
+        variable nlev; variable probes; variable order
+        set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
+        set s [schedule $p]
+        set lv [levels $p]
+        set nper [expr {[llength $order] * $nlev + 1}]
+        set facts [sched_facts $s $vdd]
+        set inp {}; set inn {}
+        set i 0
+        foreach j $order {
+            set vd [lindex $lv $j]
+            dict set facts level${j}_v $vd
+            dict set facts level${j}_hold [expr {($i + 1) * $nlev - 1}]
+            foreach {pin sg} {inp 1 inn -1} {
+                set v [fmt [expr {$cm + $sg * $vd / 2.0}]]
+                if {$i == 0} {
+                    lappend $pin 0 $v
+                } else {
+                    lappend $pin [fmt [expr {[tr $s [expr {$i * $nlev - 1}]] + 50e-12}]] $v
+                }
+                if {$i < [llength $order] - 1} {
+                    lappend $pin [fmt [expr {[tr $s [expr {($i + 1) * $nlev - 1}]] + 30e-12}]] $v
+                }
+            }
+            incr i
+        }
+        set t [head $p $c $xmode "hold step staircase, [llength $lv] levels x $nlev periods"]
+        append t [clocks_text $s $vdd $nper]
+        append t "VINP inp 0 pwl([join $inp { }])\nVINN inn 0 pwl([join $inn { }])\n"
+        append t [control $res $facts]
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "wrdata [wave $res] $probes\n.endc\n.end\n"
+        return $t
+    }
+
+    # -- settling: the full-scale differential step at a track start (up after hold 1, down after
+    # hold 7), each a 10 ps ramp from the track start on; the record runs to the track start
+    # after hold 13 (the down step's settled value is read six holds after its step)
+    proc settle_deck {p c xmode res} {
+        variable probes
+        set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set s [schedule $p]
+        set ku 1; set kd 7; set nper [expr {$kd + 7}]
+        set tu [tr $s $ku]; set td [tr $s $kd]
+        set t [head $p $c $xmode "settling, full-scale differential step up and down"]
+        append t [clocks_text $s $vdd $nper]
+        foreach {name pin sg} {VINP inp 1 VINN inn -1} {
+            set lo [fmt [expr {$cm - $sg * $a}]]; set hi [fmt [expr {$cm + $sg * $a}]]
+            append t "$name $pin 0 pwl(0 $lo [fmt $tu] $lo [fmt [expr {$tu + 10e-12}]] $hi [fmt $td] $hi [fmt [expr {$td + 10e-12}]] $lo)\n"
+        }
+        set facts [sched_facts $s $vdd]
+        dict set facts up_hold $ku
+        dict set facts dn_hold $kd
+        dict set facts step_v [expr {4.0 * $a}]
+        dict set facts settle_frac [dict get $p settle_frac]
+        append t [control $res $facts]
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "wrdata [wave $res] $probes\n.endc\n.end\n"
+        return $t
+    }
+
+    # -- feedthrough in hold: CK falls once and stays low; full-scale sine at 0.45 fclk
+    proc feed_deck {p c xmode res} {
+        set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set s [schedule $p]
+        set fin [expr {0.45 * [dict get $p fclk_hz]}]
+        # 12 whole input cycles measured, from 4 ns after the hold starts
+        set t0 [expr {[tf $s 0] + 4e-9}]
+        set t1 [expr {$t0 + 12.0 / $fin}]
+        set t [head $p $c $xmode "feedthrough in hold"]
+        append t [pwl_line VCK ck $vdd [list [tf $s 0]] {} [dict get $s edge]]
+        set d [expr {[tf $s 0] + [dict get $s dly]}]; set h [expr {[dict get $s edge] / 2.0}]
+        append t "VCKDB ckdb 0 pwl(0 0 [fmt [expr {$d - $h}]] 0 [fmt [expr {$d + $h}]] [fmt $vdd])\n"
+        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] 0 0 30)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] 0 0 30)\n"
+        append t [control $res [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin t0_s $t0 t1_s $t1]]]
+        append t "tran 5p [fmt $t1] 0 10p\n"
+        append t "wrdata [wave $res] v(outp) v(outn) v(inp) v(inn)\n.endc\n.end\n"
+        return $t
+    }
+
+    # -- SFDR, the lecture's beat test and the near-Nyquist tone: the tone of the figure's
+    # definition, an input phase of its own (30 deg), xwarm periods of warm-up, N held values
+    variable xwarm 6
+    proc tone_hz {p kind} {
+        set f [dict get $p fclk_hz]; set n [dict get $p fft_n]
+        if {$kind eq "beat"} { return [expr {$f + $f * [dict get $p beat_k] / double($n)}] }
+        return [expr {$f * ($n / 2 - 1) / double($n)}]
+    }
+    proc sfdr_deck {p c xmode kind res} {
+        variable xwarm
+        set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set s [schedule $p]
+        set n [dict get $p fft_n]
+        set fin [tone_hz $p $kind]
+        set nper [expr {$xwarm + $n + 1}]
+        set t [head $p $c $xmode "SFDR $kind, fin [fmt $fin] Hz"]
+        append t [clocks_text $s $vdd $nper]
+        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] 0 0 30)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] 0 0 30)\n"
+        set facts [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin first_hold $xwarm nsamp $n amp_diff_v [expr {2.0 * $a}]]]
+        append t [control $res $facts]
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "wrdata [wave $res] v(outp) v(outn) v(xdut.sw) v(xdut.ep) v(xdut.en) v(inp) v(inn)\n.endc\n.end\n"
+        return $t
+    }
+
+    # -- aperture jitter: one block, the primary's noise record on CK (same seed, same 5 ps grid,
+    # the primary's clock schedule), run twice: noise scale 1 and scale 0 (the same PWL
+    # breakpoints, so both runs step alike). The aperture shift of each sample is measured in
+    # time: the switch gate's 50 % crossing, noisy against quiet.
+    proc jitter_deck {p c xmode scale res} {
+        set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
+        set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
+        set s [primary_schedule $p]
+        set n 16; set first 2
+        # the primary's input and noise record (bench::jitter_deck: 15/16 fclk, seed 1, 5 ps); its
+        # samples are the CK falls 3 .. 18, holds 2 .. 17 here
+        set fin [expr {[dict get $p fclk_hz] * 15.0 / 16.0}]
+        set tstop [expr {($n + 3.5) * [dict get $p t_period_s]}]
+        set t [head $p $c $xmode "aperture jitter, noise scale $scale"]
+        append t [clocks_text $s $vdd [expr {$n + $first + 1}]]
+        set nj [expr {$scale * [dict get $p jitter_noise_v_rms]}]
+        append t "* the primary's noise record times $scale, in series with CK\n"
+        set np [bench::noise_pwl VJ ckn ck 1.0 5e-12 $tstop 1]
+        append t [string map {"VJ ckn ck" "VJN nz 0"} $np]
+        append t "EJ ckx ck nz 0 [fmt $nj]\n"
+        # the block's CK pin sees ck plus the noise: move XDUT's CK onto ckx
+        set t [string map [list "XDUT inp inn outp outn ck " "XDUT inp inn outp outn ckx "] $t]
+        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
+        set facts [dict merge [sched_facts $s $vdd] [dict create first_hold $first nsamp $n noise_scale $scale]]
+        append t [control $res $facts]
+        append t "tran 2p [fmt $tstop] 0 5p\n"
+        append t "wrdata [wave $res] v(xdut.sw)\n.endc\n.end\n"
+        return $t
+    }
+
+    # -- Monte Carlo offset: the primary's first seed and run count, the kit's local-mismatch
+    # sections; PWL clocks of this family; the held output of every run written with wrdata
+    # (appended, one block per run); the held value is read in hold mc_hold by tcl/xmeas.tcl
+    variable mc_hold 3
+    proc mc_deck {p c xmode res} {
+        variable mc_hold
+        set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
+        set s [schedule $p]
+        set mode [primary_mode $xmode]
+        set seed [bench::mc_seed $p 0]; set runs [dict get $p mc_runs_$mode]
+        set t [head $p $c $xmode "Monte Carlo offset, seed $seed, $runs runs" 1]
+        append t [clocks_text $s $vdd [expr {$mc_hold + 2}]]
+        append t "VINP inp 0 [fmt $cm]\nVINN inn 0 [fmt $cm]\n"
+        set facts [dict merge [sched_facts $s $vdd] [dict create mc_seed $seed mc_runs $runs mc_hold $mc_hold]]
+        append t [control $res $facts]
+        append t "setseed $seed\nreset\nset appendwrite\nlet run = 0\nwhile run < $runs\n"
+        append t "  tran 2p [fmt [tr $s [expr {$mc_hold + 1}]]] 0 5p\n"
+        append t "  wrdata [wave $res] v(outp) v(outn) v(xdut.sw)\n"
+        append t "  destroy all\n  reset\n  let run = run + 1\nend\n.endc\n.end\n"
+        return $t
+    }
+
+    # all decks of one mode: list of {deckfile resultfile text}
+    proc decks {p xmode} {
+        variable corners
+        set out {}
+        set r "../../results/$xmode"
+        foreach c $corners {
+            lappend out [list xhold_$c.sp $r/xhold_$c.txt [hold_deck $p $c $xmode $r/xhold_$c.txt]]
+            lappend out [list xsettle_$c.sp $r/xsettle_$c.txt [settle_deck $p $c $xmode $r/xsettle_$c.txt]]
+            lappend out [list xfeed_$c.sp $r/xfeed_$c.txt [feed_deck $p $c $xmode $r/xfeed_$c.txt]]
+            foreach kind {beat nyquist} {
+                set b xsfdr_${kind}_$c
+                lappend out [list $b.sp $r/$b.txt [sfdr_deck $p $c $xmode $kind $r/$b.txt]]
+            }
+            foreach {tag scale} {n 1 q 0} {
+                set b xjit_${c}_$tag
+                lappend out [list $b.sp $r/$b.txt [jitter_deck $p $c $xmode $scale $r/$b.txt]]
+            }
+        }
+        lappend out [list xmc_tt.sp $r/xmc_tt.txt [mc_deck $p tt $xmode $r/xmc_tt.txt]]
+        return $out
+    }
+
+    proc write {p dir} {
+        variable modes
+        foreach xmode $modes {
+            set bd [file join $dir benches $xmode]
+            file mkdir $bd [file join $dir results $xmode]
+            bench::spiceinit $p $bd
+            set list {}
+            foreach d [decks $p $xmode] {
+                lassign $d deck res text
+                util::write_file [file join $bd $deck] $text
+                lappend list $deck
+            }
+            util::write_file [file join $bd decks.txt] "[join $list \n]\n"
+        }
+    }
+}

@@ -1,0 +1,151 @@
+#!/usr/bin/env tclsh
+# The spec gate, row by row (every row of spec/spec.tsv, binding and stretch, <= and >=): a figure
+# just past the limit fails and one just inside passes, at every corner the row is measured at,
+# on the schematic and on the extracted column; the worst is taken right (a <= row its largest
+# figure, a >= row its smallest); a binding FAIL off the unmet list is a gate error and a stretch
+# FAIL is printed and gates nothing; a corner the row is not measured at is ignored.
+# Then the aggregation inside one corner (spec::figures for the primary path, xmeas::figures for
+# the cross-check path): each figure takes the right extreme over the levels and decks.
+#   tclsh tests/gate.tcl       exit 1 on any failed check
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::ivtrak_nomain 1
+source [file join $root tcl ivtrak.tcl]
+set failures 0; set count 0
+proc check {name cond {detail ""}} {
+    global failures count
+    incr count
+    if {$cond} { puts "ok   $name" } else { puts "FAIL $name $detail"; incr failures }
+}
+set p [sized $root fast200_nmos]
+set tab [spec::table $root]
+set modes $spec::modes
+set corners [kit::corners]
+
+# a value of a row at a relative distance from its limit: f > 0 inside, f < 0 past (dB rows: f in dB)
+proc at_limit {r lim f} {
+    set inside [expr {[dict get $r cmp] eq "<=" ? -1.0 : 1.0}]
+    if {[dict get $r unit] eq "dB"} { return [expr {$lim + $inside * $f}] }
+    return [expr {$lim + $inside * $f * abs($lim)}]
+}
+# figures of every (mode, corner): the row's figure comfortably inside everywhere, one position
+# (mode,corner) at value v
+proc figs_with {r lim pos v} {
+    global modes corners
+    set figs {}
+    foreach mode $modes {
+        foreach c $corners {
+            set x [expr {"$mode,$c" eq $pos ? $v : [at_limit $r $lim [expr {[dict get $r unit] eq "dB" ? 6.0 : 0.5}]]}]
+            dict set figs $mode,$c [dict create [dict get $r figure] $x]
+        }
+    }
+    return $figs
+}
+
+set nrows 0
+foreach r $tab {
+    incr nrows
+    set row [dict get $r row]; set kind [dict get $r kind]; set cmp [dict get $r cmp]
+    set lim [spec::limit_value $r $p]
+    set eps [expr {[dict get $r unit] eq "dB" ? 0.01 : 0.001}]
+    foreach mode $modes {
+        foreach c $corners {
+            set measured [expr {$c in [dict get $r corners]}]
+            foreach {side f} [list inside $eps past [expr {-$eps}]] {
+                set v [at_limit $r $lim $f]
+                set ev [lindex [spec::evaluate_figures [list $r] [figs_with $r $lim $mode,$c $v] $p] 0]
+                set st [dict get $ev status]
+                set want [expr {$side eq "inside" || !$measured ? "pass" : "FAIL"}]
+                set what "$row ($kind, $cmp [format %.6g $lim]): [format %.6g $v] $side at $mode $c"
+                if {!$measured} { append what " (not measured there: ignored)" }
+                check "$what -> $want" [expr {$st eq $want}] "status $st"
+                if {$measured} {
+                    # the worst margin is this position's: the largest figure of a <= row, the
+                    # smallest of a >= row
+                    set m [spec::margin $r $v $lim]
+                    check "$row $side at $mode $c: worst margin is this corner's ([format %.4g $m])" \
+                        [expr {abs([dict get $ev worst] - $m) < 1e-9}] "worst [dict get $ev worst]"
+                }
+                # the gate: a binding FAIL off the unmet list is an error; listed, it is not; a
+                # stretch FAIL is never an error
+                set errs [spec::gate_on {} 0 [list $ev]]
+                set listed [spec::gate_on [dict create $row "listed"] 0 [list $ev]]
+                if {$st eq "FAIL"} {
+                    if {$kind eq "binding"} {
+                        check "$row $side at $mode $c: binding FAIL off the unmet list is a gate error" [expr {[llength $errs] == 1}] $errs
+                        check "$row $side at $mode $c: binding FAIL on the unmet list passes the gate" [expr {$listed eq ""}] $listed
+                        check "$row $side at $mode $c: after a release a binding FAIL is an error even if listed" \
+                            [expr {[llength [spec::gate_on [dict create $row "listed"] 1 [list $ev]]] >= 1}]
+                    } else {
+                        check "$row $side at $mode $c: stretch FAIL gates nothing" [expr {$errs eq "" && [llength $listed] == 1}] "$errs / $listed"
+                    }
+                } else {
+                    check "$row $side at $mode $c: a pass is no gate error" [expr {$errs eq ""}] $errs
+                    if {$kind eq "binding"} {
+                        check "$row $side at $mode $c: a passing row on the unmet list is a gate error" [expr {[llength $listed] == 1}] $listed
+                    }
+                }
+            }
+        }
+    }
+    # the status and the datasheet's words: FAIL (stretch) for a failing stretch row
+    set ev [lindex [spec::evaluate_figures [list $r] [figs_with $r $lim sch,[lindex [dict get $r corners] 0] [at_limit $r $lim -0.5]] $p] 0]
+    set md [spec::markdown fast200_nmos [list $ev] $p {} none {sch {} pex {}} {} ""]
+    set want [expr {$kind eq "stretch" ? "| FAIL (stretch) |" : "| FAIL |"}]
+    check "$row: the datasheet prints '$want'" [expr {[string first $want $md] >= 0}]
+    # a figure missing at a measured corner: 'not measured' (binding: a gate error off the list)
+    set figs [figs_with $r $lim none 0]
+    dict set figs pex,[lindex [dict get $r corners] 0] {}
+    set ev [lindex [spec::evaluate_figures [list $r] $figs $p] 0]
+    check "$row: a missing figure is 'not measured'" [expr {[dict get $ev status] eq "not measured"}] [dict get $ev status]
+}
+check "every row of spec/spec.tsv went through the gate ($nrows rows)" [expr {$nrows == [llength $tab] && $nrows >= 15}]
+set kinds [lsort -unique [lmap r $tab {list [dict get $r kind] [dict get $r cmp]}]]
+check "binding and stretch, <= and >= rows are all there: $kinds" [expr {[llength $kinds] == 4}] $kinds
+
+# -- aggregation inside one corner: the extreme of each figure sits in one deck/level -------------
+# primary path: spec::figures on per-deck results
+set res {}
+foreach {l hs hp hn idd dr sf vce} {
+    0  -300e-6  500e-6 800e-6  1.10e-3  -90   44e-12 1.20
+    1  -100e-6  600e-6 700e-6  1.12e-3  400   46e-12 1.19
+    2    50e-6  700e-6 650e-6  1.30e-3  -20   45e-12 1.18
+    3   200e-6  -950e-6 600e-6 1.11e-3  100   43e-12 1.17
+    4   100e-6  850e-6 750e-6  1.05e-3  -30   47e-12 1.16
+} {
+    dict set res hold_tt_l$l [dict create hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf \
+                                  vce_max_v $vce vcb_max_v 0.40]
+}
+dict set res settle_tt {settle_s 1.5e-9 vce_max_v 1.21 vcb_max_v 0.41}
+# (the beat deck: a 64-sample record of a pure tone in bin 7, with the corner's largest HBT voltages)
+set d [dict create vce_max_v 1.25 vcb_max_v 0.45 fft_n 64 fund_bin 7 fs_amp_v 0.2]
+for {set i 0} {$i < 64} {incr i} { dict set d s$i [expr {0.2 * sin(2 * 3.14159265358979 * 7 * $i / 64.0)}] }
+dict set res sfdr_beat_tt $d
+set want {hold_step_v 300e-6 hold_step_change_v 500e-6 hold_step_se_v 950e-6 idd_a 1.30e-3 droop_v_per_s 400
+          sw_fall_max_s 47e-12 sw_fall_min_s 43e-12 settle_s 1.5e-9 vce_max_v 1.25 vcb_max_v 0.45}
+set f [spec::figures $res tt]
+dict for {k v} $want {
+    check "spec::figures $k takes the right extreme ([format %.4g $v])" [expr {[dict exists $f $k] && abs([dict get $f $k] - $v) <= 1e-12 * max(1, abs($v))}] \
+        [expr {[dict exists $f $k] ? [dict get $f $k] : "missing"}]
+}
+# cross-check path: xmeas::figures on the same per-level figures in its own layout
+set xh {}
+foreach {l hs hp hn idd dr sf vce} {
+    0  -300e-6  500e-6 800e-6  1.10e-3  -90   44e-12 1.20
+    1  -100e-6  600e-6 700e-6  1.12e-3  400   46e-12 1.19
+    2    50e-6  700e-6 650e-6  1.30e-3  -20   45e-12 1.18
+    3   200e-6  -950e-6 600e-6 1.11e-3  100   43e-12 1.17
+    4   100e-6  850e-6 750e-6  1.05e-3  -30   47e-12 1.16
+} {
+    foreach {k v} [list hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf] { dict set xh l${l}_$k $v }
+}
+dict set xh vce_max_v 1.20
+dict set xh vcb_max_v 0.40
+set m [dict create xhold_tt $xh xsettle_tt {settle_s 1.5e-9 vce_max_v 1.21 vcb_max_v 0.41} xsfdr_beat_tt {vce_max_v 1.25 vcb_max_v 0.45 sfdr_db 55}]
+set f [xmeas::figures $m tt]
+dict for {k v} $want {
+    check "xmeas::figures $k takes the right extreme ([format %.4g $v])" [expr {[dict exists $f $k] && abs([dict get $f $k] - $v) <= 1e-12 * max(1, abs($v))}] \
+        [expr {[dict exists $f $k] ? [dict get $f $k] : "missing"}]
+}
+
+puts "gate: $count checks, $failures failed"
+exit [expr {$failures ? 1 : 0}]
