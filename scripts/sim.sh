@@ -31,6 +31,8 @@ while read -r deck; do
     echo "sim: $deck wrote no results (see $dir/$deck.log)"; fail=1
   elif grep -q -i -E "(nan|inf)" "$r"; then
     echo "sim: $deck gave a non-number (see $r)"; fail=1
+  elif awk '$1 !~ /^#/ && NF == 1 { bad = 1 } END { exit !bad }' "$r"; then
+    echo "sim: $deck wrote a key without a value (see $r)"; fail=1
   fi
 done < "$list"
 n=$(wc -l < "$list")

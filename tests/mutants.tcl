@@ -23,7 +23,7 @@ set mutations {
         hold_tt_* xcheck caught {differential hold step as tracked minus held}
     pn_swap   {swapped sense} tcl/bench.tcl {mp v(outp) mn v(outn)} {mp v(outn) mn v(outp)}
         hold_tt_* xcheck caught {P and N outputs swapped in the per-side hold step}
-    vod_sense {swapped sense} tcl/bench.tcl {let vod = v(outp)-v(outn)} {let vod = v(outn)-v(outp)}
+    vod_sense {swapped sense} tcl/bench.tcl {append t "let vod = v(outp)-v(outn)\n"} {append t "let vod = v(outn)-v(outp)\n"}
         {hold_tt_* settle_tt} xcheck caught {differential output taken N minus P}
     tsw_edge  {swapped edge} tcl/bench.tcl {meas tran tsw when v(xdut.sw)=[fmt [expr {0.9 * $vdd}]] fall=1}
         {meas tran tsw when v(xdut.sw)=[fmt [expr {0.9 * $vdd}]] rise=1}
@@ -37,8 +37,8 @@ set mutations {
         mc_tt_s0 xcheck caught {Monte Carlo offset halved (per side instead of differential)}
     idd_2x    {factor of 2} tcl/bench.tcl {[put idd_a "-iavg"]} {[put idd_a "-2 * iavg"]}
         hold_tt_* xcheck caught {supply current counted twice (one tail per side)}
-    jit_2x    {factor of 2} tcl/bench.tcl {let sli = (qb - qa) / 20e-12} {let sli = (qb - qa) / 40e-12}
-        jitter_tt xcheck caught {jitter slope over a window twice its length}
+    jit_half  {factor of 2} tcl/bench.tcl {let dv = (v(outp2)-v(outn2)) - vq} {let dv = v(outp2) - v(outp)}
+        jitter_tt xcheck caught {jitter from one side's held difference (half the differential)}
     fund_half {factor of 2} tcl/dsp.tcl {if {$k != 0 && 2 * $k != $n} { set m [expr {2.0 * $m}] }} {}
         {} xcheck caught {one-sided spectrum without the factor 2 (fundamental amplitude halved)}
     step_half {factor of 2} tcl/bench.tcl {set step [expr {4.0 * $a}]} {set step [expr {2.0 * $a}]}
@@ -79,9 +79,12 @@ foreach {id kind file old new decks check expect what} $mutations {
         # results of the earlier ones
         set ran {}
         foreach g $decks {
-            set env(IVTRAK_DECKS) $g
+            set env(IVTRAK_DECKS) $g.sp
             lassign [run [file join $root scripts sim.sh] $variant sch] rc log
             if {$rc} { puts "mutants: $id: decks $g failed: $log"; exit 1 }
+            if {![llength [glob -nocomplain -directory [file join $vb results sch] *.txt]]} {
+                puts "mutants: $id: no deck matches $g"; exit 1
+            }
             foreach r [glob -nocomplain -directory [file join $vb results sch] *.txt] { lappend ran [file tail $r] }
             file mkdir [file join $vb results keep]
             foreach r [glob -nocomplain -directory [file join $vb results sch] *.txt] { file copy -force $r [file join $vb results keep] }
@@ -97,8 +100,12 @@ foreach {id kind file old new decks check expect what} $mutations {
     foreach r [glob -directory [file join $real results sch] *.txt] {
         if {[file tail $r] ni $ran} { file copy -force $r [file join $vb results sch] }
     }
+    file delete -force [file join $vb results pex]
     file copy [file join $real results pex] [file join $vb results pex]
-    foreach x {xsch xpex} { file link -symbolic [file join $vb results $x] [file join $real results $x] }
+    foreach x {xsch xpex} {
+        file delete -force [file join $vb results $x]
+        file link -symbolic [file join $vb results $x] [file join $real results $x]
+    }
     file copy -force [file join $real sizing.dict] $vb
     if {$check eq "xcheck"} {
         lassign [run tclsh [file join $s tcl ivtrak.tcl] xcheck $variant $b] rc log

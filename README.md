@@ -37,10 +37,14 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist | `pex/th_V.pex.spice`, `pex/th_V.pex_dev.spice` |
 | `devsim` | the devices-only extraction in the schematic's hold and settle decks at tt, every figure within 10 uV / 1 % of the schematic's (`spec::devcheck`) | `results/dev/*.txt` |
 | `postsim` | the same decks on the extracted netlist (`scripts/sim.sh V pex`) | `results/pex/*.txt` |
+| `xsim`, `xpostsim` | the cross-check deck family (`tcl/xbench.tcl`) on the schematic and the extracted netlist, tt and ss_hot | `results/x{sch,pex}/*.txt` (stimulus facts), `*.wave` (waveforms) |
+| `xcheck` | `tcl/xmeas.tcl` measures the waveforms, `tcl/xcheck.tcl` holds every primary figure to them (10 %, or a floor near zero) | `xcheck.txt` (every pair), `xcheck.md` (largest disagreement per figure) |
 | `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list and the release checked; `tcl/plot.tcl` draws the plots (gnuplot) | `datasheets/V.md`, `datasheets/V_*.png` |
 
 Other targets: `make faults` (planted layout faults), `make mccheck` (the Monte Carlo bench's own
-checks: mismatch active on sch and pex, same seed byte-identical), `make unit`, `make deps` (installs
+checks: mismatch active on sch and pex, same seed byte-identical), `make mutants` (planted
+measurement slips, each caught by the cross-check or the spec gate's row tests), `make unit` (unit
+tests, the spec gate row by row, both measurement paths on a behavioural block), `make deps` (installs
 Debian's gnuplot-nox if missing; the datasheet stage calls it), `make kitfit` (re-runs the decks
 whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 
@@ -50,14 +54,17 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 - `tcl/` one namespace per stage: `params` (load, ranges), `kit` (known kits, `nokit:`, constants,
   corners), `sizing` (lecture equations), `limits` (device limits, HBT breakdown), `netlist`
   (the one device list behind SPICE, CDL and layout), `bench`, `layout`, `dsp` (DFT, SFDR and spur
-  order, sigma and its chi-square interval), `plot` (the datasheet's PNGs), `spec`; `ivtrak.tcl` is
-  the command.
+  order, sigma and its chi-square interval), `plot` (the datasheet's PNGs), `spec`; the
+  cross-check: `xbench` (its decks), `xmeas` (its measurement), `xcheck` (the comparison);
+  `ivtrak.tcl` is the command.
 - `scripts/` tool drivers (bash, Magic Tcl, KLayout Python); `docs/layout-signoff.md` describes them
   and the kit bugs they work around.
 - `spec/spec.tsv` the specification table (data), `spec/unmet.tsv` the unmet list.
-- `tests/` unit tests (`unit.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the test runner
-  (`run.sh`), `tests/cases/` parameter sets the project wrote to be refused; `tests/fixtures/` is
-  for files taken from elsewhere (none yet).
+- `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`), both measurement paths
+  on a behavioural block with known answers (`xcheck_fake.tcl`), the planted measurement slips
+  (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the test runner (`run.sh`);
+  `tests/cases/` inputs the project wrote (parameter sets to be refused, the behavioural block
+  `th_fake.spice`); `tests/fixtures/` is for files taken from elsewhere (none yet).
 - `kitfit/` the characterisation decks behind `tcl/kit.tcl`.
 
 ## The circuit (variant `fast200_nmos`, first small form of the 200 MS/s front end)
@@ -119,6 +126,12 @@ trnoise's form (a Gaussian sample every 5 ps, linear between) written as a PWL f
 ngspice 45's trnoise seeds its Gaussian pool from the process id (`initw()` in `wallace.c`), so no
 seed option makes it repeat.
 
+The jitter figure of each sample is the held difference over the quiet block's held-node slope
+in the 20 ps before its switch gate falls through 90 % (until 2026-12-17: over the input's slope
+at CK's 50 % fall, an instant about 60 ps before the aperture; the cross-check's timing route
+measured that up to 12 fs apart on single samples at ss_hot, and the figure moved from 18.9 /
+24.0 fs to 20.5 / 29.2 fs at tt / ss_hot).
+
 `sfdr_beat_*` is the lecture's beat test ("A Popular Method for Testing S/Hs") on a coherent record:
 fin = fclk (1 + k/N) with N = `fft_n` = 64 and k = `beat_k` = 7 (odd, coprime with N; the parameter
 check refuses other k), a full-scale differential sine (0.4 Vpp) at the input common mode; after
@@ -133,6 +146,32 @@ held differential output at the 3rd CK rise, `reset` per run; `mc_decks_sch` x `
 4 x 25 runs on the schematic and 2 x 16 on the extracted netlist, each deck from its own fixed
 seed (`setseed mc_seed0 + j`). `docs/sfdr-mc.md` gives the choices, the hand prediction of the
 SFDR and the evidence that the short forms measure what the long ones do.
+
+## Cross-check: every figure measured twice (`docs/crosscheck.md`)
+
+A second deck family (`tcl/xbench.tcl`), written apart from the primary one, measures every
+reported figure again at tt and ss_hot, on the schematic and the extracted netlist: PWL clock
+sources at the CK/CKDB pins instead of the XSPICE model, with its own time origin; the five hold-step
+levels in one staircase deck of its own order; the settling steps, the Monte Carlo sample and the
+SFDR records in other periods and at other instants (window means in mid-hold, not a point late in
+hold); the input sines at another phase. No ngspice `meas`: each deck writes its waveforms with
+`wrdata` and `tcl/xmeas.tcl` measures them (interpolated crossings, trapezoid window means,
+least-squares slopes, tone projections, a Goertzel spectrum, Welford's sigma, its own aggregation
+over levels and decks). The aperture jitter is measured in time (the switch gate's crossings,
+noisy run against quiet run of one block), not through held values. What both share is what
+defines a figure: the DUT, the corner, the clock conditions, the tones and levels, the Monte Carlo
+seeds and the jitter noise record (a sigma or an rms of a few samples compares tightly only on the
+same draws).
+
+`tcl/xcheck.tcl` holds every pair within 10 % of the primary figure or an absolute floor near zero
+(10 uV, 10 uA, 10 ps; 1 ps on gate edges; 0.5 dB on SFDR; each with its reason in the code), both per
+bench (each level's signed hold step per side and differential, each direction's settling and
+settled value, each gate edge, each deck's HBT voltages, each Monte Carlo run, each jitter sample)
+and per datasheet figure (each path's own aggregation). The datasheet prints the largest
+disagreement per figure. Both paths are proved on `tests/cases/th_fake.spice`, a behavioural block
+whose every figure is known (`tests/xcheck_fake.tcl`), and `tests/mutants.tcl` plants slips (a
+factor of 2, a swapped edge, a swapped sense, a min for a max) in a scratch copy of the primary
+measurement and requires the cross-check or the gate's row tests to fail.
 
 ## Specification, datasheet, unmet list
 
