@@ -469,12 +469,17 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
 
     proc write {p dir} {
         variable modes
+        write_modes $p $dir $modes bench::decks
+    }
+    # the decks of each mode (gen p mode: list of {deckfile resultfile text}) into benches/<mode>,
+    # with the kit's .spiceinit and the deck list scripts/sim.sh runs
+    proc write_modes {p dir modes gen} {
         foreach mode $modes {
             set bd [file join $dir benches $mode]
             file mkdir $bd [file join $dir results $mode]
             spiceinit $p $bd
             set list {}
-            foreach d [decks $p $mode] {
+            foreach d [$gen $p $mode] {
                 lassign $d deck res text
                 util::write_file [file join $bd $deck] $text
                 lappend list $deck

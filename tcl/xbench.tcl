@@ -36,7 +36,8 @@ namespace eval xbench {
                     dly [dict get $p dummy_delay_s] edge $bench::clk_edge_s]
     }
     # The primary's own schedule (XSPICE clocks: CK rises at k T + nonoverlap + 25 ps and falls at
-    # k T + T/2 + 26 ps, 50 % points; tests/xcheck.tcl holds it to the primary's measured edges):
+    # k T + T/2 + 26 ps, 50 % points; xcheck::schedule_pairs holds it to the edges the primary's
+    # settling deck measures):
     # the jitter decks use it, so that the noise record meets the clock at the same instants.
     proc primary_schedule {p} {
         set t [dict get $p t_period_s]
@@ -300,17 +301,6 @@ namespace eval xbench {
 
     proc write {p dir} {
         variable modes
-        foreach xmode $modes {
-            set bd [file join $dir benches $xmode]
-            file mkdir $bd [file join $dir results $xmode]
-            bench::spiceinit $p $bd
-            set list {}
-            foreach d [decks $p $xmode] {
-                lassign $d deck res text
-                util::write_file [file join $bd $deck] $text
-                lappend list $deck
-            }
-            util::write_file [file join $bd decks.txt] "[join $list \n]\n"
-        }
+        bench::write_modes $p $dir $modes xbench::decks
     }
 }

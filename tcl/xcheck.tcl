@@ -25,6 +25,8 @@ namespace eval xcheck {
         ratio 0.10 5e-5    {an output tone of 10 uV on the 0.2 V input amplitude (-86 dB)}
         dB    0    0.5     {0.5 dB of SFDR: 6 % in the spur amplitude}
         order 0    0       {the spur's harmonic order must be the same}
+        clk   0    0.5e-12 {0.5 ps: the jitter decks' PWL clock on the primary's XSPICE edges (the noise
+                            record is sampled every 5 ps; both must meet it at the same instants)}
     }
     proc tolerance {kind p} {
         variable tolerances
@@ -152,12 +154,29 @@ namespace eval xcheck {
         return $out
     }
 
+    # the primary's CK edges (its settling deck measures them) against the schedule the jitter
+    # decks of this family use (xbench::primary_schedule): each edge against the schedule's edge
+    # of the same period
+    proc schedule_pairs {res c p} {
+        set s [xbench::primary_schedule $p]
+        set t [dict get $s tclk]
+        set out {}
+        foreach {key which} {track_up_s tr track_end_up_s tf track_dn_s tr track_end_dn_s tf} {
+            set v [get $res settle_$c $key]
+            set k [expr {int(round(($v - [xbench::$which $s 0]) / $t))}]
+            lappend out [pair {jitter clock schedule} "settle_$c $key (CK [expr {$which eq "tr" ? "rise" : "fall"}])" \
+                             $v [xbench::$which $s $k] clk]
+        }
+        return $out
+    }
+
     # compare every (mode, corner): rows {mode corner group item p x kind d tol ok r}
-    proc compare {allres allx} {
+    proc compare {allres allx sized} {
         set rows {}
         foreach mode [dict keys $allx] {
             foreach c $xbench::corners {
-                foreach pr [pairs [dict get $allres $mode] [dict get $allx $mode] $c] {
+                foreach pr [concat [pairs [dict get $allres $mode] [dict get $allx $mode] $c] \
+                                [schedule_pairs [dict get $allres $mode] $c $sized]] {
                     lassign $pr group item p x kind
                     lappend rows [list $mode $c $group $item $p $x $kind {*}[verdict $p $x $kind]]
                 }
@@ -171,7 +190,7 @@ namespace eval xcheck {
             dB { return [format "%.2f dB" $v] }
             order { return "HD[expr {int($v)}]" }
             ratio { return [format "%.3g" $v] }
-            edge - jit - jit1 - s { return [util::eng $v s] }
+            edge - jit - jit1 - s - clk { return [util::eng $v s] }
             default { return [util::eng $v $kind] }
         }
     }
@@ -211,7 +230,8 @@ namespace eval xcheck {
             dict set allres $mode [spec::results [file join $dir $mode]]
             dict set allx $mode [xmeas::measure_cached [file join $dir $xmode]]
         }
-        set rows [compare $allres $allx]
+        set sized [string trim [util::read_file [file join $build $variant sizing.dict]]]
+        set rows [compare $allres $allx $sized]
         set lines {}
         foreach r $rows {
             lassign $r mode c group item p x kind d tol ok ratio

@@ -5,7 +5,8 @@
 # figure, a >= row its smallest); a binding FAIL off the unmet list is a gate error and a stretch
 # FAIL is printed and gates nothing; a corner the row is not measured at is ignored.
 # Then the aggregation inside one corner (spec::figures for the primary path, xmeas::figures for
-# the cross-check path): each figure takes the right extreme over the levels and decks.
+# the cross-check path): each figure takes the right extreme over the levels and decks. Last, the
+# cross-check's own tolerance gate, kind by kind.
 #   tclsh tests/gate.tcl       exit 1 on any failed check
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::ivtrak_nomain 1
@@ -103,48 +104,65 @@ set kinds [lsort -unique [lmap r $tab {list [dict get $r kind] [dict get $r cmp]
 check "binding and stretch, <= and >= rows are all there: $kinds" [expr {[llength $kinds] == 4}] $kinds
 
 # -- aggregation inside one corner: the extreme of each figure sits in one deck/level -------------
-# primary path: spec::figures on per-deck results
-set res {}
-foreach {l hs hp hn idd dr sf vce} {
+# per level: differential and per-side hold step, supply current, droop, SW fall, HBT VCE
+set levels {
     0  -300e-6  500e-6 800e-6  1.10e-3  -90   44e-12 1.20
     1  -100e-6  600e-6 700e-6  1.12e-3  400   46e-12 1.19
     2    50e-6  700e-6 650e-6  1.30e-3  -20   45e-12 1.18
     3   200e-6  -950e-6 600e-6 1.11e-3  100   43e-12 1.17
     4   100e-6  850e-6 750e-6  1.05e-3  -30   47e-12 1.16
-} {
-    dict set res hold_tt_l$l [dict create hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf \
-                                  vce_max_v $vce vcb_max_v 0.40]
+}
+set want {hold_step_v 300e-6 hold_step_change_v 500e-6 hold_step_se_v 950e-6 idd_a 1.30e-3 droop_v_per_s 400
+          sw_fall_max_s 47e-12 sw_fall_min_s 43e-12 settle_s 1.5e-9 vce_max_v 1.25 vcb_max_v 0.45}
+proc extremes {path f} {
+    global want
+    dict for {k v} $want {
+        check "$path $k takes the right extreme ([format %.4g $v])" [expr {[dict exists $f $k] && abs([dict get $f $k] - $v) <= 1e-12 * max(1, abs($v))}] \
+            [expr {[dict exists $f $k] ? [dict get $f $k] : "missing"}]
+    }
+}
+# primary path: spec::figures on per-deck results; the largest HBT voltages in the beat deck (a
+# 64-sample record of a pure tone in bin 7)
+set res {}; set xh {}
+foreach {l hs hp hn idd dr sf vce} $levels {
+    set lv [dict create hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf]
+    dict set res hold_tt_l$l [dict merge $lv [dict create vce_max_v $vce vcb_max_v 0.40]]
+    dict for {k v} $lv { dict set xh l${l}_$k $v }
 }
 dict set res settle_tt {settle_s 1.5e-9 vce_max_v 1.21 vcb_max_v 0.41}
-# (the beat deck: a 64-sample record of a pure tone in bin 7, with the corner's largest HBT voltages)
 set d [dict create vce_max_v 1.25 vcb_max_v 0.45 fft_n 64 fund_bin 7 fs_amp_v 0.2]
 for {set i 0} {$i < 64} {incr i} { dict set d s$i [expr {0.2 * sin(2 * 3.14159265358979 * 7 * $i / 64.0)}] }
 dict set res sfdr_beat_tt $d
-set want {hold_step_v 300e-6 hold_step_change_v 500e-6 hold_step_se_v 950e-6 idd_a 1.30e-3 droop_v_per_s 400
-          sw_fall_max_s 47e-12 sw_fall_min_s 43e-12 settle_s 1.5e-9 vce_max_v 1.25 vcb_max_v 0.45}
-set f [spec::figures $res tt]
-dict for {k v} $want {
-    check "spec::figures $k takes the right extreme ([format %.4g $v])" [expr {[dict exists $f $k] && abs([dict get $f $k] - $v) <= 1e-12 * max(1, abs($v))}] \
-        [expr {[dict exists $f $k] ? [dict get $f $k] : "missing"}]
-}
+extremes spec::figures [spec::figures $res tt]
 # cross-check path: xmeas::figures on the same per-level figures in its own layout
-set xh {}
-foreach {l hs hp hn idd dr sf vce} {
-    0  -300e-6  500e-6 800e-6  1.10e-3  -90   44e-12 1.20
-    1  -100e-6  600e-6 700e-6  1.12e-3  400   46e-12 1.19
-    2    50e-6  700e-6 650e-6  1.30e-3  -20   45e-12 1.18
-    3   200e-6  -950e-6 600e-6 1.11e-3  100   43e-12 1.17
-    4   100e-6  850e-6 750e-6  1.05e-3  -30   47e-12 1.16
-} {
-    foreach {k v} [list hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf] { dict set xh l${l}_$k $v }
-}
 dict set xh vce_max_v 1.20
 dict set xh vcb_max_v 0.40
 set m [dict create xhold_tt $xh xsettle_tt {settle_s 1.5e-9 vce_max_v 1.21 vcb_max_v 0.41} xsfdr_beat_tt {vce_max_v 1.25 vcb_max_v 0.45 sfdr_db 55}]
-set f [xmeas::figures $m tt]
-dict for {k v} $want {
-    check "xmeas::figures $k takes the right extreme ([format %.4g $v])" [expr {[dict exists $f $k] && abs([dict get $f $k] - $v) <= 1e-12 * max(1, abs($v))}] \
-        [expr {[dict exists $f $k] ? [dict get $f $k] : "missing"}]
+extremes xmeas::figures [xmeas::figures $m tt]
+
+# -- the cross-check's own gate (xcheck::verdict): for every kind, a disagreement just inside its
+# tolerance passes and one just past fails, on either side, well above the floor and at zero;
+# a factor of 2 fails wherever the figure is above its floor
+foreach {kind rel abs why} $xcheck::tolerances {
+    foreach p [list [expr {$abs > 0 ? 100 * $abs : 1.0}] [expr {$abs > 0 ? -100 * $abs : 3.0}] 0.0] {
+        if {$kind eq "order" && $p == 0.0} continue
+        set tol [xcheck::tolerance $kind $p]
+        foreach {f want} {0.99 1 -0.99 1 1.01 0 -1.01 0} {
+            if {$kind eq "order" && abs($f) < 1} continue
+            set x [expr {$kind eq "order" ? $p + ($f > 0 ? 1 : -1) : $p + $f * max($tol, 1e-300)}]
+            set ok [lindex [xcheck::verdict $p $x $kind] 2]
+            check "xcheck $kind: primary [format %.4g $p], cross [format %.6g $x] ([format %+.2f $f] x tolerance) -> [expr {$want ? "agree" : "disagree"}]" \
+                [expr {$ok == $want}] "tolerance [format %.4g $tol]"
+        }
+        if {$kind eq "order"} {
+            check "xcheck order: the same order agrees" [lindex [xcheck::verdict $p $p order] 2]
+        }
+        if {$kind ni {dB order} && $p != 0} {
+            check "xcheck $kind: a factor of 2 ([format %.4g $p] vs [format %.4g [expr {2 * $p}]]) disagrees" \
+                [expr {![lindex [xcheck::verdict $p [expr {2 * $p}] $kind] 2] && ![lindex [xcheck::verdict $p [expr {$p / 2}] $kind] 2]}]
+            check "xcheck $kind: a swapped sign disagrees" [expr {![lindex [xcheck::verdict $p [expr {-$p}] $kind] 2]}]
+        }
+    }
 }
 
 puts "gate: $count checks, $failures failed"

@@ -60,7 +60,9 @@ proc occurrences {text s} {
     while {[set j [string first $s $text $i]] >= 0} { incr n; set i [expr {$j + 1}] }
     return $n
 }
-set rows {}; set surprises 0
+# 1. each slip in its scratch copy; the decks it touches generated and listed (decks.txt holds
+#    only those, so that one scripts/sim.sh call runs exactly them)
+set sims {}
 foreach {id kind file old new decks check expect what} $mutations {
     set s [file join $out $id]
     file mkdir $s
@@ -70,31 +72,35 @@ foreach {id kind file old new decks check expect what} $mutations {
     if {$n != 1} { puts "mutants: $id: the text to mutate occurs $n times in $file"; exit 1 }
     set f [open [file join $s $file] w]; puts -nonewline $f [string map [list $old $new] $text]; close $f
     set b [file join $s build]; set vb [file join $b $variant]
-    file mkdir [file join $vb results]
-    if {$decks ne ""} {
-        lassign [run tclsh [file join $s tcl ivtrak.tcl] gen $variant $b] rc log
-        if {$rc} { puts "mutants: $id: generation failed: $log"; exit 1 }
-        set env(IVTRAK_BUILD) $b
-        # sim.sh takes one glob and clears the mode's results: run each glob in turn, keeping the
-        # results of the earlier ones
-        set ran {}
-        foreach g $decks {
-            set env(IVTRAK_DECKS) $g.sp
-            lassign [run [file join $root scripts sim.sh] $variant sch] rc log
-            if {$rc} { puts "mutants: $id: decks $g failed: $log"; exit 1 }
-            if {![llength [glob -nocomplain -directory [file join $vb results sch] *.txt]]} {
-                puts "mutants: $id: no deck matches $g"; exit 1
-            }
-            foreach r [glob -nocomplain -directory [file join $vb results sch] *.txt] { lappend ran [file tail $r] }
-            file mkdir [file join $vb results keep]
-            foreach r [glob -nocomplain -directory [file join $vb results sch] *.txt] { file copy -force $r [file join $vb results keep] }
-        }
-        foreach r [glob -nocomplain -directory [file join $vb results keep] *.txt] { file copy -force $r [file join $vb results sch] }
-        file delete -force [file join $vb results keep]
-    } else {
-        set ran {}
-        file mkdir [file join $vb results sch]
+    file mkdir [file join $vb results sch]
+    if {$decks eq ""} continue
+    lassign [run tclsh [file join $s tcl ivtrak.tcl] gen $variant $b] rc log
+    if {$rc} { puts "mutants: $id: generation failed: $log"; exit 1 }
+    set bd [file join $vb benches sch]
+    set list {}
+    foreach d [split [string trim [util_read [file join $bd decks.txt]]] \n] {
+        foreach g $decks { if {[string match $g.sp $d]} { lappend list $d; break } }
     }
+    if {![llength $list]} { puts "mutants: $id: no deck matches $decks"; exit 1 }
+    set f [open [file join $bd decks.txt] w]; puts $f [join $list \n]; close $f
+    # (the pool starts the longest first: a jitter or Monte Carlo deck costs a minute or two)
+    lappend sims [list [expr {[llength [lsearch -all -regexp $list {^(jitter|mc)_}]] ? 0 : 1}] $b]
+}
+set sims [lmap x [lsort -index 0 -integer $sims] { lindex $x 1 }]
+# 2. every slip's decks in one pool of nproc workers, one ngspice thread each
+set jobs [exec nproc]
+set lf [file join $out sims.txt]
+set f [open $lf w]; puts $f [join $sims \n]; close $f
+set t0 [clock seconds]
+lassign [run sh -c "xargs -P $jobs -I{} env IVTRAK_BUILD={} IVTRAK_JOBS=1 [file join $root scripts sim.sh] $variant sch < $lf"] rc log
+if {$rc} { puts "mutants: the slips' decks failed:\n$log"; exit 1 }
+puts "mutants: [llength $sims] slips' decks in [expr {[clock seconds] - $t0}] s on $jobs workers"
+# 3. each slip against its check
+set rows {}; set surprises 0
+foreach {id kind file old new decks check expect what} $mutations {
+    set s [file join $out $id]
+    set b [file join $s build]; set vb [file join $b $variant]
+    set ran [lmap r [glob -nocomplain -directory [file join $vb results sch] *.txt] { file tail $r }]
     # every other primary result from the flow; the cross-check results (and their measured
     # figures, xmeas.dict) linked from the flow's build
     foreach r [glob -directory [file join $real results sch] *.txt] {

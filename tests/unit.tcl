@@ -109,15 +109,19 @@ set spec_corners {tt {mos_tt hbt_typ cap_typ 27 1.00} ss_hot {mos_ss hbt_wcs cap
 check "kit corners are the datasheet's three (tt, ss_hot, ff_cold)" [expr {[kit::corners] eq [dict keys $spec_corners]}] [kit::corners]
 set bad {}
 set nmc 0
-set include {sch netlist/th_fast200_nmos.spice pex pex/th_fast200_nmos.pex.spice dev pex/th_fast200_nmos.pex_dev.spice}
-foreach mode {sch pex dev} {
-    foreach d [bench::decks $p $mode] {
+source [file join $root tcl xbench.tcl]
+set include {sch netlist/th_fast200_nmos.spice pex pex/th_fast200_nmos.pex.spice dev pex/th_fast200_nmos.pex_dev.spice
+             xsch netlist/th_fast200_nmos.spice xpex pex/th_fast200_nmos.pex.spice}
+set ndecks 0
+foreach {mode gen} {sch bench::decks pex bench::decks dev bench::decks xsch xbench::decks xpex xbench::decks} {
+    foreach d [$gen $p $mode] {
+        incr ndecks
         lassign $d deck res text
         set c ""
         foreach cc [dict keys $spec_corners] { if {[string match *_${cc}.sp $deck] || [string match *_${cc}_*.sp $deck]} { set c $cc } }
         if {$c eq ""} { lappend bad "$deck: no corner in its name"; continue }
         lassign [dict get $spec_corners $c] mos hbt cap temp scale
-        set sfx [expr {[string match mc_* $deck] ? "_mismatch" : ""}]
+        set sfx [expr {[regexp {^x?mc_} $deck] ? "_mismatch" : ""}]
         if {$sfx ne ""} { incr nmc }
         foreach want [list ".lib cornerMOSlv.lib $mos$sfx" ".lib cornerHBT.lib $hbt$sfx" ".lib cornerCAP.lib $cap$sfx" \
                           ".temp $temp" "VDD vdd 0 [format %.6g [expr {[dict get $p vdd_v] * $scale}]]" \
@@ -127,12 +131,14 @@ foreach mode {sch pex dev} {
         if {[regexp -all -line {^\.lib } $text] != 3} { lappend bad "$mode/$deck: [regexp -all -line {^\.lib } $text] .lib lines" }
     }
 }
-check "every deck: its corner's sections, temperature, supply and netlist" [expr {$bad eq ""}] [join $bad "; "]
+check "every deck ($ndecks, both families): its corner's sections, temperature, supply and netlist" [expr {$bad eq ""}] [join $bad "; "]
 set devdecks [lmap d [bench::decks $p dev] {lindex $d 0}]
 check "devices-only decks: hold and settle at tt" \
     [expr {$devdecks eq {hold_tt_l0.sp hold_tt_l1.sp hold_tt_l2.sp hold_tt_l3.sp hold_tt_l4.sp settle_tt.sp}}] $devdecks
 check "Monte Carlo decks on the mismatch sections: [expr {[dict get $p mc_decks_sch] + [dict get $p mc_decks_pex]}] decks" \
-    [expr {$nmc == [dict get $p mc_decks_sch] + [dict get $p mc_decks_pex]}] $nmc
+    [expr {$nmc == [dict get $p mc_decks_sch] + [dict get $p mc_decks_pex] + 2}] $nmc
+check "the cross-check family's corners are the datasheet's: [join $xbench::corners {, }]" \
+    [expr {[llength $xbench::corners] >= 2 && "tt" in $xbench::corners && [llength [lmap c $xbench::corners {if {$c ni [kit::corners]} {set c} else continue}]] == 0}]
 
 # -- dsp: the spectrum and the statistics behind the sfdr and offset_sigma rows --------------------
 source [file join $root tcl dsp.tcl]
