@@ -18,7 +18,7 @@ sch = schematic netlist, pex = extracted layout (Magic, RC extraction with coupl
 | droop | stretch | <= 80 kV/s | - | - | 133.3 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 13.33 V/s | 533.3 V/s | +99 % | pass (stretch) |
 | feedthrough | stretch | <= -60.0 dB | - | - | -139.4 dB | -141.2 dB | -137.7 dB | -50.7 dB | -51.5 dB | -49.9 dB | -10.1 dB | FAIL (stretch) |
 | sfdr_nyquist | stretch | >= 50.0 dB | - | 56.7 dB | 63.4 dB HD3 | 54.7 dB HD3 | 61.7 dB HD3 | 63.1 dB HD3 | 54.6 dB HD3 | 61.7 dB HD3 | +4.6 dB | pass (stretch) |
-| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 18.88 fs | 24.02 fs | 12.9 fs | 19.05 fs | 23.98 fs | 13 fs | +98 % | pass (stretch) |
+| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 20.49 fs | 29.21 fs | 13.39 fs | 20.86 fs | 29.48 fs | 13.6 fs | +97 % | pass (stretch) |
 | hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 892.8 uV | 880.6 uV | 941 uV | 1.057 mV | 1.004 mV | 1.161 mV | -16 % | FAIL (stretch) |
 | gate_fall | stretch | <= 56.25 ps (1.25 Tedge) | - | 44.9 ps | 43.92 ps | 60.73 ps | 34.31 ps | 46.23 ps | 63.98 ps | 36.4 ps | -14 % | FAIL (stretch) |
 | gate_fall_min | stretch | >= 33.75 ps (0.75 Tedge) | - | 44.9 ps | 43.89 ps | 60.61 ps | 34.23 ps | 46.2 ps | 63.76 ps | 36.32 ps | +1 % | pass (stretch) |
@@ -46,6 +46,44 @@ Monte Carlo offset (kit local-mismatch sections, zero differential input, held o
 |---|---|---|---|---|---|---|---|
 | sch | tt | 100 | 1001, 1002, 1003, 1004 | 39.29 uV | 1.361 mV | 1.195 mV .. 1.581 mV | 2 mV |
 | pex | tt | 32 | 1001, 1002 | -42.84 uV | 1.208 mV | 968.2 uV .. 1.606 mV | 2 mV |
+
+Cross-check: every figure measured again by another deck family (PWL clocks, its own timing and sample instants) and another measurement path (waveforms measured by tcl/xmeas.tcl); the largest disagreement per figure over tt and ss_hot, schematic and extracted (tolerance: 10 %, or the floor near zero of tcl/xcheck.tcl):
+
+| figure | where | primary | cross-check | difference | tolerance | of tolerance |
+|---|---|---|---|---|---|---|
+| input level | sch tt hold_tt_l0 vd_in_v | -200 mV | -200 mV | 0 V (+0.0 %) | 20 mV | 0% |
+| hold step, differential | pex ss_hot hold_ss_hot_l3 hs_diff_v | -64.67 uV | -67 uV | -2.331 uV (-3.6 %) | 10 uV | 23% |
+| hold step, per side | sch tt hold_tt_l3 hs_n_v | 731.8 uV | 745.3 uV | 13.48 uV (+1.8 %) | 73.18 uV | 18% |
+| tracked output | pex ss_hot hold_ss_hot_l3 vod_track_v | 98 mV | 98.04 mV | 45.78 uV (+0.0 %) | 9.8 mV | 0% |
+| droop | sch ss_hot hold_ss_hot_l4 droop_v_per_s | -66.67 V/s | -17.98 V/s | 48.69 V/s (+73.0 %) | 6.7 kV/s | 1% |
+| supply current | sch tt hold_tt_l4 idd_a | 1.144 mA | 1.144 mA | -189.3 nA (-0.0 %) | 114.4 uA | 0% |
+| gate edge | sch tt hold_tt_l0 swd_fall_s | 40.19 ps | 40.75 ps | 563.2 fs (+1.4 %) | 4.019 ps | 14% |
+| HBT VCE/VCB | sch ss_hot sfdr_beat_ss_hot vce_max_v | 1.068 V | 1.067 V | -95.66 uV (-0.0 %) | 106.8 mV | 0% |
+| settling | pex tt settle_tt settle_up_s | 1.057 ns | 1.068 ns | 10.93 ps (+1.0 %) | 105.7 ps | 10% |
+| settled value | pex tt settle_tt final_dn_v | -196.1 mV | -196 mV | 42.59 uV (+0.0 %) | 19.61 mV | 0% |
+| feedthrough | sch tt feedthrough_tt ratio | 1.07e-07 | 1.66e-06 | 1.55e-6 (+1449.6 %) | 5e-05 | 3% |
+| SFDR beat | sch tt sfdr_beat_tt sfdr_db | 59.57 dB | 59.65 dB | +0.08 dB | 0.50 dB | 15% |
+| SFDR nyquist | sch tt sfdr_nyquist_tt sfdr_db | 63.35 dB | 63.43 dB | +0.08 dB | 0.50 dB | 17% |
+| aperture jitter, per sample | sch ss_hot jitter_ss_hot jit_dt_18 | -8.41 fs | -4.728 fs | 3.681 fs (+43.8 %) | 5 fs | 74% |
+| aperture jitter | pex ss_hot jitter_ss_hot jitter_s | 29.48 fs | 27.22 fs | -2.262 fs (-7.7 %) | 2.948 fs | 77% |
+| MC offset, per run | sch tt mc_tt_s0 offset_v_9 | -110.4 uV | -110.5 uV | -139.4 nV (-0.1 %) | 11.04 uV | 1% |
+| MC offset sigma | pex tt mc_tt_s0 mean | 267.1 uV | 267.2 uV | 75.9 nV (+0.0 %) | 26.71 uV | 0% |
+| figure hold_step_v | sch tt figure hold_step_v | 212.8 uV | 209.9 uV | -2.884 uV (-1.4 %) | 21.28 uV | 14% |
+| figure hold_step_change_v | sch tt figure hold_step_change_v | 425.6 uV | 419.7 uV | -5.911 uV (-1.4 %) | 42.56 uV | 14% |
+| figure hold_step_se_v | sch tt figure hold_step_se_v | 892.8 uV | 901.6 uV | 8.756 uV (+1.0 %) | 89.28 uV | 10% |
+| figure idd_a | pex tt figure idd_a | 1.153 mA | 1.152 mA | -188.6 nA (-0.0 %) | 115.3 uA | 0% |
+| figure droop_v_per_s | sch ss_hot figure droop_v_per_s | 66.67 V/s | 18 V/s | -48.66 V/s (-73.0 %) | 6.7 kV/s | 1% |
+| figure sw_fall_max_s | sch tt figure sw_fall_max_s | 43.92 ps | 44.26 ps | 344.7 fs (+0.8 %) | 4.392 ps | 8% |
+| figure sw_fall_min_s | sch tt figure sw_fall_min_s | 43.89 ps | 44.16 ps | 271.3 fs (+0.6 %) | 4.389 ps | 6% |
+| figure settle_s | pex tt figure settle_s | 1.08 ns | 1.07 ns | -10.07 ps (-0.9 %) | 108 ps | 9% |
+| figure vce_max_v | sch tt figure vce_max_v | 1.231 V | 1.231 V | 11.78 uV (+0.0 %) | 123.1 mV | 0% |
+| figure vcb_max_v | sch ss_hot figure vcb_max_v | 380 mV | 380 mV | 111 aV (+0.0 %) | 38 mV | 0% |
+| figure jitter_s | pex ss_hot figure jitter_s | 29.48 fs | 27.22 fs | -2.262 fs (-7.7 %) | 2.948 fs | 77% |
+| figure sfdr_db | sch tt figure sfdr_db | 59.57 dB | 59.65 dB | +0.08 dB | 0.50 dB | 15% |
+| figure sfdr_nyq_db | sch tt figure sfdr_nyq_db | 63.35 dB | 63.43 dB | +0.08 dB | 0.50 dB | 17% |
+| figure offset_sigma_v | sch tt figure offset_sigma_v | 1.215 mV | 1.215 mV | -77.52 nV (-0.0 %) | 121.5 uV | 0% |
+| figure feedthrough_db | sch tt figure feedthrough (ratio) | 1.07e-07 | 1.66e-06 | 1.55e-6 (+1449.6 %) | 5e-05 | 3% |
+| jitter clock schedule | sch tt settle_tt track_dn_s (CK rise) | 55.14 ns | 55.14 ns | -6.617e-24 s (-0.0 %) | 500 fs | 0% |
 
 Plots:
 
