@@ -15,11 +15,14 @@ On a machine of the `chip` kind (tools and the kit are installed; nothing is dow
 ```sh
 make            # main job, default variant fast200_nmos: generate, simulate, lay out, sign off,
                 # extract, simulate again, write datasheets/fast200_nmos.md
-make test       # the tests CI runs (.ci/run calls this): unit tests, the whole flow, planted faults
+make test       # the tests CI runs (.ci/run calls this): unit tests, the whole flow, the
+                # cross-check, planted faults and planted measurement slips
 ```
 
-`.ci/run` (and so `make test`) took 13.3 min on 2 cores (`taskset -c 0,1`, 2026-12-17; schematic
-benches 4.5 min, post-layout benches 5.3 min, planted faults 1.7 min of it) and 5.7 min on 6. Per-deck wall times are written to
+`.ci/run` (and so `make test`) took 46.6 min on 2 cores (`taskset -c 0,1`, 2026-12-17, clean clone
+of 8b18d00; schematic benches 11.2 min, post-layout benches 11.9 min, cross-check decks 5.4 + 5.8
+min, cross-check measurement 0.5 min, planted layout faults 3.3 min, planted measurement slips
+4.1 min) and 24.5 min on 8 (63518a3, before the slips were pooled). Per-deck wall times are written to
 `build/<v>/benches/<mode>/deck_times.tsv`. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
 kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `klayout` module.
 
@@ -199,7 +202,12 @@ Planted faults caught in CI: dummy switch removed, one hold-cap unit halved, swi
 layout, a net shorted, a net opened (all LVS), a metal spacing cut (DRC), a guard-ring gap (guard-ring
 check), one P and one N hold-cap unit swapped with their routing (`ccswap`: DRC, LVS and guard ring
 stay clean; the common-centroid check fails on the centroid offset and the interleave), and the
-switch mis-sized in the schematic (the spec check: settling fails).
+switch mis-sized in the schematic (the spec check: settling fails). Planted measurement slips
+caught in CI (`tests/mutants.tcl`, table in `docs/crosscheck.md`): in a scratch copy of the primary
+measurement, three swapped senses, three swapped edges, four factors of 2 and two min-for-max
+slips are caught by the cross-check, and a min-for-max and a swapped comparison in the gate by
+`tests/gate.tcl`; a halved settling threshold (the figure moves 8 %) is the check's resolution
+probe and passes, as it must.
 
 ## Packages
 

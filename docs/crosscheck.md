@@ -205,15 +205,19 @@ make mutants                     # the planted slips (after make xcheck)
 
 ## Cost
 
-Times from the 8-core CI run (wall, stage):
+Wall times of the stages, from the CI runs (clean clone):
 
-| stage | time |
-|---|---|
-| xsim (15 decks) | 145 s |
-| xpostsim (15 decks) | 149 s |
-| xcheck (reads about 150 MB of waveforms) | 42 s |
-| fake-block tests | 21 s |
-| mutants, pooled | about 3.5 min |
+| stage | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| xsim (15 decks, 801 s of ngspice) | 145 s | 326 s |
+| xpostsim (15 decks, 864 s of ngspice) | 149 s | 345 s |
+| xcheck (reads about 150 MB of waveforms) | 42 s | 32 s |
+| fake-block tests | 21 s | 26 s |
+| mutants, pooled | 325 s (before pooling) | 246 s |
+| the whole CI | 24.5 min | 46.6 min |
 
 The slowest cross-check decks are the SFDR and jitter ones, 55-95 s each. They are as long as
 the primary's.
+
+A quiet jitter run without the noise record's 5 ps breakpoints would take 16 s instead of 62 s.
+It was tried and dropped: its time grid moved every crossing by 350-410 fs against the noisy run.
