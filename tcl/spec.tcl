@@ -302,11 +302,12 @@ namespace eval spec {
                 lappend errs "row $row passes at every corner but stands on the unmet list: take it off"
             }
         }
+        set kinds {}
+        foreach r $rows { dict set kinds [dict get $r row] [dict get $r kind] }
         dict for {row reason} $um {
-            set r [lsearch -inline -index 1 -exact [lmap r $rows {list row [dict get $r row] kind [dict get $r kind]}] $row]
-            if {$r eq ""} {
+            if {![dict exists $kinds $row]} {
                 lappend errs "unmet list names unknown row $row"
-            } elseif {[lindex $r 3] ne "binding"} {
+            } elseif {[dict get $kinds $row] ne "binding"} {
                 lappend errs "unmet list names stretch row $row: only binding rows stand on it"
             }
         }

@@ -25,15 +25,16 @@ namespace eval xbench {
     proc fmt {v} { return [format %.6g $v] }
     proc primary_mode {xmode} { return [string range $xmode 1 end] }
 
-    # Clock schedule: dict tf0 (first CK 50 % fall), tclk, thigh (CK high, 50 % to 50 %), dly (the
-    # dummy phase CKDB: CK inverted and delayed), edge (0-100 % ramp of both pins).
-    # Hold phase k lasts from tf(k) = tf0 + k tclk to tr(k) = tf(k) + tclk - thigh.
+    # Clock schedule: dict tf0_s (first CK 50 % fall), tclk_s, thigh_s (CK high, 50 % to 50 %),
+    # dly_s (the dummy phase CKDB: CK inverted and delayed), edge_s (0-100 % ramp of both pins).
+    # Hold phase k lasts from tf(k) = tf0 + k tclk to tr(k) = tf(k) + tclk - thigh. The decks write
+    # tf0_s, tclk_s and thigh_s among their facts, so tcl/xmeas.tcl finds the phases with tf, tr.
     proc schedule {p {tf0 ""}} {
         variable tf0_s
         set t [dict get $p t_period_s]
-        return [dict create tf0 [expr {$tf0 eq "" ? $tf0_s : $tf0}] tclk $t \
-                    thigh [expr {$t / 2.0 - [dict get $p nonoverlap_s]}] \
-                    dly [dict get $p dummy_delay_s] edge $bench::clk_edge_s]
+        return [dict create tf0_s [expr {$tf0 eq "" ? $tf0_s : $tf0}] tclk_s $t \
+                    thigh_s [expr {$t / 2.0 - [dict get $p nonoverlap_s]}] \
+                    dly_s [dict get $p dummy_delay_s] edge_s $bench::clk_edge_s]
     }
     # The primary's own schedule (XSPICE clocks: CK rises at k T + nonoverlap + 25 ps and falls at
     # k T + T/2 + 26 ps, 50 % points; xcheck::schedule_pairs holds it to the edges the primary's
@@ -42,55 +43,42 @@ namespace eval xbench {
     proc primary_schedule {p} {
         set t [dict get $p t_period_s]
         set s [schedule $p [expr {$t / 2.0 + 26e-12}]]
-        dict set s thigh [expr {$t / 2.0 + 26e-12 - ([dict get $p nonoverlap_s] + 25e-12)}]
+        dict set s thigh_s [expr {$t / 2.0 + 26e-12 - ([dict get $p nonoverlap_s] + 25e-12)}]
         return $s
     }
-    proc tf {s k} { return [expr {[dict get $s tf0] + $k * [dict get $s tclk]}] }
-    proc tr {s k} { return [expr {[tf $s $k] + [dict get $s tclk] - [dict get $s thigh]}] }
+    proc tf {s k} { return [expr {[dict get $s tf0_s] + $k * [dict get $s tclk_s]}] }
+    proc tr {s k} { return [expr {[tf $s $k] + [dict get $s tclk_s] - [dict get $s thigh_s]}] }
 
-    # PWL of a logic line that is high at t = 0, falls (50 %) at each time of falls and rises at each
-    # time of rises (sorted, alternating), with linear ramps of the schedule's edge
-    proc pwl_line {name node vdd falls rises edge} {
+    # PWL of a logic line at v0 from t = 0 that moves to v1 at each time of t01 and back to v0 at
+    # each time of t10 (50 % points; sorted, alternating), with linear ramps of edge
+    proc pwl_line {name node v0 v1 t01 t10 edge} {
         set h [expr {$edge / 2.0}]
-        set pts [list 0 [fmt $vdd]]
-        foreach f $falls r $rises {
-            lappend pts [fmt [expr {$f - $h}]] [fmt $vdd] [fmt [expr {$f + $h}]] 0
-            if {$r ne ""} { lappend pts [fmt [expr {$r - $h}]] 0 [fmt [expr {$r + $h}]] [fmt $vdd] }
+        set pts [list 0 [fmt $v0]]
+        foreach a $t01 b $t10 {
+            lappend pts [fmt [expr {$a - $h}]] [fmt $v0] [fmt [expr {$a + $h}]] [fmt $v1]
+            if {$b ne ""} { lappend pts [fmt [expr {$b - $h}]] [fmt $v1] [fmt [expr {$b + $h}]] [fmt $v0] }
         }
         return "$name $node 0 pwl([join $pts { }])\n"
     }
-
-    # CK high in track; CKDB low while CK is high, each edge delayed by the dummy delay (CKDB
-    # starts low: the dummy off at t = 0 with the block tracking). nper periods.
+    # CK (high in track) falling at falls and rising at rises; CKDB its complement with each edge
+    # delayed by the dummy delay (CKDB starts low: the dummy off at t = 0 with the block tracking)
+    proc clock_lines {s vdd falls rises} {
+        set d [dict get $s dly_s]; set e [dict get $s edge_s]
+        set t [pwl_line VCK ck $vdd 0 $falls $rises $e]
+        append t [pwl_line VCKDB ckdb 0 $vdd [lmap x $falls {expr {$x + $d}}] [lmap x $rises {expr {$x + $d}}] $e]
+        return $t
+    }
+    # the clocks of nper periods
     proc clocks_text {s vdd nper} {
         set fall {}; set rise {}
         for {set k 0} {$k < $nper} {incr k} { lappend fall [tf $s $k]; lappend rise [tr $s $k] }
-        set d [dict get $s dly]; set e [dict get $s edge]
-        set t "* clocks: PWL sources at the block pins (cross-check family; no XSPICE)\n"
-        append t [pwl_line VCK ck $vdd $fall $rise $e]
-        # CKDB: the complement of CK delayed by d: it rises d after CK falls, falls d after CK rises
-        set h [expr {$e / 2.0}]
-        set pts [list 0 0]
-        foreach f $fall r $rise {
-            lappend pts [fmt [expr {$f + $d - $h}]] 0 [fmt [expr {$f + $d + $h}]] [fmt $vdd]
-            lappend pts [fmt [expr {$r + $d - $h}]] [fmt $vdd] [fmt [expr {$r + $d + $h}]] 0
-        }
-        append t "VCKDB ckdb 0 pwl([join $pts { }])\n"
-        return $t
+        return "* clocks: PWL sources at the block pins (cross-check family; no XSPICE)\n[clock_lines $s $vdd $fall $rise]"
     }
 
-    # model sections, DUT (with the schematic's bench-side wiring load), supply and bias
+    # model sections, DUT (with the schematic's bench-side wiring load), supply and bias: the
+    # primary's header (what defines the figure is shared)
     proc head {p c xmode title {mismatch 0}} {
-        set mode [primary_mode $xmode]
-        set vdd [bench::corner_vdd $p $c]
-        set t "* ivtrak [dict get $p name] cross-check deck: $title, corner $c, mode $xmode (generated by tcl/xbench.tcl)\n"
-        append t [bench::corner_text $c $mismatch]
-        append t ".include [bench::dut_include $p $mode]\n"
-        append t ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear rshunt=1e12\n"
-        append t "VDD vdd 0 [fmt $vdd]\nVSS vss 0 0\nIB vdd ibias [fmt [dict get $p ibias_a]]\n"
-        append t "XDUT inp inn outp outn ck ckdb ibias vdd vss [netlist::cell $p]\n"
-        append t [bench::par_text $p $mode xdut]
-        return $t
+        return [bench::head_text $p $c [primary_mode $xmode] "cross-check deck (tcl/xbench.tcl): $title" $mismatch]
     }
 
     # .control start: one thread, the fact lines of the stimulus into the deck's .txt
@@ -101,7 +89,7 @@ namespace eval xbench {
         return $t
     }
     proc sched_facts {s vdd} {
-        return [dict create tf0_s [dict get $s tf0] tclk_s [dict get $s tclk] thigh_s [dict get $s thigh] vdd_v $vdd]
+        return [dict merge [dict filter $s key tf0_s tclk_s thigh_s] [dict create vdd_v $vdd]]
     }
     proc wave {res} { return "[file rootname $res].wave" }
     variable probes {v(outp) v(outn) v(xdut.sw) v(xdut.swd) v(xdut.ep) v(xdut.en) v(inp) v(inn) i(vdd)}
@@ -189,9 +177,7 @@ namespace eval xbench {
         set t0 [expr {[tf $s 0] + 4e-9}]
         set t1 [expr {$t0 + 12.0 / $fin}]
         set t [head $p $c $xmode "feedthrough in hold"]
-        append t [pwl_line VCK ck $vdd [list [tf $s 0]] {} [dict get $s edge]]
-        set d [expr {[tf $s 0] + [dict get $s dly]}]; set h [expr {[dict get $s edge] / 2.0}]
-        append t "VCKDB ckdb 0 pwl(0 0 [fmt [expr {$d - $h}]] 0 [fmt [expr {$d + $h}]] [fmt $vdd])\n"
+        append t [clock_lines $s $vdd [list [tf $s 0]] {}]
         append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] 0 0 30)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] 0 0 30)\n"
         append t [control $res [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin t0_s $t0 t1_s $t1]]]
         append t "tran 5p [fmt $t1] 0 10p\n"

@@ -90,10 +90,10 @@ namespace eval xcheck {
                 lappend out [pair $group "$d $key" [get $res $d $key] [xget $m $h l${j}_$key] $kind]
             }
         }
-        set hv [lmap d [lsearch -all -inline -glob [dict keys $res] hold_${c}_l*] { get $res $d vce_max_v }]
-        lappend out [pair {HBT VCE/VCB} "hold_${c}_l* vce_max_v" [tcl::mathfunc::max {*}$hv] [xget $m $h vce_max_v] V]
-        set hv [lmap d [lsearch -all -inline -glob [dict keys $res] hold_${c}_l*] { get $res $d vcb_max_v }]
-        lappend out [pair {HBT VCE/VCB} "hold_${c}_l* vcb_max_v" [tcl::mathfunc::max {*}$hv] [xget $m $h vcb_max_v] V]
+        foreach key {vce_max_v vcb_max_v} {
+            set hv [lmap d [lsearch -all -inline -glob [dict keys $res] hold_${c}_l*] { get $res $d $key }]
+            lappend out [pair {HBT VCE/VCB} "hold_${c}_l* $key" [tcl::mathfunc::max {*}$hv] [xget $m $h $key] V]
+        }
         # settling, each direction
         foreach {key group kind} {settle_up_s settling s settle_dn_s settling s final_up_v {settled value} V
                                    final_dn_v {settled value} V vce_max_v {HBT VCE/VCB} V vcb_max_v {HBT VCE/VCB} V} {
@@ -159,7 +159,7 @@ namespace eval xcheck {
     # of the same period
     proc schedule_pairs {res c p} {
         set s [xbench::primary_schedule $p]
-        set t [dict get $s tclk]
+        set t [dict get $s tclk_s]
         set out {}
         foreach {key which} {track_up_s tr track_end_up_s tf track_dn_s tr track_end_dn_s tf} {
             set v [get $res settle_$c $key]

@@ -208,13 +208,12 @@ namespace eval xmeas {
     }
 
     # -- the decks: one measure proc per deck kind, each returning "key value" figures ----------
-    proc tf {fa k} { return [expr {[dict get $fa tf0_s] + $k * [dict get $fa tclk_s]}] }
-    proc tr {fa k} { return [expr {[tf $fa $k] + [dict get $fa tclk_s] - [dict get $fa thigh_s]}] }
+    # (the phases of a deck: xbench::tf, xbench::tr on its facts tf0_s, tclk_s, thigh_s)
 
     # the switch gate's fall at the start of hold k: 90 % and 10 % crossings of the supply
     proc sw_fall_times {t sw fa k} {
         set vdd [dict get $fa vdd_v]
-        set a [expr {[tf $fa $k] - 0.2e-9}]; set b [expr {[tf $fa $k] + 0.6e-9}]
+        set a [expr {[xbench::tf $fa $k] - 0.2e-9}]; set b [expr {[xbench::tf $fa $k] + 0.6e-9}]
         return [list [first_crossing $t $sw [expr {0.9 * $vdd}] fall $a $b "SW fall, hold $k"] \
                      [first_crossing $t $sw [expr {0.1 * $vdd}] fall $a $b "SW fall, hold $k"]]
     }
@@ -247,7 +246,7 @@ namespace eval xmeas {
         set out [hbt $blk $vdd]
         for {set j 0} {[dict exists $fa level${j}_v]} {incr j} {
             set k [expr {int([dict get $fa level${j}_hold])}]
-            set tf [tf $fa $k]; set tr [tr $fa $k]
+            set tf [xbench::tf $fa $k]; set tr [xbench::tr $fa $k]
             lassign [sw_fall_times $t $sw $fa $k] t90 t10
             set wa [expr {$tf - 0.6e-9}]; set wb [expr {$tf - 0.1e-9}]
             set ha [expr {$t10 + 0.9e-9}]; set hb [expr {$t10 + 1.7e-9}]
@@ -257,7 +256,7 @@ namespace eval xmeas {
             dict set f hs_diff_v [expr {[mean $t $vod $ha $hb] - [mean $t $vod $wa $wb]}]
             dict set f vod_track_v [mean $t $vod $wa $wb]
             dict set f droop_v_per_s [slope $t $vod [expr {$t10 + 0.5e-9}] [expr {$tr - 0.3e-9}]]
-            dict set f idd_a [mean $t $idd [tr $fa [expr {$k - 2}]] $tr]
+            dict set f idd_a [mean $t $idd [xbench::tr $fa [expr {$k - 2}]] $tr]
             dict set f sw_fall_s [expr {$t10 - $t90}]
             dict set f sw_rise_s [edge $t $sw $vdd rise $tr "SW rise, track after hold $k"]
             dict set f swd_rise_s [edge $t $swd $vdd rise $tf "SWD rise, hold $k"]
@@ -278,10 +277,10 @@ namespace eval xmeas {
         set worst 0.0
         foreach tag {up dn} {
             set k [expr {int([dict get $fa ${tag}_hold])}]
-            set ts [tr $fa $k]; set te [tf $fa [expr {$k + 1}]]
-            set tfin [tf $fa [expr {$k + 6}]]
+            set ts [xbench::tr $fa $k]; set te [xbench::tf $fa [expr {$k + 1}]]
+            set tfin [xbench::tf $fa [expr {$k + 6}]]
             set fin [mean $t $vod [expr {$tfin - 0.5e-9}] [expr {$tfin - 0.05e-9}]]
-            set beg [mean $t $vod [expr {[tf $fa $k] - 0.5e-9}] [expr {[tf $fa $k] - 0.05e-9}]]
+            set beg [mean $t $vod [expr {[xbench::tf $fa $k] - 0.5e-9}] [expr {[xbench::tf $fa $k] - 0.05e-9}]]
             set tol [expr {[dict get $fa settle_frac] * abs($fin - $beg)}]
             set err [lmap x $vod { expr {abs($x - $fin)} }]
             set c [crossings $t $err $tol any $ts $te]
@@ -339,7 +338,7 @@ namespace eval xmeas {
                 set tc {}
                 foreach fa [list $fan $faq] blk [list $blkn $blkq] {
                     set t [col $blk time]
-                    lappend tc [first_crossing $t [col $blk v(xdut.sw)] [expr {$lev * $vdd}] fall [tf $fa $k] [expr {[tf $fa $k] + 0.6e-9}] "SW fall, hold $k"]
+                    lappend tc [first_crossing $t [col $blk v(xdut.sw)] [expr {$lev * $vdd}] fall [xbench::tf $fa $k] [expr {[xbench::tf $fa $k] + 0.6e-9}] "SW fall, hold $k"]
                 }
                 set dt [expr {$dt + ([lindex $tc 0] - [lindex $tc 1]) / [llength $jit_levels]}]
             }
@@ -410,28 +409,22 @@ namespace eval xmeas {
     }
 
     # -- the datasheet's figures of one corner, by this path's own aggregation -----------------
+    # one figure of every level of a staircase deck's figures (keys l<j>_<key>)
+    proc level_values {h key} { return [lmap k [dict keys $h l*_$key] { dict get $h $k }] }
+    proc absmax {l} { return [tcl::mathfunc::max {*}[lmap v $l { expr {abs($v)} }]] }
     proc figures {m c} {
         set f {}
         if {[dict exists $m xhold_$c]} {
             set h [dict get $m xhold_$c]
-            set get {{key} {upvar h h; lmap k [lsort [dict keys $h l*_$key]] { dict get $h $k }}}
-            set hs [apply $get hs_diff_v]
-            set mx -1e9; set mn 1e9; set am 0.0
-            foreach v $hs { set mx [expr {max($mx, $v)}]; set mn [expr {min($mn, $v)}]; set am [expr {max($am, abs($v))}] }
-            dict set f hold_step_v $am
-            dict set f hold_step_change_v [expr {$mx - $mn}]
-            set se 0.0
-            foreach v [concat [apply $get hs_p_v] [apply $get hs_n_v]] { set se [expr {max($se, abs($v))}] }
-            dict set f hold_step_se_v $se
-            set id 0.0; foreach v [apply $get idd_a] { set id [expr {max($id, $v)}] }
-            dict set f idd_a $id
-            set dr 0.0; foreach v [apply $get droop_v_per_s] { set dr [expr {max($dr, abs($v))}] }
-            dict set f droop_v_per_s $dr
-            set e [apply $get sw_fall_s]
-            set emax 0.0; set emin 1.0
-            foreach v $e { set emax [expr {max($emax, $v)}]; set emin [expr {min($emin, $v)}] }
-            dict set f sw_fall_max_s $emax
-            dict set f sw_fall_min_s $emin
+            set hs [level_values $h hs_diff_v]
+            dict set f hold_step_v [absmax $hs]
+            dict set f hold_step_change_v [expr {[tcl::mathfunc::max {*}$hs] - [tcl::mathfunc::min {*}$hs]}]
+            dict set f hold_step_se_v [absmax [concat [level_values $h hs_p_v] [level_values $h hs_n_v]]]
+            dict set f idd_a [tcl::mathfunc::max {*}[level_values $h idd_a]]
+            dict set f droop_v_per_s [absmax [level_values $h droop_v_per_s]]
+            set e [level_values $h sw_fall_s]
+            dict set f sw_fall_max_s [tcl::mathfunc::max {*}$e]
+            dict set f sw_fall_min_s [tcl::mathfunc::min {*}$e]
         }
         if {[dict exists $m xsettle_$c]} { dict set f settle_s [dict get $m xsettle_$c settle_s] }
         foreach key {vce_max_v vcb_max_v} {

@@ -8,6 +8,7 @@
 # docs/crosscheck.md comes from it).
 #   tclsh tests/mutants.tcl [VARIANT]      after the flow's xcheck stage; exit 1 on a surprise
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl util.tcl]
 set variant [expr {[llength $argv] ? [lindex $argv 0] : "fast200_nmos"}]
 # the flow's build (IVTRAK_BUILD: another build root)
 set real [file join [expr {[info exists env(IVTRAK_BUILD)] ? $env(IVTRAK_BUILD) : [file join $root build]}] $variant]
@@ -54,7 +55,6 @@ set mutations {
 }
 
 proc run {args} { set rc [catch {exec {*}$args 2>@1} out]; return [list $rc $out] }
-proc util_read {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 proc occurrences {text s} {
     set n 0; set i 0
     while {[set j [string first $s $text $i]] >= 0} { incr n; set i [expr {$j + 1}] }
@@ -67,10 +67,10 @@ foreach {id kind file old new decks check expect what} $mutations {
     set s [file join $out $id]
     file mkdir $s
     foreach d {tcl variants spec tests} { file copy [file join $root $d] [file join $s $d] }
-    set text [util_read [file join $s $file]]
+    set text [util::read_file [file join $s $file]]
     set n [occurrences $text $old]
     if {$n != 1} { puts "mutants: $id: the text to mutate occurs $n times in $file"; exit 1 }
-    set f [open [file join $s $file] w]; puts -nonewline $f [string map [list $old $new] $text]; close $f
+    util::write_file [file join $s $file] [string map [list $old $new] $text]
     set b [file join $s build]; set vb [file join $b $variant]
     file mkdir [file join $vb results sch]
     if {$decks eq ""} continue
@@ -78,11 +78,11 @@ foreach {id kind file old new decks check expect what} $mutations {
     if {$rc} { puts "mutants: $id: generation failed: $log"; exit 1 }
     set bd [file join $vb benches sch]
     set list {}
-    foreach d [split [string trim [util_read [file join $bd decks.txt]]] \n] {
+    foreach d [split [string trim [util::read_file [file join $bd decks.txt]]] \n] {
         foreach g $decks { if {[string match $g.sp $d]} { lappend list $d; break } }
     }
     if {![llength $list]} { puts "mutants: $id: no deck matches $decks"; exit 1 }
-    set f [open [file join $bd decks.txt] w]; puts $f [join $list \n]; close $f
+    util::write_file [file join $bd decks.txt] "[join $list \n]\n"
     # (the pool starts the longest first: a jitter or Monte Carlo deck costs a minute or two)
     lappend sims [list [expr {[llength [lsearch -all -regexp $list {^(jitter|mc)_}]] ? 0 : 1}] $b]
 }
@@ -90,7 +90,7 @@ set sims [lmap x [lsort -index 0 -integer $sims] { lindex $x 1 }]
 # 2. every slip's decks in one pool of nproc workers, one ngspice thread each
 set jobs [exec nproc]
 set lf [file join $out sims.txt]
-set f [open $lf w]; puts $f [join $sims \n]; close $f
+util::write_file $lf "[join $sims \n]\n"
 set t0 [clock seconds]
 lassign [run sh -c "xargs -P $jobs -I{} env IVTRAK_BUILD={} IVTRAK_JOBS=1 [file join $root scripts sim.sh] $variant sch < $lf"] rc log
 if {$rc} { puts "mutants: the slips' decks failed:\n$log"; exit 1 }
@@ -134,7 +134,7 @@ foreach r $rows {
     lassign $r id kind file what check got expect ev
     append md "| $id | $kind | $file | $what | $check | $got | $expect | [string map {| /} $ev] |\n"
 }
-set f [open [file join $real mutants.md] w]; puts -nonewline $f $md; close $f
+util::write_file [file join $real mutants.md] $md
 puts $md
 puts "mutants: [llength $rows] slips, [llength [lsearch -all -index 5 $rows caught]] caught, $surprises surprise(s)"
 exit [expr {$surprises ? 1 : 0}]

@@ -222,7 +222,7 @@ check "xmeas window outside the record is refused" [catch {xmeas::mean $t $v 1.9
 # settling: an exponential of tau_up 100 ps after the up step and tau_dn 150 ps after the down step
 # (each from the track start): settled after tau ln(1 / settle_frac), the slower one the figure
 set fa [dict create tf0_s 1e-9 tclk_s 5e-9 thigh_s 2.38e-9 vdd_v 1.4 up_hold 1 dn_hold 7 step_v 0.4 settle_frac 0.001]
-set tu [xmeas::tr $fa 1]; set td [xmeas::tr $fa 7]
+set tu [xbench::tr $fa 1]; set td [xbench::tr $fa 7]
 set t {}; set op {}; set on {}
 for {set i 0} {$i <= 70000} {incr i} {
     set tt [expr {$i * 1e-12}]
