@@ -95,21 +95,17 @@ namespace eval xbench {
     variable probes {v(outp) v(outn) v(xdut.sw) v(xdut.swd) v(xdut.ep) v(xdut.en) v(inp) v(inn) i(vdd)}
 
     # -- hold step, droop, supply current, gate edges, HBT voltages: one deck, the five DC levels
-    # -FS..+FS (level j: j-th of levels) in a staircase of its own order: zero first (from the
-    # operating point, like a DC deck: the zero level's tracked output carries no thermal memory),
-    # then -FS/2, -FS, +FS/2, +FS; each level from a track start for nlev periods, measured in its
-    # last hold. The input moves only in track (30 ps after the track start, a 20 ps ramp).
+    # -FS..+FS (level j: the j-th of bench::levels, the figure's definition) in a staircase of its
+    # own order: zero first (from the operating point, like a DC deck: the zero level's tracked
+    # output carries no thermal memory), then -FS/2, -FS, +FS/2, +FS; each level from a track
+    # start for nlev periods, measured in its last hold. The input moves only in track (30 ps after the track start, a 20 ps ramp).
     variable nlev 3
     variable order {2 1 0 3 4}
-    proc levels {p} {
-        set fs [expr {[dict get $p vin_fs_diff_pp_v] / 2.0}]
-        return [lmap f {-1 -0.5 0 0.5 1} { expr {$f * $fs} }]
-    }
     proc hold_deck {p c xmode res} {
         variable nlev; variable probes; variable order
         set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
         set s [schedule $p]
-        set lv [levels $p]
+        set lv [bench::levels $p]
         set nper [expr {[llength $order] * $nlev + 1}]
         set facts [sched_facts $s $vdd]
         set inp {}; set inn {}
@@ -178,7 +174,7 @@ namespace eval xbench {
         set t1 [expr {$t0 + 12.0 / $fin}]
         set t [head $p $c $xmode "feedthrough in hold"]
         append t [clock_lines $s $vdd [list [tf $s 0]] {}]
-        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] 0 0 30)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] 0 0 30)\n"
+        append t [sine_inputs $cm $a $fin 30]
         append t [control $res [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin t0_s $t0 t1_s $t1]]]
         append t "tran 5p [fmt $t1] 0 10p\n"
         append t "wrdata [wave $res] v(outp) v(outn) v(inp) v(inn)\n.endc\n.end\n"
@@ -186,12 +182,16 @@ namespace eval xbench {
     }
 
     # -- SFDR, the lecture's beat test and the near-Nyquist tone: the tone of the figure's
-    # definition, an input phase of its own (30 deg), xwarm periods of warm-up, N held values
+    # definition (sizing::sfdr_fin_hz), an input phase of its own (30 deg), xwarm periods of
+    # warm-up, N held values
     variable xwarm 6
-    proc tone_hz {p kind} {
-        set f [dict get $p fclk_hz]; set n [dict get $p fft_n]
-        if {$kind eq "beat"} { return [expr {$f + $f * [dict get $p beat_k] / double($n)}] }
-        return [expr {$f * ($n / 2 - 1) / double($n)}]
+    # the differential input: a sine of amplitude a per side at the common mode, phase in degrees
+    proc sine_inputs {cm a fin phase_deg} {
+        set t ""
+        foreach {name pin amp} [list VINP inp $a VINN inn [expr {-$a}]] {
+            append t "$name $pin 0 sin([fmt $cm] [fmt $amp] [fmt $fin] 0 0 [fmt $phase_deg])\n"
+        }
+        return $t
     }
     proc sfdr_deck {p c xmode kind res} {
         variable xwarm
@@ -199,11 +199,11 @@ namespace eval xbench {
         set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
         set s [schedule $p]
         set n [dict get $p fft_n]
-        set fin [tone_hz $p $kind]
+        set fin [sizing::sfdr_fin_hz $p $kind]
         set nper [expr {$xwarm + $n + 1}]
         set t [head $p $c $xmode "SFDR $kind, fin [fmt $fin] Hz"]
         append t [clocks_text $s $vdd $nper]
-        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] 0 0 30)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] 0 0 30)\n"
+        append t [sine_inputs $cm $a $fin 30]
         set facts [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin first_hold $xwarm nsamp $n amp_diff_v [expr {2.0 * $a}]]]
         append t [control $res $facts]
         append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
@@ -214,7 +214,7 @@ namespace eval xbench {
     # -- aperture jitter: one block, the primary's noise record on CK (same seed, same 5 ps grid,
     # the primary's clock schedule), run twice: noise scale 1 and scale 0 (the same PWL
     # breakpoints, so both runs step alike). The aperture shift of each sample is measured in
-    # time: the switch gate's 50 % crossing, noisy against quiet.
+    # time: the switch gate's crossings (90..50 % of VDD, xmeas::jitter), noisy against quiet.
     proc jitter_deck {p c xmode scale res} {
         set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
         set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
@@ -233,7 +233,7 @@ namespace eval xbench {
         append t "EJ ckx ck nz 0 [fmt $nj]\n"
         # the block's CK pin sees ck plus the noise: move XDUT's CK onto ckx
         set t [string map [list "XDUT inp inn outp outn ck " "XDUT inp inn outp outn ckx "] $t]
-        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
+        append t [sine_inputs $cm $a $fin 0]
         set facts [dict merge [sched_facts $s $vdd] [dict create first_hold $first nsamp $n noise_scale $scale]]
         append t [control $res $facts]
         append t "tran 2p [fmt $tstop] 0 5p\n"
