@@ -86,7 +86,7 @@ $(S)/xcheck: $(S)/sim $(S)/postsim $(S)/xsim $(S)/xpostsim
 	$(TCL) xcheck $(VARIANT)
 	@touch $@
 
-$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim $(S)/xcheck spec/spec.tsv spec/unmet.tsv
+$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim $(S)/xcheck $(wildcard spec/*.tsv)
 	scripts/deps.sh
 	$(TCL) datasheet $(VARIANT)
 	@touch $@
@@ -110,6 +110,7 @@ deps:
 unit:
 	tclsh tests/unit.tcl
 	tclsh tests/gate.tcl
+	tclsh tests/spec_frozen.tcl
 	tclsh tests/xcheck_fake.tcl
 
 test:

@@ -7,6 +7,7 @@
 #   tclsh tcl/ivtrak.tcl check    VARIANT BUILD_DIR MODE  gate one mode of a build (exit 2 on findings)
 #   tclsh tcl/ivtrak.tcl devcheck VARIANT [BUILD_DIR]   devices-only extraction vs schematic (exit 2)
 #   tclsh tcl/ivtrak.tcl xcheck   VARIANT [BUILD_DIR]   cross-check decks vs the primary benches (exit 2)
+#   tclsh tcl/ivtrak.tcl unmet    [BUILD_DIR]           print the unmet list and gate it over the family (exit 2)
 set ivtrak_root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {util kit params limits sizing netlist bench xbench layout dsp xmeas plot spec xcheck} {
     source [file join $ivtrak_root tcl $f.tcl]
@@ -27,7 +28,7 @@ proc report {p} {
     lappend lines "  tail [$e [dict get $p itail_a] A] per side ([dict get $p tail_units] mirror units of [$e [dict get $p mirror_unit_a] A], W [dict get $p mirror_w_um] um L [dict get $p mirror_l_um] um; slew needs [$e [dict get $p itail_req_a] A])"
     lappend lines "  EF: [dict get $p ef_n_per_side] x npn13G2 Nx=[dict get $p ef_nx] per side at [$e [dict get $p ic_per_hbt_a] A]; emitter [format %.3f [dict get $p ve_min_v]]..[format %.3f [dict get $p ve_max_v]] V (typ [format %.3f [dict get $p ve_typ_v]] V)"
     lappend lines "  switch W1 [dict get $p sw_w_um] um L [dict get $p sw_l_um] um (Ron worst [format %.0f [dict get $p ron_worst_ohm]] ohm <= [format %.0f [dict get $p ron_max_ohm]] ohm), dummy W2 = W1/2 = [dict get $p dum_w_um] um"
-    lappend lines "  HBT VCE max [format %.3f [expr {[dict get $p vdd_max_v] - [dict get $p ve_min_v]}]] V (limit [kit::get [dict get $p kit] hbt_vce_max_v] V)"
+    lappend lines "  HBT VCE max [format %.3f [expr {[dict get $p vdd_max_v] - [dict get $p ve_min_v]}]] V (limit [kit::get [dict get $p kit] hbt_vce_max_v] V; guaranteed BVCEO [kit::get [dict get $p kit] hbt_bvceo_min_v] V)"
     lappend lines "  predicted hold step, single-ended: charge injection [$e [dict get $p hs_ci_se_v] V], clock feedthrough [$e [dict get $p hs_cf_se_v] V], no dummy [$e [dict get $p hs_se_nodummy_v] V], with dummy |dv| <= 1/5 of that: [$e [dict get $p hs_se_pred_v] V]"
     lappend lines "  predicted hold step, differential at +FS: no dummy [$e [dict get $p hs_diff_nodummy_v] V], with dummy <= 1/5: [$e [dict get $p hs_diff_pred_v] V]; change over range <= [$e [dict get $p hs_change_pred_v] V]"
     lappend lines "  predicted SFDR from the curvature of tau(v) = (Ron(v) + 1/gm) C_H, HD3 = (tau(+A) - 2 tau(0) + tau(-A)) w / 8: beat test [format %.1f [dict get $p sfdr_beat_typ_pred_db]] dB typ, [format %.1f [dict get $p sfdr_beat_worst_pred_db]] dB worst (VDD min, hot emitter); near Nyquist [format %.1f [dict get $p sfdr_nyquist_typ_pred_db]] / [format %.1f [dict get $p sfdr_nyquist_worst_pred_db]] dB"
@@ -81,11 +82,18 @@ proc main {argv} {
             if {[llength $errs]} { puts "devcheck: FAIL\n  [join $errs "\n  "]"; exit 2 }
             puts "devcheck $name: devices-only extraction within 10 uV / 1 % of the schematic at tt"
         }
+        unmet     {
+            # unmet [BUILD_DIR]: the whole list against the family, the faults and the release
+            if {$name ne ""} { set build $name }
+            set errs [spec::unmet_check $ivtrak_root $build]
+            if {[llength $errs]} { puts "unmet: FAIL\n  [join $errs "\n  "]"; exit 2 }
+            puts "unmet: the list holds every member, row and fault not built or met, and nothing else"
+        }
         xcheck    {
             # xcheck VARIANT [BUILD_DIR]: the cross-check family against the primary benches
             if {[xcheck::run $name $build]} { puts "xcheck: FAIL"; exit 2 }
         }
-        default   { error "usage: ivtrak.tcl gen|size|datasheet|check|devcheck|xcheck VARIANT|FILE.tcl \[BUILD_DIR \[FAULT\]\]" }
+        default   { error "usage: ivtrak.tcl gen|size|datasheet|check|devcheck|xcheck|unmet VARIANT|FILE.tcl \[BUILD_DIR \[FAULT\]\]" }
     }
 }
 

@@ -1,6 +1,8 @@
 # kit: what ivtrak knows of each process kit. Only kits under $PDK_ROOT are used.
 # Device constants below were measured with the kit's own ngspice models (mos_tt, hbt_typ, cap_typ,
 # 27 C) by the decks in kitfit/ (make kitfit re-runs them); they feed the hand sizing, never a bench.
+# hbt_vce_max_v is the model header's maximum (1.6 V, BVCEO typical); hbt_bvceo_min_v the
+# guaranteed minimum of the SG13G2 Process Specification, section 3 (npn13G2 BVCEO 1.4 / 1.6 V).
 # drv_*: the block's two-inverter driver, 90-10 % fall / 10-90 % rise t = k C_load / Wn + t0
 # (kitfit/edge.sp); metal*, *_pair, gencell_*: capacitance as Magic extracts it with the kit's tech
 # (kitfit/wirecap.tcl: lines over the substrate C/L = w area + 2 fringe; two Metal3 lines at the
@@ -43,6 +45,7 @@ namespace eval kit {
         ihp-sg13g2,vbe100u_hot_v      0.6892
         ihp-sg13g2,hbt_qarea_sigma    0.10
         ihp-sg13g2,hbt_vce_max_v      1.6
+        ihp-sg13g2,hbt_bvceo_min_v    1.4
         ihp-sg13g2,hbt_vcb_max_v      3.8
         ihp-sg13g2,hbt_vbe_max_v      1.6
         ihp-sg13g2,hbt_nx_max         10

@@ -16,48 +16,165 @@ namespace eval spec {
 
     proc table {root} {
         set out {}
-        foreach f [read_tsv [file join $root spec spec.tsv] 10] {
-            lassign $f row kind figure cmp limit unit brief revised corners def
+        foreach f [read_tsv [file join $root spec spec.tsv] 8] {
+            lassign $f row kind figure cmp limit unit corners def
             if {$kind ni {binding stretch}} { error "spec: row $row: kind '$kind'" }
             if {$cmp ni {<= >=}} { error "spec: row $row: comparison '$cmp'" }
-            if {$corners eq "all"} {
-                set corners [kit::corners]
-            } else {
-                set corners [split $corners ,]
-                foreach c $corners {
-                    if {$c ni [kit::corners]} { error "spec: row $row: unknown corner '$c'" }
+            if {![string is double -strict $limit]} { error "spec: row $row: limit '$limit' is not a number" }
+            lappend out [dict create row $row kind $kind figure $figure cmp $cmp limit $limit unit $unit \
+                             corners [corner_list $row $corners] def $def]
+        }
+        return $out
+    }
+
+    proc corner_list {row corners} {
+        if {$corners eq "all"} { return [kit::corners] }
+        set corners [split $corners ,]
+        foreach c $corners {
+            if {$c ni [kit::corners]} { error "spec: row $row: unknown corner '$c'" }
+        }
+        return $corners
+    }
+
+    # Design checks beside the specification: not rows of it, their limits come from the kit's
+    # documents and from the sizing's own prediction, and a FAIL fails the datasheet stage (they
+    # cannot stand on the unmet list).
+    #  - hbt_vce_bvceo: every npn13G2's largest VCE against the guaranteed BVCEO (SG13G2 Process
+    #    Specification, section 3: 1.4 V minimum, 1.6 V typical), every corner.
+    #  - gate_fall: the switch gate's (SW) 90-10 % fall at the hold start within 25 % of the edge the
+    #    sizing designed the drivers for (lecture, MOS Sample-and-Holds Basics: "fast clock waveform
+    #    for good cancellation"); judged at tt, where the driver fit (kitfit/edge.sp) predicts it.
+    proc design_rows {sized} {
+        set kit [dict get $sized kit]
+        set te [dict get $sized sw_gate_edge_s]
+        return [list \
+            [dict create row hbt_vce_bvceo kind design figure vce_max_v cmp <= limit [kit::get $kit hbt_bvceo_min_v] unit V \
+                 corners [kit::corners] def "largest VCE of any npn13G2 over every transient against the guaranteed BVCEO minimum (SG13G2 Process Specification, section 3)"] \
+            [dict create row gate_fall_max kind design figure sw_fall_max_s cmp <= limit [expr {1.25 * $te}] unit s \
+                 corners tt def "slowest switch-gate (SW) fall, 90-10 %, at the hold start: at most 25 % over the designed edge ([util::eng $te s])"] \
+            [dict create row gate_fall_min kind design figure sw_fall_min_s cmp >= limit [expr {0.75 * $te}] unit s \
+                 corners tt def "fastest switch-gate (SW) fall, 90-10 %, at the hold start: at most 25 % under the designed edge ([util::eng $te s])"]]
+    }
+
+    # -- the unmet list (spec/unmet.tsv), the family (spec/family.tsv), the faults (spec/faults.tsv)
+    proc unmet_rows {root {path ""}} {
+        if {$path eq ""} { set path [file join $root spec unmet.tsv] }
+        set out {}
+        foreach f [read_tsv $path 5] {
+            lassign $f v item best reason attempts
+            lappend out [dict create variant $v item $item best $best reason $reason attempts $attempts]
+        }
+        return $out
+    }
+    # the spec rows listed for one variant: dict row -> its unmet entry
+    proc unmet {root variant {rows ""}} {
+        if {$rows eq ""} { set rows [unmet_rows $root] }
+        set out {}
+        foreach r $rows {
+            if {[dict get $r variant] ne $variant} continue
+            set item [dict get $r item]
+            if {$item eq "built" || [string match fault:* $item]} continue
+            dict set out $item $r
+        }
+        return $out
+    }
+    proc family {root} {
+        set out {}
+        foreach f [read_tsv [file join $root spec family.tsv] 6] {
+            lassign $f m sw hold sizing vdd what
+            dict set out $m [dict create switch $sw hold $hold sizing $sizing supply_v $vdd what $what]
+        }
+        return $out
+    }
+    proc faults {root} {
+        set out {}
+        foreach f [read_tsv [file join $root spec faults.tsv] 3] {
+            lassign $f id check what
+            dict set out $id [dict create check $check what $what]
+        }
+        return $out
+    }
+    # a member is built when its parameter set exists
+    proc built_members {root family} {
+        return [lmap m [dict keys $family] {
+            expr {[file exists [file join $root variants $m.tcl]] ? $m : [continue]}
+        }]
+    }
+    # the faults planted and caught on one built member: the fault runners' result lines
+    # (build/<v>/faults/<id>/result: "id check yes|no evidence")
+    proc faults_caught {build variant} {
+        set out {}
+        foreach f [glob -nocomplain -directory [file join $build $variant faults] */result] {
+            lassign [split [string trim [util::read_file $f]]] id check res
+            if {$res eq "yes"} { lappend out $id }
+        }
+        return [lsort $out]
+    }
+    # Attempts recorded for an out-of-reach row: the section "## <variant> <item>" of the docs file
+    # named in its attempts column, counted by its "### Attempt N" headings.
+    proc attempts_recorded {root r} {
+        set f [dict get $r attempts]
+        if {$f eq "-"} { return 0 }
+        set path [file join $root $f]
+        if {![file exists $path]} { return 0 }
+        set want "## [dict get $r variant] [dict get $r item]"
+        set in 0; set n 0
+        foreach line [split [util::read_file $path] \n] {
+            if {[string match "## *" $line]} { set in [expr {[string trim $line] eq $want}]; continue }
+            if {$in && [regexp {^### Attempt [0-9]+} $line]} { incr n }
+        }
+        return $n
+    }
+    proc out_of_reach {root r} { return [expr {[attempts_recorded $root $r] >= 3}] }
+
+    # The gate over the whole list: members, faults, names. built: the built members; caught: dict
+    # member -> faults planted and caught; rowsets: dict member -> evaluated rows (the members whose
+    # datasheet was made); released: 0/1. Returns the errors.
+    proc list_gate {root ulist family faults built caught rowsets released} {
+        set errs {}
+        set spec_rows [lmap r [table $root] {dict get $r row}]
+        set listed {}
+        foreach r $ulist {
+            set v [dict get $r variant]; set item [dict get $r item]
+            set what "unmet list: $v $item"
+            if {[dict exists $listed $v,$item]} { lappend errs "$what: listed twice" }
+            dict set listed $v,$item 1
+            if {![dict exists $family $v]} { lappend errs "$what: unknown member '$v' (spec/family.tsv)"; continue }
+            if {$item eq "built"} {
+                if {$v in $built} { lappend errs "$what: variants/$v.tcl exists, the member is built: take it off" }
+            } elseif {[string match fault:* $item]} {
+                set id [string range $item 6 end]
+                if {![dict exists $faults $id]} { lappend errs "$what: unknown fault '$id' (spec/faults.tsv)"
+                } elseif {$v ni $built} { lappend errs "$what: the member is not built" 
+                } elseif {[dict exists $caught $v] && $id in [dict get $caught $v]} {
+                    lappend errs "$what: the fault is planted and caught: take it off"
+                }
+            } elseif {$item ni $spec_rows} {
+                lappend errs "$what: unknown row '$item' (spec/spec.tsv)"
+            } elseif {$v ni $built} {
+                lappend errs "$what: the member is not built"
+            }
+            if {$released && ![out_of_reach $root $r]} {
+                lappend errs "$what: a release stands while the list holds this row (only rows with three recorded attempts may stay)"
+            }
+        }
+        dict for {m d} $family {
+            if {$m ni $built && ![dict exists $listed $m,built]} {
+                lappend errs "member $m has no signed-off variant and is not on the unmet list"
+            }
+        }
+        foreach m $built {
+            if {![dict exists $caught $m]} continue
+            dict for {id d} $faults {
+                if {$id ni [dict get $caught $m] && ![dict exists $listed $m,fault:$id]} {
+                    lappend errs "fault $id is not planted and caught on $m and not on the unmet list"
                 }
             }
-            lappend out [dict create row $row kind $kind figure $figure cmp $cmp limit $limit unit $unit \
-                             brief $brief revised $revised corners $corners def $def]
         }
-        return $out
-    }
-
-    # A limit may differ from the brief's figure once, by a factor of 2 at most (6 dB for dB rows),
-    # and only with a written reason in the 'revised' column.
-    proc check_revisions {tab} {
-        foreach r $tab {
-            set b [dict get $r brief]; set l [dict get $r limit]
-            if {$b eq "-" || $b == $l} continue
-            if {[dict get $r revised] eq "-"} {
-                error "spec: row [dict get $r row]: limit $l differs from the brief's $b without a written reason"
-            }
-            if {[dict get $r unit] eq "dB"} {
-                if {abs($l - $b) > 6.0} { error "spec: row [dict get $r row]: limit moved more than 6 dB from the brief" }
-            } elseif {$b == 0 || $l / $b > 2.0 || $l / $b < 0.5} {
-                error "spec: row [dict get $r row]: limit moved more than a factor of 2 from the brief"
-            }
+        dict for {m rows} $rowsets {
+            lappend errs {*}[gate_on [unmet $root $m $ulist] 0 $rows]
         }
-    }
-
-    proc unmet {root variant} {
-        set out {}
-        foreach f [read_tsv [file join $root spec unmet.tsv] 3] {
-            lassign $f v row reason
-            if {$v eq $variant} { dict set out $row $reason }
-        }
-        return $out
+        return $errs
     }
 
     # results/<mode>/<deck>.txt -> dict deck -> dict key -> value
@@ -172,9 +289,8 @@ namespace eval spec {
 
     proc limit_value {r sized} {
         set l [dict get $r limit]
-        # time limits in clock periods (Tclk) or in the designed switch-gate edge (Tedge)
+        # time limits in clock periods (Tclk)
         if {[dict get $r unit] eq "Tclk"} { return [expr {$l * [dict get $sized t_period_s]}] }
-        if {[dict get $r unit] eq "Tedge"} { return [expr {$l * [dict get $sized sw_gate_edge_s]}] }
         return $l
     }
 
@@ -212,7 +328,7 @@ namespace eval spec {
         if {$v eq "n/a"} { return "n/a" }
         switch $unit {
             dB    { return [format "%.1f dB" $v] }
-            Tclk - Tedge { return [util::eng $v s] }
+            Tclk  { return [util::eng $v s] }
             V/s   { return [util::eng $v V/s] }
             default { return [util::eng $v $unit] }
         }
@@ -260,9 +376,12 @@ namespace eval spec {
     }
 
     # Gate: a binding row that fails or is unmeasured must be on the unmet list; a listed row that
-    # passes everywhere must leave the list; after the first release (spec/released) the list is empty.
+    # passes everywhere must leave the list; a design check must pass; while a release stands
+    # (spec/released) only out-of-reach rows (three recorded attempts) may stay on the list.
     proc gate {root variant rows} {
-        return [gate_on [unmet $root $variant] [expr {[release $root] ne ""}] $rows]
+        set um [unmet $root $variant]
+        dict for {row e} $um { dict set um $row oor [out_of_reach $root $e] }
+        return [gate_on $um [expr {[release $root] ne ""}] $rows]
     }
 
     # spec/released: "" before the first release, else a dict version, date, variants,
@@ -288,13 +407,19 @@ namespace eval spec {
         }
         return $d
     }
-    # the gate on a given unmet list (dict row -> reason) and release state
+    # the gate on a given unmet list (dict row -> entry; an entry whose "oor" is 1 is out of reach)
+    # and release state
     proc gate_on {um released rows} {
         set errs {}
-        if {$released && [dict size $um]} { lappend errs "released: the unmet list must be empty" }
+        set kinds {}
         foreach r $rows {
-            if {[dict get $r kind] ne "binding"} continue
-            set row [dict get $r row]; set st [dict get $r status]
+            set row [dict get $r row]; set st [dict get $r status]; set kind [dict get $r kind]
+            dict set kinds $row $kind
+            if {$kind eq "design"} {
+                if {$st ne "pass"} { lappend errs "design check $row is '$st'" }
+                continue
+            }
+            if {$kind ne "binding"} continue
             if {$st ne "pass" && ![dict exists $um $row]} {
                 lappend errs "binding row $row is '$st' and not on the unmet list"
             }
@@ -302,13 +427,14 @@ namespace eval spec {
                 lappend errs "row $row passes at every corner but stands on the unmet list: take it off"
             }
         }
-        set kinds {}
-        foreach r $rows { dict set kinds [dict get $r row] [dict get $r kind] }
-        dict for {row reason} $um {
+        dict for {row e} $um {
             if {![dict exists $kinds $row]} {
                 lappend errs "unmet list names unknown row $row"
             } elseif {[dict get $kinds $row] ne "binding"} {
-                lappend errs "unmet list names stretch row $row: only binding rows stand on it"
+                lappend errs "unmet list names [dict get $kinds $row] row $row: only binding rows stand on it"
+            }
+            if {$released && !([dict exists $e oor] && [dict get $e oor])} {
+                lappend errs "released: row $row stands on the unmet list without three recorded attempts"
             }
         }
         return $errs
@@ -358,30 +484,20 @@ namespace eval spec {
         return $t
     }
 
-    proc markdown {variant rows sized um pexkind allres plots rel {xcheck ""}} {
+    # one table of rows: limit, prediction, every mode and corner, worst margin, verdict
+    proc rows_table {rows um} {
         variable modes
         set cs [kit::corners]
-        set t "# Datasheet: $variant\n\n"
-        if {$rel eq ""} {
-            append t "Release: none yet (binding rows not met stand on the unmet list, spec/unmet.tsv).\n"
-        } else {
-            append t "Release: [dict get $rel version] of [dict get $rel date] (datasheet of commit [string range [dict get $rel datasheet_commit] 0 11]); a binding miss fails CI.\n"
-        }
-        append t "Generated by `make datasheet` (tcl/spec.tcl) from the measured figures of every bench; do not edit.\n"
-        append t "Corners: [join [lmap c $cs {corner_text $c}] {; }].\n"
-        append t "sch = schematic netlist, pex = extracted layout (Magic, $pexkind extraction with coupling C). Margin: fraction of the limit (dB rows: dB).\n\n"
-        set hdr "| row | kind | limit | brief | predicted |"
-        set sep "|---|---|---|---|---|"
+        set hdr "| row | kind | limit | predicted |"
+        set sep "|---|---|---|---|"
         foreach mode $modes { foreach c $cs { append hdr " $mode $c |"; append sep "---|" } }
         append hdr " worst margin | status |"; append sep "---|---|"
-        append t "$hdr\n$sep\n"
+        set t "$hdr\n$sep\n"
         foreach r $rows {
             set u [dict get $r unit]
             set limtxt "[dict get $r cmp] [show [dict get $r lim] $u]"
-            if {$u in {Tclk Tedge}} { append limtxt " ([dict get $r limit] $u)" }
-            set br [dict get $r brief]
-            set brtxt [expr {$br eq "-" ? "-" : [show [expr {$u eq "Tclk" ? $br * [dict get $sized t_period_s] : $br}] $u]}]
-            set line "| [dict get $r row] | [dict get $r kind] | $limtxt | $brtxt | [show [dict get $r pred] $u] |"
+            if {$u eq "Tclk"} { append limtxt " ([dict get $r limit] $u)" }
+            set line "| [dict get $r row] | [dict get $r kind] | $limtxt | [show [dict get $r pred] $u] |"
             foreach mode $modes {
                 foreach c $cs {
                     set cell [show [dict get $r vals $mode,$c] $u]
@@ -397,6 +513,25 @@ namespace eval spec {
             append line " $wt | $st |"
             append t "$line\n"
         }
+        return $t
+    }
+
+    proc markdown {variant rows sized um pexkind allres plots rel {xcheck ""} {design ""} {nunmet 0}} {
+        set cs [kit::corners]
+        set t "# Datasheet: $variant\n\n"
+        if {$rel eq ""} {
+            append t "Release: none (the unmet list, spec/unmet.tsv, holds $nunmet row(s) for the family; no release is cut while it holds one).\n"
+        } else {
+            append t "Release: [dict get $rel version] of [dict get $rel date] (datasheet of commit [string range [dict get $rel datasheet_commit] 0 11]); a binding miss fails CI.\n"
+        }
+        append t "Generated by `make datasheet` (tcl/spec.tcl) from the measured figures of every bench; do not edit.\n"
+        append t "Corners: [join [lmap c $cs {corner_text $c}] {; }].\n"
+        append t "sch = schematic netlist, pex = extracted layout (Magic, $pexkind extraction with coupling C). Margin: fraction of the limit (dB rows: dB).\n\n"
+        append t [rows_table $rows $um]
+        if {$design ne ""} {
+            append t "\nDesign checks (beside the specification, not rows of it: limits from the kit's documents and the sizing; a FAIL fails the flow):\n\n"
+            append t [rows_table $design {}]
+        }
         append t [details $allres $rows]
         if {$xcheck ne ""} {
             append t "\nCross-check: every figure measured again by another deck family (PWL clocks, its own timing and sample instants) and another measurement path (waveforms measured by tcl/xmeas.tcl); the largest disagreement per figure over tt and ss_hot, schematic and extracted (tolerance: 10 %, or the floor near zero of tcl/xcheck.tcl):\n\n"
@@ -407,15 +542,40 @@ namespace eval spec {
             foreach pl $plots { append t "- [lindex $pl 0]: !\[[lindex $pl 0]\]([lindex $pl 1])\n" }
         }
         append t "\nDefinitions:\n\n"
-        foreach r $rows { append t "- **[dict get $r row]**: [dict get $r def]\n" }
+        foreach r [concat $rows $design] { append t "- **[dict get $r row]**: [dict get $r def]\n" }
         return $t
     }
 
-    proc unmet_text {root variant} {
-        set um [unmet $root $variant]
-        set t "Unmet list ($variant): [dict size $um] row(s)\n"
-        dict for {row reason} $um { append t "  - $row: $reason\n" }
+    # the whole unmet list as CI prints it, with its row count
+    proc unmet_text {root {ulist ""}} {
+        if {$ulist eq ""} { set ulist [unmet_rows $root] }
+        set t "unmet list: [llength $ulist] row(s)\n"
+        foreach r $ulist {
+            set oor [expr {[dict get $r attempts] eq "-" ? "" : "  (out of reach: [attempts_recorded $root $r] attempts, [dict get $r attempts])"}]
+            append t [format "  %-20s %-22s %-10s %s%s\n" [dict get $r variant] [dict get $r item] [dict get $r best] [dict get $r reason] $oor]
+        }
         return $t
+    }
+
+    # The list gate of the whole family on a build (ivtrak.tcl unmet): every built member's fault
+    # results must be there (the fault stages ran); prints the list; returns the errors.
+    proc unmet_check {root build} {
+        set fam [family $root]
+        set built [built_members $root $fam]
+        set caught {}
+        set errs {}
+        foreach m $built {
+            if {![file isdirectory [file join $build $m faults]]} {
+                lappend errs "member $m: no fault results under [file join $build $m faults] (run its fault stages)"
+                continue
+            }
+            dict set caught $m [faults_caught $build $m]
+        }
+        set ulist [unmet_rows $root]
+        puts -nonewline [unmet_text $root $ulist]
+        set rel [release $root]
+        puts "release: [expr {$rel eq "" ? "none" : "[dict get $rel version] of [dict get $rel date]"}]"
+        return [concat $errs [list_gate $root $ulist $fam [faults $root] $built $caught {} [expr {$rel ne ""}]]]
     }
 
     # check one mode of a build without writing the datasheet; returns the gate's errors
@@ -474,7 +634,6 @@ namespace eval spec {
         set dir [file join $build $variant]
         set sized [string trim [util::read_file [file join $dir sizing.dict]]]
         set tab [table $root]
-        check_revisions $tab
         set allres {}
         foreach mode $modes {
             set rd [file join $dir results $mode]
@@ -482,22 +641,24 @@ namespace eval spec {
             if {[dict size $res] == 0} { error "spec: no $mode results in $rd (run the sim/postsim stages)" }
             dict set allres $mode $res
         }
-        set rows [evaluate $tab $allres $sized]
+        set all [evaluate [concat $tab [design_rows $sized]] $allres $sized]
+        set rows [lmap r $all {expr {[dict get $r kind] eq "design" ? [continue] : $r}}]
+        set design [lmap r $all {expr {[dict get $r kind] eq "design" ? $r : [continue]}}]
         set kf [file join $dir pex kind.txt]
         set pexkind [expr {[file exists $kf] ? [string trim [util::read_file $kf]] : "unknown"}]
         set plots [plot::all $root $variant $build $allres $modes $rows $sized]
         set xf [file join $dir xcheck.md]
         set xc [expr {[file exists $xf] ? [util::read_file $xf] : ""}]
-        set md [markdown $variant $rows $sized [unmet $root $variant] $pexkind $allres $plots [release $root] $xc]
+        set md [markdown $variant $rows $sized [unmet $root $variant] $pexkind $allres $plots [release $root] $xc \
+                    $design [llength [unmet_rows $root]]]
         util::write_file [file join $dir datasheet.md] $md
         file mkdir [file join $root datasheets]
         util::write_file [file join $root datasheets $variant.md] $md
         puts $md
-        puts [unmet_text $root $variant]
-        set errs [gate $root $variant $rows]
+        set errs [gate $root $variant $all]
         if {[llength $errs]} {
             error "spec: FAIL\n  [join $errs "\n  "]"
         }
-        puts "spec $variant: every binding row passes or stands on the unmet list"
+        puts "spec $variant: every binding row passes or stands on the unmet list; every design check passes"
     }
 }

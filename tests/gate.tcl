@@ -42,8 +42,9 @@ proc figs_with {r lim pos v} {
     return $figs
 }
 
+set design [spec::design_rows $p]
 set nrows 0
-foreach r $tab {
+foreach r [concat $tab $design] {
     incr nrows
     set row [dict get $r row]; set kind [dict get $r kind]; set cmp [dict get $r cmp]
     set lim [spec::limit_value $r $p]
@@ -68,21 +69,25 @@ foreach r $tab {
                 }
                 # the gate: a binding FAIL off the unmet list is an error; listed, it is not; a
                 # stretch FAIL is never an error
+                set entry [dict create variant fast200_nmos item $row best - reason listed attempts - oor 0]
                 set errs [spec::gate_on {} 0 [list $ev]]
-                set listed [spec::gate_on [dict create $row "listed"] 0 [list $ev]]
+                set listed [spec::gate_on [dict create $row $entry] 0 [list $ev]]
                 if {$st eq "FAIL"} {
                     if {$kind eq "binding"} {
                         check "$row $side at $mode $c: binding FAIL off the unmet list is a gate error" [expr {[llength $errs] == 1}] $errs
                         check "$row $side at $mode $c: binding FAIL on the unmet list passes the gate" [expr {$listed eq ""}] $listed
                         check "$row $side at $mode $c: after a release a binding FAIL is an error even if listed" \
-                            [expr {[llength [spec::gate_on [dict create $row "listed"] 1 [list $ev]]] >= 1}]
+                            [expr {[llength [spec::gate_on [dict create $row $entry] 1 [list $ev]]] >= 1}]
+                    } elseif {$kind eq "design"} {
+                        check "$row $side at $mode $c: design check FAIL is a gate error" [expr {[llength $errs] == 1}] $errs
+                        check "$row $side at $mode $c: a design check cannot stand on the unmet list" [expr {[llength $listed] == 2}] $listed
                     } else {
                         check "$row $side at $mode $c: stretch FAIL gates nothing" [expr {$errs eq "" && [llength $listed] == 1}] "$errs / $listed"
                     }
                 } else {
                     check "$row $side at $mode $c: a pass is no gate error" [expr {$errs eq ""}] $errs
-                    if {$kind eq "binding"} {
-                        check "$row $side at $mode $c: a passing row on the unmet list is a gate error" [expr {[llength $listed] == 1}] $listed
+                    if {$kind ne "stretch"} {
+                        check "$row $side at $mode $c: a passing $kind row on the unmet list is a gate error" [expr {[llength $listed] == 1}] $listed
                     }
                 }
             }
@@ -92,6 +97,7 @@ foreach r $tab {
     set ev [lindex [spec::evaluate_figures [list $r] [figs_with $r $lim sch,[lindex [dict get $r corners] 0] [at_limit $r $lim -0.5]] $p] 0]
     set md [spec::markdown fast200_nmos [list $ev] $p {} none {sch {} pex {}} {} ""]
     set want [expr {$kind eq "stretch" ? "| FAIL (stretch) |" : "| FAIL |"}]
+    if {$kind eq "design"} { set md [spec::markdown fast200_nmos {} $p {} none {sch {} pex {}} {} "" "" [list $ev]] }
     check "$row: the datasheet prints '$want'" [expr {[string first $want $md] >= 0}]
     # a figure missing at a measured corner: 'not measured' (binding: a gate error off the list)
     set figs [figs_with $r $lim none 0]
@@ -99,7 +105,14 @@ foreach r $tab {
     set ev [lindex [spec::evaluate_figures [list $r] $figs $p] 0]
     check "$row: a missing figure is 'not measured'" [expr {[dict get $ev status] eq "not measured"}] [dict get $ev status]
 }
-check "every row of spec/spec.tsv went through the gate ($nrows rows)" [expr {$nrows == [llength $tab] && $nrows >= 15}]
+check "every row of spec/spec.tsv and every design check went through the gate ($nrows rows)" \
+    [expr {$nrows == [llength $tab] + [llength $design] && [llength $tab] >= 13 && [llength $design] == 3}]
+# the design checks' limits: the kit's guaranteed BVCEO and the designed edge +-25 %
+set dl {}; foreach r $design { dict set dl [dict get $r row] [spec::limit_value $r $p] }
+check "design check hbt_vce_bvceo: limit 1.4 V (SG13G2 Process Specification, section 3, BVCEO minimum)" \
+    [expr {[dict get $dl hbt_vce_bvceo] == 1.4}] $dl
+check "design checks gate_fall_max/min: 1.25 and 0.75 x the designed edge" \
+    [expr {abs([dict get $dl gate_fall_max] - 1.25 * [dict get $p sw_gate_edge_s]) < 1e-18 && abs([dict get $dl gate_fall_min] - 0.75 * [dict get $p sw_gate_edge_s]) < 1e-18}] $dl
 set kinds [lsort -unique [lmap r $tab {list [dict get $r kind] [dict get $r cmp]}]]
 check "binding and stretch, <= and >= rows are all there: $kinds" [expr {[llength $kinds] == 4}] $kinds
 

@@ -3,7 +3,8 @@
 # paths on a behavioural block with known answers, the whole flow on the default variant
 # (generate, benches at three corners, layout, DRC, LVS, guard ring, common centroid, PEX,
 # post-layout benches, the cross-check family against them, spec gate and datasheet), the planted
-# layout faults, the planted spec fault and the planted measurement slips. Stage times go to
+# layout faults, the planted spec fault, the unmet list against the family, the faults and the
+# release, and the planted measurement slips. Stage times go to
 # build/times.txt.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -23,6 +24,7 @@ stage() {  # stage NAME command...
 }
 stage unit        tclsh tests/unit.tcl
 stage gate        tclsh tests/gate.tcl
+stage frozen      tclsh tests/spec_frozen.tcl
 stage xfake       tclsh tests/xcheck_fake.tcl
 stage netlist     make -s VARIANT=$variant netlist
 stage sim         make -s VARIANT=$variant sim
@@ -40,6 +42,7 @@ stage xcheck      make -s VARIANT=$variant xcheck
 stage datasheet   make -s VARIANT=$variant datasheet
 stage faults      scripts/faults.sh $variant
 stage spec_fault  scripts/spec_fault.sh $variant
+stage unmet       tclsh tcl/ivtrak.tcl unmet
 stage mccheck     tclsh tests/mc_checks.tcl $variant
 stage mutants     tclsh tests/mutants.tcl $variant
 echo "=== stage times"; cat "$times"

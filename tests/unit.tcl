@@ -73,34 +73,92 @@ check "netlist has [expr {2*[dict get $p ef_n_per_side]}] HBTs" \
 
 # spec gate: an unmeasured or failing binding row off the unmet list fails; a listed row that passes fails
 source [file join $root tcl spec.tcl]
+proc entry {{oor 0}} { return [dict create variant v item x best - reason listed attempts - oor $oor] }
 set rows [list [dict create row hold_step kind binding status FAIL] [dict create row sfdr kind binding status pass] \
               [dict create row offset_sigma kind binding status "not measured"] [dict create row droop kind stretch status FAIL]]
-set um {sfdr "listed" offset_sigma "not yet measured"}
+set um [dict create sfdr [entry] offset_sigma [entry]]
 set errs [spec::gate_on $um 0 $rows]
 check "gate: failing row off the list caught" [expr {[lsearch -glob $errs "*hold_step*not on the unmet list*"] >= 0}] $errs
 check "gate: passing row on the list caught" [expr {[lsearch -glob $errs "*sfdr passes*"] >= 0}] $errs
 check "gate: unmeasured listed row accepted" [expr {[lsearch -glob $errs "*offset_sigma*"] < 0}] $errs
 check "gate: stretch row gates nothing" [expr {[lsearch -glob $errs "*droop*"] < 0}] $errs
 check "gate: an unmet list naming an unknown row is refused" \
-    [expr {[lsearch -glob [spec::gate_on {no_such_row x} 0 $rows] "*unknown row no_such_row*"] >= 0}]
+    [expr {[lsearch -glob [spec::gate_on [dict create no_such_row [entry]] 0 $rows] "*unknown row no_such_row*"] >= 0}]
 check "release file of the project is well formed (or absent)" [expr {![catch {spec::release $root} e]}] $e
+check "no release stands while the unmet list holds rows (spec/released absent)" \
+    [expr {[llength [spec::unmet_rows $root]] == 0 || ![file exists [file join $root spec released]]}]
 set good "version\t0.1\ndate\t2026-12-16\nvariants\tfast200_nmos\ndatasheet_commit\t[string repeat a 40]\n"
 check "release file: a good one parses" [expr {[dict get [spec::release_parse $good x] version] eq "0.1"}]
 check "release file: a short commit is refused" [catch {spec::release_parse [string map {aaaaaaaaaa aaaa} $good] x}]
 check "release file: a missing version is refused" [catch {spec::release_parse [regsub {version\t0.1\n} $good ""] x}]
-# after a release: a listed row is an error, and a binding miss fails even if it were listed
+# after a release: a listed ordinary row is an error, an out-of-reach one is not, a binding miss off the list fails
 set pass_rows [list [dict create row sfdr kind binding status pass] [dict create row droop kind stretch status FAIL]]
+set fail_rows [list [dict create row sfdr kind binding status FAIL]]
 check "gate released: all binding rows pass, empty list: no error" [expr {[spec::gate_on {} 1 $pass_rows] eq ""}]
-check "gate released: a row on the unmet list is an error" \
-    [expr {[lsearch -glob [spec::gate_on {sfdr x} 1 $pass_rows] "released: *"] >= 0}]
-check "gate released: a binding miss is an error" \
-    [expr {[llength [spec::gate_on {} 1 [list [dict create row sfdr kind binding status FAIL]]]] == 1}]
-# limit revisions: more than a factor 2 from the brief is refused
-set bad [list [dict create row x unit V brief 1e-3 limit 3e-3 revised "hand analysis"]]
-check "revision over 2x refused" [catch {spec::check_revisions $bad}]
-set bad [list [dict create row x unit V brief 1e-3 limit 1.5e-3 revised -]]
-check "revision without a reason refused" [catch {spec::check_revisions $bad}]
-check "spec table of the project is valid" [expr {![catch {spec::check_revisions [spec::table $root]} e]}] $e
+check "gate released: an ordinary failing row on the unmet list is an error" \
+    [expr {[lsearch -glob [spec::gate_on [dict create sfdr [entry 0]] 1 $fail_rows] "released: *"] >= 0}]
+check "gate released: an out-of-reach failing row on the unmet list is no error" \
+    [expr {[spec::gate_on [dict create sfdr [entry 1]] 1 $fail_rows] eq ""}]
+check "gate released: a binding miss off the list is an error" [expr {[llength [spec::gate_on {} 1 $fail_rows]] == 1}]
+# design checks: a FAIL is a gate error whatever the list says; they cannot stand on the list
+set drows [list [dict create row hbt_vce_bvceo kind design status FAIL]]
+check "gate: a failing design check is an error" [expr {[lsearch -glob [spec::gate_on {} 0 $drows] "design check hbt_vce_bvceo*"] >= 0}]
+check "gate: a design check on the unmet list is refused" \
+    [expr {[lsearch -glob [spec::gate_on [dict create hbt_vce_bvceo [entry]] 0 $drows] "*design row hbt_vce_bvceo*"] >= 0}]
+
+# -- the unmet list over the family, the faults and the release (spec::list_gate) ----------------
+set fam [spec::family $root]
+set flt [spec::faults $root]
+check "the family holds ten members (nmos/tg x direct/miller x fast200/prec10, bootstrap, 3.3 V)" \
+    [expr {[dict size $fam] == 10}] [dict keys $fam]
+set sw {}; foreach m [dict keys $fam] { lappend sw [dict get $fam $m switch]/[dict get $fam $m hold]/[dict get $fam $m sizing] }
+check "the family covers the eight switch/hold/sizing combinations" \
+    [expr {[llength [lsort -unique [lsearch -all -inline -regexp $sw {^(nmos|tgate)/(direct|miller)/(fast200|prec10)$}]]] == 8}] $sw
+check "the family has a bootstrapped member and a 3.3 V member" \
+    [expr {"bootstrap/direct/fast200" in $sw && [lsearch -exact [lmap m [dict keys $fam] {dict get $fam $m supply_v}] 3.3] >= 0}]
+set built [spec::built_members $root $fam]
+check "the project's built members have a parameter set each: $built" [expr {"fast200_nmos" in $built}] $built
+proc urow {v item {attempts -}} { return [dict create variant $v item $item best - reason r attempts $attempts] }
+# a small family of two members: a (built), b (not built); one fault f1
+set fam2 [dict create a {switch nmos} b {switch tgate}]
+set flt2 [dict create f1 {check lvs}]
+proc lg {ulist {caught {a f1}} {released 0}} {
+    global root fam2 flt2
+    return [spec::list_gate $root $ulist $fam2 $flt2 {a} $caught {} $released]
+}
+check "list gate: unbuilt member listed, fault caught: no error" [expr {[lg [list [urow b built]]] eq ""}] [lg [list [urow b built]]]
+check "list gate: an unbuilt member missing from the list fails" [expr {[lsearch -glob [lg {}] "member b *not on the unmet list"] >= 0}] [lg {}]
+check "list gate: a built member still listed fails" \
+    [expr {[lsearch -glob [lg [list [urow b built] [urow a built]]] "*a built: variants/a.tcl exists*"] >= 0}]
+check "list gate: a fault not planted and not listed fails" \
+    [expr {[lsearch -glob [lg [list [urow b built]] {a {}}] "fault f1 is not planted*"] >= 0}]
+check "list gate: a fault not planted and listed passes" [expr {[lg [list [urow b built] [urow a fault:f1]] {a {}}] eq ""}]
+check "list gate: a fault caught and still listed fails" \
+    [expr {[lsearch -glob [lg [list [urow b built] [urow a fault:f1]]] "*planted and caught: take it off"] >= 0}]
+check "list gate: an unknown member fails" [expr {[lsearch -glob [lg [list [urow b built] [urow zz built]]] "*unknown member 'zz'*"] >= 0}]
+check "list gate: an unknown row fails" [expr {[lsearch -glob [lg [list [urow b built] [urow a no_row]]] "*unknown row 'no_row'*"] >= 0}]
+check "list gate: an unknown fault fails" [expr {[lsearch -glob [lg [list [urow b built] [urow a fault:f9]]] "*unknown fault 'f9'*"] >= 0}]
+check "list gate: a row listed twice fails" [expr {[lsearch -glob [lg [list [urow b built] [urow b built]]] "*listed twice"] >= 0}]
+# a release over the list: refused with an ordinary row; an out-of-reach row needs three recorded
+# attempts (tests/cases/attempts.md: "## a sfdr" has two, "## a settling" three)
+set att tests/cases/attempts.md
+check "attempts recorded: two for a sfdr, three for a settling" \
+    [expr {[spec::attempts_recorded $root [urow a sfdr $att]] == 2 && [spec::attempts_recorded $root [urow a settling $att]] == 3}]
+check "list gate released: an empty list passes" [expr {[lg {} {a f1} 1] eq [lg {} {a f1} 0]}]
+check "list gate released: one ordinary row fails" [expr {[lsearch -glob [lg [list [urow b built]] {a f1} 1] "*a release stands*"] >= 0}]
+check "list gate released: an out-of-reach row with two recorded attempts fails" \
+    [expr {[lsearch -glob [lg [list [urow b built] [urow a sfdr $att]] {a f1} 1] "*a sfdr: a release stands*"] >= 0}]
+set e3 [lg [list [urow a settling $att]] {a f1} 1]
+check "list gate released: an out-of-reach row with three recorded attempts passes" \
+    [expr {[lsearch -glob $e3 "*a settling*"] < 0}] $e3
+# the project's own list
+set ulist [spec::unmet_rows $root]
+set caught [dict create fast200_nmos [dict keys $flt]]
+foreach r $ulist { if {[string match fault:* [dict get $r item]]} { dict set caught fast200_nmos [lsearch -all -inline -not -exact [dict get $caught fast200_nmos] [string range [dict get $r item] 6 end]] } }
+set errs [spec::list_gate $root $ulist $fam $flt $built $caught {} 0]
+check "the project's unmet list is complete for its family and faults" [expr {$errs eq ""}] $errs
+check "the project's unmet list names every unbuilt member" \
+    [expr {[llength [lsearch -all [lmap r $ulist {dict get $r item}] built]] == [dict size $fam] - [llength $built]}]
 
 # -- the corners every generated deck uses are the spec's: model sections, temperature, supply ------
 source [file join $root tcl bench.tcl]
@@ -282,32 +340,6 @@ check "gate sfdr: 49.98 dB at one corner (just past >= 50) fails" [expr {[dict g
 check "gate offset_sigma: 2.01 mV (just past <= 2 mV) fails" [expr {[dict get $rows offset_sigma status] eq "FAIL"}] [dict get $rows offset_sigma status]
 check "gate: a failing binding row off the unmet list is an error" \
     [expr {[lsearch -glob [spec::gate $root nokit_variant [dict values $rows]] "*sfdr*not on the unmet list*"] >= 0}]
-
-# -- spec gate on the switch-gate edge rows: limits in designed edges (Tedge x sw_gate_edge_s);
-# gate_fall (<=) takes the slowest hold deck of every corner, gate_fall_min (>=) the fastest
-proc edge_rows {falls} {
-    global root
-    set tab [lsearch -all -inline -regexp [spec::table $root] {row gate_fall(_min)? }]
-    set res {}
-    dict for {c fl} $falls {
-        set i 0
-        foreach f $fl { dict set res hold_${c}_l$i [dict create sw_fall_s $f]; incr i }
-    }
-    set rows {}
-    foreach r [spec::evaluate $tab [dict create sch $res pex $res] $::p] { dict set rows [dict get $r row] $r }
-    return $rows
-}
-set te [dict get $p sw_gate_edge_s]
-check "spec gate_fall: limit is 1.25 x the designed edge" \
-    [expr {abs([dict get [edge_rows [dict create tt $te ss_hot $te ff_cold $te]] gate_fall lim] - 1.25 * $te) < 1e-18}]
-foreach {what fl row want} [list \
-    "one deck 1.26 edges (just past <=)"   [list $te [expr {1.26 * $te}]] gate_fall FAIL \
-    "slowest deck 1.24 edges (just inside)" [list $te [expr {1.24 * $te}]] gate_fall pass \
-    "one deck 0.74 edges (just past >=)"   [list $te [expr {0.74 * $te}]] gate_fall_min FAIL \
-    "fastest deck 0.76 edges (just inside)" [list $te [expr {0.76 * $te}]] gate_fall_min pass] {
-    set rows [edge_rows [dict create tt $te ss_hot $fl ff_cold $te]]
-    check "spec $row: $what -> $want (stretch)" [expr {[dict get $rows $row status] eq $want}] [dict get $rows $row status]
-}
 
 # -- devcheck: devices-only extraction vs schematic, 10 uV (volts) / 1 % (others), each side -------
 proc devpair {key a b} {

@@ -178,25 +178,30 @@ measurement and requires the cross-check or the gate's row tests to fail.
 
 ## Specification, datasheet, unmet list
 
-`spec/spec.tsv` holds every row of the brief (six binding, three stretch) plus the HBT VCE and VCB rows,
-a single-ended hold-step stretch row, the near-Nyquist SFDR stretch row and two stretch rows on the
-switch-gate fall time (`gate_fall`, `gate_fall_min`: within 25 % of the designed edge, limits in
-`Tedge` = `sw_gate_edge_s`, predicted from the sizing); its `corners` column
-says where a row is measured (`all`, or `tt` for the Monte Carlo offset: the kit's mismatch sections
-are typical ones); the brief's figure stands beside each limit (a limit may move
-once, by a factor of 2 / 6 dB at most, with a written reason; `spec::check_revisions` refuses more).
-`make datasheet` holds each figure at tt, ss_hot and ff_cold, schematic and post-layout, writes
-`datasheets/<variant>.md` (limit, brief, predicted, each corner, worst margin, pass/fail) and fails
-when a binding row fails or is unmeasured and is not on the unmet list, or when a row on the list
-now passes. The unmet list is `spec/unmet.tsv`; CI prints it. Once `spec/released` exists the list
-must be empty and any miss fails. The datasheet also lists every SFDR record (fundamental, SFDR,
-worst spur bin and order) and the Monte Carlo statistics (runs, seeds, mean, sigma and its 95 %
-interval from chi-square), and links four plots: the beat-test spectra, the offset histogram with
-the limit's Gaussian, the hold step against input level, the settling error of the worst corner.
+The specification is the project's own (`spec/README.md`): `spec/spec.tsv` holds its rows (eight
+binding, among them the HBT VCE and VCB rows, and five stretch rows), `spec/family.tsv` the ten
+members it asks for, `spec/faults.tsv` the planted faults its sign-off must catch. Its limits never
+change: `tests/spec_frozen.tcl` holds every row's kind, comparison, limit, unit and corners to
+their values. The `corners` column says where a row is measured (`all`, or `tt` for the Monte
+Carlo offset: the kit's mismatch sections are typical ones). `make datasheet` holds each figure at
+tt, ss_hot and ff_cold, schematic and post-layout, writes `datasheets/<variant>.md` (limit,
+predicted, each corner, worst margin, verdict) and fails when a binding row fails or is unmeasured
+and is not on the unmet list, or when a row on the list now passes. Beside the table it prints the
+design checks, whose FAIL fails the flow: every HBT's largest VCE against the guaranteed BVCEO of
+1.4 V (SG13G2 Process Specification, section 3), and the switch-gate fall at tt within 25 % of the
+designed edge. The datasheet also lists every SFDR record (fundamental, SFDR, worst spur bin and
+order) and the Monte Carlo statistics (runs, seeds, mean, sigma and its 95 % interval from
+chi-square), and links four plots: the beat-test spectra, the offset histogram with the limit's
+Gaussian, the hold step against input level, the settling error of the worst corner.
 
-**Release 0.1** (`spec/released`: version, date, the commit of the datasheet) was cut when every
-binding row passed at every corner, schematic and extracted, with the unmet list empty. From then
-on a binding miss fails CI; `.ci/run` prints the release beside the (empty) unmet list.
+**The unmet list** (`spec/unmet.tsv`) holds the whole gap, one row each: every binding figure not
+met, every member of the family not built yet, every planted fault not planted yet. CI prints it
+with its row count (`tclsh tcl/ivtrak.tcl unmet`), and its gate fails when a member without a
+signed-off variant or a fault not caught is missing from it, when a listed row, member or fault
+now passes, and when a row names an unknown member, row or fault. **No release stands**: release
+0.1 was withdrawn (the list holds nine unbuilt members and four faults not planted yet). A release
+(`spec/released`) may be cut only when the list is empty, or when every row left on it is one that
+analysis and three recorded attempts (in docs/) show out of reach.
 
 Planted faults caught in CI: dummy switch removed, one hold-cap unit halved, switch mis-sized in the
 layout, a net shorted, a net opened (all LVS), a metal spacing cut (DRC), a guard-ring gap (guard-ring
@@ -214,7 +219,6 @@ probe and passes, as it must.
 Everything else used is already on the machine (Magic, KLayout with `$PYTHON_EXE`, ngspice 45,
 Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`). The plots need gnuplot: `scripts/deps.sh` (called by
 `make datasheet` and by `.ci/run`) installs Debian's `gnuplot-nox` with `apt-get` when it is
-missing. FFT and statistics are Tcl (`tcl/dsp.tcl`), no numpy. The brief mentions xschem "where
-it helps": the netlists are generated as SPICE/CDL directly from the device list, so no xschem
+missing. FFT and statistics are Tcl (`tcl/dsp.tcl`), no numpy. The netlists are generated as SPICE/CDL directly from the device list, so no xschem
 schematic is used. Netgen is not used for sign-off: it does not match the kit's HBT class here
 (see `docs/layout-signoff.md`); KLayout LVS is the sign-off.

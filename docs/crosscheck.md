@@ -147,8 +147,8 @@ The routines are also tested alone on synthetic records in `tests/unit.tcl`:
 
 ## The spec gate, row by row (`tests/gate.tcl`, 886 checks)
 
-For every row of `spec/spec.tsv` (15 rows: binding and stretch, <= and >=), at every corner and
-on both columns:
+For every row of `spec/spec.tsv` (13 rows: binding and stretch, <= and >=) and every design check
+(3), at every corner and on both columns:
 
 - a figure 0.1 % (0.01 dB) inside the limit passes, and one as far past it fails;
 - the worst margin is that corner's, so a <= row takes its largest figure and a >= row its
@@ -157,7 +157,9 @@ on both columns:
 - a binding FAIL off the unmet list is a gate error; on the list it is not, and after a release
   it is an error anyway;
 - a stretch FAIL prints `FAIL (stretch)` and gates nothing. A stretch row on the unmet list is
-  now itself an error;
+  itself an error;
+- a design-check FAIL is a gate error whatever the unmet list says, and a design check on the
+  list is refused;
 - a figure missing at a measured corner is `not measured`.
 
 `spec::figures` and `xmeas::figures` must each take the right extreme over levels and decks. The

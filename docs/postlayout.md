@@ -87,7 +87,7 @@ never in the block's netlist or CDL.
 | CKB1 | 3.56 fF | 3.53 fF |
 | CKD1 | 3.33 fF | 3.27 fF |
 
-Switch-gate (SW) fall time, 90-10 %, designed 45 ps (rows `gate_fall`, `gate_fall_min`):
+Switch-gate (SW) fall time, 90-10 %, designed 45 ps (design checks `gate_fall_max`, `gate_fall_min`, judged at tt):
 
 | | predicted | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
