@@ -91,8 +91,9 @@ $(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/dev
 	$(TCL) datasheet $(VARIANT)
 	@touch $@
 
+# planted faults: damage applied to copies (tests/faults/<id>.tcl), each caught by its check
 faults: $(S)/layout
-	scripts/faults.sh $(VARIANT)
+	tests/faults.sh $(VARIANT)
 
 # Monte Carlo bench checks: mismatch is active (sch and pex), the same seed repeats byte for byte
 mccheck: $(S)/pex

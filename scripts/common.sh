@@ -21,19 +21,22 @@ variant_dir() {
     echo "$b"
 }
 
-# the layout folder of a variant, or of one planted fault
-layout_dir() {  # variant_dir fault
-    if [[ ${2:-none} == none ]]; then echo "$1/layout"; else echo "$1/faults/$2/layout"; fi
-}
-
-# the layout a sign-off check reads: sets B (variant folder), CELL, L (layout folder) and GDS, and
-# stops with "<CHECK> <cell>: FAIL, no layout ..." when the GDS is missing
-signoff_layout() {  # variant fault check
+# the layout a sign-off check reads: sets B (variant folder), CELL, L (layout folder: the given
+# one, default build/<v>/layout; results go to its sibling signoff/) and GDS, and stops with
+# "<CHECK> <cell>: FAIL, no layout ..." when the GDS is missing
+signoff_layout() {  # variant layout_dir|"" check
     B=$(variant_dir "$1") || exit 1
     CELL=th_$1
-    L=$(layout_dir "$B" "$2")
+    L=${2:-$B/layout}
+    L=$(cd "$L" 2>/dev/null && pwd) || die "$3 $CELL: FAIL, no layout folder ${2:-$B/layout}"
     GDS=$L/$CELL.gds
-    [[ -s $GDS ]] || die "$3 $CELL: FAIL, no layout $GDS (run scripts/layout.sh $1 ${2/none/})"
+    [[ -s $GDS ]] || die "$3 $CELL: FAIL, no layout $GDS (run scripts/layout.sh $1)"
+}
+
+# the block's pins in the generator's declared order (netlist::pins): the SPICE and CDL netlists,
+# the extracted netlist and every bench's X line follow it
+declared_pins() {
+    tclsh <(printf 'source %s\nputs $netlist::pins\n' "$IVTRAK_ROOT/tcl/netlist.tcl")
 }
 
 # number of parallel KLayout workers: nproc, at most IVTRAK_MAXCPU (default 4)
@@ -47,13 +50,13 @@ ncpu() {
 now() { date +%s.%N; }
 elapsed() { awk -v a="$1" -v b="$(now)" 'BEGIN{printf "%.1f", b-a}'; }
 
-# a KLayout Python layout check: klayout_check VARIANT FAULT NAME "VERDICT PREFIX" runs
+# a KLayout Python layout check: klayout_check VARIANT LAYOUT_DIR NAME "VERDICT PREFIX" runs
 # scripts/NAME.py on the layout GDS into <layout folder>/../signoff/NAME.txt, prints its findings,
 # the time and its verdict line ("<VERDICT PREFIX> <cell>: PASS|FAIL ..."); returns the checker's
 # exit code, 1 when it printed no verdict
 klayout_check() {
-    local v=$1 f=$2 name=$3 head=$4
-    signoff_layout "$v" "$f" "$head"
+    local v=$1 ld=$2 name=$3 head=$4
+    signoff_layout "$v" "$ld" "$head"
     local s; s=$(dirname "$L")/signoff
     mkdir -p "$s"
     local t0; t0=$(now)

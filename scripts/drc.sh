@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# drc.sh VARIANT [FAULT] -> build/<v>/signoff/drc/ (or build/<v>/faults/<FAULT>/signoff/drc/)
+# drc.sh VARIANT [LAYOUT_DIR] -> build/<v>/signoff/drc/ (or LAYOUT_DIR/../signoff/drc/)
 # The kit's KLayout DRC (run_drc.py): full deck including the sg13g2_maximal deck, --no_density
 # (density and fill belong to a finished tile). Zero violations required, counted from the .lyrdb
 # reports, not from the exit code. Guarded against the known KLayout 0.30.x hang/crash in the
@@ -9,9 +9,8 @@
 #   IVTRAK_DRC_THREADS (default 1) threads (run_drc.py --density_thr, which also sets the threads of
 #   the main and maximal decks); IVTRAK_DRC_TIMEOUT (default 300 s; a clean run takes 25-55 s) per attempt.
 source "$(dirname "$0")/common.sh"
-V=${1:?usage: drc.sh VARIANT [FAULT]}
-F=${2:-none}
-signoff_layout "$V" "$F" DRC
+V=${1:?usage: drc.sh VARIANT [LAYOUT_DIR]}
+signoff_layout "$V" "${2:-}" DRC
 S=$(dirname "$L")/signoff/drc
 MP=${IVTRAK_DRC_MP:-$(ncpu)}
 TO=${IVTRAK_DRC_TIMEOUT:-300}

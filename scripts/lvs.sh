@@ -1,16 +1,18 @@
 #!/usr/bin/env bash
-# lvs.sh VARIANT [FAULT] -> build/<v>/signoff/lvs/ (or build/<v>/faults/<FAULT>/signoff/lvs/)
-# The kit's KLayout LVS (run_lvs.py --run_mode=deep) of the layout GDS against
-# build/<v>/netlist/th_<v>.cdl. PASS only if
+# lvs.sh VARIANT [LAYOUT_DIR [CDL]] -> build/<v>/signoff/lvs/ (or LAYOUT_DIR/../signoff/lvs/)
+# The kit's KLayout LVS (run_lvs.py --run_mode=deep) of the layout GDS against the schematic CDL
+# (default build/<v>/netlist/th_<v>.cdl). PASS only if
+#   - the CDL's .subckt line names the block's pins in the generator's declared order
+#     (netlist::pins; KLayout matches top-level pins by name, while every bench and every user's
+#     netlist connects the block by position), and
 #   - run_lvs.py reports "Comparison mode: PASS" (its exit code says nothing), and
 #   - the LVS database, read back (scripts/lvs_report.py), has the schematic with all pins and
 #     devices and every circuit pair in status Match (W, L, cap w/l, npn Nx/le/we are compared), and
 #   - the finger counts agree (scripts/lvs_fingers.py: KLayout folds fingers and ignores ng).
 source "$(dirname "$0")/common.sh"
-V=${1:?usage: lvs.sh VARIANT [FAULT]}
-F=${2:-none}
-signoff_layout "$V" "$F" LVS
-CDL=$B/netlist/$CELL.cdl
+V=${1:?usage: lvs.sh VARIANT [LAYOUT_DIR [CDL]]}
+signoff_layout "$V" "${2:-}" LVS
+CDL=${3:-$B/netlist/$CELL.cdl}
 [[ -s $CDL ]] || die "LVS $CELL: FAIL, no schematic $CDL"
 S=$(dirname "$L")/signoff/lvs
 rm -rf "$S"; mkdir -p "$S"
@@ -21,6 +23,9 @@ timeout -s KILL "${IVTRAK_LVS_TIMEOUT:-600}" "$PYTHON_EXE" "$KLLVS" --layout="$G
     --topcell="$CELL" --run_dir="$S" --run_mode=deep > "$S/run_lvs.log" 2>&1
 verdict=FAIL
 why=()
+DECL=$(declared_pins)
+[[ -n $DECL ]] || die "LVS $CELL: FAIL, no declared pin order from tcl/netlist.tcl"
+[[ $PINS == "$DECL" ]] || why+=("port order: the CDL's .subckt $CELL has '$PINS', the declared order is '$DECL'")
 grep -q "Comparison mode: PASS" "$S/run_lvs.log" || why+=("run_lvs.py: $(grep -o 'Comparison mode: [A-Z]*' "$S/run_lvs.log" | head -1)")
 if [[ -s $S/$CELL.lvsdb ]]; then
     klayout -zz -rd lvsdb="$S/$CELL.lvsdb" -rd top="$CELL" -rd pins="$PINS" \

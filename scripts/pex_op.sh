@@ -19,6 +19,19 @@ sed -e "s/^\.subckt $CELL /.subckt ${CELL}_sch /I" -e "s/^\.ends $CELL/.ends ${C
     "$B/netlist/$CELL.spice" > "$D/sch.spice"
 get() { tclsh <(echo "set f [open {$B/sizing.dict}]; set p [string trim [read \$f]]; puts [dict get \$p $1]"); }
 VDD=$(get vdd_v); VCM=$(get vin_cm_v); IB=$(get ibias_a)
+# the two instances written by pin name in the declared order (netlist::pins)
+xline() {  # name cell PIN=node ...
+    local name=$1 cell=$2; shift 2
+    declare -A n; local kv pin line=$name
+    for kv in "$@"; do n[${kv%%=*}]=${kv#*=}; done
+    for pin in $(declared_pins); do
+        [[ -n ${n[$pin]:-} ]] || die "PEX OP: FAIL, instance $name leaves pin $pin unconnected"
+        line+=" ${n[$pin]}"
+    done
+    echo "$line $cell"
+}
+XS=$(xline XS "${CELL}_sch" INP=inp INN=inn OUTP=outps OUTN=outns CK=ck CKDB=ckdb IBIAS=ibs VDD=vdds VSS=0) || exit 1
+XX=$(xline XX "$CELL" INP=inp INN=inn OUTP=outpx OUTN=outnx CK=ck CKDB=ckdb IBIAS=ibx VDD=vddx VSS=0) || exit 1
 cat > "$D/op.sp" <<SP
 * $CELL: operating point of the schematic and of $(basename "$N"), track mode
 .lib cornerMOSlv.lib mos_tt
@@ -34,8 +47,8 @@ VCK ck 0 $VDD
 VCKDB ckdb 0 0
 IBS vdds ibs $IB
 IBX vddx ibx $IB
-XS inp inn outps outns ck ckdb ibs vdds 0 ${CELL}_sch
-XX inp inn outpx outnx ck ckdb ibx vddx 0 $CELL
+$XS
+$XX
 .control
 op
 echo RESULT vop_s $&v(outps) von_s $&v(outns) vib_s $&v(ibs) idd_s $&i(vdds)

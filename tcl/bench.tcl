@@ -19,6 +19,12 @@ namespace eval bench {
         }
     }
 
+    # the bench nodes of the block's pins (netlist::instance writes them in the declared order);
+    # over: dict pin -> node replacing some of them
+    proc dut_nodes {{over {}}} {
+        return [dict merge {INP inp INN inn OUTP outp OUTN outn CK ck CKDB ckdb IBIAS ibias VDD vdd VSS vss} $over]
+    }
+
     proc corner_vdd {p c} {
         return [expr {[dict get $p vdd_v] * [dict get [kit::corner $c] vdd_scale]}]
     }
@@ -77,7 +83,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t ".option rshunt=1e12\n"
         append t "VDD vdd 0 [fmt $vdd]\nVSS vss 0 0\n"
         append t "IB vdd ibias [fmt [dict get $p ibias_a]]\n"
-        append t "XDUT inp inn outp outn ck ckdb ibias vdd vss [netlist::cell $p]\n"
+        append t "[netlist::instance XDUT $p [dut_nodes]]\n"
         append t [par_text $p $mode xdut]
         return $t
     }
@@ -307,7 +313,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set n 16
         set tstop [expr {($n + 3.5) * $tp}]
         set t [head_text $p $c $mode "aperture jitter from transient noise"]
-        append t "XDUT2 inp inn outp2 outn2 ckn ckdb ibias vdd vss [netlist::cell $p]\n"
+        append t "[netlist::instance XDUT2 $p [dut_nodes {OUTP outp2 OUTN outn2 CK ckn}]]\n"
         append t [par_text $p $mode xdut2]
         append t "* transient noise on the clock, [fmt $nj] V rms, a sample every 5 ps (fixed seed 1)\n"
         append t [noise_pwl VJ ckn ck $nj 5e-12 $tstop 1]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ivtrak: generator of differential track-and-hold front ends on IHP SG13G2.
-#   tclsh tcl/ivtrak.tcl gen      VARIANT [BUILD_DIR [FAULT]]   size, print the hand hold step, write netlists,
+#   tclsh tcl/ivtrak.tcl gen      VARIANT [BUILD_DIR]   size, print the hand hold step, write netlists,
 #                                                       benches and the Magic layout script
 #   tclsh tcl/ivtrak.tcl size     VARIANT               size and print only (writes nothing)
 #   tclsh tcl/ivtrak.tcl datasheet VARIANT [BUILD_DIR]  hold measured figures against spec/ (see spec.tcl)
@@ -37,16 +37,9 @@ proc report {p} {
     return [join $lines \n]
 }
 
-# fault "sch_missize": the schematic's sampling switches drawn at a quarter of their computed
-# width (a key device mis-sized), for the planted-fault test of the spec check.
-proc gen {root name build {fault none}} {
+proc gen {root name build} {
     set p [sized $root $name]
     set name [dict get $p name]
-    switch -- $fault {
-        none {}
-        sch_missize { dict set p sw_w_um [format %.2f [expr {[dict get $p sw_w_um] / 4.0}]] }
-        default { error "ivtrak: unknown fault '$fault' (none, sch_missize)" }
-    }
     # every check has passed: only now is anything written
     puts [report $p]
     set dir [file join $build $name]
@@ -56,23 +49,21 @@ proc gen {root name build {fault none}} {
     netlist::write $p [file join $dir netlist]
     bench::write $p $dir
     xbench::write $p $dir
-    # a schematic fault has no layout (its switch is drawn nowhere)
-    if {$fault eq "none"} { layout::write $p [file join $dir layout] }
+    layout::write $p [file join $dir layout]
     puts "ivtrak: wrote $dir"
 }
 
 proc main {argv} {
     global ivtrak_root
-    lassign $argv cmd name build fault
+    lassign $argv cmd name build mode
     if {$build eq ""} { set build [file join $ivtrak_root build] }
-    if {$fault eq ""} { set fault none }
     switch -- $cmd {
-        gen       { gen $ivtrak_root $name $build $fault }
+        gen       { gen $ivtrak_root $name $build }
         size      { puts [report [sized $ivtrak_root $name]] }
         datasheet { spec::datasheet $ivtrak_root $name $build }
         check     {
             # check VARIANT BUILD_DIR MODE: print each row's status and the gate's findings
-            set errs [spec::check $ivtrak_root $name $build $fault]
+            set errs [spec::check $ivtrak_root $name $build $mode]
             puts "gate: [join $errs "\ngate: "]"
             if {[llength $errs]} { exit 2 }
         }
@@ -93,7 +84,7 @@ proc main {argv} {
             # xcheck VARIANT [BUILD_DIR]: the cross-check family against the primary benches
             if {[xcheck::run $name $build]} { puts "xcheck: FAIL"; exit 2 }
         }
-        default   { error "usage: ivtrak.tcl gen|size|datasheet|check|devcheck|xcheck|unmet VARIANT|FILE.tcl \[BUILD_DIR \[FAULT\]\]" }
+        default   { error "usage: ivtrak.tcl gen|size|datasheet|check|devcheck|xcheck|unmet VARIANT|FILE.tcl \[BUILD_DIR \[MODE\]\]" }
     }
 }
 

@@ -1,6 +1,6 @@
 # layout: writes the Magic Tcl script that draws the whole block th_<variant> on IHP SG13G2.
 #
-#   layout::write $p $dir ?fault?    -> $dir/th_<variant>.tcl (run by scripts/layout.sh in $dir)
+#   layout::write $p $dir    -> $dir/th_<variant>.tcl (run by scripts/layout.sh in $dir)
 #                                        $dir/npn.expect         (npn13G2 geometry the script assumes;
 #                                                                 checked by scripts/npn_gds.py)
 #
@@ -24,10 +24,7 @@
 # topc 1 botc 1 conn_gates 1 viagate 0; the npn13G2 is the kit's KLayout PCell written to GDS at
 # run time (scripts/npn_gds.py) and read read-only (route B of the layout recipe, because the
 # Magic npn13g2 generator fails KLayout DRC: IHP-Open-PDK #780).
-#
-# Planted faults (for scripts/faults.sh): see variable faults below.
 namespace eval layout {
-    variable faults {none nodummy caphalf short open spacing ringgap missize ccswap}
     variable lines {}
     variable ports {}
     variable mx 1          ;# x mirror of the side being drawn: 1 = P (left), -1 = N (right)
@@ -342,9 +339,9 @@ namespace eval layout {
     }
 
     # Compute every coordinate (P frame: the P side at x < 0) from the device sizes.
-    proc plan {r fault} {
+    proc plan {r} {
         variable ring_w; variable gap
-        set fp [dict create fault $fault]
+        set fp {}
         # -- mirror row
         set mt [dict get $r MTP]; set mr [dict get $r MREF]; set md [dict get $r MTDUMP]
         set gt [mos_geom nmos [wf $mt] [dict get $mt l_um] [dict get $mt ng]]
@@ -422,7 +419,6 @@ namespace eval layout {
         # -- switch and dummy (left of the OUTP stack)
         set ms [dict get $r MSWP]; set mdd [dict get $r MDP]
         set wfs [wf $ms]
-        if {$fault eq "missize"} { set wfs [expr {round($wfs * 1.25 / 0.05) * 0.05}] }  ;# planted: switch 25 % wider
         set gs [mos_geom nmos $wfs [dict get $ms l_um] [dict get $ms ng]]
         set gdm [mos_geom nmos [wf $mdd] [dict get $mdd l_um] [dict get $mdd ng]]
         lassign [bars $wfs] yo_s hb_s
@@ -541,11 +537,6 @@ namespace eval layout {
         foreach yb [lrange $rowy 0 [expr {$rows - 1}]] {
             hwire metal1 [expr {-[dict get $fp X_in] - 0.1}] [expr {$rl + 0.1}] $yb 0.6
         }
-        if {[dict get $fp fault] eq "spacing" && $side eq "P"} {
-            # planted: an EP Metal3 tab 0.12 um from the VDD line (M3.b is 0.21)
-            set xt [expr {$cr - $bw / 2.0 - ($cols - 1) * $bw + 1.5}]
-            rect metal3 [expr {$xt - 0.2}] [expr {$yq0 + 0.5}] [expr {$xt + 0.2}] [expr {$y_g - 0.4 - 0.12}]
-        }
     }
 
     proc draw_trunk {fp side} {
@@ -554,10 +545,6 @@ namespace eval layout {
         set ys [list [expr {[dict get $fp y_m] + [dict get $fp yo_m]}] [dict get $fp yq0]]
         if {[dict get $fp rows] == 2} { lappend ys [dict get $fp yq1] }
         lappend ys [expr {[dict get $fp y_mid] - 2 * [dict get $fp yo_s]}]
-        if {[dict get $fp fault] eq "open" && $side eq "P"} {
-            # planted: the trunk starts at the emitters; the tail's drain is cut off
-            set ys [lrange $ys 1 end]
-        }
         vwire metal4 $x [lindex $ys 0] [lindex $ys end] 0.8
         foreach y $ys { via 3 $x $y }
         netlabel E$side metal4 $x [expr {([lindex $ys end-1] + [lindex $ys end]) / 2.0}]
@@ -637,7 +624,6 @@ namespace eval layout {
     }
 
     proc draw_switch {r fp side} {
-        set fault [dict get $fp fault]
         set y_mid [dict get $fp y_mid]; set yo [dict get $fp yo_s]; set hb [dict get $fp hb_s]
         set ys [expr {$y_mid - $yo}]
         set d [dict get $r MSW$side]
@@ -657,19 +643,13 @@ namespace eval layout {
             vwire metal2 [dict get $fp x_s] [dict get $fp y_sw] $yp 0.4
             via 2 [dict get $fp x_s] [dict get $fp y_sw]
         }
-        if {$fault eq "short" && $side eq "P"} {
-            # planted: OUTP strap shorted to the EP strap
-            rect metal3 [expr {[dict get $fp x_s] - 0.2}] [expr {$ys - $yo}] [expr {[dict get $fp x_s] + 0.2}] $y_mid
-        }
-        if {!($fault eq "nodummy" && $side eq "P")} {
-            set d [dict get $r MD$side]
-            set g [mos MD$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_dm] $y_mid]
-            strip_vias $g [strips $g all] $y_mid
-            on_net SWD {
-                set yp [gate_pad_below $g [dict get $fp x_dm]]
-                vwire metal2 [dict get $fp x_dm] [dict get $fp y_swd] $yp 0.4
-                via 2 [dict get $fp x_dm] [dict get $fp y_swd]
-            }
+        set d [dict get $r MD$side]
+        set g [mos MD$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_dm] $y_mid]
+        strip_vias $g [strips $g all] $y_mid
+        on_net SWD {
+            set yp [gate_pad_below $g [dict get $fp x_dm]]
+            vwire metal2 [dict get $fp x_dm] [dict get $fp y_swd] $yp 0.4
+            via 2 [dict get $fp x_dm] [dict get $fp y_swd]
         }
     }
 
@@ -677,19 +657,13 @@ namespace eval layout {
     # k letters P (OUTP) or N (OUTN), columns left to right. Checkerboard P N P .. / N P N ..: along
     # every row and column the sides alternate, and for an even k both sides share one centroid
     # (an odd k cannot on 2 rows: each row would need k/2 units of a side). draw_caps routes any
-    # map. Planted fault ccswap: the two units of column 0 trade rows (N N P .. / P P N ..), so
-    # the centroids part and row neighbours repeat, while connectivity, LVS and DRC stay clean.
-    proc cap_map {k fault} {
+    # map.
+    proc cap_map {k} {
         set m {}
         for {set row 0} {$row < 2} {incr row} {
             set cols {}
             for {set c 0} {$c < $k} {incr c} { lappend cols [expr {($row + $c) % 2 == 0 ? "P" : "N"}] }
             lappend m $cols
-        }
-        if {$fault eq "ccswap"} {
-            set a [lindex $m 0 0]
-            lset m 0 0 [lindex $m 1 0]
-            lset m 1 0 $a
         }
         return $m
     }
@@ -697,12 +671,11 @@ namespace eval layout {
     proc draw_caps {r fp} {
         variable mx
         set mx 1
-        set fault [dict get $fp fault]
         set k [dict get $fp k]; set ucw [dict get $fp ucw]; set uch [dict get $fp uch]
         set cg [dict get $fp cg]; set Wc [dict get $fp Wc]; set Hc [dict get $fp Hc]
         set y_mid [dict get $fp y_mid]
         set cp [dict get $r CHP]; set cn [dict get $r CHN]
-        set map [cap_map $k $fault]
+        set map [cap_map $k]
         set ip 0; set in 0
         set pcells {}; set ncells {}
         for {set row 0} {$row < 2} {incr row} {
@@ -712,7 +685,6 @@ namespace eval layout {
                 if {[lindex $map $row $c] eq "P"} {
                     set d [lindex $cp $ip]; incr ip
                     set l [dict get $d l_um]
-                    if {$fault eq "caphalf" && $ip == [llength $cp]} { set l [snap [expr {$l / 2.0}]] }
                     cap [dict get $d name] [dict get $d w_um] $l $x $y
                     lappend pcells [list $x $y $row]
                 } else {
@@ -778,9 +750,7 @@ namespace eval layout {
         variable mx; variable ring_w
         set mx 1
         set X [dict get $fp X_in]; set Y [dict get $fp Y_in]
-        set gap {}
-        if {[dict get $fp fault] eq "ringgap"} { set gap [list [expr {$X - 4.0}] [expr {$X - 3.0}]] }
-        ptap_ring -$X $ring_w $X $Y $gap
+        ptap_ring -$X $ring_w $X $Y
         pin VSS metal1 [expr {-$X - $ring_w / 2.0}] [expr {$ring_w / 2.0}]
         # VDD: Metal3 line across the block at the HBT collector bars
         set xe [expr {$X + $ring_w}]
@@ -789,10 +759,10 @@ namespace eval layout {
     }
 
     # ---- output -------------------------------------------------------------------------------
-    proc header {cell p fault nx} {
+    proc header {cell p nx} {
         return [join [list \
-            "# $cell.tcl: Magic script generated by ivtrak tcl/layout.tcl for variant [dict get $p name]," \
-            "# planted fault: $fault. Do not edit; regenerate. Run in its own folder (scripts/layout.sh):" \
+            "# $cell.tcl: Magic script generated by ivtrak tcl/layout.tcl for variant [dict get $p name]." \
+            "# Do not edit; regenerate. Run in its own folder (scripts/layout.sh):" \
             "#   magic -dnull -noconsole -rcfile \$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $cell.tcl" \
             "drc off" \
             "proc place_centred {name cx cy w h} {" \
@@ -813,16 +783,13 @@ namespace eval layout {
     }
 
     # draw the whole block in memory (lines, ports, wires); returns the floorplan
-    proc draw {p fault} {
-        variable faults; variable lines; variable ports; variable placed; variable mx
+    proc draw {p} {
+        variable lines; variable ports; variable placed; variable mx
         variable wires; variable net
-        if {$fault ni $faults} {
-            error "layout: unknown fault '$fault' (known: $faults)"
-        }
         set lines {}; set ports {}; set placed {}; set mx 1; set wires {}; set net ""
         set devs [netlist::devices $p]
         set r [roles $p $devs]
-        set fp [plan $r $fault]
+        set fp [plan $r]
         draw_outer $fp
         draw_mirror $r $fp
         foreach side {P N} m {1 -1} {
@@ -834,19 +801,19 @@ namespace eval layout {
         set mx 1
         draw_drivers $r $fp
         draw_caps $r $fp
-        # every device of the list is drawn exactly once (the nodummy fault leaves out MDP)
+        # every device of the list is drawn exactly once
         foreach d $devs {
             set n [dict get $d name]
-            if {$n ni $placed && !($fault eq "nodummy" && $n eq "MDP")} {
+            if {$n ni $placed} {
                 error "layout: no placement for device $n"
             }
         }
         return $fp
     }
 
-    proc write {p dir {fault none}} {
+    proc write {p dir} {
         variable lines; variable ports
-        set fp [draw $p $fault]
+        set fp [draw $p]
         set cell [netlist::cell $p]
         # ports in the netlist pin order
         set i 0
@@ -865,7 +832,7 @@ namespace eval layout {
         emit "gds write $cell.gds"
         emit "quit -noprompt"
         file mkdir $dir
-        util::write_file [file join $dir $cell.tcl] "[header $cell $p $fault [dict get $fp nx]]\n[join $lines \n]\n"
+        util::write_file [file join $dir $cell.tcl] "[header $cell $p [dict get $fp nx]]\n[join $lines \n]\n"
         set g [npn_geom [dict get $fp nx]]
         set ex "nx [dict get $fp nx]\ncell [npn_cell [dict get $fp nx]]\n"
         foreach k {bbox C B E} { append ex "$k [dict get $g $k]\n" }
@@ -883,7 +850,7 @@ namespace eval layout {
     # net -> {wire_f C}.
     proc wire_load {p} {
         variable wires
-        draw $p none
+        draw $p
         set kit [dict get $p kit]
         set out [dict create]
         foreach w $wires {

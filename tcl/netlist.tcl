@@ -109,6 +109,22 @@ namespace eval netlist {
         }
     }
 
+    # an instance line of the block, written by pin name in the declared order: conn is a dict
+    # pin -> node naming every pin once (benches connect the block by position, so the order is
+    # taken from the one declaration, never retyped)
+    proc instance {name p conn} {
+        variable pins
+        set nodes {}
+        foreach pin $pins {
+            if {![dict exists $conn $pin]} { error "netlist: instance $name leaves pin $pin unconnected" }
+            lappend nodes [dict get $conn $pin]
+        }
+        foreach pin [dict keys $conn] {
+            if {$pin ni $pins} { error "netlist: instance $name connects $pin, not a pin of [cell $p] ($pins)" }
+        }
+        return "$name [join $nodes] [cell $p]"
+    }
+
     proc text {p style} {
         variable pins
         set cell [cell $p]

@@ -232,7 +232,9 @@ namespace eval xbench {
         append t [string map {"VJ ckn ck" "VJN nz 0"} $np]
         append t "EJ ckx ck nz 0 [fmt $nj]\n"
         # the block's CK pin sees ck plus the noise: move XDUT's CK onto ckx
-        set t [string map [list "XDUT inp inn outp outn ck " "XDUT inp inn outp outn ckx "] $t]
+        set xdut [netlist::instance XDUT $p [bench::dut_nodes]]
+        if {[string first "$xdut\n" $t] < 0} { error "xbench: no DUT line '$xdut' in the jitter deck" }
+        set t [string map [list "$xdut\n" "[netlist::instance XDUT $p [bench::dut_nodes {CK ckx}]]\n"] $t]
         append t [sine_inputs $cm $a $fin 0]
         set facts [dict merge [sched_facts $s $vdd] [dict create first_hold $first nsamp $n noise_scale $scale]]
         append t [control $res $facts]

@@ -40,8 +40,7 @@ stage xsim        make -s VARIANT=$variant xsim
 stage xpostsim    make -s VARIANT=$variant xpostsim
 stage xcheck      make -s VARIANT=$variant xcheck
 stage datasheet   make -s VARIANT=$variant datasheet
-stage faults      scripts/faults.sh $variant
-stage spec_fault  scripts/spec_fault.sh $variant
+stage faults      tests/faults.sh $variant
 stage unmet       tclsh tcl/ivtrak.tcl unmet
 stage mccheck     tclsh tests/mc_checks.tcl $variant
 stage mutants     tclsh tests/mutants.tcl $variant

@@ -157,6 +157,23 @@ set caught [dict create fast200_nmos [dict keys $flt]]
 foreach r $ulist { if {[string match fault:* [dict get $r item]]} { dict set caught fast200_nmos [lsearch -all -inline -not -exact [dict get $caught fast200_nmos] [string range [dict get $r item] 6 end]] } }
 set errs [spec::list_gate $root $ulist $fam $flt $built $caught {} 0]
 check "the project's unmet list is complete for its family and faults" [expr {$errs eq ""}] $errs
+# every fault of spec/faults.tsv is a file tests/faults/<id>.tcl with the same check, or stands on
+# the unmet list as not planted yet; no fault file is outside the specification's list
+set ffiles [lmap f [glob -directory [file join $root tests faults] *.tcl] {
+    expr {[file tail $f] eq "apply.tcl" ? [continue] : [file rootname [file tail $f]]}}]
+set fl_listed [lmap r $ulist {expr {[string match fault:* [dict get $r item]] ? [string range [dict get $r item] 6 end] : [continue]}}]
+set bad {}
+dict for {id d} $flt {
+    set ff [file join $root tests faults $id.tcl]
+    if {![file exists $ff]} {
+        if {$id ni $fl_listed} { lappend bad "$id: no fault file and not on the unmet list" }
+        continue
+    }
+    lassign [exec tclsh [file join $root tests faults apply.tcl] info $ff] view fcheck
+    if {$fcheck ne [dict get $d check]} { lappend bad "$id: the file's check $fcheck, spec/faults.tsv says [dict get $d check]" }
+}
+foreach id $ffiles { if {![dict exists $flt $id]} { lappend bad "$id: fault file not in spec/faults.tsv" } }
+check "spec/faults.tsv and tests/faults/ agree (ids and checks)" [expr {$bad eq ""}] $bad
 check "the project's unmet list names every unbuilt member" \
     [expr {[llength [lsearch -all [lmap r $ulist {dict get $r item}] built]] == [dict size $fam] - [llength $built]}]
 

@@ -1,0 +1,173 @@
+#!/usr/bin/env bash
+# faults.sh VARIANT: plant every fault of tests/faults/<id>.tcl in a COPY of a generated view or of
+# the sources (tests/faults/apply.tcl), run the check that must catch it, and require the checks
+# its file names "clean" to pass on the same copy. Each way of copying (a copy of the Magic script,
+# of the GDS, of the CDL, of the SPICE netlist, of the sources) also runs once undamaged, its
+# "twin", which must pass the same checks. Work folders: build/<v>/faults/<id>/ and build/<v>/faults/twin_<view>/;
+# each fault's verdict goes to build/<v>/faults/<id>/result ("id check yes|no evidence"), which the
+# unmet-list gate (tclsh tcl/ivtrak.tcl unmet) reads. Prints the table; exit 1 if a fault is not
+# caught, a clean check fails on a fault's copy, or a twin fails.
+# A fault counts as caught only when its check really ran and failed for a layout or a
+# specification reason (LVS: a completed comparison that fails, or the port order; DRC: violations
+# counted in the report; guard ring and common centroid: the checker's FAIL verdict; spec: the
+# settling row FAIL). The flow's own layout, netlists and benches must exist (make layout).
+source "$(dirname "$0")/../scripts/common.sh"
+V=${1:?usage: tests/faults.sh VARIANT}
+B=$(variant_dir "$V") || exit 1
+CELL=th_$V
+SD=$IVTRAK_ROOT/scripts
+FDIR=$IVTRAK_ROOT/tests/faults
+OUT=$B/faults
+[[ -s $B/layout/$CELL.tcl && -s $B/layout/$CELL.gds ]] || die "FAULTS $CELL: FAIL, no layout in $B/layout (make layout)"
+t0=$(now)
+mkdir -p "$OUT"
+export IVTRAK_DRC_MP=1      # one KLayout process per DRC: the faults run side by side
+
+# the copy of a view or of the sources, damaged unless $3 is "twin"; sets LD (layout folder) and
+# CDL for the checks, or runs the settling decks for the spice view
+plant() {  # fault_file dir twin|damage -> 0 on success
+    local ff=$1 d=$2 mode=$3 view
+    view=$(tclsh "$FDIR/apply.tcl" info "$ff" | awk '{print $1}')
+    CDL=$B/netlist/$CELL.cdl
+    case $view in
+        magic)
+            LD=$d/layout; mkdir -p "$LD"
+            cp "$B/layout/npn.expect" "$LD/"
+            if [[ $mode == twin ]]; then cp "$B/layout/$CELL.tcl" "$LD/"
+            else tclsh "$FDIR/apply.tcl" text "$ff" "$B/layout/$CELL.tcl" "$LD/$CELL.tcl" || return 1; fi
+            "$SD/magic_gds.sh" "$LD" "$CELL" ;;
+        source)
+            local s=$d/src
+            mkdir -p "$s/build/$V"
+            cp -r "$IVTRAK_ROOT/tcl" "$IVTRAK_ROOT/scripts" "$s/"
+            cp "$B/sizing.dict" "$s/build/$V/"
+            if [[ $mode != twin ]]; then tclsh "$FDIR/apply.tcl" source "$ff" "$s" || return 1; fi
+            "$s/scripts/layout.sh" "$V" || return 1
+            LD=$s/build/$V/layout ;;
+        gds)
+            LD=$d/layout; mkdir -p "$LD"
+            if [[ $mode == twin ]]; then cp "$B/layout/$CELL.gds" "$LD/"
+            else tclsh "$FDIR/apply.tcl" gds "$ff" "$B/layout/$CELL.gds" "$LD/$CELL.gds" "$B/layout/$CELL.tcl" || return 1; fi ;;
+        cdl)
+            LD=$d/layout; mkdir -p "$LD"
+            cp "$B/layout/$CELL.gds" "$LD/"
+            CDL=$d/$CELL.cdl
+            if [[ $mode == twin ]]; then cp "$B/netlist/$CELL.cdl" "$CDL"
+            else tclsh "$FDIR/apply.tcl" text "$ff" "$B/netlist/$CELL.cdl" "$CDL" || return 1; fi ;;
+        spice)
+            local sb=$d/build
+            mkdir -p "$sb/$V"
+            cp -r "$B/sizing.dict" "$B/netlist" "$B/benches" "$sb/$V/"
+            if [[ $mode != twin ]]; then
+                tclsh "$FDIR/apply.tcl" text "$ff" "$B/netlist/$CELL.spice" "$sb/$V/netlist/$CELL.spice" || return 1
+            fi
+            IVTRAK_BUILD=$sb IVTRAK_DECKS='settle_*' "$SD/sim.sh" "$V" sch || return 1
+            SB=$sb ;;
+        *) echo "unknown view '$view'"; return 1 ;;
+    esac
+}
+
+# run one check on the planted copy: prints "yes|no evidence" (yes: the check failed for its reason)
+failed_check() {  # check
+    local c=$1 log rc
+    case $c in
+        lvs)  log=$("$SD/lvs.sh" "$V" "$LD" "$CDL" 2>&1); rc=$?
+              if (( rc != 0 )) && { grep -q "Comparison mode: FAIL" "$(dirname "$LD")/signoff/lvs/run_lvs.log" 2>/dev/null \
+                                    || grep -q "port order:" <<< "$log"; }; then
+                  echo "yes $(grep -m1 -o "port order: [^;)]*" <<< "$log" || grep -m1 -E 'PROBLEM   device' <<< "$log" \
+                              || grep -m1 -E 'PROBLEM   |FINGERS .*schematic' <<< "$log" || tail -1 <<< "$log")"
+              else echo "no $(tail -1 <<< "$log")"; fi ;;
+        drc)  log=$("$SD/drc.sh" "$V" "$LD" 2>&1); rc=$?
+              local n; n=$(sed -n 's/^TOTAL //p' "$(dirname "$LD")/signoff/drc/summary.txt" 2>/dev/null)
+              if (( rc != 0 )) && [[ -n $n ]] && (( n > 0 )); then
+                  echo "yes $(grep -v -E '^(TOTAL|REPORTS)' "$(dirname "$LD")/signoff/drc/summary.txt" | head -1)"
+              else echo "no $(tail -1 <<< "$log")"; fi ;;
+        guardring|centroid)
+              local head; head=$([[ $c == guardring ]] && echo "GUARD RING" || echo "COMMON CENTROID")
+              log=$("$SD/$c.sh" "$V" "$LD" 2>&1); rc=$?
+              if (( rc != 0 )) && grep -q "^$head $CELL: FAIL" <<< "$log"; then
+                  echo "yes $(grep -m1 -v -E "^($head|$c:|[0-9]+ npn checked)" <<< "$log")"
+              else echo "no $(tail -1 <<< "$log")"; fi ;;
+        spec) log=$(tclsh "$IVTRAK_ROOT/tcl/ivtrak.tcl" check "$V" "$SB" sch 2>&1)
+              if grep -q "binding row settling is 'FAIL'" <<< "$log"; then echo "yes binding row settling is FAIL"
+              else echo "no $(grep -m1 '^settling' <<< "$log")"; fi ;;
+        *) echo "no unknown check $c" ;;
+    esac
+}
+
+# one fault: plant, check, clean checks; result line "id check yes|no evidence"
+run_fault() {  # id
+    local id=$1 ff=$FDIR/$1.tcl d=$OUT/$1 info c clean res ev r2 e2
+    rm -rf "$d"; mkdir -p "$d"
+    info=$(tclsh "$FDIR/apply.tcl" info "$ff") || { echo "$id ? no $(echo "$info" | tail -1)" > "$d/result"; return; }
+    c=$(tclsh <(echo "puts [lindex {$info} 1]")); clean=$(tclsh <(echo "puts [lindex {$info} 2]"))
+    if ! plant "$ff" "$d" damage > "$d/plant.out" 2>&1; then
+        echo "$id $c no fault_does_not_apply:_$(tail -1 "$d/plant.out" | tr ' ' '_' | cut -c1-90)" > "$d/result"; return
+    fi
+    read -r res ev <<< "$(failed_check "$c")"
+    for k in $clean; do
+        read -r r2 e2 <<< "$(failed_check "$k")"
+        [[ $r2 == no ]] || { res=no; ev="the $k check also failed on this copy: $e2"; }
+    done
+    echo "$id $c $res $(echo "$ev" | sed 's/^ *//' | cut -c1-110)${clean:+ [clean: $clean]}" > "$d/result"
+}
+
+# the undamaged twin of one copying path: every check it offers must pass
+run_twin() {  # view fault_file_of_that_view
+    local view=$1 ff=$2 d=$OUT/twin_$1 checks res ev bad=""
+    rm -rf "$d"; mkdir -p "$d"
+    if ! plant "$ff" "$d" twin > "$d/plant.out" 2>&1; then echo "twin_$view no copy_failed" > "$d/result"; return; fi
+    case $view in
+        magic|source|gds) checks="lvs drc guardring centroid" ;;
+        cdl) checks="lvs" ;;
+        spice) checks="spec" ;;
+    esac
+    for k in $checks; do
+        read -r res ev <<< "$(failed_check "$k")"
+        [[ $res == no ]] || bad+="$k: $ev; "
+    done
+    if [[ -z $bad ]]; then echo "twin_$view yes passes $checks" > "$d/result"
+    else echo "twin_$view no $bad" > "$d/result"; fi
+}
+
+only=${IVTRAK_FAULTS:-*}    # glob: plant only the faults that match (development; CI plants all)
+IDS=$(cd "$FDIR" && for f in *.tcl; do id=${f%.tcl}; [[ $id != apply ]] && case $id in $only) echo "$id";; esac; done)
+[[ -n $IDS ]] || die "FAULTS $CELL: FAIL, no fault files in $FDIR"
+declare -A twin_of
+for id in $IDS; do
+    view=$(tclsh "$FDIR/apply.tcl" info "$FDIR/$id.tcl" | awk '{print $1}')
+    [[ -n ${twin_of[$view]:-} ]] || twin_of[$view]=$FDIR/$id.tcl
+done
+jobs=$(ncpu)
+for id in $IDS; do
+    run_fault "$id" &
+    while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
+done
+for view in "${!twin_of[@]}"; do
+    run_twin "$view" "${twin_of[$view]}" &
+    while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
+done
+wait
+
+printf '%-14s %-7s %-10s %-7s %s\n' fault view check caught evidence
+bad=0
+for id in $IDS; do
+    view=$(tclsh "$FDIR/apply.tcl" info "$FDIR/$id.tcl" | awk '{print $1}')
+    if [[ -s $OUT/$id/result ]]; then read -r ff c res ev < "$OUT/$id/result"; else c=?; res=ERROR; ev="no result"; fi
+    printf '%-14s %-7s %-10s %-7s %s\n' "$id" "$view" "$c" "$res" "$ev"
+    [[ $res == yes ]] || bad=$((bad + 1))
+done
+printf '%-14s %-7s %-10s %-7s %s\n' twin view checks passes evidence
+for view in "${!twin_of[@]}"; do
+    if [[ -s $OUT/twin_$view/result ]]; then read -r ff res ev < "$OUT/twin_$view/result"; else res=ERROR; ev="no result"; fi
+    printf '%-14s %-7s %-10s %-7s %s\n' "twin_$view" "$view" "-" "$res" "$ev"
+    [[ $res == yes ]] || bad=$((bad + 1))
+done
+echo "faults: $(elapsed "$t0") s"
+n=$(echo $IDS | wc -w)
+if (( bad == 0 )); then
+    echo "FAULTS $CELL: PASS ($n planted faults caught, ${#twin_of[@]} undamaged twins pass)"
+    exit 0
+fi
+echo "FAULTS $CELL: FAIL ($bad fault(s) not caught or twin(s) failing)"
+exit 1

@@ -1,0 +1,140 @@
+# apply.tcl: plant one fault (tests/faults/<id>.tcl) in a COPY of a view or of the sources.
+#   tclsh tests/faults/apply.tcl info   FAULT_FILE           -> "view check {clean checks} {what}"
+#   tclsh tests/faults/apply.tcl text   FAULT_FILE IN OUT    damage the text of IN (a copy of a
+#                                                            generated view) into OUT
+#   tclsh tests/faults/apply.tcl source FAULT_FILE SRC_DIR   apply the fault's edits in place to
+#                                                            SRC_DIR, a scratch copy of the sources
+#   tclsh tests/faults/apply.tcl gds    FAULT_FILE IN.gds OUT.gds MAGIC_SCRIPT
+#                                      stretch one device of a copy of the GDS (gds_stretch.py); its
+#                                      position is read from the generated Magic script
+# A fault file sets: what (one line), view (magic | cdl | spice | source), check (the check that
+# must fail: lvs drc guardring centroid spec), optionally clean (checks that must still pass on the
+# same copy), and either proc damage {text} (views magic, cdl, spice), edits {file old new ...}
+# (source: each old text must occur exactly once) or stretch {device axis at step_um} (view gds). A fault that no longer applies (no match, or no change) is an
+# error, never a skip.
+namespace eval faults {
+    proc fail {msg} { puts stderr "faults: $msg"; exit 1 }
+    proc read_file {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
+    proc write_file {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+    proc snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+    # lines of text matching none of the patterns; each pattern must match exactly one line
+    proc drop_lines {text args} {
+        set lines [split $text \n]
+        foreach re $args {
+            set hits [lsearch -all -regexp $lines $re]
+            if {[llength $hits] != 1} { fail "pattern '$re' matches [llength $hits] lines of the view, want 1" }
+            set lines [lreplace $lines [lindex $hits 0] [lindex $hits 0]]
+        }
+        return [join $lines \n]
+    }
+    # the index of the one line that matches re
+    proc one_line {lines re} {
+        set hits [lsearch -all -regexp $lines $re]
+        if {[llength $hits] != 1} { fail "pattern '$re' matches [llength $hits] lines of the view, want 1" }
+        return [lindex $hits 0]
+    }
+    # a parameter of a device's gencell line: "magic::gencell <gen> NAME key value ..."
+    proc gencell_param {text name key} {
+        set lines [split $text \n]
+        set line [lindex $lines [one_line $lines "^magic::gencell \\S+ $name "]]
+        set kv [lrange $line 3 end]
+        if {![dict exists $kv $key]} { fail "gencell $name has no parameter $key" }
+        return [dict get $kv $key]
+    }
+    proc set_gencell_param {text name key value} {
+        set lines [split $text \n]
+        set i [one_line $lines "^magic::gencell \\S+ $name "]
+        set line [lindex $lines $i]
+        set kv [lrange $line 3 end]
+        dict set kv $key $value
+        lset lines $i [join [concat [lrange $line 0 2] $kv]]
+        return [join $lines \n]
+    }
+    # "place_centred NAME cx cy w h": grow the drawn box by dw, dh; anchor "low" keeps its lower
+    # and left edges where they were (the centre moves by half the growth), "centre" its centre
+    proc resize_place {text name dw dh anchor} {
+        set lines [split $text \n]
+        set i [one_line $lines "^place_centred $name "]
+        lassign [lindex $lines $i] cmd n cx cy w h
+        if {$anchor eq "low"} {
+            set cx [expr {$cx + $dw / 2.0}]; set cy [expr {$cy + $dh / 2.0}]
+        }
+        lset lines $i [format "place_centred %s %.4f %.4f %.3f %.3f" $n $cx $cy [expr {$w + $dw}] [expr {$h + $dh}]]
+        return [join $lines \n]
+    }
+    # "place_centred NAME cx cy w h" replaced by a move of the cell's lower-left corner to where the
+    # undamaged one's was, without the size check (a redrawn gencell may grow by the generator's
+    # own grid, not by the damage's step)
+    proc place_low {text name} {
+        set lines [split $text \n]
+        set i [one_line $lines "^place_centred $name "]
+        lassign [lindex $lines $i] cmd n cx cy w h
+        lset lines $i [format "select cell %s; move to %.3f %.3f; select clear" $n [expr {$cx - $w / 2.0}] [expr {$cy - $h / 2.0}]]
+        return [join $lines \n]
+    }
+    # two pins swapped in the first .subckt line
+    proc swap_ports {text a b} {
+        set lines [split $text \n]
+        set i [one_line $lines {^\.subckt }]
+        set f [lindex $lines $i]
+        set ia [lsearch -exact $f $a]; set ib [lsearch -exact $f $b]
+        if {$ia < 2 || $ib < 2} { fail "the .subckt line has no pins $a and $b: $f" }
+        lset f $ia $b; lset f $ib $a
+        lset lines $i [join $f]
+        return [join $lines \n]
+    }
+    # a SPICE device line's parameter (key=<number>u) scaled
+    proc scale_spice_param {text dev key factor} {
+        set lines [split $text \n]
+        set i [one_line $lines "^$dev "]
+        set line [lindex $lines $i]
+        if {![regexp " $key=(\[0-9.eE+-\]+)u( |\$)" $line -> v]} { fail "$dev has no $key=...u" }
+        regsub " $key=\[0-9.eE+-\]+u( |\$)" $line " $key=[format %.4g [expr {$v * $factor}]]u\\1" line
+        lset lines $i $line
+        return [join $lines \n]
+    }
+    proc apply_edits {dir edits} {
+        foreach {file old new} $edits {
+            set path [file join $dir $file]
+            if {![file exists $path]} { fail "edit of $file: no such file in the copy" }
+            set t [read_file $path]
+            set n [expr {([string length $t] - [string length [string map [list $old ""] $t]]) / max(1, [string length $old])}]
+            if {$n != 1} { fail "edit of $file: the text to replace occurs $n times, want 1:\n$old" }
+            write_file $path [string map [list $old $new] $t]
+        }
+    }
+}
+
+lassign $argv cmd ffile a b c
+if {![file exists $ffile]} { faults::fail "no fault file $ffile" }
+set clean {}
+source $ffile
+foreach v {what view check} { if {![info exists $v]} { faults::fail "$ffile sets no '$v'" } }
+switch -- $cmd {
+    info   { puts [list $view $check $clean $what] }
+    text   {
+        if {$view eq "source"} { faults::fail "$ffile edits the sources, not a view" }
+        set t [faults::read_file $a]
+        set d [damage $t]
+        if {$d eq $t} { faults::fail "$ffile changed nothing in $a" }
+        faults::write_file $b $d
+    }
+    gds    {
+        if {$view ne "gds"} { faults::fail "$ffile does not damage the GDS" }
+        lassign $stretch dev axis at step
+        set lines [split [faults::read_file $c] \n]
+        lassign [lindex $lines [faults::one_line $lines "^place_centred $dev "]] cmd n x y
+        set here [file dirname [file normalize [info script]]]
+        if {[catch {exec klayout -zz -rd gds_in=$a -rd gds_out=$b -rd top=[file rootname [file tail $c]] -rd cx=$x -rd cy=$y \
+                        -rd axis=$axis -rd at=$at -rd step=$step -r [file join $here gds_stretch.py]} out]} {
+            faults::fail "$ffile: $out"
+        }
+        puts $out
+    }
+    source {
+        if {$view ne "source"} { faults::fail "$ffile damages a view, not the sources" }
+        faults::apply_edits $a $edits
+    }
+    default { faults::fail "usage: apply.tcl info|text|source FAULT_FILE ..." }
+}

@@ -1,0 +1,10 @@
+# l_step: the P side's dummy MDP one layout grid step (5 nm) longer, in a copy of the layout GDS:
+# its cell is cloned and stretched in x across the gate stem inside the channel row (the stem and
+# the diffusion grow by 5 nm, the drain strip moves with them, the gate heads stay). The kit's LVS
+# compares MOS L exactly (no tolerance set for sg13_lv_nmos), so 5 nm is past it. LVS alone must
+# fail: DRC, guard ring and centroid stay clean.
+set what  "MDP L 0.130 -> 0.135 um (one 5 nm grid step)"
+set view  gds
+set check lvs
+set clean {drc guardring centroid}
+set stretch {MDP x 0.000 0.005}

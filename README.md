@@ -44,7 +44,7 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | `xcheck` | `tcl/xmeas.tcl` measures the waveforms, `tcl/xcheck.tcl` holds every primary figure to them (10 %, or a floor near zero) | `xcheck.txt` (every pair), `xcheck.md` (largest disagreement per figure) |
 | `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list and the release checked; `tcl/plot.tcl` draws the plots (gnuplot) | `datasheets/V.md`, `datasheets/V_*.png` |
 
-Other targets: `make faults` (planted layout faults), `make mccheck` (the Monte Carlo bench's own
+Other targets: `make faults` (planted faults on copies, `tests/faults.sh`), `make mccheck` (the Monte Carlo bench's own
 checks: mismatch active on sch and pex, same seed byte-identical), `make mutants` (planted
 measurement slips, each caught by the cross-check or the spec gate's row tests), `make unit` (unit
 tests, the spec gate row by row, both measurement paths on a behavioural block), `make deps` (installs
@@ -62,12 +62,14 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
   `ivtrak.tcl` is the command.
 - `scripts/` tool drivers (bash, Magic Tcl, KLayout Python); `docs/layout-signoff.md` describes them
   and the kit bugs they work around.
-- `spec/spec.tsv` the specification table (data), `spec/unmet.tsv` the unmet list.
-- `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`), both measurement paths
+- `spec/` the specification (`README.md`, the table `spec.tsv`, the family `family.tsv`, the faults
+  `faults.tsv`) and the unmet list `unmet.tsv`.
+- `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`), the frozen limits
+  (`spec_frozen.tcl`), the planted faults (`faults.sh`, one damage file each in `faults/`), both measurement paths
   on a behavioural block with known answers (`xcheck_fake.tcl`), the planted measurement slips
   (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the test runner (`run.sh`);
   `tests/cases/` inputs the project wrote (parameter sets to be refused, the behavioural block
-  `th_fake.spice`); `tests/fixtures/` is for files taken from elsewhere (none yet).
+  `th_fake.spice`, recorded attempts for the release gate's test); `tests/fixtures/` is for files taken from elsewhere (none yet).
 - `kitfit/` the characterisation decks behind `tcl/kit.tcl`.
 
 ## The circuit (variant `fast200_nmos`, first small form of the 200 MS/s front end)
@@ -199,15 +201,38 @@ met, every member of the family not built yet, every planted fault not planted y
 with its row count (`tclsh tcl/ivtrak.tcl unmet`), and its gate fails when a member without a
 signed-off variant or a fault not caught is missing from it, when a listed row, member or fault
 now passes, and when a row names an unknown member, row or fault. **No release stands**: release
-0.1 was withdrawn (the list holds nine unbuilt members and four faults not planted yet). A release
+0.1 was withdrawn (the list holds the nine members not built yet). A release
 (`spec/released`) may be cut only when the list is empty, or when every row left on it is one that
 analysis and three recorded attempts (in docs/) show out of reach.
 
-Planted faults caught in CI: dummy switch removed, one hold-cap unit halved, switch mis-sized in the
-layout, a net shorted, a net opened (all LVS), a metal spacing cut (DRC), a guard-ring gap (guard-ring
-check), one P and one N hold-cap unit swapped with their routing (`ccswap`: DRC, LVS and guard ring
-stay clean; the common-centroid check fails on the centroid offset and the interleave), and the
-switch mis-sized in the schematic (the spec check: settling fails). Planted measurement slips
+**Planted faults** are damage applied to a copy, never a switch of the product: each is a file
+`tests/faults/<id>.tcl` (what, which copy, the check that must catch it, the checks that must stay
+clean on the same copy), planted by `tests/faults/apply.tcl` and run by `tests/faults.sh V`
+(`make faults`). Each way of copying also runs once undamaged (its twin), which must pass.
+
+| fault | damaged copy | caught by |
+|---|---|---|
+| nodummy: dummy switch MDP removed | the generated Magic script | LVS (a device missing) |
+| caphalf: hold-cap unit CHP1 at half length | the generated Magic script | LVS (cap size) |
+| missize: switch MSWP 25 % wider | the sources (floorplan edit) | LVS (W) |
+| short: OUTP strap shorted to EP | the sources | LVS |
+| open: EP trunk cut off the tail | the sources | LVS |
+| spacing: Metal3 tab 0.12 um from VDD | the sources | DRC (M3.b) |
+| ringgap: 1 um gap in the outer ring | the sources | guard-ring check |
+| ccswap: one P and one N cap unit swapped | the sources | common-centroid check (LVS, guard ring clean) |
+| w_step: MDN W + 5 nm | the GDS (`tests/faults/gds_stretch.py`) | LVS alone (DRC, guard ring, centroid clean) |
+| l_step: MDP L + 5 nm | the GDS | LVS alone (DRC, guard ring, centroid clean) |
+| port_swap_in, port_swap_out: INP/INN, OUTP/OUTN swapped in the `.subckt` line | the CDL | LVS (port order) |
+| sch_missize: MSWP, MSWN at W/4 | the SPICE netlist | the specification check (settling fails) |
+
+The kit's LVS deck sets no tolerance on MOS W and L (its only tolerances are on the inductor's
+w/s/d, 5 %, and the diode's A/P, 1 %): KLayout compares them exactly, so one 5 nm grid step is
+past it. KLayout matches the top cell's pins by name, so the project's LVS (`scripts/lvs.sh`) also
+holds the CDL's `.subckt` line to the generator's declared pin order (`netlist::pins`), from which
+the SPICE netlist, the CDL and the extracted netlist are written (`scripts/pex.sh` holds the
+extracted `.subckt` line to it too).
+
+Planted measurement slips
 caught in CI (`tests/mutants.tcl`, table in `docs/crosscheck.md`): in a scratch copy of the primary
 measurement, three swapped senses, three swapped edges, four factors of 2 and two min-for-max
 slips are caught by the cross-check, and a min-for-max and a swapped comparison in the gate by

@@ -3,17 +3,17 @@
 `tcl/layout.tcl` writes a Magic script that draws the whole block from `netlist::devices $p`
 (floorplan and routing are computed from the device sizes; see the comment at the top of the file).
 All sign-off scripts read only `build/<v>/` (plus the kit) and write to `build/<v>/signoff/`,
-`build/<v>/pex/` or `build/<v>/faults/<fault>/`. Each prints one final line and exits non-zero on failure.
+`build/<v>/pex/`; a check given another layout folder (a planted fault's copy) writes beside it. Each prints one final line and exits non-zero on failure.
 
 | script | what | typical time (8-core host, 4 used) |
 |---|---|---|
-| `scripts/layout.sh V [FAULT]` | generator -> Magic (kit gencells + npn13G2 KLayout PCell read-only) -> `layout/th_V.gds`, PNG `build/V/th_V.png` | 6 s |
-| `scripts/drc.sh V [FAULT]` | kit `run_drc.py`, full + maximal deck, `--no_density`; counts the .lyrdb; SIGKILL timeout + "generated an exception" guard, one retry | 25-32 s (`--mp 4`), 54-60 s (`--mp 2`) |
-| `scripts/lvs.sh V [FAULT]` | kit `run_lvs.py --run_mode=deep` vs `netlist/th_V.cdl`; lvsdb read back; finger counts | 8 s |
-| `scripts/guardring.sh V [FAULT]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), own ring around every npn | 2 s |
-| `scripts/centroid.sh V [FAULT]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
+| `scripts/layout.sh V` (`scripts/magic_gds.sh DIR CELL` builds a Magic script in its folder) | generator -> Magic (kit gencells + npn13G2 KLayout PCell read-only) -> `layout/th_V.gds`, PNG `build/V/th_V.png` | 6 s |
+| `scripts/drc.sh V [LAYOUT_DIR]` | kit `run_drc.py`, full + maximal deck, `--no_density`; counts the .lyrdb; SIGKILL timeout + "generated an exception" guard, one retry | 25-32 s (`--mp 4`), 54-60 s (`--mp 2`) |
+| `scripts/lvs.sh V [LAYOUT_DIR [CDL]]` | the CDL's `.subckt` line in the declared pin order (`netlist::pins`); kit `run_lvs.py --run_mode=deep` vs `netlist/th_V.cdl`; lvsdb read back; finger counts | 8 s |
+| `scripts/guardring.sh V [LAYOUT_DIR]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), own ring around every npn | 2 s |
+| `scripts/centroid.sh V [LAYOUT_DIR]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
 | `scripts/pex.sh V` | Magic C (coupling) and RC (flattened copy) extraction with a patched tech copy; `.op` against the schematic | 2 s |
-| `scripts/faults.sh V` | nodummy caphalf missize short open -> LVS, spacing -> DRC, ringgap -> guard ring, ccswap -> common centroid | 60 s (4 cpu, before ccswap), 99 s (2 cpu, clean DRC report reused) |
+| `tests/faults.sh V` | every planted fault of `tests/faults/` on a copy (table in the README), and each copying path undamaged (its twin) | 174 s (4 cpu) |
 | `scripts/layout_sweep.sh V [--drc]` | the generator on the sizes of `tests/cases/layout_sweep.tcl` (layout, LVS, guard ring, common centroid) | 40 s (150 s with DRC); 67 s with the centroid check on 2 cpu |
 
 **Common-centroid check (`scripts/centroid.py`).** Each MIM polygon (36/0) is one cap_cmim unit.
@@ -28,8 +28,8 @@ lets each unit centre sit one step off in x and y, so rounding alone parts the c
 0.007 um; a misplaced unit moves them by micrometres); and the units on a full grid whose rows and
 columns alternate P/N. It prints the centroids, their offset and the P/N map, e.g. for the clean
 `fast200_nmos` (`N P` over `P N`) and for `ccswap` (`P P` over `N N`, offset 16.9 um).
-The P/N map of the generator comes from one place, `layout::cap_map`; `ccswap` only changes that
-map (the two units of column 0 trade rows) and `draw_caps` routes any map, so the fault is DRC-,
+The P/N map of the generator comes from one place, `layout::cap_map`; the `ccswap` fault (an edit of a
+scratch copy of the sources) only changes that map (the two units of column 0 trade rows) and `draw_caps` routes any map, so the fault is DRC-,
 LVS- and guard-ring-clean. The check also fails a layout whose caps are not paired: on `caphalf`
 (one P unit of half length) it reports `units not all the same size` (and the centroid offset,
 4.0 um). An odd number of units per side has no common centroid on 2 rows (each row would need
