@@ -2,7 +2,7 @@
 # re-running the sizing:
 #   tclsh scripts/layout_gen.tcl build/<v>/sizing.dict OUT_DIR
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {util netlist layout} { source [file join $root tcl $f.tcl] }
+foreach f {util kit limits sizing netlist layout cells block} { source [file join $root tcl $f.tcl] }
 lassign $argv dictfile dir
 if {[catch {
     set p [string trim [util::read_file $dictfile]]

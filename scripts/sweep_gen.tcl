@@ -1,7 +1,7 @@
 # sweep_gen.tcl SIZING_DICT CASES_FILE BUILD_ROOT PREFIX: one pseudo-variant folder per sweep case,
 # BUILD_ROOT/PREFIX_<case>/{sizing.dict,netlist/}, from a sized dict with the case's overrides.
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {util netlist} { source [file join $root tcl $f.tcl] }
+foreach f {util kit limits sizing netlist layout cells block} { source [file join $root tcl $f.tcl] }
 lassign $argv dictfile cases build prefix
 set p0 [string trim [util::read_file $dictfile]]
 set cs [source $cases]

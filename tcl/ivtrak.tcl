@@ -9,7 +9,7 @@
 #   tclsh tcl/ivtrak.tcl xcheck   VARIANT [BUILD_DIR]   cross-check decks vs the primary benches (exit 2)
 #   tclsh tcl/ivtrak.tcl unmet    [BUILD_DIR]           print the unmet list and gate it over the family (exit 2)
 set ivtrak_root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {util kit params limits sizing netlist bench xbench layout dsp xmeas plot spec xcheck} {
+foreach f {util kit params limits sizing netlist layout cells block bench xbench dsp xmeas plot spec xcheck} {
     source [file join $ivtrak_root tcl $f.tcl]
 }
 

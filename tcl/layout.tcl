@@ -31,19 +31,19 @@ namespace eval layout {
     variable net ""        ;# the net being drawn (on_net), "" for untracked geometry
     variable wires {}      ;# rectangles drawn on a tracked net: {net layer x0 y0 x1 y1} (um)
 
-    # ---- rules and fixed geometry (um) --------------------------------------------------------
-    variable ring_w 0.8    ;# p+ tap ring width (psd); Metal1 inset 0.07, psc strip 0.16 in the middle
-    variable gap 0.6       ;# general clearance between blocks
-    # gencell MOS (topc 1 botc 1 viagate 0): strip pitch l+0.38, Activ overhang 0.15 beyond the
-    # outer strips, gate bar (Metal1, 0.16 high) centred w/2+0.22 from the device centre,
-    # bbox half height w/2+0.37, pmos NWell 0.31 around Activ.
-    variable mos_sd_pitch_add 0.38
-    variable mos_end 0.15
-    variable mos_gbar 0.22
-    variable mos_hh_add 0.37
-    variable pmos_nw 0.31
-    # npn13G2 KLayout PCell, Nx = 1; every extra emitter adds 1.85 um in x (see npn_geom)
-    variable npn_dx 1.85
+    # ---- rules and fixed geometry (um): one ruleset the engines and the cells read (rule) --------
+    #   ring_w   p+ tap ring width (psd); Metal1 inset 0.07, psc strip 0.16 in the middle
+    #   gap      general clearance between blocks
+    #   gencell MOS (topc 1 botc 1 viagate 0): strip pitch l + mos_sd_pitch_add, Activ overhang
+    #   mos_end beyond the outer strips, gate bar (Metal1, 0.16 high) centred w/2 + mos_gbar from the
+    #   device centre, bbox half height w/2 + mos_hh_add, pmos NWell pmos_nw around Activ
+    #   npn_dx   npn13G2 KLayout PCell: every emitter past the first adds this in x (npn_geom)
+    variable rules {
+        ring_w 0.8  gap 0.6
+        mos_sd_pitch_add 0.38  mos_end 0.15  mos_gbar 0.22  mos_hh_add 0.37  pmos_nw 0.31
+        npn_dx 1.85
+    }
+    proc rule {name} { variable rules; return [dict get $rules $name] }
 
     # ---- numbers and emission -----------------------------------------------------------------
     proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -101,7 +101,6 @@ namespace eval layout {
     proc stack {lo hi cx cy} {
         for {set n $lo} {$n < $hi} {incr n} { via $n $cx $cy }
     }
-    proc metal {n} { return metal$n }
 
     # a p+ substrate tap bar (psd + psc + Metal1); horizontal if wider than high
     proc ptap_bar {x0 y0 x1 y1} {
@@ -123,8 +122,7 @@ namespace eval layout {
     }
     # closed p+ tap ring; inner edge x0 y0 x1 y1. gap {x0 x1}: leave the bottom side open there.
     proc ptap_ring {x0 y0 x1 y1 {gap {}}} {
-        variable ring_w
-        set w $ring_w
+        set w [rule ring_w]
         set bx0 [expr {$x0 - $w}]; set bx1 [expr {$x1 + $w}]
         if {$gap eq {}} {
             ptap_bar $bx0 [expr {$y0 - $w}] $bx1 $y0
@@ -156,22 +154,19 @@ namespace eval layout {
     # MOS drawn by the gencell: per-finger width wf, length l, nf fingers. Coordinates relative to
     # the device centre. Strip i (0..nf) is a source/drain column.
     proc mos_geom {kind wf l nf} {
-        variable mos_sd_pitch_add; variable mos_end; variable mos_gbar; variable mos_hh_add
-        variable pmos_nw
-        set pitch [expr {$l + $mos_sd_pitch_add}]
-        set hw [expr {$nf * $pitch / 2.0 + $mos_end}]
-        if {$kind eq "pmos"} { set hw [expr {$hw + $pmos_nw}] }
+        set pitch [expr {$l + [rule mos_sd_pitch_add]}]
+        set hw [expr {$nf * $pitch / 2.0 + [rule mos_end]}]
+        if {$kind eq "pmos"} { set hw [expr {$hw + [rule pmos_nw]}] }
         set xs {}
         for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {($i - $nf / 2.0) * $pitch}] }
         return [dict create kind $kind wf $wf l $l nf $nf pitch $pitch hw $hw \
-                    hh [expr {$wf / 2.0 + $mos_hh_add}] xs $xs \
-                    sd [expr {$wf / 2.0 - 0.03}] gbar [expr {$wf / 2.0 + $mos_gbar}] \
+                    hh [expr {$wf / 2.0 + [rule mos_hh_add]}] xs $xs \
+                    sd [expr {$wf / 2.0 - 0.03}] gbar [expr {$wf / 2.0 + [rule mos_gbar]}] \
                     x0 [lindex $xs 0] xn [lindex $xs end]]
     }
     # npn13G2 KLayout PCell (origin as the PCell draws it). Boxes: {x0 y0 x1 y1}.
     proc npn_geom {nx} {
-        variable npn_dx
-        set dx [expr {$npn_dx * ($nx - 1)}]
+        set dx [expr {[rule npn_dx] * ($nx - 1)}]
         set cy1 [expr {$nx == 1 ? 1.25 : 1.46}]
         set cy0 [expr {$nx == 1 ? 1.01 : 1.02}]
         return [dict create nx $nx dx $dx cx [expr {$dx / 2.0}] \
@@ -288,70 +283,42 @@ namespace eval layout {
     }
 
     # ---- floorplan ----------------------------------------------------------------------------
-    # Collect and check the devices the block needs; returns a dict of role -> device.
-    proc roles {p devs} {
-        if {[dict get $p switch_kind] ne "nmos"} {
-            error "layout: switch_kind '[dict get $p switch_kind]' has no layout yet (only nmos)"
-        }
+    # The block's devices by name, with the per-side groups the cells draw: Q<side> (the HBTs),
+    # CH<side> (the hold-cap units), MTDUM<side> ({} if absent); r below.
+    proc devindex {devs} {
         set r [dict create]
+        foreach d $devs { dict set r [dict get $d name] $d }
         foreach s {P N} {
-            set q {}
+            set q {}; set c {}
             foreach d $devs {
                 if {[regexp "^Q${s}\[0-9\]+\$" [dict get $d name]]} { lappend q $d }
-            }
-            if {[llength $q] == 0} { error "layout: no npn devices Q${s}* in the device list" }
-            dict set r Q$s $q
-            set c {}
-            foreach d $devs {
                 if {[regexp "^CH${s}\[0-9\]+\$" [dict get $d name]]} { lappend c $d }
             }
+            dict set r Q$s $q
             dict set r CH$s $c
-            foreach n {MT MSW MD} { dict set r $n$s [dev $devs $n$s] }
-            dict set r MTDUM$s [expr {[has $devs MTDUM$s] ? [dev $devs MTDUM$s] : {}}]
-        }
-        dict set r MREF [dev $devs MREF]
-        foreach n {MI1N MI1P MI2N MI2P MJ1N MJ1P MJ2N MJ2P} { dict set r $n [dev $devs $n] }
-        if {[llength [dict get $r CHP]] != [llength [dict get $r CHN]] || [llength [dict get $r CHP]] == 0} {
-            error "layout: the two sides need the same, non-zero number of hold cap units"
-        }
-        set nx [dict get [lindex [dict get $r QP] 0] nx]
-        foreach d [concat [dict get $r QP] [dict get $r QN]] {
-            if {[dict get $d nx] != $nx} { error "layout: all npn13G2 must share one Nx" }
-        }
-        set m [dict get $r MTP]
-        foreach n {MREF MTN MTDUMP MTDUMN} {
-            set d [dict get $r $n]
-            if {$d eq {}} continue
-            if {abs([wf $d] - [wf $m]) > 1e-6 || [dict get $d l_um] != [dict get $m l_um]} {
-                error "layout: mirror device $n must have the finger width and length of MTP"
-            }
-        }
-        foreach n {MI1N MI1P MI2N MI2P MJ1N MJ1P MJ2N MJ2P} {
-            if {[dict get $r $n ng] != 1} { error "layout: driver $n must have one finger" }
-        }
-        set u [lindex [dict get $r CHP] 0]
-        foreach d [concat [dict get $r CHP] [dict get $r CHN]] {
-            if {[dict get $d w_um] != [dict get $u w_um] || [dict get $d l_um] != [dict get $u l_um]} {
-                error "layout: all hold cap units must be the same size"
-            }
+            if {![dict exists $r MTDUM$s]} { dict set r MTDUM$s {} }
         }
         return $r
     }
 
-    # Compute every coordinate (P frame: the P side at x < 0) from the device sizes.
-    proc plan {r} {
-        variable ring_w; variable gap
+    # Compute every coordinate (P frame: the P side at x < 0) from the footprints the cells offer
+    # (mirror row at the bottom, drivers in the centre column, a follower array on each side, the
+    # hold-cap array above with a switch on each side of it).
+    proc plan {p r} {
+        set ring_w [rule ring_w]; set gap [rule gap]
+        set fm [cells::call mirror footprint $p $r]
+        set fd [cells::call driver footprint $p $r]
+        set fe [cells::call ef_array footprint $p $r]
+        set fc [cells::call hold_caps footprint $p $r]
+        set fs [cells::call [block::switch_cell $p] footprint $p $r]
         set fp {}
         # -- mirror row
-        set mt [dict get $r MTP]; set mr [dict get $r MREF]; set md [dict get $r MTDUMP]
-        set gt [mos_geom nmos [wf $mt] [dict get $mt l_um] [dict get $mt ng]]
-        set gr [mos_geom nmos [wf $mr] [dict get $mr l_um] [dict get $mr ng]]
-        lassign [bars [wf $mt]] yo_m hb_m
+        set gt [dict get $fm gt]; set gr [dict get $fm gr]; set gd [dict get $fm gd]
+        set yo_m [dict get $fm yo_m]; set hb_m [dict get $fm hb_m]
         set y_m [expr {$ring_w + 0.5 + [dict get $gr gbar] + 0.78}]
         set x_t [expr {-([dict get $gr hw] + $gap + [dict get $gt hw])}]
         set x_l [expr {$x_t - [dict get $gt hw]}]
-        if {$md ne {}} {
-            set gd [mos_geom nmos [wf $md] [dict get $md l_um] 1]
+        if {$gd ne {}} {
             set x_d [expr {$x_t - [dict get $gt hw] - $gap - [dict get $gd hw]}]
             set x_l [expr {$x_d - [dict get $gd hw]}]
             dict set fp x_d $x_d
@@ -359,30 +326,14 @@ namespace eval layout {
         dict set fp y_m $y_m; dict set fp x_t $x_t; dict set fp yo_m $yo_m; dict set fp hb_m $hb_m
         set m_top [expr {$y_m + [dict get $gt gbar] + 0.08}]
         # -- drivers (centre column)
-        set wn 0; set wp 0; set hwd 0
-        foreach n {MI1N MI2N MJ1N MJ2N} { set wn [expr {max($wn, [dict get $r $n w_um])}] }
-        foreach n {MI1P MI2P MJ1P MJ2P} { set wp [expr {max($wp, [dict get $r $n w_um])}] }
-        foreach n {MI1N MI2N MI1P MI2P} {
-            set d [dict get $r $n]
-            set hwd [expr {max($hwd, [dict get [mos_geom [dict get $d kind] [wf $d] [dict get $d l_um] 1] hw])}]
-        }
-        set pc [snap [expr {2 * $hwd + 1.0}]]
-        set drv_up0 [expr {0.4 + 0.7 + 0.08 + $wp + 0.44}]   ;# y_nt - y_g2
-        set drv_down [expr {$drv_up0 + 1.2 + $wn + 0.44 + 0.08 + 0.7 + 0.8}]  ;# y_nt - ptap bottom
-        set xdrv [expr {2 * $pc}]
+        set wn [dict get $fd wn]; set wp [dict get $fd wp]
+        set pc [dict get $fd pc]; set xdrv [dict get $fd xdrv]
+        set drv_up0 [dict get $fd drv_up0]; set drv_down [dict get $fd drv_down]
         dict set fp pc $pc; dict set fp xdrv $xdrv
         # -- HBT blocks
-        set q [dict get $r QP]
-        set n [llength $q]
-        set nx [dict get [lindex $q 0] nx]
-        set rows [expr {$n >= 2 ? 2 : 1}]
-        set cols [expr {($n + $rows - 1) / $rows}]
-        set ng [npn_geom $nx]
-        set bw [expr {6.7 + [dict get $ng dx]}]
-        set gr_row 1.6
-        # distances from the VDD line y_g
-        set hbt_down [expr {3.78 + $gr_row/2.0 + 3.33 + 0.25 + 0.8 + $gap + $ring_w}]
-        set hbt_up [expr {$rows == 2 ? $hbt_down : (0.4 + $gap + $ring_w)}]
+        set nx [dict get $fe nx]; set rows [dict get $fe rows]; set cols [dict get $fe cols]
+        set bw [dict get $fe bw]; set gr_row [dict get $fe gr_row]
+        set hbt_down [dict get $fe hbt_down]; set hbt_up [dict get $fe hbt_up]
         set y_g [expr {$m_top + $gap + max($hbt_down, $drv_down)}]
         set yq0 [expr {$y_g - 3.78 - $gr_row/2.0}]
         set yq1 [expr {$y_g + 3.78 + $gr_row/2.0}]
@@ -405,31 +356,18 @@ namespace eval layout {
         dict set fp y_pt [expr {$y_g2 - 1.2 - $wn - 0.44 - 0.08 - 0.7 - 0.4}]
         dict set fp wn $wn; dict set fp wp $wp
         # -- hold caps: 2 rows x k columns, checkerboard P/N
-        set u [lindex [dict get $r CHP] 0]
-        set k [llength [dict get $r CHP]]
-        set ucw [expr {[dict get $u w_um] + 1.2}]
-        set uch [expr {[dict get $u l_um] + 1.2}]
-        set cg 1.0
-        set Wc [expr {$k * $ucw + ($k - 1) * $cg}]
-        set Hc [expr {2 * $uch + $cg}]
-        dict set fp k $k; dict set fp ucw $ucw; dict set fp uch $uch; dict set fp cg $cg
-        dict set fp Wc $Wc; dict set fp Hc $Hc
+        foreach key {k ucw uch cg Wc Hc} { dict set fp $key [dict get $fc $key] }
+        set Wc [dict get $fc Wc]; set Hc [dict get $fc Hc]
         set x_left [expr {-$Wc/2.0 - 2.6}]
         dict set fp x_left $x_left
         # -- switch and dummy (left of the OUTP stack)
-        set ms [dict get $r MSWP]; set mdd [dict get $r MDP]
-        set wfs [wf $ms]
-        set gs [mos_geom nmos $wfs [dict get $ms l_um] [dict get $ms ng]]
-        set gdm [mos_geom nmos [wf $mdd] [dict get $mdd l_um] [dict get $mdd ng]]
-        lassign [bars $wfs] yo_s hb_s
+        set gs [dict get $fs gs]; set gdm [dict get $fs gdm]
+        set yo_s [dict get $fs yo_s]; set hb_s [dict get $fs hb_s]
         set x_dm [expr {$x_left - 1.2 - [dict get $gdm hw]}]
         set x_s [expr {$x_dm - [dict get $gdm hw] - $gap - [dict get $gs hw]}]
-        dict set fp wfs $wfs; dict set fp yo_s $yo_s; dict set fp hb_s $hb_s
+        dict set fp wfs [dict get $fs wfs]; dict set fp yo_s $yo_s; dict set fp hb_s $hb_s
         dict set fp x_dm $x_dm; dict set fp x_s $x_s
-        # y_mid - y_sw: switch bottom, gate pads, the two clock lines
-        # (the dummy is centred on the OUTP strap, the switch between its two straps)
-        set d_swd [expr {max($yo_s + [dict get $gs gbar], [dict get $gdm gbar]) + 0.58 + 0.2 + $gap + 0.25}]
-        set d_sw [expr {$d_swd + 1.0}]
+        set d_swd [dict get $fs d_swd]; set d_sw [dict get $fs d_sw]
         set y_mid [expr {$hbt_top + $gap + max($d_sw + 0.25, $Hc/2.0)}]
         dict set fp y_mid $y_mid; dict set fp y_swd [expr {$y_mid - $d_swd}]; dict set fp y_sw [expr {$y_mid - $d_sw}]
         dict set fp y_bus_bot [expr {$y_mid - $Hc/2.0 - 0.8 - 1.05}]
@@ -442,320 +380,41 @@ namespace eval layout {
     }
 
     # ---- drawing ------------------------------------------------------------------------------
-    proc draw_mirror {r fp} {
-        variable mx; variable ring_w
-        set y_m [dict get $fp y_m]; set yo [dict get $fp yo_m]; set hb [dict get $fp hb_m]
-        set X [expr {[dict get $fp X_in] + $ring_w / 2.0}]
-        # reference diode at the centre (drawn once)
-        set mx 1
-        set d [dict get $r MREF]
-        set g [mos MREF nmos [wf $d] [dict get $d l_um] [dict get $d ng] 0 $y_m]
-        foreach i [strips $g 0] { strip_to_gate $g $i }
-        strip_vias $g [strips $g 1] [expr {$y_m - $yo}]
-        set yp [gate_pad_below $g 0]
-        vwire metal2 0 0 $yp 0.4
-        pin IBIAS metal2 0 [expr {$ring_w / 2.0}]
-        set x0r [sx $g 0]
-        set ybar [expr {$y_m + [dict get $g gbar]}]
-        # VSS strap across the whole row, onto the ring at both ends
-        hwire metal3 -$X $X [expr {$y_m - $yo}] $hb
-        foreach s {-1 1} { stack 1 3 [expr {$s * $X}] [expr {$y_m - $yo}] }
-        foreach side {P N} m {1 -1} {
-            set mx $m
-            set d [dict get $r MT$side]
-            set g [mos MT$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_t] $y_m]
-            strip_vias $g [strips $g 0] [expr {$y_m - $yo}]
-            set ep [strips $g 1]
-            strip_vias $g $ep [expr {$y_m + $yo}]
-            # EP strap from the trunk over the tail's drain strips
-            set xe [expr {[sx $g [lindex $ep end]] + 0.2}]
-            hwire metal3 [expr {min([dict get $fp x_trunk], [sx $g [lindex $ep 0]]) - 0.4}] $xe [expr {$y_m + $yo}] $hb
-            # gate line to the reference (top gate bars)
-            rect metal1 [sx $g [dict get $g nf]] [expr {$ybar - 0.08}] $x0r [expr {$ybar + 0.08}]
-            set d [dict get $r MTDUM$side]
-            if {$d ne {}} {
-                set g [mos MTDUM$side nmos [wf $d] [dict get $d l_um] 1 [dict get $fp x_d] $y_m]
-                strip_vias $g [strips $g all] [expr {$y_m - $yo}]
-                strip_to_gate $g 0
-            }
-        }
-        set mx 1
-    }
-
-    proc draw_hbt {r fp side} {
-        variable ring_w; variable gap
-        set q [dict get $r Q$side]
-        set nx [dict get $fp nx]; set bw [dict get $fp bw]; set cols [dict get $fp cols]
-        set rows [dict get $fp rows]
-        set y_g [dict get $fp y_g]; set yq0 [dict get $fp yq0]; set yq1 [dict get $fp yq1]
-        set ng [npn_geom $nx]
-        set eh [expr {0.925 + [dict get $ng dx] / 2.0}]   ;# half width of C/E bars about the centre
-        set cr [dict get $fp cells_r]; set cl [dict get $fp cells_l]
-        set x_inp [dict get $fp x_inp]; set x_trunk [dict get $fp x_trunk]
-        set k 0
-        set rowy [list $yq0 $yq1]
-        foreach d $q {
-            set row [expr {$k / $cols}]; set col [expr {$k % $cols}]
-            set cx [expr {$cr - $bw / 2.0 - $col * $bw}]
-            set yq [lindex $rowy $row]
-            set s [expr {$row == 0 ? 1 : -1}]    ;# row 1 is flipped: C bar faces down
-            npn [dict get $d name] $nx $cx $yq [expr {$row == 1}]
-            # emitter: via2 field on the E pad
-            rect via2 [expr {$cx - $eh + 0.2}] [expr {$yq - 0.5}] [expr {$cx + $eh - 0.2}] [expr {$yq + 0.5}]
-            # collector: Metal1 stub to the VDD bar, via1/via2 up to the VDD Metal3 line
-            set yc [expr {$yq + $s * 1.10}]
-            rect metal1 [expr {$cx - 0.3}] $yc [expr {$cx + 0.3}] $y_g
-            stack 1 3 $cx $y_g
-            # base: Metal1 stub to the INP bar of the row
-            set yb [expr {$yq - $s * 1.10}]
-            set yi [expr {$yq - $s * (3.33 + 0.25 + 0.4)}]
-            rect metal1 [expr {$cx - 0.3}] $yb [expr {$cx + 0.3}] $yi
-            incr k
-        }
-        # emitter straps per row, out to the trunk
-        for {set row 0} {$row < $rows} {incr row} {
-            hwire metal3 [expr {$x_trunk - 0.4}] [expr {$cr - $bw / 2.0 + $eh}] [lindex $rowy $row] 1.1
-        }
-        # VDD bar (Metal1) between the rows
-        hwire metal1 [expr {$cl + 0.5}] [expr {$cr - 0.5}] $y_g 0.8
-        # INP bars, the INP column and its exit to the block edge
-        set yis [list [expr {$yq0 - 3.98}]]
-        if {$rows == 2} { lappend yis [expr {$yq1 + 3.98}] }
-        foreach yi $yis {
-            hwire metal1 [expr {$x_inp - 0.2}] [expr {$cr - 0.5}] $yi 0.8
-            via 1 $x_inp $yi
-        }
-        set ytop [expr {$rows == 2 ? [lindex $yis 1] : $y_g}]
-        vwire metal2 $x_inp [lindex $yis 0] $ytop 0.4
-        set xe [expr {-([dict get $fp X_in] + $ring_w)}]
-        hwire metal2 $xe $x_inp $y_g 0.4
-        pin IN$side metal2 [expr {-[dict get $fp X_in] + 0.8}] $y_g
-        # guard ring around the HBTs, bridged (Metal1) to the outer ring
-        set rl [dict get $fp ring_l]; set rr [dict get $fp ring_r]
-        set rb [dict get $fp hbt_bot]; set rt [dict get $fp hbt_top]
-        ptap_ring [expr {$rl + $ring_w}] [expr {$rb + $ring_w}] [expr {$rr - $ring_w}] [expr {$rt - $ring_w}]
-        foreach yb [lrange $rowy 0 [expr {$rows - 1}]] {
-            hwire metal1 [expr {-[dict get $fp X_in] - 0.1}] [expr {$rl + 0.1}] $yb 0.6
-        }
-    }
-
-    proc draw_trunk {fp side} {
-        # EP/EN: Metal4 from the tail's drain strap past the emitter straps up to the switch strap
+    # ---- top-level routing between the cells -------------------------------------------------------
+    # the emitter net of one side: Metal4 from the tail's drain strap past the emitter straps up to
+    # the switch strap
+    proc draw_trunk {fp side net} {
         set x [dict get $fp x_trunk]
         set ys [list [expr {[dict get $fp y_m] + [dict get $fp yo_m]}] [dict get $fp yq0]]
         if {[dict get $fp rows] == 2} { lappend ys [dict get $fp yq1] }
         lappend ys [expr {[dict get $fp y_mid] - 2 * [dict get $fp yo_s]}]
         vwire metal4 $x [lindex $ys 0] [lindex $ys end] 0.8
         foreach y $ys { via 3 $x $y }
-        netlabel E$side metal4 $x [expr {([lindex $ys end-1] + [lindex $ys end]) / 2.0}]
+        netlabel $net metal4 $x [expr {([lindex $ys end-1] + [lindex $ys end]) / 2.0}]
     }
 
-    proc draw_drivers {r fp} {
+    # the outer p+ guard ring (VSS pin) and the VDD line across the block at the HBT collector bars
+    proc draw_outer {fp vss vdd} {
         variable mx
-        set pc [dict get $fp pc]
-        set y_g1 [dict get $fp y_g1]; set y_g2 [dict get $fp y_g2]
-        set y_l [expr {($y_g1 + $y_g2) / 2.0}]
-        set y_nt [dict get $fp y_nt]; set y_pt [dict get $fp y_pt]
-        set xd [dict get $fp xdrv]
-        # taps and NWell (drawn once)
-        set mx 1
-        ptap_bar [expr {-$xd + 0.3}] [expr {$y_pt - 0.4}] [expr {$xd - 0.3}] [expr {$y_pt + 0.4}]
-        rect nwell -$xd [expr {$y_g2 - 0.09}] $xd [expr {$y_nt + 0.4 + 0.6}]
-        ntap_bar [expr {-$xd + 0.3}] [expr {$y_nt - 0.4}] [expr {$xd - 0.3}] [expr {$y_nt + 0.4}]
-        # driver VSS: Metal4 down to the mirror's VSS strap
-        stack 1 4 0 $y_pt
-        set yv [expr {[dict get $fp y_m] - [dict get $fp yo_m]}]
-        vwire metal4 0 $yv $y_pt 0.8
-        via 3 0 $yv
-        foreach chain {I J} m {1 -1} in {CK CKDB} mid {CKB1 CKD1} out {SW SWD} {
-            set mx $m
-            set cxs [list [expr {-1.5 * $pc}] [expr {-0.5 * $pc}]]
-            set outs {}; set pads {}
-            foreach st {1 2} cx $cxs nin [list $in $mid] nout [list $mid $out] {
-                set dn [dict get $r M${chain}${st}N]; set dp [dict get $r M${chain}${st}P]
-                set yn [expr {$y_g1 - [dict get $dn w_um] / 2.0 - 0.22}]
-                set yp [expr {$y_g2 + [dict get $dp w_um] / 2.0 + 0.22}]
-                set gn [mos M${chain}${st}N nmos [dict get $dn w_um] [dict get $dn l_um] 1 $cx $yn]
-                set gp [mos M${chain}${st}P pmos [dict get $dp w_um] [dict get $dp l_um] 1 $cx $yp]
-                set x0 [sx $gn 0]; set x1 [sx $gn 1]
-                # common gate and its input pad
-                on_net $nin {
-                    rect metal1 $x0 [expr {$y_g1 - 0.08}] $x1 [expr {$y_g2 + 0.08}]
-                    rect metal1 $x1 [expr {$y_l - 0.2}] [expr {$x1 + 0.7}] [expr {$y_l + 0.2}]
-                    set xin [expr {$x1 + 0.45}]
-                    via 1 $xin $y_l
-                }
-                # output column (strip 0 of both), sources (strip 1) to the taps
-                on_net $nout { vwire metal2 $x0 $yn $yp 0.2 }
-                vwire metal2 $x1 $y_pt $yn 0.2
-                via 1 $x1 $y_pt
-                vwire metal2 $x1 $yp $y_nt 0.2
-                stack 1 3 $x1 $y_nt
-                lappend outs [list $x0 $yn]
-                lappend pads $xin
-            }
-            # stage 1 output -> stage 2 input (Metal3 jog)
-            lassign [lindex $outs 0] xo yo
-            set xi [lindex $pads 1]
-            on_net $mid {
-                via 2 $xo $yo
-                hwire metal3 [expr {$xo - 0.2}] [expr {$xi + 0.2}] $yo 0.4
-                vwire metal3 $xi $yo $y_l 0.4
-                via 2 $xi $y_l
-            }
-            netlabel $mid metal3 [expr {($xo + $xi) / 2.0}] $yo
-            # clock input: Metal4 down to the block's bottom edge
-            set xc [lindex $pads 0]
-            on_net $in {
-                stack 2 4 $xc $y_l
-                vwire metal4 $xc 0 $y_l 0.4
-            }
-            pin $in metal4 $xc 0.4
-            # stage 2 output: Metal4 up to its clock line under the caps
-            set xo [lindex [lindex $outs 1] 0]
-            set yl [dict get $fp [expr {$out eq "SW" ? "y_sw" : "y_swd"}]]
-            on_net $out {
-                stack 2 4 $xo $y_l
-                vwire metal4 $xo $y_l $yl 0.4
-                via 3 $xo $yl
-            }
-        }
-        set mx 1
-    }
-
-    proc draw_switch {r fp side} {
-        set y_mid [dict get $fp y_mid]; set yo [dict get $fp yo_s]; set hb [dict get $fp hb_s]
-        set ys [expr {$y_mid - $yo}]
-        set d [dict get $r MSW$side]
-        set wfs [expr {$side eq "P" ? [dict get $fp wfs] : [wf $d]}]
-        set g [mos MSW$side nmos $wfs [dict get $d l_um] [dict get $d ng] [dict get $fp x_s] $ys]
-        set nf [dict get $g nf]
-        set out [strips $g [expr {$nf % 2}]]
-        set ep [strips $g [expr {($nf + 1) % 2}]]
-        strip_vias $g $out $y_mid
-        strip_vias $g $ep [expr {$ys - $yo}]
-        set x_left [dict get $fp x_left]
-        hwire metal3 [expr {[sx $g [lindex $out 0]] - 0.2}] $x_left $y_mid $hb
-        set xt [dict get $fp x_trunk]
-        hwire metal3 [expr {min($xt, [sx $g [lindex $ep 0]]) - 0.4}] [expr {max($xt, [sx $g [lindex $ep end]]) + 0.4}] [expr {$ys - $yo}] $hb
-        on_net SW {
-            set yp [gate_pad_below $g [dict get $fp x_s]]
-            vwire metal2 [dict get $fp x_s] [dict get $fp y_sw] $yp 0.4
-            via 2 [dict get $fp x_s] [dict get $fp y_sw]
-        }
-        set d [dict get $r MD$side]
-        set g [mos MD$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_dm] $y_mid]
-        strip_vias $g [strips $g all] $y_mid
-        on_net SWD {
-            set yp [gate_pad_below $g [dict get $fp x_dm]]
-            vwire metal2 [dict get $fp x_dm] [dict get $fp y_swd] $yp 0.4
-            via 2 [dict get $fp x_dm] [dict get $fp y_swd]
-        }
-    }
-
-    # P/N assignment of the hold cap array: a list of 2 rows (row 0 at the bottom), each a list of
-    # k letters P (OUTP) or N (OUTN), columns left to right. Checkerboard P N P .. / N P N ..: along
-    # every row and column the sides alternate, and for an even k both sides share one centroid
-    # (an odd k cannot on 2 rows: each row would need k/2 units of a side). draw_caps routes any
-    # map.
-    proc cap_map {k} {
-        set m {}
-        for {set row 0} {$row < 2} {incr row} {
-            set cols {}
-            for {set c 0} {$c < $k} {incr c} { lappend cols [expr {($row + $c) % 2 == 0 ? "P" : "N"}] }
-            lappend m $cols
-        }
-        return $m
-    }
-
-    proc draw_caps {r fp} {
-        variable mx
-        set mx 1
-        set k [dict get $fp k]; set ucw [dict get $fp ucw]; set uch [dict get $fp uch]
-        set cg [dict get $fp cg]; set Wc [dict get $fp Wc]; set Hc [dict get $fp Hc]
-        set y_mid [dict get $fp y_mid]
-        set cp [dict get $r CHP]; set cn [dict get $r CHN]
-        set map [cap_map $k]
-        set ip 0; set in 0
-        set pcells {}; set ncells {}
-        for {set row 0} {$row < 2} {incr row} {
-            for {set c 0} {$c < $k} {incr c} {
-                set x [expr {-$Wc / 2.0 + $ucw / 2.0 + $c * ($ucw + $cg)}]
-                set y [expr {$y_mid + ($row - 0.5) * ($uch + $cg)}]
-                if {[lindex $map $row $c] eq "P"} {
-                    set d [lindex $cp $ip]; incr ip
-                    set l [dict get $d l_um]
-                    cap [dict get $d name] [dict get $d w_um] $l $x $y
-                    lappend pcells [list $x $y $row]
-                } else {
-                    set d [lindex $cn $in]; incr in
-                    cap [dict get $d name] [dict get $d w_um] [dict get $d l_um] $x $y
-                    lappend ncells [list $x $y $row]
-                }
-            }
-        }
-        # bottom plates: one Metal5 sheet (VSS), strapped up to the outer ring
-        rect metal5 [expr {-$Wc / 2.0}] [expr {$y_mid - $Hc / 2.0}] [expr {$Wc / 2.0}] [expr {$y_mid + $Hc / 2.0}]
-        variable ring_w
-        set yr [expr {[dict get $fp Y_in] + $ring_w / 2.0}]
-        for {set c 0} {$c < $k} {incr c} {
-            set x [expr {-$Wc / 2.0 + $ucw / 2.0 + $c * ($ucw + $cg)}]
-            vwire metal5 $x [expr {$y_mid + $Hc / 2.0 - 1.0}] $yr 2.0
-            foreach dx {-0.7 0 0.7} { stack 1 5 [expr {$x + $dx}] $yr }
-        }
-        # top plates: TopVia2 on every unit; OUTP = buses above and below + left column, OUTN = one
-        # bus along the middle gap + right column. Each P unit is strapped outward (row 0 down to
-        # the lower bus, row 1 up to the upper one), each N unit inward to the middle bus, every
-        # strap over its own unit only: any P/N map of cap_map is routed without crossings.
-        set xl [dict get $fp x_left]; set xr [expr {-$xl}]
-        set yb [dict get $fp y_bus_bot]; set yt [dict get $fp y_bus_top]
-        vwire metal7 $xl [expr {$yb - 1.05}] [expr {$yt + 1.05}] 2.1
-        foreach row {0 1} ybus [list $yb $yt] {
-            set xmax $xl
-            foreach pcl $pcells {
-                lassign $pcl x y rw
-                if {$rw != $row} continue
-                vwire metal7 $x $ybus $y 2.1
-                via 6 $x $y
-                set xmax [expr {max($xmax, $x)}]
-            }
-            hwire metal7 [expr {$xl - 1.05}] [expr {$xmax + 1.05}] $ybus 2.1
-        }
-        set xmin $xr
-        foreach ncl $ncells {
-            lassign $ncl x y rw
-            vwire metal7 $x $y_mid $y 2.1
-            via 6 $x $y
-            set xmin [expr {min($xmin, $x)}]
-        }
-        hwire metal7 [expr {$xmin - 1.05}] [expr {$xr + 1.05}] $y_mid 2.1
-        # OUTN's column at the right edge, the mirror of OUTP's: the two outputs then couple alike
-        # to the clock lines below (measured without it: SW-OUTP 0.275 fF, SW-OUTN 0.236 fF, a
-        # -123 uV differential hold step at zero input after extraction) and see the same wiring C
-        vwire metal7 $xr [expr {$yb - 1.05}] [expr {$yt + 1.05}] 2.1
-        foreach x [list $xl $xr] {
-            stack 3 7 $x $y_mid
-        }
-        pin OUTP metal7 $xl $y_mid
-        pin OUTN metal7 $xr $y_mid
-        # clock lines under the cap array (Metal3), switch gates to drivers
-        set xs [expr {abs([dict get $fp x_s])}]; set xdm [expr {abs([dict get $fp x_dm])}]
-        on_net SW { hwire metal3 [expr {-$xs - 0.2}] [expr {$xs + 0.2}] [dict get $fp y_sw] 0.5 }
-        on_net SWD { hwire metal3 [expr {-$xdm - 0.2}] [expr {$xdm + 0.2}] [dict get $fp y_swd] 0.5 }
-        netlabel SW metal3 0 [dict get $fp y_sw]
-        netlabel SWD metal3 0 [dict get $fp y_swd]
-    }
-
-    proc draw_outer {fp} {
-        variable mx; variable ring_w
+        set ring_w [rule ring_w]
         set mx 1
         set X [dict get $fp X_in]; set Y [dict get $fp Y_in]
         ptap_ring -$X $ring_w $X $Y
-        pin VSS metal1 [expr {-$X - $ring_w / 2.0}] [expr {$ring_w / 2.0}]
-        # VDD: Metal3 line across the block at the HBT collector bars
+        pin $vss metal1 [expr {-$X - $ring_w / 2.0}] [expr {$ring_w / 2.0}]
         set xe [expr {$X + $ring_w}]
         hwire metal3 -$xe $xe [dict get $fp y_g] 0.8
-        pin VDD metal3 [expr {-$X - $ring_w / 2.0}] [dict get $fp y_g]
+        pin $vdd metal3 [expr {-$X - $ring_w / 2.0}] [dict get $fp y_g]
+    }
+
+    # the two switch-gate lines under the cap array (Metal3), from switch to switch across the block
+    proc draw_clock_lines {fp sw swd} {
+        variable mx
+        set mx 1
+        set xs [expr {abs([dict get $fp x_s])}]; set xdm [expr {abs([dict get $fp x_dm])}]
+        on_net $sw { hwire metal3 [expr {-$xs - 0.2}] [expr {$xs + 0.2}] [dict get $fp y_sw] 0.5 }
+        on_net $swd { hwire metal3 [expr {-$xdm - 0.2}] [expr {$xdm + 0.2}] [dict get $fp y_swd] 0.5 }
+        netlabel $sw metal3 0 [dict get $fp y_sw]
+        netlabel $swd metal3 0 [dict get $fp y_swd]
     }
 
     # ---- output -------------------------------------------------------------------------------
@@ -782,25 +441,28 @@ namespace eval layout {
         ] \n]
     }
 
-    # draw the whole block in memory (lines, ports, wires); returns the floorplan
+    # draw the whole block in memory (lines, ports, wires); returns the floorplan. Each cell draws
+    # itself (cells::<cell>::draw); the top draws the ring, the trunks and the clock lines between them.
     proc draw {p} {
         variable lines; variable ports; variable placed; variable mx
         variable wires; variable net
         set lines {}; set ports {}; set placed {}; set mx 1; set wires {}; set net ""
         set devs [netlist::devices $p]
-        set r [roles $p $devs]
-        set fp [plan $r]
-        draw_outer $fp
-        draw_mirror $r $fp
+        set r [devindex $devs]
+        set fp [plan $p $r]
+        set sw [block::switch_cell $p]
+        draw_outer $fp VSS VDD
+        cells::call mirror draw $r $fp "" [block::conn $p mirror ""]
         foreach side {P N} m {1 -1} {
             set mx $m
-            draw_hbt $r $fp $side
-            draw_trunk $fp $side
-            draw_switch $r $fp $side
+            cells::call ef_array draw $r $fp $side [block::conn $p ef_array $side]
+            draw_trunk $fp $side [block::role $p emitter_$side]
+            cells::call $sw draw $r $fp $side [block::conn $p $sw $side]
         }
         set mx 1
-        draw_drivers $r $fp
-        draw_caps $r $fp
+        cells::call driver draw $r $fp "" [block::conn $p driver ""]
+        cells::call hold_caps draw $r $fp "" [block::conn $p hold_caps P]
+        draw_clock_lines $fp [block::role $p aperture_gate] [block::role $p dummy_gate]
         # every device of the list is drawn exactly once
         foreach d $devs {
             set n [dict get $d name]

@@ -43,22 +43,13 @@ namespace eval limits {
         }
     }
 
-    proc geometry {p} {
+    # one MOS's finger width and length against the kit's generator ranges (what: the devices;
+    # wkey, lkey: the parameters or sized keys they come from)
+    proc mos_size {p what w wkey l lkey} {
         set wmin [kc $p mos_w_min_um]; set wmax [kc $p mos_w_max_um]
         set lmin [kc $p mos_l_min_um]; set lmax [kc $p mos_l_max_um]
-        foreach {dev wkey ngkey lkey} {
-            {switch MSWP/MSWN finger} sw_w_um sw_ng sw_l_um
-            {dummy MDP/MDN finger} dum_w_um dum_ng sw_l_um
-            {mirror MREF/MTP/MTN finger} mirror_w_um {} mirror_l_um
-        } {
-            set w [dict get $p $wkey]; set l [dict get $p $lkey]
-            if {$ngkey ne ""} { set w [expr {$w / [dict get $p $ngkey]}] }
-            if {$w < $wmin || $w > $wmax} { fail "$dev: W $w um outside the kit range \[$wmin, $wmax\] um ($wkey)" }
-            if {$l < $lmin || $l > $lmax} { fail "$dev: L $l um outside the kit range \[$lmin, $lmax\] um ($lkey)" }
-        }
-        foreach w [concat [dict get $p drv_wn_um] [dict get $p drv_wp_um]] {
-            if {$w < $wmin || $w > $wmax} { fail "driver: W $w um outside the kit range \[$wmin, $wmax\] um (drv_wn_um/drv_wp_um)" }
-        }
+        if {$w < $wmin || $w > $wmax} { fail "$what: W $w um outside the kit range \[$wmin, $wmax\] um ($wkey)" }
+        if {$l < $lmin || $l > $lmax} { fail "$what: L $l um outside the kit range \[$lmin, $lmax\] um ($lkey)" }
     }
 
     proc cap {p} {
@@ -68,10 +59,4 @@ namespace eval limits {
         }
     }
 
-    proc check {p} {
-        cap $p
-        hbt $p
-        mos $p
-        geometry $p
-    }
 }

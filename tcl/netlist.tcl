@@ -1,11 +1,12 @@
-# netlist: the block's device list (one source for SPICE, CDL and layout) and its writers.
+# netlist: the block's device list (one source for SPICE, CDL and layout; the cells write their
+# devices with netlist::mos/npn/cap) and its writers.
 namespace eval netlist {
     variable pins {INP INN OUTP OUTN CK CKDB IBIAS VDD VSS}
 
     proc cell {p} { return "th_[dict get $p name]" }
 
     # even: the terminal (s or d) on the even source/drain strips 0, 2, .. of the kit's generator
-    # (the outer strips when ng is even); the layout draws it so (tcl/layout.tcl)
+    # (the outer strips when ng is even); the cells draw it so
     proc mos {name kind d g s b w_um l_um ng {even s}} {
         return [dict create name $name kind $kind nodes [list $d $g $s $b] w_um $w_um l_um $l_um ng $ng even $even]
     }
@@ -16,52 +17,8 @@ namespace eval netlist {
         return [dict create name $name kind cap nodes [list $plus $minus] w_um $w_um l_um $l_um]
     }
 
-    # The circuit, per side: npn13G2 emitter followers (ef_n_per_side separate instances, because
-    # the kit's HBT mismatch is drawn per instance), nmos mirror tail, nmos switch, half-width dummy
-    # (D=S=hold node) on the delayed complementary clock, cap_cmim hold capacitor units.
-    # Shared: bias reference (diode MREF, drain = gate = pin IBIAS, fed by the bias current), two-inverter drivers for CK and CKDB.
-    proc devices {p} {
-        set devs {}
-        set n [dict get $p ef_n_per_side]
-        foreach side {P N} {
-            set in IN$side; set e E$side; set out OUT$side
-            for {set i 0} {$i < $n} {incr i} {
-                lappend devs [npn Q$side$i VDD $in $e [dict get $p ef_nx]]
-            }
-            set tu [dict get $p tail_units]
-            lappend devs [mos MT$side nmos $e IBIAS VSS VSS \
-                              [expr {$tu * [dict get $p mirror_w_um]}] [dict get $p mirror_l_um] $tu]
-            lappend devs [mos MSW$side nmos $e SW $out VSS [dict get $p sw_w_um] [dict get $p sw_l_um] [dict get $p sw_ng]]
-            lappend devs [mos MD$side  nmos $out SWD $out VSS [dict get $p dum_w_um] [dict get $p sw_l_um] [dict get $p dum_ng]]
-            for {set u 0} {$u < [dict get $p ch_units_per_side]} {incr u} {
-                lappend devs [cap CH$side$u $out VSS [dict get $p ch_unit_um] [dict get $p ch_unit_um]]
-            }
-        }
-        set ru [dict get $p ref_units]
-        # (the diode's drain/gate IBIAS is on the even strips: layout::draw_mirror ties them to the gate)
-        lappend devs [mos MREF nmos IBIAS IBIAS VSS VSS \
-                          [expr {$ru * [dict get $p mirror_w_um]}] [dict get $p mirror_l_um] $ru d]
-        # Layout dummies: one tied-off finger (G=D=S=B=VSS) at each outer end of the mirror row
-        # (MTDUMP MTP MREF MTN MTDUMN), drawn by tcl/layout.tcl so that the outermost tail fingers
-        # see the same poly neighbourhood as the inner ones. They carry no current; they are listed
-        # here so that LVS matches the layout device for device.
-        foreach side {P N} {
-            lappend devs [mos MTDUM$side nmos VSS VSS VSS VSS \
-                              [dict get $p mirror_w_um] [dict get $p mirror_l_um] 1]
-        }
-        # drv_wn_um, drv_wp_um: {stage 1, stage 2} of the SW chain (I), then of the SWD chain (J)
-        set l [dict get $p drv_l_um]
-        foreach {tag in mid out} {I CK CKB1 SW J CKDB CKD1 SWD} {
-            set k [expr {$tag eq "I" ? 0 : 2}]
-            lassign [lrange [dict get $p drv_wn_um] $k [expr {$k + 1}]] wn1 wn2
-            lassign [lrange [dict get $p drv_wp_um] $k [expr {$k + 1}]] wp1 wp2
-            lappend devs [mos M${tag}1N nmos $mid $in VSS VSS $wn1 $l 1]
-            lappend devs [mos M${tag}1P pmos $mid $in VDD VDD $wp1 $l 1]
-            lappend devs [mos M${tag}2N nmos $out $mid VSS VSS $wn2 $l 1]
-            lappend devs [mos M${tag}2P pmos $out $mid VDD VDD $wp2 $l 1]
-        }
-        return $devs
-    }
+    # the block's devices, cell by cell (tcl/block.tcl composes tcl/cells/)
+    proc devices {p} { return [block::devices $p] }
 
     proc um {v} { return "[format %g $v]u" }
 

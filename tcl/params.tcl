@@ -1,30 +1,20 @@
 # params: read one parameter set (a plain Tcl dict in variants/<name>.tcl) and check its ranges.
 namespace eval params {
     # key -> {min max} (numbers) ; a key missing from the set is an error.
+    # block-level key -> {min max} (numbers); each cell adds its own (cells::<cell>::params), and
+    # a key missing from the set is an error.
     variable ranges {
         fclk_hz            {1e3 1e9}
         vdd_v              {0.9 1.65}
         vdd_tol_frac       {0 0.10}
         vin_cm_v           {0.5 1.6}
         vin_fs_diff_pp_v   {0.01 1.0}
-        noise_bits         {4 14}
         settle_frac        {1e-5 0.05}
         nonoverlap_s       {0 1e-9}
         dummy_delay_s      {1e-12 1e-9}
         slew_frac_of_track {0.01 0.5}
         settle_margin      {1.0 10.0}
-        ef_n_per_side      {1 16}
-        ef_nx              {1 10}
-        ibias_a            {1e-6 1e-3}
-        mirror_unit_a      {1e-6 1e-3}
-        mirror_l_um        {0.13 10}
-        mirror_vov_v       {0.05 0.5}
-        sw_l_um            {0.13 1.0}
-        sw_finger_max_um   {0.15 10.0}
-        drv_l_um           {0.13 1.0}
-        sw_gate_edge_s     {10e-12 1e-9}
         jitter_noise_v_rms {0 0.1}
-        ch_units_per_side  {1 8}
         fft_n              {16 1024}
         beat_k             {1 511}
         sfdr_warmup_periods {1 100}
@@ -38,9 +28,11 @@ namespace eval params {
     # Monte Carlo sizes the datasheet relies on (issue 5): the schematic sigma from at least 100
     # runs (95 % interval of sigma about -12 % / +16 %), the extracted one from at least 30 (-20 % / +33 %)
     variable mc_min_runs {sch 100 pex 30}
-    variable enums {
-        switch_kind {nmos tgate}
-        clocking    {direct miller}
+    # switch_kind: one of the switch cells there are (tcl/cells/switch_<kind>.tcl); clocking: the
+    # switch gate driven directly (no Miller-capacitor hold cell exists yet)
+    proc enums {} {
+        set kinds [lmap c [cells::names] {expr {[string match switch_* $c] ? [string range $c 7 end] : [continue]}}]
+        return [dict create switch_kind $kinds clocking {direct}]
     }
 
     proc variant_file {root name} {
@@ -70,11 +62,16 @@ namespace eval params {
 
     proc check {p} {
         variable ranges
-        variable enums
         foreach key {name kit} {
             if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
         }
-        dict for {key mm} $ranges {
+        dict for {key allowed} [enums] {
+            if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
+            if {[dict get $p $key] ni $allowed} {
+                error "params: parameter '$key' = '[dict get $p $key]' is not one of: $allowed"
+            }
+        }
+        dict for {key mm} [dict merge $ranges [block::ranges $p]] {
             if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
             set v [dict get $p $key]
             lassign $mm lo hi
@@ -83,12 +80,6 @@ namespace eval params {
             }
             if {$v < $lo || $v > $hi} {
                 error "params: parameter '$key' = $v is outside its range \[$lo, $hi\]"
-            }
-        }
-        dict for {key allowed} $enums {
-            if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
-            if {[dict get $p $key] ni $allowed} {
-                error "params: parameter '$key' = '[dict get $p $key]' is not one of: $allowed"
             }
         }
         foreach key {ef_n_per_side ef_nx ch_units_per_side fft_n beat_k sfdr_warmup_periods mc_sample_rise

@@ -60,7 +60,7 @@ check "hand hold step printed" [string match "*predicted hold step, single-ended
 
 # sizing follows the lecture: dummy W2 = W1/2, same L
 source [file join $root tcl util.tcl]
-foreach f {kit params limits sizing netlist layout} { source [file join $root tcl $f.tcl] }
+foreach f {kit params limits sizing netlist layout cells block} { source [file join $root tcl $f.tcl] }
 set p [sizing::all [params::check [params::load $root fast200_nmos]]]
 check "dummy W2 = W1/2" [expr {abs([dict get $p dum_w_um] * 2 - [dict get $p sw_w_um]) < 1e-9}]
 check "hold-step prediction: differential below single-ended no-dummy" \

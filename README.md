@@ -55,11 +55,18 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 
 - `variants/*.tcl` parameter sets (plain dicts, every number with its unit in the key).
 - `tcl/` one namespace per stage: `params` (load, ranges), `kit` (known kits, `nokit:`, constants,
-  corners), `sizing` (lecture equations), `limits` (device limits, HBT breakdown), `netlist`
-  (the one device list behind SPICE, CDL and layout), `bench`, `layout`, `dsp` (DFT, SFDR and spur
-  order, sigma and its chi-square interval), `plot` (the datasheet's PNGs), `spec`; the
-  cross-check: `xbench` (its decks), `xmeas` (its measurement), `xcheck` (the comparison);
-  `ivtrak.tcl` is the command.
+  corners), `sizing` (the shared physics of the hand sizing), `limits` (device limits, HBT
+  breakdown), `netlist` (the one device list behind SPICE, CDL and layout), `layout` (the drawing
+  engines, the ruleset and the top floorplan), `bench`, `dsp` (DFT, SFDR and spur order, sigma and
+  its chi-square interval), `plot` (the datasheet's PNGs), `spec`; the cross-check: `xbench` (its
+  decks), `xmeas` (its measurement), `xcheck` (the comparison); `ivtrak.tcl` is the command.
+- `tcl/cells/` the sub-cells, one file each with the same procs (`params size predict check pins
+  devices roles footprint draw`, `tcl/cells.tcl`): `ef_array` (the emitter followers of a side),
+  `mirror` (tails, reference, end dummies), `switch_nmos` (switch and half-width dummy),
+  `hold_caps` (the common-centroid cap array), `driver` (the switch-gate chains). `tcl/block.tcl`
+  composes them into the block (instances in netlist order, each cell's terminals mapped to the
+  block's nets; the variant's `switch_kind` picks the switch cell) and runs the sizing pipeline;
+  the benches take the nodes they probe from the cells' roles.
 - `scripts/` tool drivers (bash, Magic Tcl, KLayout Python); `docs/layout-signoff.md` describes them
   and the kit bugs they work around.
 - `spec/` the specification (`README.md`, the table `spec.tsv`, the family `family.tsv`, the faults
