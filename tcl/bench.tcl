@@ -466,31 +466,35 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     proc mc_corners {} { return {tt} }
     proc mc_seed {p j} { return [expr {[dict get $p mc_seed0] + $j}] }
 
-    proc spiceinit {p dir} {
+    proc spiceinit_text {p} {
         set kitinit [file join [kit::require [dict get $p kit]] libs.tech ngspice .spiceinit]
         set t [util::read_file $kitinit]
         append t "\n* ivtrak: one thread per ngspice run\nset num_threads=1\n"
-        util::write_file [file join $dir .spiceinit] $t
+        return $t
     }
 
-    proc write {p dir} {
+    # the generated files of the benches: dict path (under the variant folder) -> text
+    proc files {p} {
         variable modes
-        write_modes $p $dir $modes bench::decks
+        return [files_modes $p $modes bench::decks]
     }
+    proc write {p dir} { util::write_files $dir [files $p] }
     # the decks of each mode (gen p mode: list of {deckfile resultfile text}) into benches/<mode>,
     # with the kit's .spiceinit and the deck list scripts/sim.sh runs
-    proc write_modes {p dir modes gen} {
+    proc files_modes {p modes gen} {
+        set out {}
+        set init [spiceinit_text $p]
         foreach mode $modes {
-            set bd [file join $dir benches $mode]
-            file mkdir $bd [file join $dir results $mode]
-            spiceinit $p $bd
+            set bd [file join benches $mode]
+            dict set out [file join $bd .spiceinit] $init
             set list {}
             foreach d [$gen $p $mode] {
                 lassign $d deck res text
-                util::write_file [file join $bd $deck] $text
+                dict set out [file join $bd $deck] $text
                 lappend list $deck
             }
-            util::write_file [file join $bd decks.txt] "[join $list \n]\n"
+            dict set out [file join $bd decks.txt] "[join $list \n]\n"
         }
+        return $out
     }
 }

@@ -37,19 +37,20 @@ proc report {p} {
     return [join $lines \n]
 }
 
+# Size, check and generate everything in memory first: the parameter ranges, the kit, the sizing
+# with every device limit, the layout's geometry (drawn in memory), the netlists and the decks.
+# Only when all of it has passed is anything written, so a refusal leaves the build folder as it was.
 proc gen {root name build} {
     set p [sized $root $name]
     set name [dict get $p name]
-    # every check has passed: only now is anything written
-    puts [report $p]
+    set rep [report $p]
+    set files [dict create sizing.txt "$rep\n" sizing.dict "$p\n"]
+    dict for {f t} [netlist::files $p] { dict set files [file join netlist $f] $t }
+    set files [dict merge $files [bench::files $p] [xbench::files $p]]
+    dict for {f t} [lindex [layout::files $p] 0] { dict set files [file join layout $f] $t }
+    puts $rep
     set dir [file join $build $name]
-    file mkdir $dir
-    util::write_file [file join $dir sizing.txt] "[report $p]\n"
-    util::write_file [file join $dir sizing.dict] "$p\n"
-    netlist::write $p [file join $dir netlist]
-    bench::write $p $dir
-    xbench::write $p $dir
-    layout::write $p [file join $dir layout]
+    util::write_files $dir $files
     puts "ivtrak: wrote $dir"
 }
 

@@ -473,7 +473,9 @@ namespace eval layout {
         return $fp
     }
 
-    proc write {p dir} {
+    # the Magic script and the npn geometry it assumes: dict file name -> text, and the block's size
+    # (every geometric check of the drawing runs here, before anything is written)
+    proc files {p} {
         variable lines; variable ports
         set fp [draw $p]
         set cell [netlist::cell $p]
@@ -493,12 +495,16 @@ namespace eval layout {
         emit "writeall force"
         emit "gds write $cell.gds"
         emit "quit -noprompt"
-        file mkdir $dir
-        util::write_file [file join $dir $cell.tcl] "[header $cell $p [dict get $fp nx]]\n[join $lines \n]\n"
+        set out [dict create $cell.tcl "[header $cell $p [dict get $fp nx]]\n[join $lines \n]\n"]
         set g [npn_geom [dict get $fp nx]]
         set ex "nx [dict get $fp nx]\ncell [npn_cell [dict get $fp nx]]\n"
         foreach k {bbox C B E} { append ex "$k [dict get $g $k]\n" }
-        util::write_file [file join $dir npn.expect] $ex
+        dict set out npn.expect $ex
+        return [list $out $W $H]
+    }
+    proc write {p dir} {
+        lassign [files $p] out W H
+        util::write_files $dir $out
         return [list $W $H]
     }
 

@@ -94,10 +94,10 @@ namespace eval netlist {
         return $out
     }
 
-    proc write {p dir} {
-        file mkdir $dir
+    # the generated netlists: dict file name -> text
+    proc files {p} {
         set cell [cell $p]
-        util::write_file [file join $dir $cell.spice] [text $p spice]
-        util::write_file [file join $dir $cell.cdl] [text $p cdl]
+        return [dict create $cell.spice [text $p spice] $cell.cdl [text $p cdl]]
     }
+    proc write {p dir} { util::write_files $dir [files $p] }
 }

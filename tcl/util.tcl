@@ -5,6 +5,14 @@ namespace eval util {
         puts -nonewline $f $text
         close $f
     }
+    # files: dict relative path -> text, written under dir (folders made as needed)
+    proc write_files {dir files} {
+        dict for {rel text} $files {
+            set path [file join $dir $rel]
+            file mkdir [file dirname $path]
+            write_file $path $text
+        }
+    }
     proc read_file {path} {
         if {![file exists $path]} { error "missing file: $path" }
         set f [open $path r]

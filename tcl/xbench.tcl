@@ -287,8 +287,9 @@ namespace eval xbench {
         return $out
     }
 
-    proc write {p dir} {
+    proc files {p} {
         variable modes
-        bench::write_modes $p $dir $modes xbench::decks
+        return [bench::files_modes $p $modes xbench::decks]
     }
+    proc write {p dir} { util::write_files $dir [files $p] }
 }
