@@ -46,12 +46,9 @@ namespace eval kit {
         ihp-sg13g2,hbt_qarea_sigma    0.10
         ihp-sg13g2,hbt_vce_max_v      1.6
         ihp-sg13g2,hbt_bvceo_min_v    1.4
-        ihp-sg13g2,hbt_vcb_max_v      3.8
         ihp-sg13g2,hbt_vbe_max_v      1.6
-        ihp-sg13g2,hbt_nx_max         10
         ihp-sg13g2,hbt_ic_max_a_per_nx 3.0e-3
         ihp-sg13g2,mos_vds_max_v      1.5
-        ihp-sg13g2,mos_vgs_max_v      1.65
         ihp-sg13g2,mos_w_min_um       0.15
         ihp-sg13g2,mos_w_max_um       10.0
         ihp-sg13g2,mos_l_min_um       0.13
@@ -81,13 +78,24 @@ namespace eval kit {
         return $const($name,$key)
     }
 
-    # Corners: generated decks, one per corner (the kit's .if selection does not work in ngspice).
-    # name -> mos hbt cap res temp_C vdd_scale
-    variable corners {
-        tt      {mos mos_tt hbt hbt_typ cap cap_typ res res_typ temp_c 27  vdd_scale 1.00}
-        ss_hot  {mos mos_ss hbt hbt_wcs cap cap_wcs res res_wcs temp_c 125 vdd_scale 0.95}
-        ff_cold {mos mos_ff hbt hbt_bcs cap cap_bcs res res_bcs temp_c -40 vdd_scale 1.05}
+    # Corners: the specification's (spec/corners.tsv); generated decks, one per corner (the kit's
+    # .if selection does not work in ngspice). name -> mos hbt cap res temp_c vdd_scale extraction
+    variable corner_file [file join [file dirname [file dirname [file normalize [info script]]]] spec corners.tsv]
+    variable corners {}
+    proc load_corners {} {
+        variable corner_file; variable corners
+        set corners {}
+        set h [open $corner_file r]; set text [read $h]; close $h
+        foreach line [split $text \n] {
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+            set f [split $line \t]
+            if {[llength $f] != 8} { error "kit: $corner_file: expected 8 tab-separated fields: $line" }
+            lassign $f c mos hbt cap res temp scale ext
+            dict set corners $c [dict create mos $mos hbt $hbt cap $cap res $res temp_c $temp vdd_scale $scale extraction $ext]
+        }
+        if {[dict size $corners] == 0} { error "kit: $corner_file holds no corner" }
     }
+    load_corners
     proc corners {} { variable corners; return [dict keys $corners] }
     proc corner {c} { variable corners; return [dict get $corners $c] }
 }

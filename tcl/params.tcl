@@ -50,14 +50,24 @@ namespace eval params {
         if {![file exists $f]} {
             error "params: no parameter set '$name' (missing file $f)"
         }
-        set p [namespace eval ::params::sandbox [list source $f]]
+        if {[catch {namespace eval ::params::sandbox [list source $f]} p]} {
+            error "params: $f is not a readable parameter file: $p"
+        }
         if {[catch {dict size $p}]} {
             error "params: $f does not return a Tcl dict"
+        }
+        if {![dict exists $p name]} {
+            error "params: $f: parameter 'name' is missing"
         }
         if {[dict get $p name] ne $name} {
             error "params: $f names itself '[dict get $p name]', not '$name'"
         }
         return $p
+    }
+
+    # a finite number (Tcl's 'string is double' takes NaN and Inf)
+    proc finite {v} {
+        return [expr {[string is double -strict $v] && $v == $v && abs($v) <= 1e300}]
     }
 
     proc check {p} {
@@ -75,7 +85,7 @@ namespace eval params {
             if {![dict exists $p $key]} { error "params: parameter '$key' is missing" }
             set v [dict get $p $key]
             lassign $mm lo hi
-            if {![string is double -strict $v]} {
+            if {![finite $v]} {
                 error "params: parameter '$key' = '$v' is not a number"
             }
             if {$v < $lo || $v > $hi} {

@@ -35,7 +35,7 @@ proc refused {name file pattern} {
     check "$name: nothing written, nothing lost" [expr {$written eq [list $keep]}] "dir holds: $written"
 }
 
-refused vce      bad_vce.tcl      "limits: npn13G2 QP0*VCE up to *exceeds the breakdown limit 1.60 V*"
+refused vce      bad_vce.tcl      "limits: npn13G2 QP0*VCE up to *exceeds the breakdown limit 1.6 V*"
 refused headroom bad_headroom.tcl "limits: npn13G2 *no EF headroom*"
 refused range    bad_range.tcl    "params: parameter 'ef_nx' = 12 is outside its range*"
 refused cap      bad_cap.tcl      "limits: cap_cmim *outside the kit generator range*"
@@ -179,9 +179,21 @@ check "the project's unmet list names every unbuilt member" \
 
 # -- the corners every generated deck uses are the spec's: model sections, temperature, supply ------
 source [file join $root tcl bench.tcl]
-set spec_corners {tt {mos_tt hbt_typ cap_typ 27 1.00} ss_hot {mos_ss hbt_wcs cap_wcs 125 0.95}
-                  ff_cold {mos_ff hbt_bcs cap_bcs -40 1.05}}
-check "kit corners are the datasheet's three (tt, ss_hot, ff_cold)" [expr {[kit::corners] eq [dict keys $spec_corners]}] [kit::corners]
+# spec/corners.tsv read here on its own (not through kit::), and held to what the decks use
+set spec_corners {}
+foreach line [split [util::read_file [file join $root spec corners.tsv]] \n] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    lassign [split $line \t] c mos hbt cap res temp scale ext
+    dict set spec_corners $c [list $mos $hbt $cap $temp $scale]
+}
+check "spec/corners.tsv names tt, ss_hot and ff_cold" [expr {[dict keys $spec_corners] eq {tt ss_hot ff_cold}}] [dict keys $spec_corners]
+check "the generator's corners are spec/corners.tsv's" [expr {[kit::corners] eq [dict keys $spec_corners]}] [kit::corners]
+foreach c [kit::corners] {
+    lassign [dict get $spec_corners $c] mos hbt cap temp scale
+    set kc [kit::corner $c]
+    check "corner $c: sections, temperature and supply scale as spec/corners.tsv" \
+        [expr {[dict get $kc mos] eq $mos && [dict get $kc hbt] eq $hbt && [dict get $kc cap] eq $cap && [dict get $kc temp_c] == $temp && [dict get $kc vdd_scale] == $scale}] $kc
+}
 set bad {}
 set nmc 0
 source [file join $root tcl xbench.tcl]

@@ -70,7 +70,7 @@ namespace eval cells::driver {
     proc predict {p} { return $p }
     proc check {p} {
         foreach w [concat [dict get $p drv_wn_um] [dict get $p drv_wp_um]] {
-            limits::mos_size $p driver $w drv_wn_um/drv_wp_um [dict get $p drv_l_um] drv_l_um
+            limits::mos_w $p {driver MI*/MJ*} $w drv_wn_um/drv_wp_um max
         }
     }
 

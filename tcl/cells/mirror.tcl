@@ -20,8 +20,11 @@ namespace eval cells::mirror {
         set i_req [expr {[dict get $p ch_f] * $vstep_v / ([dict get $p slew_frac_of_track] * [dict get $p t_track_s])}]
         set iu [dict get $p mirror_unit_a]
         set n_tail [expr {int(ceil($i_req / $iu - 1e-9))}]
+        # the reference is a whole number of units (1 % of a unit at most off)
         set n_ref  [expr {int(round([dict get $p ibias_a] / $iu))}]
-        if {$n_ref < 1} { error "sizing: ibias_a smaller than mirror_unit_a" }
+        if {$n_ref < 1 || abs([dict get $p ibias_a] - $n_ref * $iu) > 0.01 * $iu} {
+            error [format "sizing: ibias_a = %.6g A is not a whole number of mirror units (mirror_unit_a = %.6g A)" [dict get $p ibias_a] $iu]
+        }
         dict set p itail_req_a $i_req
         dict set p tail_units  $n_tail
         dict set p ref_units   $n_ref
@@ -33,7 +36,7 @@ namespace eval cells::mirror {
     }
     proc predict {p} { return $p }
     proc check {p} {
-        limits::mos_size $p {mirror MREF/MTP/MTN finger} [dict get $p mirror_w_um] mirror_w_um [dict get $p mirror_l_um] mirror_l_um
+        limits::mos_w $p {mirror MREF/MTP/MTN finger} [dict get $p mirror_w_um] mirror_w_um
     }
 
     proc devices {p side conn} {

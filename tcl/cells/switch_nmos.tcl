@@ -109,8 +109,8 @@ namespace eval cells::switch_nmos {
     }
 
     proc check {p} {
-        limits::mos_size $p {switch MSWP/MSWN finger} [expr {[dict get $p sw_w_um] / [dict get $p sw_ng]}] sw_w_um [dict get $p sw_l_um] sw_l_um
-        limits::mos_size $p {dummy MDP/MDN finger} [expr {[dict get $p dum_w_um] / [dict get $p dum_ng]}] dum_w_um [dict get $p sw_l_um] sw_l_um
+        # (the dummy's finger is the switch's; W above the kit's 10 um cannot be reached: tcl/limits.tcl)
+        limits::mos_w $p {switch MSWP/MSWN, dummy MDP/MDN finger} [expr {[dict get $p sw_w_um] / [dict get $p sw_ng]}] sw_w_um min
     }
 
     proc devices {p side conn} {
