@@ -109,7 +109,7 @@ run_fault() {  # id
         read -r r2 e2 <<< "$(failed_check "$k")"
         [[ $r2 == no ]] || { res=no; ev="the $k check also failed on this copy: $e2"; }
     done
-    echo "$id $c $res $(echo "$ev" | sed 's/^ *//' | cut -c1-110)${clean:+ [clean: $clean]}" > "$d/result"
+    echo "$id $c $res $(echo "$ev" | sed 's/^ *//' | cut -c1-150)${clean:+ [clean: $clean]}" > "$d/result"
 }
 
 # the undamaged twin of one copying path: every check it offers must pass
