@@ -54,6 +54,12 @@ if lc is None:
 else:
     print(f'layout {top}: {sum(1 for _ in lc.each_device())} devices, '
           f'pins {" ".join(nm(p) for p in lc.each_pin())}')
+    # every pin of the block is a layout pin of its own name (a missing label leaves the net
+    # unnamed; a label on another net joins two names on one pin, e.g. "OUTN,OUTP")
+    lp = [nm(p).upper() for p in lc.each_pin()]
+    for p in want_pins:
+        if p.upper() not in lp:
+            problems.append(f'pin {p}: not a layout pin of its own (layout pins: {" ".join(lp)})')
 
 St = pya.NetlistCrossReference
 names = {St.Match: 'Match', St.MatchWithWarning: 'MatchWithWarning', St.Mismatch: 'Mismatch',

@@ -39,7 +39,7 @@ plant() {  # fault_file dir twin|damage -> 0 on success
         source)
             local s=$d/src
             mkdir -p "$s/build/$V"
-            cp -r "$IVTRAK_ROOT/tcl" "$IVTRAK_ROOT/scripts" "$s/"
+            cp -r "$IVTRAK_ROOT/tcl" "$IVTRAK_ROOT/scripts" "$IVTRAK_ROOT/spec" "$s/"
             cp "$B/sizing.dict" "$s/build/$V/"
             if [[ $mode != twin ]]; then tclsh "$FDIR/apply.tcl" source "$ff" "$s" || return 1; fi
             "$s/scripts/layout.sh" "$V" || return 1
@@ -73,8 +73,9 @@ failed_check() {  # check
     case $c in
         lvs)  log=$("$SD/lvs.sh" "$V" "$LD" "$CDL" 2>&1); rc=$?
               if (( rc != 0 )) && { grep -q "Comparison mode: FAIL" "$(dirname "$LD")/signoff/lvs/run_lvs.log" 2>/dev/null \
-                                    || grep -q "port order:" <<< "$log"; }; then
-                  echo "yes $(grep -m1 -o "port order: [^;)]*" <<< "$log" || grep -m1 -E 'PROBLEM   device' <<< "$log" \
+                                    || grep -q -E "port order:|finger counts" <<< "$log"; }; then
+                  echo "yes $(grep -m1 -o "port order: [^;)]*" <<< "$log" || grep -m1 -E 'PROBLEM (pin|  device)' <<< "$log" \
+                              || grep -m1 -E 'FINGERS .*: schematic' <<< "$log" \
                               || grep -m1 -E 'PROBLEM   |FINGERS .*schematic' <<< "$log" || tail -1 <<< "$log")"
               else echo "no $(tail -1 <<< "$log")"; fi ;;
         drc)  log=$("$SD/drc.sh" "$V" "$LD" 2>&1); rc=$?
@@ -86,7 +87,8 @@ failed_check() {  # check
               local head; head=$([[ $c == guardring ]] && echo "GUARD RING" || echo "COMMON CENTROID")
               log=$("$SD/$c.sh" "$V" "$LD" 2>&1); rc=$?
               if (( rc != 0 )) && grep -q "^$head $CELL: FAIL" <<< "$log"; then
-                  echo "yes $(grep -m1 -v -E "^($head|$c:|[0-9]+ npn checked)" <<< "$log")"
+                  echo "yes $(grep -m1 -E "has no guard ring|no closed|carries no" <<< "$log" \
+                              || grep -m1 "^$head $CELL: FAIL" <<< "$log" | sed "s/^$head $CELL: FAIL:* *//")"
               else echo "no $(tail -1 <<< "$log")"; fi ;;
         spec) log=$(tclsh "$IVTRAK_ROOT/tcl/ivtrak.tcl" check "$V" "$SB" sch 2>&1)
               if grep -q "binding row settling is 'FAIL'" <<< "$log"; then echo "yes binding row settling is FAIL"
@@ -101,10 +103,15 @@ run_fault() {  # id
     rm -rf "$d"; mkdir -p "$d"
     info=$(tclsh "$FDIR/apply.tcl" info "$ff") || { echo "$id ? no $(echo "$info" | tail -1)" > "$d/result"; return; }
     c=$(tclsh <(echo "puts [lindex {$info} 1]")); clean=$(tclsh <(echo "puts [lindex {$info} 2]"))
+    local expect; expect=$(tclsh <(echo "puts [lindex {$info} 4]"))
     if ! plant "$ff" "$d" damage > "$d/plant.out" 2>&1; then
         echo "$id $c no fault_does_not_apply:_$(tail -1 "$d/plant.out" | tr ' ' '_' | cut -c1-90)" > "$d/result"; return
     fi
     read -r res ev <<< "$(failed_check "$c")"
+    # a damage just inside a limit: the check must pass
+    if [[ $expect == pass ]]; then
+        if [[ $res == no ]]; then res=yes; ev="passes, as it must: $ev"; else res=no; ev="failed inside its limit: $ev"; fi
+    fi
     for k in $clean; do
         read -r r2 e2 <<< "$(failed_check "$k")"
         [[ $r2 == no ]] || { res=no; ev="the $k check also failed on this copy: $e2"; }

@@ -10,7 +10,9 @@
 # A fault file sets: what (one line), view (magic | cdl | spice | source), check (the check that
 # must fail: lvs drc guardring centroid spec), optionally clean (checks that must still pass on the
 # same copy), and either proc damage {text} (views magic, cdl, spice), edits {file old new ...}
-# (source: each old text must occur exactly once) or stretch {device axis at step_um} (view gds). A fault that no longer applies (no match, or no change) is an
+# (source: each old text must occur exactly once) or gds {script key value ...} (view gds: a KLayout
+# script of tests/faults/ run on a copy of the GDS). expect: caught (default: the check must fail)
+# or pass (a damage just inside a limit: the check must pass). A fault that no longer applies (no match, or no change) is an
 # error, never a skip.
 namespace eval faults {
     proc fail {msg} { puts stderr "faults: $msg"; exit 1 }
@@ -73,6 +75,14 @@ namespace eval faults {
         lset lines $i [format "select cell %s; move to %.3f %.3f; select clear" $n [expr {$cx - $w / 2.0}] [expr {$cy - $h / 2.0}]]
         return [join $lines \n]
     }
+    # "place_centred NAME cx cy w h" moved by dx, dy (um)
+    proc move_place {text name dx dy} {
+        set lines [split $text \n]
+        set i [one_line $lines "^place_centred $name "]
+        lassign [lindex $lines $i] cmd n cx cy w h
+        lset lines $i [format "place_centred %s %.3f %.3f %s %s" $n [expr {$cx + $dx}] [expr {$cy + $dy}] $w $h]
+        return [join $lines \n]
+    }
     # two pins swapped in the first .subckt line
     proc swap_ports {text a b} {
         set lines [split $text \n]
@@ -109,10 +119,12 @@ namespace eval faults {
 lassign $argv cmd ffile a b c
 if {![file exists $ffile]} { faults::fail "no fault file $ffile" }
 set clean {}
+set expect caught
 source $ffile
+if {$expect ni {caught pass}} { faults::fail "$ffile: expect '$expect' (caught or pass)" }
 foreach v {what view check} { if {![info exists $v]} { faults::fail "$ffile sets no '$v'" } }
 switch -- $cmd {
-    info   { puts [list $view $check $clean $what] }
+    info   { puts [list $view $check $clean $what $expect] }
     text   {
         if {$view eq "source"} { faults::fail "$ffile edits the sources, not a view" }
         set t [faults::read_file $a]
@@ -122,12 +134,19 @@ switch -- $cmd {
     }
     gds    {
         if {$view ne "gds"} { faults::fail "$ffile does not damage the GDS" }
-        lassign $stretch dev axis at step
-        set lines [split [faults::read_file $c] \n]
-        lassign [lindex $lines [faults::one_line $lines "^place_centred $dev "]] cmd n x y
+        # gds: {script key value ...}, run by KLayout on a copy of the GDS; a key "dev" names a
+        # device whose centre (read from the generated Magic script) is passed as cx, cy
         set here [file dirname [file normalize [info script]]]
-        if {[catch {exec klayout -zz -rd gds_in=$a -rd gds_out=$b -rd top=[file rootname [file tail $c]] -rd cx=$x -rd cy=$y \
-                        -rd axis=$axis -rd at=$at -rd step=$step -r [file join $here gds_stretch.py]} out]} {
+        set kv [lrange $gds 1 end]
+        set rd [list -rd gds_in=$a -rd gds_out=$b -rd top=[file rootname [file tail $c]]]
+        if {[dict exists $kv dev]} {
+            set lines [split [faults::read_file $c] \n]
+            lassign [lindex $lines [faults::one_line $lines "^place_centred [dict get $kv dev] "]] cmd n x y
+            lappend rd -rd cx=$x -rd cy=$y
+            dict unset kv dev
+        }
+        dict for {k v} $kv { lappend rd -rd $k=$v }
+        if {[catch {exec klayout -zz {*}$rd -r [file join $here [lindex $gds 0]]} out]} {
             faults::fail "$ffile: $out"
         }
         puts $out

@@ -7,4 +7,4 @@ set what  "MDP L 0.130 -> 0.135 um (one 5 nm grid step)"
 set view  gds
 set check lvs
 set clean {drc guardring centroid}
-set stretch {MDP x 0.000 0.005}
+set gds   {gds_stretch.py dev MDP axis x at 0.000 step 0.005}

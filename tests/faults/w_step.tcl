@@ -7,4 +7,4 @@ set what  "MDN W 2.730 -> 2.735 um (one 5 nm grid step)"
 set view  gds
 set check lvs
 set clean {drc guardring centroid}
-set stretch {MDN y 1.300 0.005}
+set gds   {gds_stretch.py dev MDN axis y at 1.300 step 0.005}
