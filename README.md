@@ -87,7 +87,8 @@ an sg13_lv_nmos sampling switch, a half-width dummy switch (W2 = W1/2, D = S = h
 fingers) on the delayed complementary clock, and two cap_cmim hold-capacitor units placed
 common-centroid with the other side's (P N / N P). Shared: the mirror reference (pin IBIAS, fed by
 the bias current), two-inverter CMOS drivers for CK -> switch gates and CKDB -> dummy gates, mirror
-end dummies, a p+ guard ring around the block and one around every HBT. Pins:
+end dummies, a p+ guard ring around the block and one around each side's HBT array (HBTs only inside: every
+npn13G2 sits in an HBT-only ring, checked npn by npn). Pins:
 `INP INN OUTP OUTN CK CKDB IBIAS VDD VSS`; the hold nodes are the outputs.
 
 **Supply 1.4 V +- 5 % (hand analysis).** (1) HBT breakdown: the collector sits on VDD, so VCE <= VDD

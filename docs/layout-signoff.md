@@ -10,7 +10,7 @@ All sign-off scripts read only `build/<v>/` (plus the kit) and write to `build/<
 | `scripts/layout.sh V` (`scripts/magic_gds.sh DIR CELL` builds a Magic script in its folder) | generator -> Magic (kit gencells + npn13G2 KLayout PCell read-only) -> `layout/th_V.gds`, PNG `build/V/th_V.png` | 6 s |
 | `scripts/drc.sh V [LAYOUT_DIR]` | kit `run_drc.py`, full + maximal deck, `--no_density`; counts the .lyrdb; SIGKILL timeout + "generated an exception" guard, one retry | 25-32 s (`--mp 4`), 54-60 s (`--mp 2`) |
 | `scripts/lvs.sh V [LAYOUT_DIR [CDL]]` | the CDL's `.subckt` line in the declared pin order (`netlist::pins`); kit `run_lvs.py --run_mode=deep` vs `netlist/th_V.cdl`; lvsdb read back; finger counts | 8 s |
-| `scripts/guardring.sh V [LAYOUT_DIR]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), own ring around every npn | 2 s |
+| `scripts/guardring.sh V [LAYOUT_DIR]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), every npn inside an HBT-only ring (one ring per side around its HBT array) | 2 s |
 | `scripts/centroid.sh V [LAYOUT_DIR]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
 | `scripts/pex.sh V` | Magic C (coupling) and RC (flattened copy) extraction with a patched tech copy; `.op` against the schematic | 2 s |
 | `tests/faults.sh V` | every planted fault of `tests/faults/` on a copy (table in the README), and each copying path undamaged (its twin) | 174 s (4 cpu) |
