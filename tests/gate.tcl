@@ -178,5 +178,54 @@ foreach {kind rel abs why} $xcheck::tolerances {
     }
 }
 
+# -- single items: over many pairs of every kind, one pair just past its tolerance makes the
+# cross-check fail (one disagreement), its twin just inside passes; the same for the devices-only
+# check, one figure at a time (the four gate edges each alone among the others)
+proc xrow {kind p x} { return [list sch tt "group $kind" "item $kind" $p $x $kind {*}[xcheck::verdict $p $x $kind]] }
+set kinds {}
+foreach {kind rel abs why} $xcheck::tolerances { lappend kinds $kind }
+foreach k $kinds {
+    set p [expr {$k eq "order" ? 3 : ($k eq "dB" ? 55.0 : 2e-3)}]
+    foreach {side f want} {past 1.01 1 inside 0.99 0} {
+        set rows {}
+        foreach o $kinds {
+            set po [expr {$o eq "order" ? 3 : ($o eq "dB" ? 55.0 : 2e-3)}]
+            # every other kind: two agreeing pairs
+            if {$o ne $k} { lappend rows [xrow $o $po $po] [xrow $o $po $po] }
+        }
+        lappend rows [xrow $k $p $p]
+        if {$k eq "order"} {
+            if {$side eq "inside"} continue
+            lappend rows [xrow $k $p [expr {$p + 1}]]
+        } else {
+            lappend rows [xrow $k $p [expr {$p + $f * [xcheck::tolerance $k $p]}]]
+        }
+        lassign [xcheck::summary_markdown $rows] md n nbad
+        check "xcheck over [llength $rows] pairs: one $k pair $side its tolerance -> $want disagreement(s)" [expr {$nbad == $want}] "nbad $nbad"
+    }
+}
+set dkeys {hs_diff_v hs_p_v hs_n_v hs_cm_v vod_track_v track_drift_v idd_a droop_v_per_s vce_max_v
+           vcb_max_v settle_s settle_up_s settle_dn_s sw_fall_s sw_rise_s swd_rise_s swd_fall_s}
+proc dev_ref {key} {
+    if {[string match *_v_per_s $key]} { return 1000.0 }
+    if {[string match *_v $key]} { return 0.2 }
+    if {$key eq "idd_a"} { return 1.1e-3 }
+    if {[string match sw*_s $key]} { return 45e-12 }
+    return 1.0e-9
+}
+foreach k $dkeys {
+    foreach {side f want} {past 1.01 fail inside 0.99 pass} {
+        set sch {}; set dev {}
+        foreach deck {hold_tt_l0 hold_tt_l1 settle_tt} {
+            foreach o $dkeys { dict set sch $deck $o [dev_ref $o]; dict set dev $deck $o [dev_ref $o] }
+        }
+        set a [dev_ref $k]
+        dict set dev hold_tt_l1 $k [expr {$a + $f * [spec::devcheck_tol $k $a]}]
+        lassign [spec::devcheck_compare $sch $dev] lines errs
+        check "devcheck over [llength $lines] figures: $k alone $side its tolerance -> $want" \
+            [expr {$want eq "fail" ? [llength $errs] == 1 : $errs eq ""}] $errs
+    }
+}
+
 puts "gate: $count checks, $failures failed"
 exit [expr {$failures ? 1 : 0}]
