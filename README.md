@@ -232,6 +232,12 @@ clean on the same copy), planted by `tests/faults/apply.tcl` and run by `tests/f
 | l_step: MDP L + 5 nm | the GDS | LVS alone (DRC, guard ring, centroid clean) |
 | port_swap_in, port_swap_out: INP/INN, OUTP/OUTN swapped in the `.subckt` line | the CDL | LVS (port order) |
 | sch_missize: MSWP, MSWN at W/4 | the SPICE netlist | the specification check (settling fails) |
+| pin_missing, pin_wrong_net: the INN label removed; the OUTN label on OUTP | the Magic script | LVS (`lvs_report.py`: every pin a layout pin of its own) |
+| ng_changed: MSWP ng 2 -> 1, same W | the CDL | the finger check (KLayout folds fingers) |
+| hbt_ring_gap: the P side's HBT ring cut by 5 nm | the GDS (`gds_ringcut.py`) | guard-ring check (the other rings closed) |
+| ring_contact_gap_past / _inside: a contact gap one grid step past / at the largest the check allows | the GDS (`gds_contgap.py`) | guard-ring check fails / passes |
+| cap_shift_past / _inside: CHP1 moved 25 / 15 nm (centroid 12.5 / 7.5 nm off) | the Magic script | centroid check fails / passes (tolerance 10 nm) |
+| m1, m3, tm1_space_under / _at: two bars 5 nm under / at the minimum space | the GDS (`gds_space.py`) | DRC fails on that layer alone / passes |
 
 The kit's LVS deck sets no tolerance on MOS W and L (its only tolerances are on the inductor's
 w/s/d, 5 %, and the diode's A/P, 1 %): KLayout compares them exactly, so one 5 nm grid step is
