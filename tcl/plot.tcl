@@ -123,7 +123,8 @@ namespace eval plot {
     }
 
     # the settling error of the worst (mode, corner): |vod - final| / step after each track start
-    proc settling {dir png allres modes build variant tclk_s settle_frac} {
+    # the (mode, corner) of the slowest settling: {mode corner seconds}
+    proc worst_settling {allres modes} {
         set worst ""; set wv -1
         foreach mode $modes {
             foreach c [kit::corners] {
@@ -134,7 +135,10 @@ namespace eval plot {
             }
         }
         if {$worst eq ""} { error "plot: no settling results" }
-        lassign $worst mode c
+        return [concat $worst $wv]
+    }
+    proc settling {dir png allres modes build variant tclk_s settle_frac} {
+        lassign [worst_settling $allres $modes] mode c wv
         set d [dict get $allres $mode settle_$c]
         set wave [file join $build $variant results $mode settle_$c.wave]
         set w [split [string trim [util::read_file $wave]] \n]

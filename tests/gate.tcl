@@ -116,7 +116,10 @@ check "design checks gate_fall_max/min: 1.25 and 0.75 x the designed edge" \
 set kinds [lsort -unique [lmap r $tab {list [dict get $r kind] [dict get $r cmp]}]]
 check "binding and stretch, <= and >= rows are all there: $kinds" [expr {[llength $kinds] == 4}] $kinds
 
-# -- aggregation inside one corner: the extreme of each figure sits in one deck/level -------------
+# -- aggregation inside one corner: the extreme of each figure sits in one deck/level, tested with
+# the levels in both orders, the extreme on either side, and the largest HBT voltage in a hold deck
+# (the first and the last), in the settling deck or in the beat deck; so a min taken for a max, or a
+# first for a last, fails on one of them
 # per level: differential and per-side hold step, supply current, droop, SW fall, HBT VCE
 set levels {
     0  -300e-6  500e-6 800e-6  1.10e-3  -90   44e-12 1.20
@@ -134,24 +137,76 @@ proc extremes {path f} {
             [expr {[dict exists $f $k] ? [dict get $f $k] : "missing"}]
     }
 }
-# primary path: spec::figures on per-deck results; the largest HBT voltages in the beat deck (a
-# 64-sample record of a pure tone in bin 7)
-set res {}; set xh {}
-foreach {l hs hp hn idd dr sf vce} $levels {
-    set lv [dict create hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf]
-    dict set res hold_tt_l$l [dict merge $lv [dict create vce_max_v $vce vcb_max_v 0.40]]
-    dict for {k v} $lv { dict set xh l${l}_$k $v }
+# the levels in reverse order, and with the per-side columns traded (the extreme on the other side)
+proc reversed {levels} {
+    set rows {}
+    foreach {l hs hp hn idd dr sf vce} $levels { set rows [linsert $rows 0 [list $l $hs $hp $hn $idd $dr $sf $vce]] }
+    set out {}
+    set i 0
+    foreach r $rows { lset r 0 $i; incr i; lappend out {*}$r }
+    return $out
 }
-dict set res settle_tt {settle_s 1.5e-9 vce_max_v 1.21 vcb_max_v 0.41}
-set d [dict create vce_max_v 1.25 vcb_max_v 0.45 fft_n 64 fund_bin 7 fs_amp_v 0.2]
-for {set i 0} {$i < 64} {incr i} { dict set d s$i [expr {0.2 * sin(2 * 3.14159265358979 * 7 * $i / 64.0)}] }
-dict set res sfdr_beat_tt $d
-extremes spec::figures [spec::figures $res tt]
-# cross-check path: xmeas::figures on the same per-level figures in its own layout
-dict set xh vce_max_v 1.20
-dict set xh vcb_max_v 0.40
-set m [dict create xhold_tt $xh xsettle_tt {settle_s 1.5e-9 vce_max_v 1.21 vcb_max_v 0.41} xsfdr_beat_tt {vce_max_v 1.25 vcb_max_v 0.45 sfdr_db 55}]
-extremes xmeas::figures [xmeas::figures $m tt]
+proc sides_traded {levels} {
+    set out {}
+    foreach {l hs hp hn idd dr sf vce} $levels { lappend out $l $hs $hn $hp $idd $dr $sf $vce }
+    return $out
+}
+# where: the deck with the largest HBT VCE/VCB (1.25 / 0.45): hold0, hold4, settle or beat
+proc aggregation_case {levels where} {
+    set res {}; set xh {}
+    foreach {l hs hp hn idd dr sf vce} $levels {
+        set lv [dict create hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf]
+        set v [expr {"hold$l" eq $where ? 1.25 : $vce}]; set b [expr {"hold$l" eq $where ? 0.45 : 0.40}]
+        dict set res hold_tt_l$l [dict merge $lv [dict create vce_max_v $v vcb_max_v $b]]
+        dict for {k x} $lv { dict set xh l${l}_$k $x }
+    }
+    set sv [expr {$where eq "settle" ? 1.25 : 1.21}]; set sb [expr {$where eq "settle" ? 0.45 : 0.41}]
+    set bv [expr {$where eq "beat" ? 1.25 : 1.10}]; set bb [expr {$where eq "beat" ? 0.45 : 0.30}]
+    dict set res settle_tt [dict create settle_s 1.5e-9 vce_max_v $sv vcb_max_v $sb]
+    # a 64-sample record of a pure tone in bin 7
+    set d [dict create vce_max_v $bv vcb_max_v $bb fft_n 64 fund_bin 7 fs_amp_v 0.2]
+    for {set i 0} {$i < 64} {incr i} { dict set d s$i [expr {0.2 * sin(2 * 3.14159265358979 * 7 * $i / 64.0)}] }
+    dict set res sfdr_beat_tt $d
+    # the cross-check's layout: its hold deck's own VCE/VCB, the settling and beat decks'
+    set hv [expr {[string match hold* $where] ? 1.25 : 1.20}]; set hb [expr {[string match hold* $where] ? 0.45 : 0.40}]
+    dict set xh vce_max_v $hv
+    dict set xh vcb_max_v $hb
+    set m [dict create xhold_tt $xh xsettle_tt [dict create settle_s 1.5e-9 vce_max_v $sv vcb_max_v $sb] \
+               xsfdr_beat_tt [dict create vce_max_v $bv vcb_max_v $bb sfdr_db 55]]
+    return [list $res $m]
+}
+foreach {order lv} [list forward $levels reversed [reversed $levels] "sides traded" [sides_traded $levels] \
+                        "reversed, sides traded" [sides_traded [reversed $levels]]] {
+    foreach where {hold0 hold4 settle beat} {
+        lassign [aggregation_case $lv $where] res m
+        extremes "spec::figures (levels $order, HBT max in $where)" [spec::figures $res tt]
+        extremes "xmeas::figures (levels $order, HBT max in $where)" [xmeas::figures $m tt]
+    }
+}
+
+# -- the largest disagreement of each group (xcheck::summary), the worst settling a plot picks
+# (plot::worst_settling): the extreme first and last
+foreach {what ratios} {first {0.9 0.2 0.5} last {0.2 0.5 0.9} middle {0.2 0.9 0.5}} {
+    set rows {}
+    set i 0
+    foreach r $ratios {
+        set p 1.0e-3
+        lappend rows [list sch tt "group V" "item $i" $p [expr {$p + $r * [xcheck::tolerance V $p]}] V {*}[xcheck::verdict $p [expr {$p + $r * [xcheck::tolerance V $p]}] V]]
+        incr i
+    }
+    set w [dict get [xcheck::summary $rows] "group V"]
+    check "xcheck::summary: the largest disagreement (0.9 of tolerance, $what) is picked" [expr {abs([lindex $w end] - 0.9) < 1e-9}] $w
+}
+foreach {what vals} {first {3e-9 1e-9 2e-9} last {1e-9 2e-9 3e-9}} {
+    set allres {}
+    foreach mode {sch pex} {
+        set r {}
+        foreach c [kit::corners] v $vals { dict set r settle_$c settle_s [expr {$mode eq "pex" ? $v * 0.5 : $v}] }
+        dict set allres $mode $r
+    }
+    lassign [plot::worst_settling $allres {sch pex}] mode c v
+    check "plot::worst_settling: the slowest corner ($what, 3 ns at sch) is picked" [expr {$mode eq "sch" && $v == 3e-9}] "$mode $c $v"
+}
 
 # -- the cross-check's own gate (xcheck::verdict): for every kind, a disagreement just inside its
 # tolerance passes and one just past fails, on either side, well above the floor and at zero;

@@ -327,6 +327,36 @@ foreach {tag tau sgn} {up 100e-12 1 dn 150e-12 -1} {
         [expr {[near [dict get $r final_${tag}_v] [expr {$sgn * 0.2}] 1e-9] && [near [dict get $r step_${tag}_v] [expr {$sgn * 0.4}] 1e-9]}] $r
 }
 check "xmeas settle: settle_s is the slower (down) step" [near [dict get $r settle_s] [expr {150e-12 * log(1000)}] 1e-12] $r
+# ringing: the up step's error 0.4 e^(-x/100ps) |cos(2 pi x / 200ps)| crosses the 0.4 mV band at
+# every half period: settled is its LAST crossing (found here by a dense search of the envelope's
+# last lobe), not its first; the down step an exponential of 50 ps; and the settling figure the
+# larger of the two in both orders (up slower here, down slower above)
+proc ring_err {x} { return [expr {0.4 * exp(-$x / 100e-12) * abs(cos(2 * 3.14159265358979 * $x / 200e-12))}] }
+set last 0.0
+for {set i 0} {$i < 200000} {incr i} {
+    set x [expr {$i * 0.01e-12}]
+    if {[ring_err $x] > 0.4e-3} { set last $x }
+}
+set first 0.0
+for {set i 0} {$i < 200000} {incr i} {
+    set x [expr {$i * 0.01e-12}]
+    if {[ring_err $x] <= 0.4e-3} { set first $x; break }
+}
+set t {}; set op {}; set on {}
+for {set i 0} {$i <= 70000} {incr i} {
+    set tt [expr {$i * 1e-12}]
+    if {$tt < $tu} { set vd -0.2 } elseif {$tt < $td} {
+        set x [expr {$tt - $tu}]
+        set vd [expr {0.2 - 0.4 * exp(-$x / 100e-12) * cos(2 * 3.14159265358979 * $x / 200e-12)}]
+    } else {
+        set vd [expr {-0.2 + 0.4 * exp(-($tt - $td) / 50e-12)}] }
+    lappend t $tt; lappend op [expr {0.3 + $vd / 2}]; lappend on [expr {0.3 - $vd / 2}]
+}
+set blk [dict merge $blk [dict create time $t v(outp) $op v(outn) $on]]
+set r [xmeas::settle $fa $blk]
+check "xmeas settle, ringing: the last crossing of the band ([format %.1f [expr {$last * 1e12}]] ps), not the first ([format %.1f [expr {$first * 1e12}]] ps)" \
+    [near [dict get $r settle_up_s] $last 1.5e-12] [dict get $r settle_up_s]
+check "xmeas settle: settle_s is the slower step, here the ringing up step" [near [dict get $r settle_s] [dict get $r settle_up_s] 1e-15] $r
 
 # -- spec gate on the sfdr (>=, minimum over corners) and offset_sigma (<=, tt only) rows ----------
 # results of one mode: beat records at SFDR sfdr_db(corner), Monte Carlo offsets of sigma sig_v
