@@ -75,18 +75,23 @@ namespace eval block {
     }
 
     # The sizing pipeline: the block's clock timing, then each cell's size in the order their inputs
-    # appear (hold caps -> tail -> follower levels -> switch -> drivers), each limit checked as soon
-    # as its inputs exist so that a message names the first cause; then the predictions, the
-    # supply current and every cell's final checks.
+    # appear (hold caps -> tail -> follower levels -> switch -> drivers), each cell's checks right
+    # after its sizing (each limit checked as soon as its inputs exist, so that a message names the
+    # first cause, and before the floorplan the driver sizing draws); then the predictions and the
+    # supply current.
     proc size {p} {
         set sw [switch_cell $p]
         set p [sizing::timing $p]
-        foreach c [list hold_caps mirror ef_array] { set p [cells::call $c size $p] }
+        foreach c [list hold_caps mirror ef_array] {
+            set p [cells::call $c size $p]
+            cells::call $c check $p
+        }
         limits::mos $p
-        foreach c [list $sw driver] { set p [cells::call $c size $p] }
+        foreach c [list $sw driver] {
+            set p [cells::call $c size $p]
+            cells::call $c check $p
+        }
         foreach c [list $sw ef_array] { set p [cells::call $c predict $p] }
-        set p [sizing::supply $p]
-        foreach c [cells $p] { cells::call $c check $p }
-        return $p
+        return [sizing::supply $p]
     }
 }

@@ -13,8 +13,10 @@ foreach f {util kit params limits sizing netlist layout cells block bench xbench
     source [file join $ivtrak_root tcl $f.tcl]
 }
 
-proc sized {root name} {
-    set p [params::check [params::load $root $name]]
+proc sized {root name} { return [sized_dict [params::load $root $name]] }
+# a parameter dict checked (ranges), its kit found and sized (every device limit)
+proc sized_dict {p} {
+    set p [params::check $p]
     kit::require [dict get $p kit]
     return [sizing::all $p]
 }
@@ -39,17 +41,23 @@ proc report {p} {
 
 # Size, check and generate everything in memory first: the parameter ranges, the kit, the sizing
 # with every device limit, the layout's geometry (drawn in memory), the netlists and the decks.
-# Only when all of it has passed is anything written, so a refusal leaves the build folder as it was.
-proc gen {root name build} {
-    set p [sized $root $name]
-    set name [dict get $p name]
+# Returns {p report files}: files is a dict path (under the variant folder) -> text.
+proc outputs {root name} { return [outputs_of [params::load $root $name]] }
+proc outputs_of {p} {
+    set p [sized_dict $p]
     set rep [report $p]
     set files [dict create sizing.txt "$rep\n" sizing.dict "$p\n"]
     dict for {f t} [netlist::files $p] { dict set files [file join netlist $f] $t }
     set files [dict merge $files [bench::files $p] [xbench::files $p]]
     dict for {f t} [lindex [layout::files $p] 0] { dict set files [file join layout $f] $t }
+    return [list $p $rep $files]
+}
+
+# Only when all of it has passed is anything written, so a refusal leaves the build folder as it was.
+proc gen {root name build} {
+    lassign [outputs $root $name] p rep files
     puts $rep
-    set dir [file join $build $name]
+    set dir [file join $build [dict get $p name]]
     util::write_files $dir $files
     puts "ivtrak: wrote $dir"
 }

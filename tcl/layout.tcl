@@ -250,7 +250,7 @@ namespace eval layout {
         set sd [expr {$wf / 2.0 - 0.03}]
         set hb [expr {min(0.6, $sd - 0.25)}]
         if {$hb < 0.26} {
-            error "layout: finger width [f $wf] um is too narrow for two Metal3 straps (need >= 1.08 um)"
+            error "layout: finger width [format %.10g $wf] um is too narrow for two Metal3 straps (need >= 1.08 um)"
         }
         return [list [expr {$sd / 2.0}] $hb]
     }

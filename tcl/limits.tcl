@@ -1,6 +1,6 @@
 # limits: refuse a sized parameter set that breaks a device limit, before anything is written.
 # Each message names the device (instance names as in the netlist), the value and the limit, with
-# enough digits to show the excess (%.6g).
+# enough digits to show an excess of a part in 10^6 (%.10g).
 #
 # Limits that cannot fire within the parameter ranges are not checked here (each would be a check
 # that cannot fail), with the reason:
@@ -16,7 +16,7 @@ namespace eval limits {
     proc kc {p key} { return [kit::get [dict get $p kit] $key] }
 
     proc fail {msg} { error "limits: $msg" }
-    proc g {v} { return [format %.6g $v] }
+    proc g {v} { return [format %.10g $v] }
 
     proc hbt {p} {
         set n [dict get $p ef_n_per_side]

@@ -87,7 +87,7 @@ namespace eval sizing {
         set k [kc $p drv_${edge}_k_ohm_um]
         set room [expr {[dict get $p sw_gate_edge_s] - $t0_s - $k * $self_f_per_um}]
         if {$room <= 0} {
-            error [format "sizing: sw_gate_edge_s %.4g s is faster than the driver can make (%.3g s with no load)" \
+            error [format "sizing: sw_gate_edge_s %.10g s is faster than the driver can make (%.10g s with no load)" \
                        [dict get $p sw_gate_edge_s] [expr {$t0_s + $k * $self_f_per_um}]]
         }
         return [expr {max(0.3, ceil($k * $load_f / $room / 0.05 - 1e-9) * 0.05)}]

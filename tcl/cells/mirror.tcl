@@ -23,7 +23,7 @@ namespace eval cells::mirror {
         # the reference is a whole number of units (1 % of a unit at most off)
         set n_ref  [expr {int(round([dict get $p ibias_a] / $iu))}]
         if {$n_ref < 1 || abs([dict get $p ibias_a] - $n_ref * $iu) > 0.01 * $iu} {
-            error [format "sizing: ibias_a = %.6g A is not a whole number of mirror units (mirror_unit_a = %.6g A)" [dict get $p ibias_a] $iu]
+            error [format "sizing: ibias_a = %.10g A is not a whole number of mirror units (mirror_unit_a = %.10g A)" [dict get $p ibias_a] $iu]
         }
         dict set p itail_req_a $i_req
         dict set p tail_units  $n_tail
