@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 TCL     := tclsh tcl/ivtrak.tcl
 SRC     := $(wildcard tcl/*.tcl) variants/$(VARIANT).tcl
 
-.PHONY: all deps netlist sim layout drc lvs guardring centroid pex devsim postsim xsim xpostsim xcheck datasheet faults mccheck mutants test unit kitfit clean
+.PHONY: all deps netlist sim layout drc lvs xschem xfaults guardring centroid pex devsim postsim xsim xpostsim xcheck datasheet faults mccheck mutants test unit kitfit clean
 all: datasheet
 
 netlist:   $(B)/sizing.dict
@@ -18,6 +18,7 @@ sim:       $(S)/sim
 layout:    $(S)/layout
 drc:       $(S)/drc
 lvs:       $(S)/lvs
+xschem:    $(S)/xschem
 guardring: $(S)/guardring
 centroid:  $(S)/centroid
 pex:       $(S)/pex
@@ -46,6 +47,14 @@ $(S)/drc: $(S)/layout
 
 $(S)/lvs: $(S)/layout
 	scripts/lvs.sh $(VARIANT)
+	@touch $@
+
+# the xschem views (written by the netlist stage): xschem's LVS netlist of th_V.sch equal to the
+# CDL and the layout's LVS against it; its simulation netlist in the hold deck at tt against the
+# generated SPICE; the schematic's picture for the datasheet (scripts/xschem.sh)
+$(S)/xschem: $(S)/layout
+	scripts/deps.sh
+	scripts/xschem.sh $(VARIANT)
 	@touch $@
 
 $(S)/guardring: $(S)/layout
@@ -86,7 +95,7 @@ $(S)/xcheck: $(S)/sim $(S)/postsim $(S)/xsim $(S)/xpostsim
 	$(TCL) xcheck $(VARIANT)
 	@touch $@
 
-$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim $(S)/xcheck $(wildcard spec/*.tsv)
+$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/xschem $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim $(S)/xcheck $(wildcard spec/*.tsv)
 	scripts/deps.sh
 	$(TCL) datasheet $(VARIANT)
 	@touch $@
@@ -94,6 +103,11 @@ $(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/dev
 # planted faults: damage applied to copies (tests/faults/<id>.tcl), each caught by its check
 faults: $(S)/layout
 	tests/faults.sh $(VARIANT)
+
+# the xschem views' planted copies (tests/xfaults/<id>.tcl), each failing the netlist comparison and
+# the layout's LVS, each undamaged twin passing both
+xfaults: $(S)/layout
+	tests/xschem_faults.sh $(VARIANT)
 
 # Monte Carlo bench checks: mismatch is active (sch and pex), the same seed repeats byte for byte
 mccheck: $(S)/pex

@@ -9,7 +9,7 @@
 #   tclsh tcl/ivtrak.tcl xcheck   VARIANT [BUILD_DIR]   cross-check decks vs the primary benches (exit 2)
 #   tclsh tcl/ivtrak.tcl unmet    [BUILD_DIR]           print the unmet list and gate it over the family (exit 2)
 set ivtrak_root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {util kit params limits sizing netlist layout cells block bench xbench dsp xmeas plot spec xcheck} {
+foreach f {util kit params limits sizing netlist xschem layout cells block bench xbench dsp xmeas plot spec xcheck} {
     source [file join $ivtrak_root tcl $f.tcl]
 }
 
@@ -47,6 +47,7 @@ proc gen {root name build} {
     util::write_file [file join $dir sizing.txt] "[report $p]\n"
     util::write_file [file join $dir sizing.dict] "$p\n"
     netlist::write $p [file join $dir netlist]
+    xschem::write $p [file join $dir xschem]
     bench::write $p $dir
     xbench::write $p $dir
     layout::write $p [file join $dir layout]

@@ -1,7 +1,12 @@
 # netlist: the block's device list (one source for SPICE, CDL and layout; the cells write their
 # devices with netlist::mos/npn/cap) and its writers.
 namespace eval netlist {
-    variable pins {INP INN OUTP OUTN CK CKDB IBIAS VDD VSS}
+    # the block's pins: the one table of their order (every netlist's .subckt line, every bench's
+    # X line, the xschem symbol's pin boxes) and their directions (the symbol's pins)
+    variable pin_table {INP in INN in OUTP out OUTN out CK in CKDB in IBIAS in VDD inout VSS inout}
+    variable pins [dict keys $pin_table]
+    # the npn13G2's emitter size on its CDL line (the kit's LVS reads le, we and Nx)
+    variable npn_lvs {le=900n we=70n}
 
     proc cell {p} { return "th_[dict get $p name]" }
 
@@ -60,7 +65,8 @@ namespace eval netlist {
             }
             npn {
                 if {$style eq "spice"} { return "$head npn13G2 Nx=[dict get $d nx]" }
-                return "$head npn13G2 le=900n we=70n Nx=[dict get $d nx] m=1"
+                variable npn_lvs
+                return "$head npn13G2 $npn_lvs Nx=[dict get $d nx] m=1"
             }
             cap { return "$head cap_cmim w=[um [dict get $d w_um]] l=[um [dict get $d l_um]] m=1" }
         }

@@ -647,6 +647,11 @@ namespace eval spec {
         set kf [file join $dir pex kind.txt]
         set pexkind [expr {[file exists $kf] ? [string trim [util::read_file $kf]] : "unknown"}]
         set plots [plot::all $root $variant $build $allres $modes $rows $sized]
+        # the schematic as xschem draws it (scripts/xschem.sh, the xschem stage)
+        set pic [file join $dir xschem_run picture th_$variant.png]
+        if {![file exists $pic]} { error "spec: no schematic picture $pic (run make xschem)" }
+        file copy -force $pic [file join $root datasheets ${variant}_schematic.png]
+        lappend plots [list "schematic (xschem, th_$variant.sch)" ${variant}_schematic.png]
         set xf [file join $dir xcheck.md]
         set xc [expr {[file exists $xf] ? [util::read_file $xf] : ""}]
         set md [markdown $variant $rows $sized [unmet $root $variant] $pexkind $allres $plots [release $root] $xc \

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # The project's tests (what CI runs): unit tests, the spec gate row by row, both measurement
 # paths on a behavioural block with known answers, the whole flow on the default variant
-# (generate, benches at three corners, layout, DRC, LVS, guard ring, common centroid, PEX,
+# (generate, benches at three corners, layout, DRC, LVS, the xschem views, guard ring, common centroid, PEX,
 # post-layout benches, the cross-check family against them, spec gate and datasheet), the planted
-# layout faults, the planted spec fault, the unmet list against the family, the faults and the
+# layout faults, the xschem views' planted copies, the planted spec fault, the unmet list against the family, the faults and the
 # release, and the planted measurement slips. Stage times go to
 # build/times.txt.
 set -u
@@ -31,6 +31,7 @@ stage sim         make -s VARIANT=$variant sim
 stage layout      make -s VARIANT=$variant layout
 stage drc         make -s VARIANT=$variant drc
 stage lvs         make -s VARIANT=$variant lvs
+stage xschem      make -s VARIANT=$variant xschem
 stage guardring   make -s VARIANT=$variant guardring
 stage centroid    make -s VARIANT=$variant centroid
 stage pex         make -s VARIANT=$variant pex
@@ -41,6 +42,7 @@ stage xpostsim    make -s VARIANT=$variant xpostsim
 stage xcheck      make -s VARIANT=$variant xcheck
 stage datasheet   make -s VARIANT=$variant datasheet
 stage faults      tests/faults.sh $variant
+stage xfaults     tests/xschem_faults.sh $variant
 stage unmet       tclsh tcl/ivtrak.tcl unmet
 stage mccheck     tclsh tests/mc_checks.tcl $variant
 stage mutants     tclsh tests/mutants.tcl $variant

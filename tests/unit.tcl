@@ -71,6 +71,46 @@ check "netlist has both dummies" [expr {"MDP" in $names && "MDN" in $names}]
 check "netlist has [expr {2*[dict get $p ef_n_per_side]}] HBTs" \
     [expr {[llength [lsearch -all $names Q*]] == 2*[dict get $p ef_n_per_side]}]
 
+# xschem views (tcl/xschem.tcl): the symbol's pin boxes in the declared order with the pin table's
+# directions; one kit-symbol instance per device of the list; the netlist comparison finds each slip
+source [file join $root tcl xschem.tcl]
+set sym [xschem::sym_text $p]
+set boxes [regexp -all -inline {name=(\S+) dir=(\S+)\x7d} $sym]
+set got {}
+foreach {- n d} $boxes { lappend got $n $d }
+check "xschem symbol: pin boxes in the declared order, directions from the pin table" [expr {$got eq $netlist::pin_table}] $got
+set sch [xschem::sch_text $p]
+set inst [regexp -all -inline -line {^C \x7bsg13g2_pr/\S+\.sym\x7d \S+ \S+ 0 0 \x7bname=(\S+)$} $sch]
+check "xschem schematic: one kit-symbol instance per device, in device-list order" \
+    [expr {[lmap {- n} $inst {set n}] eq $names}] [lmap {- n} $inst {set n}]
+set cdl [netlist::text $p cdl]
+# xschem's form of the same netlist: the element letter written before every instance name
+proc xs_form {cdl} {
+    join [lmap l [split $cdl \n] {
+        expr {[regexp {^[MQC]} $l] ? "[string index $l 0]$l" : $l}
+    }] \n
+}
+set xs [xs_form $cdl]
+check "xschem compare: the CDL in xschem's form is equal" [expr {[xschem::compare $cdl $xs] eq ""}] [xschem::compare $cdl $xs]
+check "xschem compare: 5.46u = 5.46e-06, 14.7u = 1.47e-05, 900n = 0.9u" \
+    [expr {[xschem::compare $cdl [string map {w=14.7u w=1.47e-05 w=5.46u w=5.46e-06 le=900n le=0.9u} $xs]] eq ""}]
+foreach {what from to} {
+    "one W 5 nm wider"          {MMSWP EP SW OUTP VSS sg13_lv_nmos w=5.46u} {MMSWP EP SW OUTP VSS sg13_lv_nmos w=5.465u}
+    "one node on another net"   {MMSWP EP SW OUTP}  {MMSWP EP SWD OUTP}
+    "one ng"                    {w=83.05u l=0.5u ng=11} {w=83.05u l=0.5u ng=10}
+    "one Nx"                    {QQP3 VDD INP EP VSS npn13G2 le=900n we=70n Nx=1} {QQP3 VDD INP EP VSS npn13G2 le=900n we=70n Nx=2}
+    "one le"                    {QQP3 VDD INP EP VSS npn13G2 le=900n} {QQP3 VDD INP EP VSS npn13G2 le=1u}
+    "a parameter the CDL lacks" {QQP3 VDD INP EP VSS npn13G2 le=900n} {QQP3 VDD INP EP VSS npn13G2 area=1 le=900n}
+    "one cap l"                 {CCHN1 OUTN VSS cap_cmim w=14.7u l=14.7u} {CCHN1 OUTN VSS cap_cmim w=14.7u l=14.6u}
+    "two pins swapped"          {INP INN OUTP} {INN INP OUTP}
+    "another model"             {MMTDUMP VSS VSS VSS VSS sg13_lv_nmos} {MMTDUMP VSS VSS VSS VSS sg13_lv_pmos}
+    "a device missing"          "MMDN OUTN SWD OUTN VSS" "*MMDN OUTN SWD OUTN VSS"
+    "the letter not doubled"    {MMREF IBIAS} {MREF IBIAS}
+} {
+    set bad [string map [list $from $to] $xs]
+    check "xschem compare: $what is found" [expr {$bad ne $xs && [llength [xschem::compare $cdl $bad]] > 0}]
+}
+
 # spec gate: an unmeasured or failing binding row off the unmet list fails; a listed row that passes fails
 source [file join $root tcl spec.tcl]
 proc entry {{oor 0}} { return [dict create variant v item x best - reason listed attempts - oor $oor] }

@@ -30,11 +30,12 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 
 | target | does | writes |
 |---|---|---|
-| `netlist` | `tclsh tcl/ivtrak.tcl gen V`: size, print the hand hold step, write everything generated | `sizing.txt`, `sizing.dict`, `netlist/th_V.{spice,cdl}`, `benches/{sch,pex}/*.sp`, `layout/th_V.tcl` |
+| `netlist` | `tclsh tcl/ivtrak.tcl gen V`: size, print the hand hold step, write everything generated | `sizing.txt`, `sizing.dict`, `netlist/th_V.{spice,cdl}`, `xschem/th_V.{sym,sch}`, `benches/{sch,pex}/*.sp`, `layout/th_V.tcl` |
 | `sim` | all schematic decks, one ngspice thread each, `nproc` in parallel (`scripts/sim.sh V sch`) | `results/sch/*.txt` |
 | `layout` | Magic builds the block (`scripts/layout.sh`) | `layout/th_V.gds`, `th_V.png` |
 | `drc` | kit `run_drc.py`, full + maximal deck, no density (a block, not a finished tile) | `signoff/drc/` |
 | `lvs` | kit `run_lvs.py --run_mode=deep` against the generated CDL (W, L, ng, Nx, cap w/l) | `signoff/lvs/` |
+| `xschem` | `scripts/xschem.sh`: xschem netlists `th_V.sch` in batch, LVS mode; the netlist is held to the CDL device by device (`scripts/xschem_cmp.tcl`) and the layout passes the project's LVS against it (`scripts/xschem_lvs.sh`); xschem's simulation netlist in the hold deck at tt at full scale against the generated SPICE (hold steps within 1 uV, supply current within 0.1 %); the schematic's picture | `xschem_run/{views,sim,bench,picture}/`, `xschem_run/bench.txt` |
 | `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
 | `centroid` | KLayout Python: hold-cap units assigned to OUTP/OUTN by connectivity; equal count and size, one centroid (0.01 um), P/N alternate along rows and columns | `signoff/centroid.txt` |
 | `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist | `pex/th_V.pex.spice`, `pex/th_V.pex_dev.spice` |
@@ -44,11 +45,12 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | `xcheck` | `tcl/xmeas.tcl` measures the waveforms, `tcl/xcheck.tcl` holds every primary figure to them (10 %, or a floor near zero) | `xcheck.txt` (every pair), `xcheck.md` (largest disagreement per figure) |
 | `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list and the release checked; `tcl/plot.tcl` draws the plots (gnuplot) | `datasheets/V.md`, `datasheets/V_*.png` |
 
-Other targets: `make faults` (planted faults on copies, `tests/faults.sh`), `make mccheck` (the Monte Carlo bench's own
+Other targets: `make faults` (planted faults on copies, `tests/faults.sh`), `make xfaults` (the xschem
+views' planted copies, `tests/xschem_faults.sh`, see below), `make mccheck` (the Monte Carlo bench's own
 checks: mismatch active on sch and pex, same seed byte-identical), `make mutants` (planted
 measurement slips, each caught by the cross-check or the spec gate's row tests), `make unit` (unit
 tests, the spec gate row by row, both measurement paths on a behavioural block), `make deps` (installs
-Debian's gnuplot-nox if missing; the datasheet stage calls it), `make kitfit` (re-runs the decks
+Debian's gnuplot-nox and librsvg2-bin if missing; the datasheet and xschem stages call it), `make kitfit` (re-runs the decks
 whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 
 ## Source map
@@ -56,7 +58,8 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 - `variants/*.tcl` parameter sets (plain dicts, every number with its unit in the key).
 - `tcl/` one namespace per stage: `params` (load, ranges), `kit` (known kits, `nokit:`, constants,
   corners), `sizing` (the shared physics of the hand sizing), `limits` (device limits, HBT
-  breakdown), `netlist` (the one device list behind SPICE, CDL and layout), `layout` (the drawing
+  breakdown), `netlist` (the one device list behind SPICE, CDL and layout; the pin table),
+  `xschem` (the symbol and schematic from that list, and the netlist comparison), `layout` (the drawing
   engines, the ruleset and the top floorplan), `bench`, `dsp` (DFT, SFDR and spur order, sigma and
   its chi-square interval), `plot` (the datasheet's PNGs), `spec`; the cross-check: `xbench` (its
   decks), `xmeas` (its measurement), `xcheck` (the comparison); `ivtrak.tcl` is the command.
@@ -73,7 +76,8 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
   `faults.tsv`) and the unmet list `unmet.tsv`.
 - `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`), the frozen limits
   (`spec_frozen.tcl`), the planted faults (`faults.sh`, one damage file each in `faults/`), both measurement paths
-  on a behavioural block with known answers (`xcheck_fake.tcl`), the planted measurement slips
+  on a behavioural block with known answers (`xcheck_fake.tcl`), the xschem views' planted copies
+  (`xschem_faults.sh`, one damage file each in `xfaults/`), the planted measurement slips
   (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the test runner (`run.sh`);
   `tests/cases/` inputs the project wrote (parameter sets to be refused, the behavioural block
   `th_fake.spice`, recorded attempts for the release gate's test); `tests/fixtures/` is for files taken from elsewhere (none yet).
@@ -159,6 +163,72 @@ held differential output at the 3rd CK rise, `reset` per run; `mc_decks_sch` x `
 seed (`setseed mc_seed0 + j`). `docs/sfdr-mc.md` gives the choices, the hand prediction of the
 SFDR and the evidence that the short forms measure what the long ones do.
 
+## xschem views: symbol and schematic
+
+`make netlist` writes, per variant, `build/<v>/xschem/th_<v>.sym` and `th_<v>.sch` (`tcl/xschem.tcl`),
+from the device list the SPICE and CDL netlists come from. The netlists are flat, so there is one
+symbol and one schematic per variant, no sub-cell views.
+
+- **Symbol**: the block's pins in the declared order (`netlist::pin_table`, which also gives each
+  pin's direction): inputs left, outputs right, VDD on top, VSS below. xschem takes the `.subckt`
+  pin order from the order of the symbol's pin boxes, so it is the order every bench and the CDL use.
+- **Schematic**: one instance of the kit's own device symbol (`sg13g2_pr/sg13_lv_nmos.sym`,
+  `sg13_lv_pmos.sym`, `npn13G2.sym`, `cap_cmim.sym`, found through the kit's xschemrc) per device,
+  named as in the netlists; every terminal has a short wire and a net label (nets by label), the
+  block's pins are ipin/opin/iopin in the declared order. Placement by cell (`block::instances`):
+  one column per side (emitter followers, tail, switch and dummy, hold caps), the shared mirror
+  reference with its end dummies and the drivers in a column apart.
+- **Per-instance overrides**, each because the kit symbol alone netlists something else than what
+  was signed off: the npn13G2's `lvs_format` (the symbol writes Nx as `m=` and fixes le/we; the
+  instance writes `le=900n we=70n Nx=@Nx m=1` as the CDL does), and the MOS simulation `format`
+  (the symbol writes no source/drain diffusion; the instance adds the as/ad/ps/pd the generated
+  SPICE gives each MOS). The cap units' w and l are written as plain numbers (`1.47e-05`), the only
+  form the symbol's C= label evaluates.
+
+**The xschem stage** (`make xschem`, `scripts/xschem.sh`; its results under `build/<v>/xschem_run/`):
+xschem netlists the schematic in batch in LVS mode (`set lvs_netlist 1`); that netlist must have
+the CDL's `.subckt` line (name and pin order) and the same devices, matched by name (xschem writes
+the element letter before the instance name: `MMSWP` is the CDL's `MSWP`), each with the same
+element, model, nodes in order and parameters (w, l, ng, m; Nx, le, we; the cap's w and l,
+compared as numbers); then the project's LVS (`scripts/lvs.sh`: KLayout with sizes, the declared
+pin order, the finger counts) runs on a copy of the layout against xschem's netlist. Both must
+pass. Then xschem's simulation netlist (`set top_is_subckt 1`) replaces the generated SPICE in a
+copy of the hold deck at tt at full scale, run beside the same deck on the generated netlist: the
+hold steps (differential and per side) must agree within 1 uV and the supply current within
+0.1 % (`xschem_run/bench.txt`). Last, xschem prints the schematic to SVG without X and
+`rsvg-convert` makes the PNG the datasheet shows (the widest of 2400..1000 px under 100 kB, text
+drawn without anti-aliasing to keep it small). xschem 3.4.7 needs `$HOME` to exist (it keeps
+`~/.xschem`); `.ci/run` makes `$HOME/.xschem`.
+
+**Planted copies** (`make xfaults`, `tests/xschem_faults.sh`, one damage file each in
+`tests/xfaults/`, planted in a copy of the views by `tests/faults/apply.tcl`): each must fail both
+the netlist comparison and the layout's LVS, and its undamaged twin (the same copy, no damage) must
+pass both.
+
+| copy | damage | caught by |
+|---|---|---|
+| `w_mswp` | MSWP w + 5 nm in the schematic | comparison (w), LVS (W) |
+| `label_mswp` | the SW label at MSWP's gate dragged 20 units off its wire | comparison (nodes), LVS |
+| `nx_qp3` | QP3 Nx 1 -> 2 | comparison (Nx), LVS (Nx) |
+| `ng_mswp` | MSWP ng 2 -> 1, same W | comparison (ng), LVS's finger count (KLayout ignores ng) |
+| `pins_swap` | INP and INN pin boxes swapped in the symbol | comparison (`.subckt` pins), LVS (port order) |
+
+**Placing the block in your schematic.** Add the views' folder to xschem's library path, in your
+`xschemrc` after the kit's lines (or in the environment, which the kit's xschemrc appends):
+
+```tcl
+append XSCHEM_LIBRARY_PATH :/path/to/ivtrak/build/fast200_nmos/xschem
+```
+```sh
+export XSCHEM_USER_LIBRARY_PATH=/path/to/ivtrak/build/fast200_nmos/xschem   # the same, by environment
+```
+
+then insert the symbol `th_fast200_nmos.sym` (Insert symbol, Shift-I) and wire its pins. xschem
+descends into `th_fast200_nmos.sch` beside it: a simulation netlist gets the block as a `.subckt`
+with the kit models (include the kit's corner libraries in your testbench as for any SG13G2
+design), and with `set lvs_netlist 1` the same `.subckt` in the form signed off here. Copy both
+files together if you move them: the symbol's pin order and the schematic belong to one variant.
+
 ## Cross-check: every figure measured twice (`docs/crosscheck.md`)
 
 A second deck family (`tcl/xbench.tcl`), written apart from the primary one, measures every
@@ -201,7 +271,8 @@ design checks, whose FAIL fails the flow: every HBT's largest VCE against the gu
 designed edge. The datasheet also lists every SFDR record (fundamental, SFDR, worst spur bin and
 order) and the Monte Carlo statistics (runs, seeds, mean, sigma and its 95 % interval from
 chi-square), and links four plots: the beat-test spectra, the offset histogram with the limit's
-Gaussian, the hold step against input level, the settling error of the worst corner.
+Gaussian, the hold step against input level, the settling error of the worst corner; and the
+schematic as xschem draws it (the xschem stage's picture).
 
 **The unmet list** (`spec/unmet.tsv`) holds the whole gap, one row each: every binding figure not
 met, every member of the family not built yet, every planted fault not planted yet. CI prints it
@@ -249,8 +320,10 @@ probe and passes, as it must.
 ## Packages
 
 Everything else used is already on the machine (Magic, KLayout with `$PYTHON_EXE`, ngspice 45,
-Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`). The plots need gnuplot: `scripts/deps.sh` (called by
-`make datasheet` and by `.ci/run`) installs Debian's `gnuplot-nox` with `apt-get` when it is
-missing. FFT and statistics are Tcl (`tcl/dsp.tcl`), no numpy. The netlists are generated as SPICE/CDL directly from the device list, so no xschem
-schematic is used. Netgen is not used for sign-off: it does not match the kit's HBT class here
+Tcl 8.6, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`). The plots need gnuplot and the
+schematic's picture rsvg-convert: `scripts/deps.sh` (called by `make datasheet`, `make xschem` and
+by `.ci/run`) installs Debian's `gnuplot-nox` and `librsvg2-bin` with `apt-get` when they are
+missing. FFT and statistics are Tcl (`tcl/dsp.tcl`), no numpy. The SPICE and CDL netlists are
+generated directly from the device list; the xschem views are generated from the same list and
+held to the CDL (the xschem stage). Netgen is not used for sign-off: it does not match the kit's HBT class here
 (see `docs/layout-signoff.md`); KLayout LVS is the sign-off.
