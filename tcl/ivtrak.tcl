@@ -9,7 +9,7 @@
 #   tclsh tcl/ivtrak.tcl xcheck   VARIANT [BUILD_DIR]   cross-check decks vs the primary benches (exit 2)
 #   tclsh tcl/ivtrak.tcl unmet    [BUILD_DIR]           print the unmet list and gate it over the family (exit 2)
 set ivtrak_root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {util kit params limits sizing netlist layout cells block bench xbench dsp xmeas plot spec xcheck} {
+foreach f {util kit params limits sizing netlist xschem layout cells block bench xbench dsp xmeas plot spec xcheck} {
     source [file join $ivtrak_root tcl $f.tcl]
 }
 
@@ -48,6 +48,7 @@ proc outputs_of {p} {
     set rep [report $p]
     set files [dict create sizing.txt "$rep\n" sizing.dict "$p\n"]
     dict for {f t} [netlist::files $p] { dict set files [file join netlist $f] $t }
+    dict for {f t} [xschem::files $p] { dict set files [file join xschem $f] $t }
     set files [dict merge $files [bench::files $p] [xbench::files $p]]
     dict for {f t} [lindex [layout::files $p] 0] { dict set files [file join layout $f] $t }
     return [list $p $rep $files]
