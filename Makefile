@@ -126,6 +126,7 @@ unit:
 	tclsh tests/unit.tcl
 	tclsh tests/gate.tcl
 	tclsh tests/spec_frozen.tcl
+	tclsh tests/limits.tcl
 	tclsh tests/xcheck_fake.tcl
 
 test:

@@ -25,6 +25,7 @@ stage() {  # stage NAME command...
 stage unit        tclsh tests/unit.tcl
 stage gate        tclsh tests/gate.tcl
 stage frozen      tclsh tests/spec_frozen.tcl
+stage limits      tclsh tests/limits.tcl
 stage xfake       tclsh tests/xcheck_fake.tcl
 stage netlist     make -s VARIANT=$variant netlist
 stage sim         make -s VARIANT=$variant sim

@@ -127,9 +127,20 @@ included, before any bench runs (`make netlist`). The estimated wiring load stan
 benches as bench-side capacitors on the DUT's SW/SWD/CKB1/CKD1 nodes, never in the block's netlist.
 `docs/postlayout.md` gives the estimate against the extraction and the edges at every corner.
 
-A parameter set that breaks a limit is refused before anything is written, with the device and the
-limit named: HBT VCE/VCB/VBC, MOS VDS/VGS, W/L/cap/Nx outside the kit's generator ranges. An unknown
-kit, or one missing under `$PDK_ROOT`, stops with `nokit: ...`.
+A parameter set that breaks a limit is refused before anything is written (the generator makes
+every output in memory first: `ivtrak.tcl`'s `outputs`), with the parameter or device and the
+limit named and enough digits to show the excess: each parameter's range (NaN and Inf are not
+numbers; a malformed parameter file, one that returns no dict or lacks its name are `params:`
+errors naming the file), HBT VCE against BVCEO, VBC (headroom), IC per Nx, MOS VDS, the MOS finger
+widths and the cap unit against the kit's generator ranges, the sizing's refusals (bias not a whole
+number of mirror units, no switch meets the settling budget, a switch over 100 um, a gate edge
+faster than the driver can make) and the layout's (a switch finger too narrow for its two Metal3
+straps). `tests/limits.tcl` runs 158 committed cases (`tests/cases/limits/`, written by
+`tests/limits_gen.tcl`: each range end and each limit just past and just inside, the limits' ends
+found by bisection with the generator itself) and shows that every kind of refusal leaves a build
+folder byte-identical. Limits that cannot fire within the ranges are not checked, each with its
+reason in `tcl/limits.tcl` (HBT VCB against BVCBO, Nx, MOS VGS and L, the switch finger's maximum,
+the driver's minimum). An unknown kit, or one missing under `$PDK_ROOT`, stops with `nokit: ...`.
 
 ## Benches (`tcl/bench.tcl`, one deck per bench, corner and level; short forms)
 
