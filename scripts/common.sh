@@ -11,12 +11,13 @@ PYTHON_EXE=${PYTHON_EXE:-python3}
 
 die() { echo "$*"; exit 1; }
 
-# variant folder, checked: needs the sized dict written by `ivtrak.tcl gen`
+# variant folder (under IVTRAK_BUILD, default <repo>/build; tests use another), checked: needs the
+# sized dict written by `ivtrak.tcl gen`
 variant_dir() {
     local v=$1
     [[ $v =~ ^[A-Za-z0-9_]+$ ]] || die "bad variant name '$v'"
     [[ -d $KIT/libs.tech ]] || die "nokit: $PDK not found under PDK_ROOT=$PDK_ROOT"
-    local b=$IVTRAK_ROOT/build/$v
+    local b=${IVTRAK_BUILD:-$IVTRAK_ROOT/build}/$v
     [[ -f $b/sizing.dict ]] || die "no $b/sizing.dict: run 'tclsh tcl/ivtrak.tcl gen $v' first"
     echo "$b"
 }

@@ -5,9 +5,11 @@
 #   C  : hierarchy flattened in ext2spice, area/fringe caps with coupling, cthresh 0;
 #   RC : the same on a flattened copy of the cell plus extresist (on the hierarchical cell
 #        extresist leaves bulk/bottom-plate nodes floating, see the layout recipe).
-# Both are written as .subckt th_<v> with the pin order of build/<v>/netlist/th_<v>.spice, and both
-# are simulated (.op, kit models tt, against the schematic netlist in the same deck). The RC netlist
-# becomes th_<v>.pex.spice if it simulates and agrees; otherwise the C netlist does (said so).
+# Both are written as .subckt th_<v> with the pin order of build/<v>/netlist/th_<v>.spice. The RC
+# netlist becomes th_<v>.pex.spice once it simulates like the schematic (.op, kit models tt, both in
+# one deck: scripts/pex_op.sh); the C netlist only gives the devices-only netlist. An RC extraction
+# that fails (Magic's exit, no netlist, wrong pins) or an RC netlist that does not simulate fails the
+# stage, naming why: there is no C-only fallback (tests/pex_rc.sh plants both).
 # Extraction uses a patched copy of the kit's Magic tech, made in build/<v>/pex/tech_patched:
 #   - ihp-sg13g2.tech, connect: "gec,*m1 gec,*m1" (the npn emitter window gec is not connected to
 #     Metal1, so the emitter floats: IHP-Open-PDK issue #994);
@@ -86,13 +88,14 @@ mkdir -p "$P/extfiles_c" "$P/extfiles_rc"
 (cd "$P" && magic -dnull -noconsole -rcfile "$RCP" ext_c.tcl </dev/null > ext_c.log 2>&1)
 tc=$(elapsed "$t0")
 t1=$(now)
-(cd "$P" && timeout -s KILL "${IVTRAK_PEX_RC_TIMEOUT:-600}" magic -dnull -noconsole -rcfile "$RCP" ext_rc.tcl </dev/null > ext_rc.log 2>&1)
+(cd "$P" && magic -dnull -noconsole -rcfile "$RCP" ext_rc.tcl </dev/null > ext_rc.log 2>&1)
+mrc=$?
 trc=$(elapsed "$t1")
 
 # -- subckt name and pin order as the schematic (the RC copy is named <cell>_flat)
 fix() {  # file -> 0 if the .subckt line carries exactly the schematic pins in order
     local f=$1
-    [[ -s $f ]] || return 1
+    [[ -s $f ]] || { echo "no netlist $(basename "$f")" >&2; return 1; }
     sed -i -e "s/^\.subckt ${CELL}_flat /.subckt $CELL /I" -e "s/^\.ends ${CELL}_flat/.ends $CELL/I" "$f"
     local got; got=$(awk -v c="$CELL" 'tolower($1)==".subckt" && $2==c {s=1; sub(/^[^ ]+ [^ ]+ /,""); l=$0; next}
         s && /^\+/ {sub(/^\+ */,""); l=l" "$0; next} s {print l; exit}' "$f")
@@ -116,20 +119,27 @@ merge() {  # file
     tclsh "$IVTRAK_ROOT/scripts/pex_merge.tcl" "$SCH" "$f.magic" "$f" > "$f.merge.txt" 2>&1 \
         || die "PEX $CELL: FAIL, $(tail -1 "$f.merge.txt")"
 }
-okc=no; okrc=no
-fix "$P/$CELL.pex_c.spice" && okc=yes && canon "$P/$CELL.pex_c.spice"
-fix "$P/$CELL.pex_rc.spice" && okrc=yes && canon "$P/$CELL.pex_rc.spice"
-[[ $okc == yes ]] || die "PEX $CELL: FAIL, C extraction: $(grep -m1 -iE 'error|pin order' "$P/ext_c.log")"
+fix "$P/$CELL.pex_c.spice" 2> "$P/pins_c.txt" && canon "$P/$CELL.pex_c.spice" \
+    || die "PEX $CELL: FAIL, C extraction: $(cat "$P/pins_c.txt"; grep -m1 -iE 'error' "$P/ext_c.log")"
+# the extraction is RC or the stage fails, naming why (no C-only fallback)
+rc_why=""
+if (( mrc != 0 )); then
+    rc_why="Magic exited $mrc"
+elif [[ ! -s $P/$CELL.pex_rc.spice ]]; then
+    rc_why="Magic wrote no $CELL.pex_rc.spice"
+elif ! fix "$P/$CELL.pex_rc.spice" 2> "$P/pins_rc.txt"; then
+    rc_why=$(cat "$P/pins_rc.txt")
+fi
+[[ -z $rc_why ]] || die "PEX $CELL: FAIL, RC extraction: $rc_why ($(grep -m1 -iE 'error|abort|fault' "$P/ext_rc.log" || echo "no error line"); see $P/ext_rc.log)"
+canon "$P/$CELL.pex_rc.spice"
 # extresist counts every coupling capacitor twice (once more to the substrate, magic #550): the RC
 # netlist's ground capacitance per net is brought back to the extraction's (scripts/pex_coupling.tcl)
-if [[ $okrc == yes ]]; then
-    cp "$P/$CELL.pex_rc.spice" "$P/$CELL.pex_rc.spice.extresist"
-    tclsh "$IVTRAK_ROOT/scripts/pex_coupling.tcl" "$P/extfiles_rc/${CELL}_flat.ext" "$P/$CELL.pex_rc.spice.extresist" \
-        "$P/$CELL.pex_rc.spice" VSS > "$P/coupling.txt" 2>&1 || die "PEX $CELL: FAIL, $(tail -1 "$P/coupling.txt")"
-    head -1 "$P/coupling.txt"
-fi
+cp "$P/$CELL.pex_rc.spice" "$P/$CELL.pex_rc.spice.extresist"
+tclsh "$IVTRAK_ROOT/scripts/pex_coupling.tcl" "$P/extfiles_rc/${CELL}_flat.ext" "$P/$CELL.pex_rc.spice.extresist" \
+    "$P/$CELL.pex_rc.spice" VSS > "$P/coupling.txt" 2>&1 || die "PEX $CELL: FAIL, $(tail -1 "$P/coupling.txt")"
+head -1 "$P/coupling.txt"
 merge "$P/$CELL.pex_c.spice"
-[[ $okrc == yes ]] && merge "$P/$CELL.pex_rc.spice"
+merge "$P/$CELL.pex_rc.spice"
 head -1 "$P/$CELL.pex_c.spice.merge.txt"
 # devices only (no R, no C): the merged C netlist without its capacitors; the benches' "dev" mode
 # compares it with the schematic (the two must differ by nothing but netlist text)
@@ -153,22 +163,15 @@ echo "internal nets present: $INTERNAL"
 ncap() { grep -c '^C' "$1"; }
 nres() { grep -c '^R' "$1"; }
 echo "C  netlist: $(ncap "$P/$CELL.pex_c.spice") caps, $(grep -c '^X' "$P/$CELL.pex_c.spice") devices ($tc s)"
-[[ $okrc == yes ]] && echo "RC netlist: $(ncap "$P/$CELL.pex_rc.spice") caps, $(nres "$P/$CELL.pex_rc.spice") resistors, $(grep -c '^X' "$P/$CELL.pex_rc.spice") devices ($trc s)"
+echo "RC netlist: $(ncap "$P/$CELL.pex_rc.spice") caps, $(nres "$P/$CELL.pex_rc.spice") resistors, $(grep -c '^X' "$P/$CELL.pex_rc.spice") devices ($trc s)"
 
-# -- .op check with the kit models: schematic, C and RC netlists in one deck each
+# -- .op check with the kit models: the devices-only and the RC netlist, each against the schematic
 "$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_dev.spice" > "$P/op_dev.txt" 2>&1 \
     || die "PEX $CELL: FAIL, the devices-only netlist: $(tail -1 "$P/op_dev.txt")"
-"$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_c.spice" > "$P/op_c.txt" 2>&1; opc=$?
-oprc=1
-[[ $okrc == yes ]] && { "$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_rc.spice" > "$P/op_rc.txt" 2>&1; oprc=$?; }
-tail -2 "$P/op_c.txt"; [[ $okrc == yes ]] && tail -2 "$P/op_rc.txt"
-if (( oprc == 0 )); then
-    cp "$P/$CELL.pex_rc.spice" "$P/$CELL.pex.spice"; kind=RC
-elif (( opc == 0 )); then
-    cp "$P/$CELL.pex_c.spice" "$P/$CELL.pex.spice"; kind="C (the RC netlist did not pass)"
-else
-    die "PEX $CELL: FAIL, no extracted netlist simulates (see $P/op_*.txt)"
-fi
-echo "$kind" > "$P/kind.txt"   # read by the datasheet
+"$IVTRAK_ROOT/scripts/pex_op.sh" "$V" "$P/$CELL.pex_rc.spice" > "$P/op_rc.txt" 2>&1 \
+    || die "PEX $CELL: FAIL, the RC netlist does not simulate like the schematic: $(tail -1 "$P/op_rc.txt") (see $P/op_rc.txt)"
+tail -2 "$P/op_rc.txt"
+cp "$P/$CELL.pex_rc.spice" "$P/$CELL.pex.spice"
+echo RC > "$P/kind.txt"   # read by the datasheet
 echo "pex: $(elapsed "$t0") s"
-echo "PEX $CELL: $P/$CELL.pex.spice = $kind, .subckt $CELL $PINS, .op agrees with the schematic"
+echo "PEX $CELL: $P/$CELL.pex.spice = RC, .subckt $CELL $PINS, .op agrees with the schematic"

@@ -44,7 +44,7 @@ echo RESULT vop_x $&v(outpx) von_x $&v(outnx) vib_x $&v(ibx) idd_x $&i(vddx)
 .end
 SP
 t0=$(now)
-(cd "$D" && PDK_ROOT=$PDK_ROOT PDK=$PDK timeout -s KILL 300 ngspice -b op.sp > op.log 2>&1)
+(cd "$D" && PDK_ROOT=$PDK_ROOT PDK=$PDK ngspice -b op.sp > op.log 2>&1)
 res=$(grep '^RESULT' "$D/op.log" | tr '\n' ' ')
 echo "$res"
 [[ -n $res ]] || die "PEX OP $(basename "$N"): FAIL, ngspice: $(grep -m1 -iE 'error|fatal' "$D/op.log")"

@@ -2,8 +2,9 @@
 # The project's tests (what CI runs): unit tests, the spec gate row by row, both measurement
 # paths on a behavioural block with known answers, the whole flow on the default variant
 # (generate, benches at three corners, layout, DRC, LVS, guard ring, common centroid, PEX,
-# post-layout benches, the cross-check family against them, spec gate and datasheet), the planted
-# layout faults, the planted spec fault and the planted measurement slips. Stage times go to
+# post-layout benches, the cross-check family against them, spec gate and datasheet), the
+# extraction's RC-or-fail test, the planted layout faults, the planted spec fault and the planted
+# measurement slips. Stage times go to
 # build/times.txt.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -32,6 +33,7 @@ stage lvs         make -s VARIANT=$variant lvs
 stage guardring   make -s VARIANT=$variant guardring
 stage centroid    make -s VARIANT=$variant centroid
 stage pex         make -s VARIANT=$variant pex
+stage pex_rc      tests/pex_rc.sh $variant
 stage devsim      make -s VARIANT=$variant devsim
 stage postsim     make -s VARIANT=$variant postsim
 stage xsim        make -s VARIANT=$variant xsim
