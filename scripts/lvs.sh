@@ -17,7 +17,7 @@ rm -rf "$S"; mkdir -p "$S"
 PINS=$(sed -n "s/^\.subckt $CELL //p" "$CDL")
 [[ -n $PINS ]] || die "LVS $CELL: FAIL, no .subckt $CELL in $CDL"
 t0=$(now)
-timeout -s KILL "${IVTRAK_LVS_TIMEOUT:-600}" "$PYTHON_EXE" "$KLLVS" --layout="$GDS" --netlist="$CDL" \
+"$PYTHON_EXE" "$KLLVS" --layout="$GDS" --netlist="$CDL" \
     --topcell="$CELL" --run_dir="$S" --run_mode=deep > "$S/run_lvs.log" 2>&1
 verdict=FAIL
 why=()
