@@ -111,6 +111,7 @@ unit:
 	tclsh tests/unit.tcl
 	tclsh tests/gate.tcl
 	tclsh tests/xcheck_fake.tcl
+	tclsh tests/xmeas_cache.tcl
 
 test:
 	tests/run.sh

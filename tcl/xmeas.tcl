@@ -392,19 +392,32 @@ namespace eval xmeas {
         return $out
     }
 
-    # measure, or read the figures back from dir/xmeas.dict when that is newer than every file of
-    # the folder (the planted measurement slips of tests/mutants.tcl re-read them many times)
+    # the measuring code: this file and tcl/xbench.tcl (the deck family's schedule it reads)
+    variable code [list [file normalize [info script]] [file join [file dirname [file normalize [info script]]] xbench.tcl]]
+
+    # the key of a results folder's measurement: SHA-256 over one "<SHA-256 of the file> <name>"
+    # line per waveform and facts file (x*.txt, x*.wave, by name, without the folder) and per file
+    # of the measuring code; content only, never file dates (a clone or a copy reorders dates)
+    proc inputs_key {dir} {
+        variable code
+        set files [concat [lsort [glob -nocomplain -directory $dir x*.txt x*.wave]] $code]
+        set sums [split [string trim [exec sha256sum -- {*}$files]] \n]
+        set lines [lmap l $sums f $files { string cat [string range [string trimleft $l \\] 0 63] " " [file tail $f] }]
+        return [lindex [exec sha256sum << "[join $lines \n]\n"] 0]
+    }
+
+    # measure, or read the figures back from dir/xmeas.dict when its first line names the key of
+    # the folder's files as they are now (the planted measurement slips of tests/mutants.tcl re-read
+    # them many times; tests/xmeas_cache.tcl checks that a touched file is reused, a changed one not)
     proc measure_cached {dir} {
         set cache [file join $dir xmeas.dict]
+        set key [inputs_key $dir]
         if {[file exists $cache]} {
-            set tc [file mtime $cache]; set fresh 1
-            foreach f [glob -nocomplain -directory $dir x*.txt x*.wave] {
-                if {[file mtime $f] >= $tc} { set fresh 0; break }
-            }
-            if {$fresh} { return [string trim [util::read_file $cache]] }
+            set lines [split [util::read_file $cache] \n]
+            if {[lindex $lines 0] eq "# inputs sha256 $key"} { return [string trim [join [lrange $lines 1 end] \n]] }
         }
         set m [measure $dir]
-        util::write_file $cache "$m\n"
+        util::write_file $cache "# inputs sha256 $key\n$m\n"
         return $m
     }
 
