@@ -67,3 +67,37 @@ klayout_check() {
     echo "$line"
     return $rc
 }
+
+# -- reuse decided on content, never on file dates (a clone or a copy reorders dates) -------------
+# content key of files: SHA-256 over one "<SHA-256 of the file> <its name>" line per file (names
+# without their folder, so that a copied build keeps its keys); a missing file changes the key
+content_key() {  # file...
+    local f
+    for f in "$@"; do
+        if [[ -f $f ]]; then echo "$(sha256sum < "$f" | cut -d' ' -f1) ${f##*/}"; else echo "missing ${f##*/}"; fi
+    done | sha256sum | cut -d' ' -f1
+}
+# the files the clean layout of a variant is made from: its sized dict and the generator
+layout_inputs() {  # variant_dir
+    echo "$1/sizing.dict" "$IVTRAK_ROOT"/tcl/{util,netlist,layout}.tcl \
+        "$IVTRAK_ROOT"/scripts/{common.sh,layout.sh,layout_gen.tcl,npn_gds.py}
+}
+# the clean layout is current when the stamp scripts/layout.sh wrote beside it names the key of the
+# inputs as they are now and the GDS's own SHA-256
+layout_current() {  # variant_dir
+    local d=$1/layout gds
+    gds=$d/th_${1##*/}.gds
+    [[ -s $d/inputs.sha256 && -s $gds ]] || return 1
+    [[ $(sed -n 's/^inputs //p' "$d/inputs.sha256") == "$(content_key $(layout_inputs "$1"))" ]] || return 1
+    [[ $(sed -n 's/^gds //p' "$d/inputs.sha256") == "$(sha256sum < "$gds" | cut -d' ' -f1)" ]]
+}
+# the files a DRC report is made from, besides the GDS: the DRC driver and the violation counter
+drc_inputs() { echo "$IVTRAK_ROOT"/scripts/{drc.sh,lyrdb_count.py}; }
+# a DRC report (signoff/drc of the clean layout) is current when its stamp, written by
+# scripts/drc.sh, names the SHA-256 of the GDS as it is now and the key of the DRC driver
+drc_report_current() {  # variant_dir
+    local s=$1/signoff/drc gds=$1/layout/th_${1##*/}.gds
+    [[ -s $s/inputs.sha256 && -s $s/summary.txt && -s $gds ]] || return 1
+    [[ $(sed -n 's/^gds //p' "$s/inputs.sha256") == "$(sha256sum < "$gds" | cut -d' ' -f1)" ]] || return 1
+    [[ $(sed -n 's/^drc //p' "$s/inputs.sha256") == "$(content_key $(drc_inputs))" ]]
+}

@@ -19,6 +19,7 @@ S=$(dirname "$L")/signoff/drc
 RETRIES=${IVTRAK_DRC_RETRIES:-1}
 [[ $RETRIES =~ ^[0-9]+$ ]] || die "DRC $CELL: FAIL, IVTRAK_DRC_RETRIES='$RETRIES' is not a count"
 t0=$(now)
+gkey=$(sha256sum < "$GDS" | cut -d' ' -f1)
 attempt=0
 while :; do
     attempt=$((attempt + 1))
@@ -41,6 +42,9 @@ n=$(sed -n 's/^TOTAL //p' "$S/summary.txt")
 nrep=$(sed -n 's/^REPORTS //p' "$S/summary.txt")
 [[ -n $n && $n -ge 0 ]] || die "DRC $CELL: FAIL, no result database in $S"
 grep -v -E "^(TOTAL|REPORTS)" "$S/summary.txt"
+# what the report was made from (scripts/faults.sh reuses the clean layout's report: common.sh
+# drc_report_current)
+printf 'gds %s\ndrc %s\n' "$gkey" "$(content_key $(drc_inputs))" > "$S/inputs.sha256"
 echo "drc: --mp 1, threads 0, $(elapsed "$t0") s, attempt $attempt, $nrep report(s) in $S"
 echo "DRC $CELL: $n violations"
 (( n == 0 ))

@@ -9,8 +9,8 @@
 # common centroid: the checker's FAIL verdict); a layout that cannot be built is a failure of
 # this script.
 # The clean layout must pass LVS, the guard-ring and the common-centroid check here; its DRC
-# result is taken from build/<v>/signoff/drc if that is newer than the GDS, else scripts/drc.sh
-# runs.
+# result is taken from build/<v>/signoff/drc if that report was made from this GDS (by content:
+# common.sh drc_report_current), else scripts/drc.sh runs.
 source "$(dirname "$0")/common.sh"
 V=${1:?usage: faults.sh VARIANT}
 B=$(variant_dir "$V") || exit 1
@@ -70,11 +70,11 @@ FAULTS=$(tclsh <(echo "source $IVTRAK_ROOT/tcl/layout.tcl; puts [lrange \$layout
 
 # the clean layout first
 clean_ok=yes
-# (reused when it is newer than the sized dict and the generator, so that a DRC report made just
-# before by scripts/drc.sh stays valid)
+# (reused when its stamp matches the content of its inputs and of the GDS, common.sh
+# layout_current, so that a DRC report made just before by scripts/drc.sh stays valid)
 GDS=$B/layout/$CELL.gds
-if [[ -s $GDS && $GDS -nt $B/sizing.dict && $GDS -nt $IVTRAK_ROOT/tcl/layout.tcl ]]; then
-    echo "reusing $GDS" > "$OUT/clean_layout.out"
+if layout_current "$B"; then
+    echo "reusing $GDS (its inputs and the GDS as stamped by layout.sh)" > "$OUT/clean_layout.out"
 else
     "$SD/layout.sh" "$V" > "$OUT/clean_layout.out" 2>&1 || clean_ok="no (layout: $(tail -1 "$OUT/clean_layout.out"))"
 fi
@@ -83,8 +83,8 @@ if [[ $clean_ok == yes ]]; then
     "$SD/guardring.sh" "$V" > "$OUT/clean_guardring.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_guardring.out"))"
     "$SD/centroid.sh" "$V" > "$OUT/clean_centroid.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_centroid.out"))"
     SUM=$B/signoff/drc/summary.txt
-    if [[ -f $SUM && $SUM -nt $GDS ]] && cmp -s <(sed -n 's/^TOTAL //p' "$SUM") <(echo 0); then
-        drcline="DRC $CELL: 0 violations (report of $(date -r "$SUM" +%H:%M:%S), newer than the GDS)"
+    if drc_report_current "$B" && cmp -s <(sed -n 's/^TOTAL //p' "$SUM") <(echo 0); then
+        drcline="DRC $CELL: 0 violations (the report of this GDS, by its SHA-256)"
     else
         "$SD/drc.sh" "$V" > "$OUT/clean_drc.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_drc.out"))"
         drcline=$(tail -1 "$OUT/clean_drc.out")

@@ -11,7 +11,10 @@ D=$(layout_dir "$B" "$F")
 CELL=th_$V
 t0=$(now)
 mkdir -p "$D"
-rm -f "$D"/*.mag "$D"/*.gds "$D"/*.ext
+rm -f "$D"/*.mag "$D"/*.gds "$D"/*.ext "$D/inputs.sha256"
+# the key of what the clean layout is made from, taken before the build (scripts/faults.sh reuses a
+# layout whose stamp matches: common.sh layout_current)
+[[ $F == none ]] && key=$(content_key $(layout_inputs "$B"))
 tclsh "$IVTRAK_ROOT/scripts/layout_gen.tcl" "$B/sizing.dict" "$D" "$F" > "$D/layout_gen.log" 2>&1 \
     || die "LAYOUT $CELL ($F): FAIL, generator: $(tail -1 "$D/layout_gen.log")"
 # the kit's PCell library writes preprocessed modules to $TMPDIR/<module>_pre.py and deletes them:
@@ -27,5 +30,6 @@ size=$(sed -n "s/^ivtrak layout: $CELL //p" "$D/magic.log")
 if [[ $F == none ]]; then   # a picture of the clean layout: build/<v>/th_<v>.png
     klayout -zz -rd gds="$D/$CELL.gds" -rd png="$B/$CELL.png" -rd width=1600 \
         -r "$IVTRAK_ROOT/scripts/render.py" > "$D/render.log" 2>&1 || echo "layout.sh: no PNG (see $D/render.log)"
+    printf 'inputs %s\ngds %s\n' "$key" "$(sha256sum < "$D/$CELL.gds" | cut -d' ' -f1)" > "$D/inputs.sha256"
 fi
 echo "LAYOUT $CELL ($F): $D/$CELL.gds, $size, $(elapsed "$t0") s"
