@@ -25,6 +25,7 @@ stage() {  # stage NAME command...
 stage unit        tclsh tests/unit.tcl
 stage gate        tclsh tests/gate.tcl
 stage xfake       tclsh tests/xcheck_fake.tcl
+stage xcache      tclsh tests/xmeas_cache.tcl
 stage netlist     make -s VARIANT=$variant netlist
 stage sim         make -s VARIANT=$variant sim
 stage layout      make -s VARIANT=$variant layout
@@ -41,6 +42,7 @@ stage xpostsim    make -s VARIANT=$variant xpostsim
 stage xcheck      make -s VARIANT=$variant xcheck
 stage datasheet   make -s VARIANT=$variant datasheet
 stage faults      scripts/faults.sh $variant
+stage reuse       tests/reuse.sh $variant
 stage spec_fault  scripts/spec_fault.sh $variant
 stage mccheck     tclsh tests/mc_checks.tcl $variant
 stage mutants     tclsh tests/mutants.tcl $variant
