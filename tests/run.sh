@@ -30,6 +30,7 @@ stage netlist     make -s VARIANT=$variant netlist
 stage sim         make -s VARIANT=$variant sim
 stage layout      make -s VARIANT=$variant layout
 stage drc         make -s VARIANT=$variant drc
+stage drc_crash   tests/drc_crash.sh $variant
 stage lvs         make -s VARIANT=$variant lvs
 stage guardring   make -s VARIANT=$variant guardring
 stage centroid    make -s VARIANT=$variant centroid
