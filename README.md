@@ -31,13 +31,13 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | target | does | writes |
 |---|---|---|
 | `netlist` | `tclsh tcl/ivtrak.tcl gen V`: size, print the hand hold step, write everything generated | `sizing.txt`, `sizing.dict`, `netlist/th_V.{spice,cdl}`, `benches/{sch,pex}/*.sp`, `layout/th_V.tcl` |
-| `sim` | all schematic decks, one ngspice thread each, `nproc` in parallel (`scripts/sim.sh V sch`) | `results/sch/*.txt` |
+| `sim` | all schematic decks, one ngspice thread each, `IVTRAK_JOBS` (default `nproc`) in parallel, each run in its own folder `runs/sch/<deck>/` (the deck, its `.spiceinit` copy, its outputs and log), one line per finished run (n of N, deck, time points, seconds), outputs gathered after (`scripts/sim.sh V sch`) | `results/sch/*.txt` |
 | `layout` | Magic builds the block (`scripts/layout.sh`) | `layout/th_V.gds`, `th_V.png` |
-| `drc` | kit `run_drc.py`, full + maximal deck, no density (a block, not a finished tile) | `signoff/drc/` |
+| `drc` | kit `run_drc.py`, main + maximal deck, no density (a block, not a finished tile), with no concurrency (`--mp 1`, KLayout `threads(0)`: `docs/drc-stability.md`) and no time limit | `signoff/drc/` |
 | `lvs` | kit `run_lvs.py --run_mode=deep` against the generated CDL (W, L, ng, Nx, cap w/l) | `signoff/lvs/` |
 | `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
 | `centroid` | KLayout Python: hold-cap units assigned to OUTP/OUTN by connectivity; equal count and size, one centroid (0.01 um), P/N alternate along rows and columns | `signoff/centroid.txt` |
-| `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist | `pex/th_V.pex.spice`, `pex/th_V.pex_dev.spice` |
+| `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist; RC or the stage fails naming why (no C-only fallback) | `pex/th_V.pex.spice`, `pex/th_V.pex_dev.spice` |
 | `devsim` | the devices-only extraction in the schematic's hold and settle decks at tt, every figure within 10 uV / 1 % of the schematic's (`spec::devcheck`) | `results/dev/*.txt` |
 | `postsim` | the same decks on the extracted netlist (`scripts/sim.sh V pex`) | `results/pex/*.txt` |
 | `xsim`, `xpostsim` | the cross-check deck family (`tcl/xbench.tcl`) on the schematic and the extracted netlist, tt and ss_hot | `results/x{sch,pex}/*.txt` (stimulus facts), `*.wave` (waveforms) |
@@ -65,7 +65,10 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 - `spec/spec.tsv` the specification table (data), `spec/unmet.tsv` the unmet list.
 - `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`), both measurement paths
   on a behavioural block with known answers (`xcheck_fake.tcl`), the planted measurement slips
-  (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the test runner (`run.sh`);
+  (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the extraction's RC-or-fail test (`pex_rc.sh`), a
+  planted KLayout crash in the DRC (`drc_crash.sh`), reuse on content (`reuse.sh` for the fault
+  runner, `xmeas_cache.tcl` for the cross-check cache), the DRC repeat record (`drc_repeat.sh`, not
+  in CI), the test runner (`run.sh`);
   `tests/cases/` inputs the project wrote (parameter sets to be refused, the behavioural block
   `th_fake.spice`); `tests/fixtures/` is for files taken from elsewhere (none yet).
 - `kitfit/` the characterisation decks behind `tcl/kit.tcl`.

@@ -8,12 +8,12 @@ All sign-off scripts read only `build/<v>/` (plus the kit) and write to `build/<
 | script | what | typical time (8-core host, 4 used) |
 |---|---|---|
 | `scripts/layout.sh V [FAULT]` | generator -> Magic (kit gencells + npn13G2 KLayout PCell read-only) -> `layout/th_V.gds`, PNG `build/V/th_V.png` | 6 s |
-| `scripts/drc.sh V [FAULT]` | kit `run_drc.py`, full + maximal deck, `--no_density`; counts the .lyrdb; SIGKILL timeout + "generated an exception" guard, one retry | 25-32 s (`--mp 4`), 54-60 s (`--mp 2`) |
+| `scripts/drc.sh V [FAULT]` | kit `run_drc.py`, main + maximal deck, `--no_density`, in the form without concurrency (`--mp 1 --density_thr 0`: one klayout at a time, no KLayout worker threads; `docs/drc-stability.md`); counts the .lyrdb; both decks must report completion; a crash is retried at most `IVTRAK_DRC_RETRIES` (1) times; no time limit | 15 s alone on the machine, 20-30 s beside other work (was 25-32 s with `--mp 4`) |
 | `scripts/lvs.sh V [FAULT]` | kit `run_lvs.py --run_mode=deep` vs `netlist/th_V.cdl`; lvsdb read back; finger counts | 8 s |
 | `scripts/guardring.sh V [FAULT]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), own ring around every npn | 2 s |
 | `scripts/centroid.sh V [FAULT]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
-| `scripts/pex.sh V` | Magic C (coupling) and RC (flattened copy) extraction with a patched tech copy; `.op` against the schematic | 2 s |
-| `scripts/faults.sh V` | nodummy caphalf missize short open -> LVS, spacing -> DRC, ringgap -> guard ring, ccswap -> common centroid | 60 s (4 cpu, before ccswap), 99 s (2 cpu, clean DRC report reused) |
+| `scripts/pex.sh V` | Magic C (coupling) and RC (flattened copy) extraction with a patched tech copy; the RC netlist's `.op` against the schematic; RC or the stage fails naming why (no C-only fallback, `tests/pex_rc.sh`) | 2-3 s |
+| `scripts/faults.sh V` | nodummy caphalf missize short open -> LVS, spacing -> DRC, ringgap -> guard ring, ccswap -> common centroid; the clean layout and its DRC report reused on content (below) | 60 s (4 cpu, before ccswap), 98 s (3 cpu, clean layout and DRC report reused) |
 | `scripts/layout_sweep.sh V [--drc]` | the generator on the sizes of `tests/cases/layout_sweep.tcl` (layout, LVS, guard ring, common centroid) | 40 s (150 s with DRC); 67 s with the centroid check on 2 cpu |
 
 **Common-centroid check (`scripts/centroid.py`).** Each MIM polygon (36/0) is one cap_cmim unit.
@@ -37,8 +37,28 @@ half of a side's units); the check then FAILs with `no common centroid exists fo
 side on a 2 x 3 grid` (sweep cases `s_odd`, k = 3, and `s_small`, k = 1), which
 `layout_sweep.sh` prints and does not count; `s_large` (k = 4) passes.
 
-Environment: `IVTRAK_MAXCPU` (default 4) caps parallel KLayout work; `IVTRAK_DRC_THREADS` (1),
-`IVTRAK_DRC_TIMEOUT` (300 s per attempt), `IVTRAK_LVS_TIMEOUT` (600 s), `IVTRAK_PEX_RC_TIMEOUT` (600 s).
+Environment: `IVTRAK_MAXCPU` (default 4) caps the parallel fault checks; `IVTRAK_DRC_RETRIES` (1)
+bounds the runs after a KLayout crash in the DRC; `IVTRAK_BUILD` (default `build`) is the build root
+(the tests use scratch ones). No stage has a time limit: every run is bounded by what it does
+(decks, periods, points, retries), never by seconds.
+
+**Reuse on content, never on file dates** (a clone or a copy reorders dates). `layout.sh` writes
+`layout/inputs.sha256` beside the clean GDS: the SHA-256 key of what the layout is made from (the
+sized dict, `tcl/{util,netlist,layout}.tcl`, `scripts/{common.sh,layout.sh,layout_gen.tcl,npn_gds.py}`,
+each file by content and name) and the GDS's own SHA-256; `drc.sh` writes `signoff/drc/inputs.sha256`
+with the SHA-256 of the GDS it checked and the key of `drc.sh` and `lyrdb_count.py`. `faults.sh`
+reuses the clean layout when the first stamp matches the files as they are now
+(`common.sh layout_current`) and the clean DRC report when the second does
+(`drc_report_current`); else it builds or checks again. `tests/reuse.sh` touches `sizing.dict`
+and the GDS to later dates without changing them (reused) and changes one byte of each keeping
+its date (not reused).
+
+**Extraction: RC or fail.** `pex.sh` fails, naming why, when Magic's RC run exits non-zero, writes
+no RC netlist, writes one with other pins than the schematic's, or when the RC netlist's `.op`
+does not agree with the schematic's (`pex_op.sh`); the C netlist is only the source of the
+devices-only netlist. `tests/pex_rc.sh` puts a `magic` stand-in first on PATH that writes no RC
+netlist, then one that plants a 100 Ohm resistor from OUTP to VSS in it, and requires the stage to
+fail with those reasons (and to pass with Magic as installed).
 
 Kit problems worked around (kit left unchanged):
 - Magic npn13g2 generator fails KLayout DRC (IHP-Open-PDK #780): the KLayout PCell is written to
@@ -49,7 +69,10 @@ Kit problems worked around (kit left unchanged):
   gate Metal2 bar (M2.b): gates are contacted in Metal1 only (`viagate 0`), vias added by the layout.
 - Narrow one-finger gencells leave Metal1 below the minimum area (M1.d): the layout widens them.
 - KLayout LVS folds MOS fingers and does not compare ng: `scripts/lvs_fingers.py` does.
-- `run_drc.py` starts threads = CPU count in every deck process: `--density_thr` sets them.
+- `run_drc.py` starts threads = CPU count in every deck process: `--density_thr` sets them (0: no
+  worker threads; `docs/drc-stability.md`). With `--mp` > 1 it logs a failed deck process as
+  "generated an exception" and still exits 0 with a merged report of the decks that ran; with
+  `--mp 1` a failed klayout raises (traceback, exit 1), which `drc.sh` reads as a crash.
 - The kit's PCell library writes `$TMPDIR/<module>_pre.py` and deletes it: parallel KLayout runs
   sharing /tmp race; `layout.sh` gives each run its own TMPDIR.
 - Magic `extresist` may leave no node of a net's plain name: `pex.sh` adds a 1 mOhm probe resistor.
