@@ -22,8 +22,11 @@ make test       # the tests CI runs (.ci/run calls this): unit tests, the whole 
 `.ci/run` (and so `make test`) took 46.6 min on 2 cores (`taskset -c 0,1`, 2026-12-17, clean clone
 of 8b18d00; schematic benches 11.2 min, post-layout benches 11.9 min, cross-check decks 5.4 + 5.8
 min, cross-check measurement 0.5 min, planted layout faults 3.3 min, planted measurement slips
-4.1 min) and 24.5 min on 8 (63518a3, before the slips were pooled). Per-deck wall times are written to
-`build/<v>/benches/<mode>/deck_times.tsv`. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
+4.1 min) and 24.5 min on 8 (63518a3, before the slips were pooled). On 3 cores (`taskset -c
+5,6,7`, 2026-12-17, clean clone of 8c69906, no time limits, DRC without concurrency) it took 15.3
+min: schematic benches 3.7 min, post-layout benches 3.4 min, cross-check decks 2.0 + 2.0 min, DRC
+16 s, planted layout faults 40 s, planted measurement slips 70 s. Per-deck wall times are written to
+`build/<v>/benches/<mode>/deck_times.tsv`; each simulation stage prints one line per finished run. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
 kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `klayout` module.
 
 ## Stages (Makefile targets; each writes files the next reads, all under `build/<variant>/`)

@@ -104,3 +104,11 @@ other work beside it (load 9-14 on 8 cores).
 
 20 of 20 completed on the first attempt with exit 0 and 0 violations; wall 15.2-25.0 s (mean
 19.3 s). None hung, none crashed.
+
+## LVS
+
+The kit's LVS deck sets no thread count and `run_lvs.py` passes none, so its deep mode runs with
+KLayout's default of one worker thread beside the main thread (sampled: up to 3 threads in the
+LVS process). Setting it to 0 would mean editing the kit's deck; no hang of the LVS has been
+recorded, and `scripts/lvs.sh` has no time limit either. 20 runs of `scripts/lvs.sh fast200_nmos`
+in a row on the same 3 cores (2026-12-17 09:17 UTC): 20 PASS, 7.1-11.0 s (mean 8.4 s).
