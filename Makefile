@@ -86,13 +86,14 @@ $(S)/xcheck: $(S)/sim $(S)/postsim $(S)/xsim $(S)/xpostsim
 	$(TCL) xcheck $(VARIANT)
 	@touch $@
 
-$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim $(S)/xcheck spec/spec.tsv spec/unmet.tsv
+$(S)/datasheet: $(S)/sim $(S)/drc $(S)/lvs $(S)/guardring $(S)/centroid $(S)/devsim $(S)/postsim $(S)/xcheck $(wildcard spec/*.tsv)
 	scripts/deps.sh
 	$(TCL) datasheet $(VARIANT)
 	@touch $@
 
+# planted faults: damage applied to copies (tests/faults/<id>.tcl), each caught by its check
 faults: $(S)/layout
-	scripts/faults.sh $(VARIANT)
+	tests/faults.sh $(VARIANT)
 
 # Monte Carlo bench checks: mismatch is active (sch and pex), the same seed repeats byte for byte
 mccheck: $(S)/pex
@@ -110,6 +111,7 @@ deps:
 unit:
 	tclsh tests/unit.tcl
 	tclsh tests/gate.tcl
+	tclsh tests/spec_frozen.tcl
 	tclsh tests/xcheck_fake.tcl
 	tclsh tests/xmeas_cache.tcl
 

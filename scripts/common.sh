@@ -22,19 +22,22 @@ variant_dir() {
     echo "$b"
 }
 
-# the layout folder of a variant, or of one planted fault
-layout_dir() {  # variant_dir fault
-    if [[ ${2:-none} == none ]]; then echo "$1/layout"; else echo "$1/faults/$2/layout"; fi
-}
-
-# the layout a sign-off check reads: sets B (variant folder), CELL, L (layout folder) and GDS, and
-# stops with "<CHECK> <cell>: FAIL, no layout ..." when the GDS is missing
-signoff_layout() {  # variant fault check
+# the layout a sign-off check reads: sets B (variant folder), CELL, L (layout folder: the given
+# one, default build/<v>/layout; results go to its sibling signoff/) and GDS, and stops with
+# "<CHECK> <cell>: FAIL, no layout ..." when the GDS is missing
+signoff_layout() {  # variant layout_dir|"" check
     B=$(variant_dir "$1") || exit 1
     CELL=th_$1
-    L=$(layout_dir "$B" "$2")
+    L=${2:-$B/layout}
+    L=$(cd "$L" 2>/dev/null && pwd) || die "$3 $CELL: FAIL, no layout folder ${2:-$B/layout}"
     GDS=$L/$CELL.gds
-    [[ -s $GDS ]] || die "$3 $CELL: FAIL, no layout $GDS (run scripts/layout.sh $1 ${2/none/})"
+    [[ -s $GDS ]] || die "$3 $CELL: FAIL, no layout $GDS (run scripts/layout.sh $1)"
+}
+
+# the block's pins in the generator's declared order (netlist::pins): the SPICE and CDL netlists,
+# the extracted netlist and every bench's X line follow it
+declared_pins() {
+    tclsh <(printf 'source %s\nputs $netlist::pins\n' "$IVTRAK_ROOT/tcl/netlist.tcl")
 }
 
 # number of parallel KLayout workers: nproc, at most IVTRAK_MAXCPU (default 4)
@@ -48,13 +51,13 @@ ncpu() {
 now() { date +%s.%N; }
 elapsed() { awk -v a="$1" -v b="$(now)" 'BEGIN{printf "%.1f", b-a}'; }
 
-# a KLayout Python layout check: klayout_check VARIANT FAULT NAME "VERDICT PREFIX" runs
+# a KLayout Python layout check: klayout_check VARIANT LAYOUT_DIR NAME "VERDICT PREFIX" runs
 # scripts/NAME.py on the layout GDS into <layout folder>/../signoff/NAME.txt, prints its findings,
 # the time and its verdict line ("<VERDICT PREFIX> <cell>: PASS|FAIL ..."); returns the checker's
 # exit code, 1 when it printed no verdict
 klayout_check() {
-    local v=$1 f=$2 name=$3 head=$4
-    signoff_layout "$v" "$f" "$head"
+    local v=$1 ld=$2 name=$3 head=$4
+    signoff_layout "$v" "$ld" "$head"
     local s; s=$(dirname "$L")/signoff
     mkdir -p "$s"
     local t0; t0=$(now)
@@ -66,38 +69,4 @@ klayout_check() {
     [[ -n $line ]] || { echo "$head $CELL: FAIL (checker error, see $s/$name.txt)"; return 1; }
     echo "$line"
     return $rc
-}
-
-# -- reuse decided on content, never on file dates (a clone or a copy reorders dates) -------------
-# content key of files: SHA-256 over one "<SHA-256 of the file> <its name>" line per file (names
-# without their folder, so that a copied build keeps its keys); a missing file changes the key
-content_key() {  # file...
-    local f
-    for f in "$@"; do
-        if [[ -f $f ]]; then echo "$(sha256sum < "$f" | cut -d' ' -f1) ${f##*/}"; else echo "missing ${f##*/}"; fi
-    done | sha256sum | cut -d' ' -f1
-}
-# the files the clean layout of a variant is made from: its sized dict and the generator
-layout_inputs() {  # variant_dir
-    echo "$1/sizing.dict" "$IVTRAK_ROOT"/tcl/{util,netlist,layout}.tcl \
-        "$IVTRAK_ROOT"/scripts/{common.sh,layout.sh,layout_gen.tcl,npn_gds.py}
-}
-# the clean layout is current when the stamp scripts/layout.sh wrote beside it names the key of the
-# inputs as they are now and the GDS's own SHA-256
-layout_current() {  # variant_dir
-    local d=$1/layout gds
-    gds=$d/th_${1##*/}.gds
-    [[ -s $d/inputs.sha256 && -s $gds ]] || return 1
-    [[ $(sed -n 's/^inputs //p' "$d/inputs.sha256") == "$(content_key $(layout_inputs "$1"))" ]] || return 1
-    [[ $(sed -n 's/^gds //p' "$d/inputs.sha256") == "$(sha256sum < "$gds" | cut -d' ' -f1)" ]]
-}
-# the files a DRC report is made from, besides the GDS: the DRC driver and the violation counter
-drc_inputs() { echo "$IVTRAK_ROOT"/scripts/{drc.sh,lyrdb_count.py}; }
-# a DRC report (signoff/drc of the clean layout) is current when its stamp, written by
-# scripts/drc.sh, names the SHA-256 of the GDS as it is now and the key of the DRC driver
-drc_report_current() {  # variant_dir
-    local s=$1/signoff/drc gds=$1/layout/th_${1##*/}.gds
-    [[ -s $s/inputs.sha256 && -s $s/summary.txt && -s $gds ]] || return 1
-    [[ $(sed -n 's/^gds //p' "$s/inputs.sha256") == "$(sha256sum < "$gds" | cut -d' ' -f1)" ]] || return 1
-    [[ $(sed -n 's/^drc //p' "$s/inputs.sha256") == "$(content_key $(drc_inputs))" ]]
 }

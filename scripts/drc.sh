@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# drc.sh VARIANT [FAULT] -> build/<v>/signoff/drc/ (or build/<v>/faults/<FAULT>/signoff/drc/)
+# drc.sh VARIANT [LAYOUT_DIR] -> build/<v>/signoff/drc/ (or LAYOUT_DIR/../signoff/drc/)
 # The kit's KLayout DRC (run_drc.py): the main deck (every rule table) and the sg13g2_maximal deck,
 # --no_density (density and fill belong to a finished tile). Zero violations required, counted from
 # the .lyrdb reports, not from the exit code; both decks must report completion.
@@ -12,14 +12,12 @@
 # log, a deck that did not report completion) is run again, at most IVTRAK_DRC_RETRIES (default 1)
 # more times; violations are a result, not a crash.
 source "$(dirname "$0")/common.sh"
-V=${1:?usage: drc.sh VARIANT [FAULT]}
-F=${2:-none}
-signoff_layout "$V" "$F" DRC
+V=${1:?usage: drc.sh VARIANT [LAYOUT_DIR]}
+signoff_layout "$V" "${2:-}" DRC
 S=$(dirname "$L")/signoff/drc
 RETRIES=${IVTRAK_DRC_RETRIES:-1}
 [[ $RETRIES =~ ^[0-9]+$ ]] || die "DRC $CELL: FAIL, IVTRAK_DRC_RETRIES='$RETRIES' is not a count"
 t0=$(now)
-gkey=$(sha256sum < "$GDS" | cut -d' ' -f1)
 attempt=0
 while :; do
     attempt=$((attempt + 1))
@@ -42,9 +40,6 @@ n=$(sed -n 's/^TOTAL //p' "$S/summary.txt")
 nrep=$(sed -n 's/^REPORTS //p' "$S/summary.txt")
 [[ -n $n && $n -ge 0 ]] || die "DRC $CELL: FAIL, no result database in $S"
 grep -v -E "^(TOTAL|REPORTS)" "$S/summary.txt"
-# what the report was made from (scripts/faults.sh reuses the clean layout's report: common.sh
-# drc_report_current)
-printf 'gds %s\ndrc %s\n' "$gkey" "$(content_key $(drc_inputs))" > "$S/inputs.sha256"
 echo "drc: --mp 1, threads 0, $(elapsed "$t0") s, attempt $attempt, $nrep report(s) in $S"
 echo "DRC $CELL: $n violations"
 (( n == 0 ))

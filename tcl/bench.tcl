@@ -19,6 +19,12 @@ namespace eval bench {
         }
     }
 
+    # the bench nodes of the block's pins (netlist::instance writes them in the declared order);
+    # over: dict pin -> node replacing some of them
+    proc dut_nodes {{over {}}} {
+        return [dict merge {INP inp INN inn OUTP outp OUTN outn CK ck CKDB ckdb IBIAS ibias VDD vdd VSS vss} $over]
+    }
+
     proc corner_vdd {p c} {
         return [expr {[dict get $p vdd_v] * [dict get [kit::corner $c] vdd_scale]}]
     }
@@ -77,7 +83,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t ".option rshunt=1e12\n"
         append t "VDD vdd 0 [fmt $vdd]\nVSS vss 0 0\n"
         append t "IB vdd ibias [fmt [dict get $p ibias_a]]\n"
-        append t "XDUT inp inn outp outn ck ckdb ibias vdd vss [netlist::cell $p]\n"
+        append t "[netlist::instance XDUT $p [dut_nodes]]\n"
         append t [par_text $p $mode xdut]
         return $t
     }
@@ -307,7 +313,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set n 16
         set tstop [expr {($n + 3.5) * $tp}]
         set t [head_text $p $c $mode "aperture jitter from transient noise"]
-        append t "XDUT2 inp inn outp2 outn2 ckn ckdb ibias vdd vss [netlist::cell $p]\n"
+        append t "[netlist::instance XDUT2 $p [dut_nodes {OUTP outp2 OUTN outn2 CK ckn}]]\n"
         append t [par_text $p $mode xdut2]
         append t "* transient noise on the clock, [fmt $nj] V rms, a sample every 5 ps (fixed seed 1)\n"
         append t [noise_pwl VJ ckn ck $nj 5e-12 $tstop 1]
@@ -460,31 +466,35 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     proc mc_corners {} { return {tt} }
     proc mc_seed {p j} { return [expr {[dict get $p mc_seed0] + $j}] }
 
-    proc spiceinit {p dir} {
+    proc spiceinit_text {p} {
         set kitinit [file join [kit::require [dict get $p kit]] libs.tech ngspice .spiceinit]
         set t [util::read_file $kitinit]
         append t "\n* ivtrak: one thread per ngspice run\nset num_threads=1\n"
-        util::write_file [file join $dir .spiceinit] $t
+        return $t
     }
 
-    proc write {p dir} {
+    # the generated files of the benches: dict path (under the variant folder) -> text
+    proc files {p} {
         variable modes
-        write_modes $p $dir $modes bench::decks
+        return [files_modes $p $modes bench::decks]
     }
+    proc write {p dir} { util::write_files $dir [files $p] }
     # the decks of each mode (gen p mode: list of {deckfile resultfile text}) into benches/<mode>,
     # with the kit's .spiceinit and the deck list scripts/sim.sh runs
-    proc write_modes {p dir modes gen} {
+    proc files_modes {p modes gen} {
+        set out {}
+        set init [spiceinit_text $p]
         foreach mode $modes {
-            set bd [file join $dir benches $mode]
-            file mkdir $bd [file join $dir results $mode]
-            spiceinit $p $bd
+            set bd [file join benches $mode]
+            dict set out [file join $bd .spiceinit] $init
             set list {}
             foreach d [$gen $p $mode] {
                 lassign $d deck res text
-                util::write_file [file join $bd $deck] $text
+                dict set out [file join $bd $deck] $text
                 lappend list $deck
             }
-            util::write_file [file join $bd decks.txt] "[join $list \n]\n"
+            dict set out [file join $bd decks.txt] "[join $list \n]\n"
         }
+        return $out
     }
 }

@@ -42,8 +42,9 @@ proc figs_with {r lim pos v} {
     return $figs
 }
 
+set design [spec::design_rows $p]
 set nrows 0
-foreach r $tab {
+foreach r [concat $tab $design] {
     incr nrows
     set row [dict get $r row]; set kind [dict get $r kind]; set cmp [dict get $r cmp]
     set lim [spec::limit_value $r $p]
@@ -68,21 +69,25 @@ foreach r $tab {
                 }
                 # the gate: a binding FAIL off the unmet list is an error; listed, it is not; a
                 # stretch FAIL is never an error
+                set entry [dict create variant fast200_nmos item $row best - reason listed attempts - oor 0]
                 set errs [spec::gate_on {} 0 [list $ev]]
-                set listed [spec::gate_on [dict create $row "listed"] 0 [list $ev]]
+                set listed [spec::gate_on [dict create $row $entry] 0 [list $ev]]
                 if {$st eq "FAIL"} {
                     if {$kind eq "binding"} {
                         check "$row $side at $mode $c: binding FAIL off the unmet list is a gate error" [expr {[llength $errs] == 1}] $errs
                         check "$row $side at $mode $c: binding FAIL on the unmet list passes the gate" [expr {$listed eq ""}] $listed
                         check "$row $side at $mode $c: after a release a binding FAIL is an error even if listed" \
-                            [expr {[llength [spec::gate_on [dict create $row "listed"] 1 [list $ev]]] >= 1}]
+                            [expr {[llength [spec::gate_on [dict create $row $entry] 1 [list $ev]]] >= 1}]
+                    } elseif {$kind eq "design"} {
+                        check "$row $side at $mode $c: design check FAIL is a gate error" [expr {[llength $errs] == 1}] $errs
+                        check "$row $side at $mode $c: a design check cannot stand on the unmet list" [expr {[llength $listed] == 2}] $listed
                     } else {
                         check "$row $side at $mode $c: stretch FAIL gates nothing" [expr {$errs eq "" && [llength $listed] == 1}] "$errs / $listed"
                     }
                 } else {
                     check "$row $side at $mode $c: a pass is no gate error" [expr {$errs eq ""}] $errs
-                    if {$kind eq "binding"} {
-                        check "$row $side at $mode $c: a passing row on the unmet list is a gate error" [expr {[llength $listed] == 1}] $listed
+                    if {$kind ne "stretch"} {
+                        check "$row $side at $mode $c: a passing $kind row on the unmet list is a gate error" [expr {[llength $listed] == 1}] $listed
                     }
                 }
             }
@@ -92,6 +97,7 @@ foreach r $tab {
     set ev [lindex [spec::evaluate_figures [list $r] [figs_with $r $lim sch,[lindex [dict get $r corners] 0] [at_limit $r $lim -0.5]] $p] 0]
     set md [spec::markdown fast200_nmos [list $ev] $p {} none {sch {} pex {}} {} ""]
     set want [expr {$kind eq "stretch" ? "| FAIL (stretch) |" : "| FAIL |"}]
+    if {$kind eq "design"} { set md [spec::markdown fast200_nmos {} $p {} none {sch {} pex {}} {} "" "" [list $ev]] }
     check "$row: the datasheet prints '$want'" [expr {[string first $want $md] >= 0}]
     # a figure missing at a measured corner: 'not measured' (binding: a gate error off the list)
     set figs [figs_with $r $lim none 0]
@@ -99,11 +105,21 @@ foreach r $tab {
     set ev [lindex [spec::evaluate_figures [list $r] $figs $p] 0]
     check "$row: a missing figure is 'not measured'" [expr {[dict get $ev status] eq "not measured"}] [dict get $ev status]
 }
-check "every row of spec/spec.tsv went through the gate ($nrows rows)" [expr {$nrows == [llength $tab] && $nrows >= 15}]
+check "every row of spec/spec.tsv and every design check went through the gate ($nrows rows)" \
+    [expr {$nrows == [llength $tab] + [llength $design] && [llength $tab] >= 13 && [llength $design] == 3}]
+# the design checks' limits: the kit's guaranteed BVCEO and the designed edge +-25 %
+set dl {}; foreach r $design { dict set dl [dict get $r row] [spec::limit_value $r $p] }
+check "design check hbt_vce_bvceo: limit 1.4 V (SG13G2 Process Specification, section 3, BVCEO minimum)" \
+    [expr {[dict get $dl hbt_vce_bvceo] == 1.4}] $dl
+check "design checks gate_fall_max/min: 1.25 and 0.75 x the designed edge" \
+    [expr {abs([dict get $dl gate_fall_max] - 1.25 * [dict get $p sw_gate_edge_s]) < 1e-18 && abs([dict get $dl gate_fall_min] - 0.75 * [dict get $p sw_gate_edge_s]) < 1e-18}] $dl
 set kinds [lsort -unique [lmap r $tab {list [dict get $r kind] [dict get $r cmp]}]]
 check "binding and stretch, <= and >= rows are all there: $kinds" [expr {[llength $kinds] == 4}] $kinds
 
-# -- aggregation inside one corner: the extreme of each figure sits in one deck/level -------------
+# -- aggregation inside one corner: the extreme of each figure sits in one deck/level, tested with
+# the levels in both orders, the extreme on either side, and the largest HBT voltage in a hold deck
+# (the first and the last), in the settling deck or in the beat deck; so a min taken for a max, or a
+# first for a last, fails on one of them
 # per level: differential and per-side hold step, supply current, droop, SW fall, HBT VCE
 set levels {
     0  -300e-6  500e-6 800e-6  1.10e-3  -90   44e-12 1.20
@@ -121,24 +137,76 @@ proc extremes {path f} {
             [expr {[dict exists $f $k] ? [dict get $f $k] : "missing"}]
     }
 }
-# primary path: spec::figures on per-deck results; the largest HBT voltages in the beat deck (a
-# 64-sample record of a pure tone in bin 7)
-set res {}; set xh {}
-foreach {l hs hp hn idd dr sf vce} $levels {
-    set lv [dict create hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf]
-    dict set res hold_tt_l$l [dict merge $lv [dict create vce_max_v $vce vcb_max_v 0.40]]
-    dict for {k v} $lv { dict set xh l${l}_$k $v }
+# the levels in reverse order, and with the per-side columns traded (the extreme on the other side)
+proc reversed {levels} {
+    set rows {}
+    foreach {l hs hp hn idd dr sf vce} $levels { set rows [linsert $rows 0 [list $l $hs $hp $hn $idd $dr $sf $vce]] }
+    set out {}
+    set i 0
+    foreach r $rows { lset r 0 $i; incr i; lappend out {*}$r }
+    return $out
 }
-dict set res settle_tt {settle_s 1.5e-9 vce_max_v 1.21 vcb_max_v 0.41}
-set d [dict create vce_max_v 1.25 vcb_max_v 0.45 fft_n 64 fund_bin 7 fs_amp_v 0.2]
-for {set i 0} {$i < 64} {incr i} { dict set d s$i [expr {0.2 * sin(2 * 3.14159265358979 * 7 * $i / 64.0)}] }
-dict set res sfdr_beat_tt $d
-extremes spec::figures [spec::figures $res tt]
-# cross-check path: xmeas::figures on the same per-level figures in its own layout
-dict set xh vce_max_v 1.20
-dict set xh vcb_max_v 0.40
-set m [dict create xhold_tt $xh xsettle_tt {settle_s 1.5e-9 vce_max_v 1.21 vcb_max_v 0.41} xsfdr_beat_tt {vce_max_v 1.25 vcb_max_v 0.45 sfdr_db 55}]
-extremes xmeas::figures [xmeas::figures $m tt]
+proc sides_traded {levels} {
+    set out {}
+    foreach {l hs hp hn idd dr sf vce} $levels { lappend out $l $hs $hn $hp $idd $dr $sf $vce }
+    return $out
+}
+# where: the deck with the largest HBT VCE/VCB (1.25 / 0.45): hold0, hold4, settle or beat
+proc aggregation_case {levels where} {
+    set res {}; set xh {}
+    foreach {l hs hp hn idd dr sf vce} $levels {
+        set lv [dict create hs_diff_v $hs hs_p_v $hp hs_n_v $hn idd_a $idd droop_v_per_s $dr sw_fall_s $sf]
+        set v [expr {"hold$l" eq $where ? 1.25 : $vce}]; set b [expr {"hold$l" eq $where ? 0.45 : 0.40}]
+        dict set res hold_tt_l$l [dict merge $lv [dict create vce_max_v $v vcb_max_v $b]]
+        dict for {k x} $lv { dict set xh l${l}_$k $x }
+    }
+    set sv [expr {$where eq "settle" ? 1.25 : 1.21}]; set sb [expr {$where eq "settle" ? 0.45 : 0.41}]
+    set bv [expr {$where eq "beat" ? 1.25 : 1.10}]; set bb [expr {$where eq "beat" ? 0.45 : 0.30}]
+    dict set res settle_tt [dict create settle_s 1.5e-9 vce_max_v $sv vcb_max_v $sb]
+    # a 64-sample record of a pure tone in bin 7
+    set d [dict create vce_max_v $bv vcb_max_v $bb fft_n 64 fund_bin 7 fs_amp_v 0.2]
+    for {set i 0} {$i < 64} {incr i} { dict set d s$i [expr {0.2 * sin(2 * 3.14159265358979 * 7 * $i / 64.0)}] }
+    dict set res sfdr_beat_tt $d
+    # the cross-check's layout: its hold deck's own VCE/VCB, the settling and beat decks'
+    set hv [expr {[string match hold* $where] ? 1.25 : 1.20}]; set hb [expr {[string match hold* $where] ? 0.45 : 0.40}]
+    dict set xh vce_max_v $hv
+    dict set xh vcb_max_v $hb
+    set m [dict create xhold_tt $xh xsettle_tt [dict create settle_s 1.5e-9 vce_max_v $sv vcb_max_v $sb] \
+               xsfdr_beat_tt [dict create vce_max_v $bv vcb_max_v $bb sfdr_db 55]]
+    return [list $res $m]
+}
+foreach {order lv} [list forward $levels reversed [reversed $levels] "sides traded" [sides_traded $levels] \
+                        "reversed, sides traded" [sides_traded [reversed $levels]]] {
+    foreach where {hold0 hold4 settle beat} {
+        lassign [aggregation_case $lv $where] res m
+        extremes "spec::figures (levels $order, HBT max in $where)" [spec::figures $res tt]
+        extremes "xmeas::figures (levels $order, HBT max in $where)" [xmeas::figures $m tt]
+    }
+}
+
+# -- the largest disagreement of each group (xcheck::summary), the worst settling a plot picks
+# (plot::worst_settling): the extreme first and last
+foreach {what ratios} {first {0.9 0.2 0.5} last {0.2 0.5 0.9} middle {0.2 0.9 0.5}} {
+    set rows {}
+    set i 0
+    foreach r $ratios {
+        set p 1.0e-3
+        lappend rows [list sch tt "group V" "item $i" $p [expr {$p + $r * [xcheck::tolerance V $p]}] V {*}[xcheck::verdict $p [expr {$p + $r * [xcheck::tolerance V $p]}] V]]
+        incr i
+    }
+    set w [dict get [xcheck::summary $rows] "group V"]
+    check "xcheck::summary: the largest disagreement (0.9 of tolerance, $what) is picked" [expr {abs([lindex $w end] - 0.9) < 1e-9}] $w
+}
+foreach {what vals} {first {3e-9 1e-9 2e-9} last {1e-9 2e-9 3e-9}} {
+    set allres {}
+    foreach mode {sch pex} {
+        set r {}
+        foreach c [kit::corners] v $vals { dict set r settle_$c settle_s [expr {$mode eq "pex" ? $v * 0.5 : $v}] }
+        dict set allres $mode $r
+    }
+    lassign [plot::worst_settling $allres {sch pex}] mode c v
+    check "plot::worst_settling: the slowest corner ($what, 3 ns at sch) is picked" [expr {$mode eq "sch" && $v == 3e-9}] "$mode $c $v"
+}
 
 # -- the cross-check's own gate (xcheck::verdict): for every kind, a disagreement just inside its
 # tolerance passes and one just past fails, on either side, well above the floor and at zero;
@@ -162,6 +230,55 @@ foreach {kind rel abs why} $xcheck::tolerances {
                 [expr {![lindex [xcheck::verdict $p [expr {2 * $p}] $kind] 2] && ![lindex [xcheck::verdict $p [expr {$p / 2}] $kind] 2]}]
             check "xcheck $kind: a swapped sign disagrees" [expr {![lindex [xcheck::verdict $p [expr {-$p}] $kind] 2]}]
         }
+    }
+}
+
+# -- single items: over many pairs of every kind, one pair just past its tolerance makes the
+# cross-check fail (one disagreement), its twin just inside passes; the same for the devices-only
+# check, one figure at a time (the four gate edges each alone among the others)
+proc xrow {kind p x} { return [list sch tt "group $kind" "item $kind" $p $x $kind {*}[xcheck::verdict $p $x $kind]] }
+set kinds {}
+foreach {kind rel abs why} $xcheck::tolerances { lappend kinds $kind }
+foreach k $kinds {
+    set p [expr {$k eq "order" ? 3 : ($k eq "dB" ? 55.0 : 2e-3)}]
+    foreach {side f want} {past 1.01 1 inside 0.99 0} {
+        set rows {}
+        foreach o $kinds {
+            set po [expr {$o eq "order" ? 3 : ($o eq "dB" ? 55.0 : 2e-3)}]
+            # every other kind: two agreeing pairs
+            if {$o ne $k} { lappend rows [xrow $o $po $po] [xrow $o $po $po] }
+        }
+        lappend rows [xrow $k $p $p]
+        if {$k eq "order"} {
+            if {$side eq "inside"} continue
+            lappend rows [xrow $k $p [expr {$p + 1}]]
+        } else {
+            lappend rows [xrow $k $p [expr {$p + $f * [xcheck::tolerance $k $p]}]]
+        }
+        lassign [xcheck::summary_markdown $rows] md n nbad
+        check "xcheck over [llength $rows] pairs: one $k pair $side its tolerance -> $want disagreement(s)" [expr {$nbad == $want}] "nbad $nbad"
+    }
+}
+set dkeys {hs_diff_v hs_p_v hs_n_v hs_cm_v vod_track_v track_drift_v idd_a droop_v_per_s vce_max_v
+           vcb_max_v settle_s settle_up_s settle_dn_s sw_fall_s sw_rise_s swd_rise_s swd_fall_s}
+proc dev_ref {key} {
+    if {[string match *_v_per_s $key]} { return 1000.0 }
+    if {[string match *_v $key]} { return 0.2 }
+    if {$key eq "idd_a"} { return 1.1e-3 }
+    if {[string match sw*_s $key]} { return 45e-12 }
+    return 1.0e-9
+}
+foreach k $dkeys {
+    foreach {side f want} {past 1.01 fail inside 0.99 pass} {
+        set sch {}; set dev {}
+        foreach deck {hold_tt_l0 hold_tt_l1 settle_tt} {
+            foreach o $dkeys { dict set sch $deck $o [dev_ref $o]; dict set dev $deck $o [dev_ref $o] }
+        }
+        set a [dev_ref $k]
+        dict set dev hold_tt_l1 $k [expr {$a + $f * [spec::devcheck_tol $k $a]}]
+        lassign [spec::devcheck_compare $sch $dev] lines errs
+        check "devcheck over [llength $lines] figures: $k alone $side its tolerance -> $want" \
+            [expr {$want eq "fail" ? [llength $errs] == 1 : $errs eq ""}] $errs
     }
 }
 

@@ -47,7 +47,7 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | `xcheck` | `tcl/xmeas.tcl` measures the waveforms, `tcl/xcheck.tcl` holds every primary figure to them (10 %, or a floor near zero) | `xcheck.txt` (every pair), `xcheck.md` (largest disagreement per figure) |
 | `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list and the release checked; `tcl/plot.tcl` draws the plots (gnuplot) | `datasheets/V.md`, `datasheets/V_*.png` |
 
-Other targets: `make faults` (planted layout faults), `make mccheck` (the Monte Carlo bench's own
+Other targets: `make faults` (planted faults on copies, `tests/faults.sh`), `make mccheck` (the Monte Carlo bench's own
 checks: mismatch active on sch and pex, same seed byte-identical), `make mutants` (planted
 measurement slips, each caught by the cross-check or the spec gate's row tests), `make unit` (unit
 tests, the spec gate row by row, both measurement paths on a behavioural block), `make deps` (installs
@@ -58,22 +58,31 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 
 - `variants/*.tcl` parameter sets (plain dicts, every number with its unit in the key).
 - `tcl/` one namespace per stage: `params` (load, ranges), `kit` (known kits, `nokit:`, constants,
-  corners), `sizing` (lecture equations), `limits` (device limits, HBT breakdown), `netlist`
-  (the one device list behind SPICE, CDL and layout), `bench`, `layout`, `dsp` (DFT, SFDR and spur
-  order, sigma and its chi-square interval), `plot` (the datasheet's PNGs), `spec`; the
-  cross-check: `xbench` (its decks), `xmeas` (its measurement), `xcheck` (the comparison);
-  `ivtrak.tcl` is the command.
+  corners), `sizing` (the shared physics of the hand sizing), `limits` (device limits, HBT
+  breakdown), `netlist` (the one device list behind SPICE, CDL and layout), `layout` (the drawing
+  engines, the ruleset and the top floorplan), `bench`, `dsp` (DFT, SFDR and spur order, sigma and
+  its chi-square interval), `plot` (the datasheet's PNGs), `spec`; the cross-check: `xbench` (its
+  decks), `xmeas` (its measurement), `xcheck` (the comparison); `ivtrak.tcl` is the command.
+- `tcl/cells/` the sub-cells, one file each with the same procs (`params size predict check pins
+  devices roles footprint draw`, `tcl/cells.tcl`): `ef_array` (the emitter followers of a side),
+  `mirror` (tails, reference, end dummies), `switch_nmos` (switch and half-width dummy),
+  `hold_caps` (the common-centroid cap array), `driver` (the switch-gate chains). `tcl/block.tcl`
+  composes them into the block (instances in netlist order, each cell's terminals mapped to the
+  block's nets; the variant's `switch_kind` picks the switch cell) and runs the sizing pipeline;
+  the benches take the nodes they probe from the cells' roles.
 - `scripts/` tool drivers (bash, Magic Tcl, KLayout Python); `docs/layout-signoff.md` describes them
   and the kit bugs they work around.
-- `spec/spec.tsv` the specification table (data), `spec/unmet.tsv` the unmet list.
-- `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`), both measurement paths
+- `spec/` the specification (`README.md`, the table `spec.tsv`, the family `family.tsv`, the faults
+  `faults.tsv`) and the unmet list `unmet.tsv`.
+- `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`), the frozen limits
+  (`spec_frozen.tcl`), the planted faults (`faults.sh`, one damage file each in `faults/`), both measurement paths
   on a behavioural block with known answers (`xcheck_fake.tcl`), the planted measurement slips
   (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the extraction's RC-or-fail test (`pex_rc.sh`), a
-  planted KLayout crash in the DRC (`drc_crash.sh`), reuse on content (`reuse.sh` for the fault
-  runner, `xmeas_cache.tcl` for the cross-check cache), the DRC repeat record (`drc_repeat.sh`, not
+  planted KLayout crash in the DRC (`drc_crash.sh`), the cross-check cache's reuse on content
+  (`xmeas_cache.tcl`), the DRC repeat record (`drc_repeat.sh`, not
   in CI), the test runner (`run.sh`);
   `tests/cases/` inputs the project wrote (parameter sets to be refused, the behavioural block
-  `th_fake.spice`); `tests/fixtures/` is for files taken from elsewhere (none yet).
+  `th_fake.spice`, recorded attempts for the release gate's test); `tests/fixtures/` is for files taken from elsewhere (none yet).
 - `kitfit/` the characterisation decks behind `tcl/kit.tcl`.
 
 ## The circuit (variant `fast200_nmos`, first small form of the 200 MS/s front end)
@@ -84,7 +93,8 @@ an sg13_lv_nmos sampling switch, a half-width dummy switch (W2 = W1/2, D = S = h
 fingers) on the delayed complementary clock, and two cap_cmim hold-capacitor units placed
 common-centroid with the other side's (P N / N P). Shared: the mirror reference (pin IBIAS, fed by
 the bias current), two-inverter CMOS drivers for CK -> switch gates and CKDB -> dummy gates, mirror
-end dummies, a p+ guard ring around the block and one around every HBT. Pins:
+end dummies, a p+ guard ring around the block and one around each side's HBT array (HBTs only inside: every
+npn13G2 sits in an HBT-only ring, checked npn by npn). Pins:
 `INP INN OUTP OUTN CK CKDB IBIAS VDD VSS`; the hold nodes are the outputs.
 
 **Supply 1.4 V +- 5 % (hand analysis).** (1) HBT breakdown: the collector sits on VDD, so VCE <= VDD
@@ -184,31 +194,65 @@ measurement and requires the cross-check or the gate's row tests to fail.
 
 ## Specification, datasheet, unmet list
 
-`spec/spec.tsv` holds every row of the brief (six binding, three stretch) plus the HBT VCE and VCB rows,
-a single-ended hold-step stretch row, the near-Nyquist SFDR stretch row and two stretch rows on the
-switch-gate fall time (`gate_fall`, `gate_fall_min`: within 25 % of the designed edge, limits in
-`Tedge` = `sw_gate_edge_s`, predicted from the sizing); its `corners` column
-says where a row is measured (`all`, or `tt` for the Monte Carlo offset: the kit's mismatch sections
-are typical ones); the brief's figure stands beside each limit (a limit may move
-once, by a factor of 2 / 6 dB at most, with a written reason; `spec::check_revisions` refuses more).
-`make datasheet` holds each figure at tt, ss_hot and ff_cold, schematic and post-layout, writes
-`datasheets/<variant>.md` (limit, brief, predicted, each corner, worst margin, pass/fail) and fails
-when a binding row fails or is unmeasured and is not on the unmet list, or when a row on the list
-now passes. The unmet list is `spec/unmet.tsv`; CI prints it. Once `spec/released` exists the list
-must be empty and any miss fails. The datasheet also lists every SFDR record (fundamental, SFDR,
-worst spur bin and order) and the Monte Carlo statistics (runs, seeds, mean, sigma and its 95 %
-interval from chi-square), and links four plots: the beat-test spectra, the offset histogram with
-the limit's Gaussian, the hold step against input level, the settling error of the worst corner.
+The specification is the project's own (`spec/README.md`): `spec/spec.tsv` holds its rows (eight
+binding, among them the HBT VCE and VCB rows, and five stretch rows), `spec/family.tsv` the ten
+members it asks for, `spec/faults.tsv` the planted faults its sign-off must catch. Its limits never
+change: `tests/spec_frozen.tcl` holds every row's kind, comparison, limit, unit and corners to
+their values. The `corners` column says where a row is measured (`all`, or `tt` for the Monte
+Carlo offset: the kit's mismatch sections are typical ones). `make datasheet` holds each figure at
+tt, ss_hot and ff_cold, schematic and post-layout, writes `datasheets/<variant>.md` (limit,
+predicted, each corner, worst margin, verdict) and fails when a binding row fails or is unmeasured
+and is not on the unmet list, or when a row on the list now passes. Beside the table it prints the
+design checks, whose FAIL fails the flow: every HBT's largest VCE against the guaranteed BVCEO of
+1.4 V (SG13G2 Process Specification, section 3), and the switch-gate fall at tt within 25 % of the
+designed edge. The datasheet also lists every SFDR record (fundamental, SFDR, worst spur bin and
+order) and the Monte Carlo statistics (runs, seeds, mean, sigma and its 95 % interval from
+chi-square), and links four plots: the beat-test spectra, the offset histogram with the limit's
+Gaussian, the hold step against input level, the settling error of the worst corner.
 
-**Release 0.1** (`spec/released`: version, date, the commit of the datasheet) was cut when every
-binding row passed at every corner, schematic and extracted, with the unmet list empty. From then
-on a binding miss fails CI; `.ci/run` prints the release beside the (empty) unmet list.
+**The unmet list** (`spec/unmet.tsv`) holds the whole gap, one row each: every binding figure not
+met, every member of the family not built yet, every planted fault not planted yet. CI prints it
+with its row count (`tclsh tcl/ivtrak.tcl unmet`), and its gate fails when a member without a
+signed-off variant or a fault not caught is missing from it, when a listed row, member or fault
+now passes, and when a row names an unknown member, row or fault. **No release stands**: release
+0.1 was withdrawn (the list holds the nine members not built yet). A release
+(`spec/released`) may be cut only when the list is empty, or when every row left on it is one that
+analysis and three recorded attempts (in docs/) show out of reach.
 
-Planted faults caught in CI: dummy switch removed, one hold-cap unit halved, switch mis-sized in the
-layout, a net shorted, a net opened (all LVS), a metal spacing cut (DRC), a guard-ring gap (guard-ring
-check), one P and one N hold-cap unit swapped with their routing (`ccswap`: DRC, LVS and guard ring
-stay clean; the common-centroid check fails on the centroid offset and the interleave), and the
-switch mis-sized in the schematic (the spec check: settling fails). Planted measurement slips
+**Planted faults** are damage applied to a copy, never a switch of the product: each is a file
+`tests/faults/<id>.tcl` (what, which copy, the check that must catch it, the checks that must stay
+clean on the same copy), planted by `tests/faults/apply.tcl` and run by `tests/faults.sh V`
+(`make faults`). Each way of copying also runs once undamaged (its twin), which must pass.
+
+| fault | damaged copy | caught by |
+|---|---|---|
+| nodummy: dummy switch MDP removed | the generated Magic script | LVS (a device missing) |
+| caphalf: hold-cap unit CHP1 at half length | the generated Magic script | LVS (cap size) |
+| missize: switch MSWP 25 % wider | the sources (floorplan edit) | LVS (W) |
+| short: OUTP strap shorted to EP | the sources | LVS |
+| open: EP trunk cut off the tail | the sources | LVS |
+| spacing: Metal3 tab 0.12 um from VDD | the sources | DRC (M3.b) |
+| ringgap: 1 um gap in the outer ring | the sources | guard-ring check |
+| ccswap: one P and one N cap unit swapped | the sources | common-centroid check (LVS, guard ring clean) |
+| w_step: MDN W + 5 nm | the GDS (`tests/faults/gds_stretch.py`) | LVS alone (DRC, guard ring, centroid clean) |
+| l_step: MDP L + 5 nm | the GDS | LVS alone (DRC, guard ring, centroid clean) |
+| port_swap_in, port_swap_out: INP/INN, OUTP/OUTN swapped in the `.subckt` line | the CDL | LVS (port order) |
+| sch_missize: MSWP, MSWN at W/4 | the SPICE netlist | the specification check (settling fails) |
+| pin_missing, pin_wrong_net: the INN label removed; the OUTN label on OUTP | the Magic script | LVS (`lvs_report.py`: every pin a layout pin of its own) |
+| ng_changed: MSWP ng 2 -> 1, same W | the CDL | the finger check (KLayout folds fingers) |
+| hbt_ring_gap: the P side's HBT ring cut by 5 nm | the GDS (`gds_ringcut.py`) | guard-ring check (the other rings closed) |
+| ring_contact_gap_past / _inside: a contact gap one grid step past / at the largest the check allows | the GDS (`gds_contgap.py`) | guard-ring check fails / passes |
+| cap_shift_past / _inside: CHP1 moved 25 / 15 nm (centroid 12.5 / 7.5 nm off) | the Magic script | centroid check fails / passes (tolerance 10 nm) |
+| m1, m3, tm1_space_under / _at: two bars 5 nm under / at the minimum space | the GDS (`gds_space.py`) | DRC fails on that layer alone / passes |
+
+The kit's LVS deck sets no tolerance on MOS W and L (its only tolerances are on the inductor's
+w/s/d, 5 %, and the diode's A/P, 1 %): KLayout compares them exactly, so one 5 nm grid step is
+past it. KLayout matches the top cell's pins by name, so the project's LVS (`scripts/lvs.sh`) also
+holds the CDL's `.subckt` line to the generator's declared pin order (`netlist::pins`), from which
+the SPICE netlist, the CDL and the extracted netlist are written (`scripts/pex.sh` holds the
+extracted `.subckt` line to it too).
+
+Planted measurement slips
 caught in CI (`tests/mutants.tcl`, table in `docs/crosscheck.md`): in a scratch copy of the primary
 measurement, three swapped senses, three swapped edges, four factors of 2 and two min-for-max
 slips are caught by the cross-check, and a min-for-max and a swapped comparison in the gate by
@@ -220,7 +264,6 @@ probe and passes, as it must.
 Everything else used is already on the machine (Magic, KLayout with `$PYTHON_EXE`, ngspice 45,
 Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`). The plots need gnuplot: `scripts/deps.sh` (called by
 `make datasheet` and by `.ci/run`) installs Debian's `gnuplot-nox` with `apt-get` when it is
-missing. FFT and statistics are Tcl (`tcl/dsp.tcl`), no numpy. The brief mentions xschem "where
-it helps": the netlists are generated as SPICE/CDL directly from the device list, so no xschem
+missing. FFT and statistics are Tcl (`tcl/dsp.tcl`), no numpy. The netlists are generated as SPICE/CDL directly from the device list, so no xschem
 schematic is used. Netgen is not used for sign-off: it does not match the kit's HBT class here
 (see `docs/layout-signoff.md`); KLayout LVS is the sign-off.
