@@ -24,7 +24,7 @@ set decks {sch {mm_a 1 mm_b 1 off 0} pex {mm_a 1 off 0}}
 dict for {mode dset} $decks {
     set bd [file join $dir benches $mode]
     file mkdir $bd [file join $dir results $mode]
-    bench::spiceinit $p $bd
+    util::write_file [file join $bd .spiceinit] [bench::spiceinit_text $p]
     set list {}
     dict for {name mm} $dset {
         set r ../../results/$mode/$name.txt

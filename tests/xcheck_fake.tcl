@@ -71,7 +71,7 @@ dict for {cfg over} $configs {
     foreach {mode gen want} [list pex bench::decks $want_p xpex xbench::decks $want_x] {
         set bd [file join $dir benches $mode]
         file mkdir $bd [file join $dir results $mode]
-        bench::spiceinit $pp $bd
+        util::write_file [file join $bd .spiceinit] [bench::spiceinit_text $pp]
         set list {}
         foreach d [$gen $pp $mode] {
             lassign $d deck res text
