@@ -21,7 +21,6 @@ OUT=$B/faults
 [[ -s $B/layout/$CELL.tcl && -s $B/layout/$CELL.gds ]] || die "FAULTS $CELL: FAIL, no layout in $B/layout (make layout)"
 t0=$(now)
 mkdir -p "$OUT"
-export IVTRAK_DRC_MP=1      # one KLayout process per DRC: the faults run side by side
 
 # the copy of a view or of the sources, damaged unless $3 is "twin"; sets LD (layout folder) and
 # CDL for the checks, or runs the settling decks for the spice view

@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # The project's tests (what CI runs): unit tests, the spec gate row by row, both measurement
 # paths on a behavioural block with known answers, the whole flow on the default variant
-# (generate, benches at three corners, layout, DRC, LVS, the xschem views, guard ring, common centroid, PEX,
-# post-layout benches, the cross-check family against them, spec gate and datasheet), the planted
-# layout faults, the xschem views' planted copies, the planted spec fault, the unmet list against the family, the faults and the
-# release, and the planted measurement slips. Stage times go to
+# (generate, benches at three corners, layout, DRC, LVS, the xschem views, guard ring, common
+# centroid, PEX, post-layout benches, the cross-check family against them, spec gate and
+# datasheet), the extraction's RC-or-fail test, a planted KLayout crash in the DRC, the cross-check
+# cache's reuse on content, the planted faults, the xschem views' planted copies, the unmet list
+# against the family, the faults and the release, and the planted measurement slips. Stage times go to
 # build/times.txt.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -27,15 +28,18 @@ stage gate        tclsh tests/gate.tcl
 stage frozen      tclsh tests/spec_frozen.tcl
 stage limits      tclsh tests/limits.tcl
 stage xfake       tclsh tests/xcheck_fake.tcl
+stage xcache      tclsh tests/xmeas_cache.tcl
 stage netlist     make -s VARIANT=$variant netlist
 stage sim         make -s VARIANT=$variant sim
 stage layout      make -s VARIANT=$variant layout
 stage drc         make -s VARIANT=$variant drc
+stage drc_crash   tests/drc_crash.sh $variant
 stage lvs         make -s VARIANT=$variant lvs
 stage xschem      make -s VARIANT=$variant xschem
 stage guardring   make -s VARIANT=$variant guardring
 stage centroid    make -s VARIANT=$variant centroid
 stage pex         make -s VARIANT=$variant pex
+stage pex_rc      tests/pex_rc.sh $variant
 stage devsim      make -s VARIANT=$variant devsim
 stage postsim     make -s VARIANT=$variant postsim
 stage xsim        make -s VARIANT=$variant xsim

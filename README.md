@@ -22,10 +22,13 @@ make test       # the tests CI runs (.ci/run calls this): unit tests, the whole 
 `.ci/run` (and so `make test`) took 46.6 min on 2 cores (`taskset -c 0,1`, 2026-12-17, clean clone
 of 8b18d00; schematic benches 11.2 min, post-layout benches 11.9 min, cross-check decks 5.4 + 5.8
 min, cross-check measurement 0.5 min, planted layout faults 3.3 min, planted measurement slips
-4.1 min) and 24.5 min on 8 (63518a3, before the slips were pooled); 24.2 min on 2 cores (`taskset -c
-3,4`, 2026-12-17, clean clone of 51357eb, an empty `HOME`), of which the xschem stage 16 s and its
-planted copies with their twins 37 s. Per-deck wall times are written to
-`build/<v>/benches/<mode>/deck_times.tsv`. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
+4.1 min) and 24.5 min on 8 (63518a3, before the slips were pooled). On 3 cores (`taskset -c
+5,6,7`, 2026-12-17, clean clone of 8c69906, no time limits, DRC without concurrency) it took 15.3
+min: schematic benches 3.7 min, post-layout benches 3.4 min, cross-check decks 2.0 + 2.0 min, DRC
+16 s, planted layout faults 40 s, planted measurement slips 70 s; 24.2 min on 2 cores (`taskset -c
+3,4`, clean clone of 51357eb, an empty `HOME`), of which the xschem stage 16 s and its planted
+copies with their twins 37 s. Per-deck wall times are written to
+`build/<v>/benches/<mode>/deck_times.tsv`; each simulation stage prints one line per finished run. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
 kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `klayout` module.
 
 ## Stages (Makefile targets; each writes files the next reads, all under `build/<variant>/`)
@@ -33,14 +36,14 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | target | does | writes |
 |---|---|---|
 | `netlist` | `tclsh tcl/ivtrak.tcl gen V`: size, print the hand hold step, write everything generated | `sizing.txt`, `sizing.dict`, `netlist/th_V.{spice,cdl}`, `xschem/th_V.{sym,sch}`, `benches/{sch,pex}/*.sp`, `layout/th_V.tcl` |
-| `sim` | all schematic decks, one ngspice thread each, `nproc` in parallel (`scripts/sim.sh V sch`) | `results/sch/*.txt` |
+| `sim` | all schematic decks, one ngspice thread each, `IVTRAK_JOBS` (default `nproc`) in parallel, each run in its own folder `runs/sch/<deck>/` (the deck, its `.spiceinit` copy, its outputs and log), one line per finished run (n of N, deck, time points, seconds), outputs gathered after (`scripts/sim.sh V sch`) | `results/sch/*.txt` |
 | `layout` | Magic builds the block (`scripts/layout.sh`) | `layout/th_V.gds`, `th_V.png` |
-| `drc` | kit `run_drc.py`, full + maximal deck, no density (a block, not a finished tile) | `signoff/drc/` |
+| `drc` | kit `run_drc.py`, main + maximal deck, no density (a block, not a finished tile), with no concurrency (`--mp 1`, KLayout `threads(0)`: `docs/drc-stability.md`) and no time limit | `signoff/drc/` |
 | `lvs` | kit `run_lvs.py --run_mode=deep` against the generated CDL (W, L, ng, Nx, cap w/l) | `signoff/lvs/` |
 | `xschem` | `scripts/xschem.sh`: xschem netlists `th_V.sch` in batch, LVS mode; the netlist is held to the CDL device by device (`scripts/xschem_cmp.tcl`) and the layout passes the project's LVS against it (`scripts/xschem_lvs.sh`); xschem's simulation netlist in the hold deck at tt at full scale against the generated SPICE (hold steps within 1 uV, supply current within 0.1 %); the schematic's picture | `xschem_run/{views,sim,bench,picture}/`, `xschem_run/bench.txt` |
 | `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
 | `centroid` | KLayout Python: hold-cap units assigned to OUTP/OUTN by connectivity; equal count and size, one centroid (0.01 um), P/N alternate along rows and columns | `signoff/centroid.txt` |
-| `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist | `pex/th_V.pex.spice`, `pex/th_V.pex_dev.spice` |
+| `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist; RC or the stage fails naming why (no C-only fallback) | `pex/th_V.pex.spice`, `pex/th_V.pex_dev.spice` |
 | `devsim` | the devices-only extraction in the schematic's hold and settle decks at tt, every figure within 10 uV / 1 % of the schematic's (`spec::devcheck`) | `results/dev/*.txt` |
 | `postsim` | the same decks on the extracted netlist (`scripts/sim.sh V pex`) | `results/pex/*.txt` |
 | `xsim`, `xpostsim` | the cross-check deck family (`tcl/xbench.tcl`) on the schematic and the extracted netlist, tt and ss_hot | `results/x{sch,pex}/*.txt` (stimulus facts), `*.wave` (waveforms) |
@@ -80,7 +83,10 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
   (`spec_frozen.tcl`), the planted faults (`faults.sh`, one damage file each in `faults/`), both measurement paths
   on a behavioural block with known answers (`xcheck_fake.tcl`), the xschem views' planted copies
   (`xschem_faults.sh`, one damage file each in `xfaults/`), the planted measurement slips
-  (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the test runner (`run.sh`);
+  (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the extraction's RC-or-fail test (`pex_rc.sh`), a
+  planted KLayout crash in the DRC (`drc_crash.sh`), the cross-check cache's reuse on content
+  (`xmeas_cache.tcl`), the DRC repeat record (`drc_repeat.sh`, not
+  in CI), the test runner (`run.sh`);
   `tests/cases/` inputs the project wrote (parameter sets to be refused, the behavioural block
   `th_fake.spice`, recorded attempts for the release gate's test); `tests/fixtures/` is for files taken from elsewhere (none yet).
 - `kitfit/` the characterisation decks behind `tcl/kit.tcl`.
