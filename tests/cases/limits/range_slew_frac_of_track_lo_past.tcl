@@ -1,0 +1,6 @@
+# limits case range_slew_frac_of_track_lo_past (written by tests/limits_gen.tcl): slew_frac_of_track below its range [0.01, 0.5]
+# expect: refused params: parameter 'slew_frac_of_track' = * is outside its range*
+# seen: params: parameter 'slew_frac_of_track' = 0.00999999 is outside its range [0.01, 0.5]
+dict merge [source [file join [file dirname [info script]] .. .. .. variants fast200_nmos.tcl]] {
+    name range_slew_frac_of_track_lo_past slew_frac_of_track 0.00999999
+}
