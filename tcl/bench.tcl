@@ -10,6 +10,14 @@ namespace eval bench {
 
     proc fmt {v} { return [format %.6g $v] }
 
+    # Forms of the benches: short (CI and the datasheet) or long (the forms the short ones are
+    # held to in docs/speed.md; IVTRAK_FORM=long when the decks are generated)
+    variable form [expr {[info exists ::env(IVTRAK_FORM)] ? $::env(IVTRAK_FORM) : "short"}]
+    if {$form ni {short long}} { error "bench: IVTRAK_FORM '$form': short or long" }
+    # the transients' maximum time step of each form
+    variable tmax_s {short 5e-12 long 5e-12}
+    proc tmax {} { variable tmax_s; variable form; return [fmt [dict get $tmax_s $form]] }
+
     proc dut_include {p mode} {
         set cell [netlist::cell $p]
         switch $mode {
@@ -268,25 +276,55 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return $t
     }
 
-    # Transient noise source in trnoise's own form (a Gaussian sample every dt_s, linear between),
-    # written as a PWL from a fixed seed: ngspice 45's trnoise fills its Gaussian pool from a
-    # generator seeded with the process id (wallace.c, initw: srand(getpid())), so neither
-    # 'setseed', '.option seed' nor 'set rndseed' makes it repeat; measured: 9-19 fs from run to
-    # run of one deck. Box-Muller on Tcl's own seeded rand().
-    proc noise_pwl {name np nn sigma_v dt_s tstop_s seed} {
+    # -- the jitter bench's noise record --------------------------------------------------------
+    # trnoise's own form (a Gaussian sample every dt_s, linear between), written as a PWL from a
+    # fixed seed: ngspice 45's trnoise fills its Gaussian pool from a generator seeded with the
+    # process id (wallace.c, initw: srand(getpid())), so neither 'setseed', '.option seed' nor
+    # 'set rndseed' makes it repeat; measured: 9-19 fs from run to run of one deck. Box-Muller on
+    # Tcl's own seeded rand().
+    # windows: a list of {t0 t1} (s); when given, the record is written inside them only and is
+    # 0 V elsewhere (one grid step of ramp at each end). Every grid point is still drawn, so the
+    # draws inside the windows are those of the whole record: the same noise at the same instants.
+    # shift_s: the record's draws from t = shift_s on, written from t = 0 (a multiple of dt_s)
+    proc noise_pwl {name np nn sigma_v dt_s tstop_s seed {windows {}} {shift_s 0}} {
         expr {srand($seed)}
+        set i0 [expr {int(round($shift_s / $dt_s))}]
         set n [expr {int(ceil($tstop_s / $dt_s)) + 1}]
         set pts {}
-        for {set i 0} {$i < $n} {incr i} {
+        set was_in 0
+        for {set j 0} {$j < $i0 + $n} {incr j} {
             set u1 [expr {1.0 - rand()}]; set u2 [expr {rand()}]
             set g [expr {sqrt(-2.0 * log($u1)) * cos(2.0 * 3.14159265358979 * $u2)}]
-            lappend pts "[fmt [expr {$i * $dt_s}]] [fmt [expr {$sigma_v * $g}]]"
+            set i [expr {$j - $i0}]
+            if {$i < 0} continue
+            set t_s [expr {$i * $dt_s}]
+            set in [expr {![llength $windows] || [in_windows $t_s $windows]}]
+            if {$in && !$was_in && $i > 0} { lappend pts "[fmt [expr {($i - 1) * $dt_s}]] 0" }
+            if {$in} { lappend pts "[fmt $t_s] [fmt [expr {$sigma_v * $g}]]" }
+            if {!$in && $was_in} { lappend pts "[fmt $t_s] 0" }
+            set was_in $in
         }
+        if {![llength $pts]} { set pts {"0 0"} }
         set t "$name $np $nn pwl("
-        for {set i 0} {$i < $n} {incr i 8} {
+        for {set i 0} {$i < [llength $pts]} {incr i 8} {
             append t "\n+ [join [lrange $pts $i [expr {$i + 7}]] { }]"
         }
         return "$t)\n"
+    }
+    proc in_windows {t_s windows} {
+        foreach w $windows {
+            lassign $w t0_s t1_s
+            if {$t_s >= $t0_s && $t_s <= $t1_s} { return 1 }
+        }
+        return 0
+    }
+
+    # time of the k-th CK fall (50 %, k = 1, 2, ...; hold start) in the clock model above: the
+    # oscillator's half period, plus the inverter, nor and half the dac_bridge fall (26 ps;
+    # xcheck::schedule_pairs holds it to the edges the settling deck measures)
+    proc t_ck_fall {p k} {
+        set tp [dict get $p t_period_s]
+        return [expr {($k - 1) * $tp + $tp / 2.0 + 26e-12}]
     }
 
     # -- aperture jitter (stretch) from transient noise on the CK input: two identical blocks, one
@@ -296,28 +334,83 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # half the input's largest. (The input's slope at CK's 50 % fall, used before, is read at
     # another instant than the aperture: the cross-check's timing route measured up to 12 fs
     # apart on single samples at ss_hot.)
+    # The stimulus (jitter_stim, shared with the cross-check's xbench::jitter_deck):
+    #  - input: a full-scale differential sine at 15/16 fclk (successive samples sweep its phase);
+    #  - samples: n CK falls from the first;
+    #  - noise: 1 mV rms on CK in trnoise's form (noise_pwl, seed 1), written only inside
+    #    jit_window_s around each sampled CK fall (from before the CK ramp until the switch is off,
+    #    SW's 90 % crossing is 47-65 ps after CK's 50 %): elsewhere CK sits on a rail and a
+    #    millivolt moves no aperture. Measured on sch tt with the long form below: every sample
+    #    within 0.3 fs of the whole record's, the rms within 0.02 fs; 24,900 timepoints instead
+    #    of 87,300 (docs/speed.md).
+    # Forms (bench::form): long = the bench until 2026-12-17, 16 samples at CK falls 3..18 over
+    # 19.5 periods, of which the slope rule keeps 10 (falls 6..10 and 14..18 at every corner);
+    # short = five of them, the long form's falls 6..10, at CK falls 2..6: the input and the noise
+    # record advanced by lead = 4 periods, so that every sampled edge meets the input phase and the
+    # noise draws it meets in the long form. Five samples give the rms within x0.62..x2.45 (95 %,
+    # chi-square with 5 degrees of freedom): 67 fs at most at the worst corner's 27 fs, 7 % of the
+    # 1 ps limit, so the row's verdict does not hang on the count.
+    variable jit_window_s {60e-12 200e-12}  ;# before, after each sampled CK fall's 50 % point
+    variable jit_forms {
+        short {first 2 n 5 lead_periods 4 windowed 1}
+        long  {first 3 n 16 lead_periods 0 windowed 0}
+    }
+    proc jitter_stim {p} {
+        variable jit_forms; variable form; variable jit_window_s
+        set f [dict get $jit_forms $form]
+        set tp [dict get $p t_period_s]
+        set fin [expr {[dict get $p fclk_hz] * 15.0 / 16.0}]
+        set lead_s [expr {[dict get $f lead_periods] * $tp}]
+        set first [dict get $f first]; set n [dict get $f n]
+        set last [expr {$first + $n - 1}]
+        # the last sample is held 1.5 ns after its CK fall
+        set tstop [expr {[dict get $f windowed] ? [t_ck_fall $p $last] + 2e-9 : ($n + 3.5) * $tp}]
+        set windows {}
+        if {[dict get $f windowed]} {
+            lassign $jit_window_s before_s after_s
+            for {set k $first} {$k <= $last} {incr k} {
+                set tf [t_ck_fall $p $k]
+                lappend windows [list [expr {$tf - $before_s}] [expr {$tf + $after_s}]]
+            }
+        }
+        # the input's phase at t = 0 (degrees): the long form's at t = lead
+        set phase_deg [expr {fmod(360.0 * $fin * $lead_s, 360.0)}]
+        return [dict create fin_hz $fin phase_deg $phase_deg first $first n $n tstop_s $tstop \
+                    windows $windows lead_s $lead_s]
+    }
+    # the stimulus's noise record (seed 1, 5 ps grid) on a source from np to nn, of sigma_v rms
+    proc jitter_noise {p st name np nn sigma_v} {
+        return [noise_pwl $name $np $nn $sigma_v 5e-12 [dict get $st tstop_s] 1 \
+                    [dict get $st windows] [dict get $st lead_s]]
+    }
+    # the differential input sine of a stimulus: amplitude a per side at the common mode cm
+    proc sine_lines {cm a fin phase_deg} {
+        set t ""
+        foreach {name pin amp} [list VINP inp $a VINN inn [expr {-$a}]] {
+            append t "$name $pin 0 sin([fmt $cm] [fmt $amp] [fmt $fin] 0 0 [fmt $phase_deg])\n"
+        }
+        return $t
+    }
     proc jitter_deck {p c mode res} {
         set vdd [corner_vdd $p $c]
         set cm [dict get $p vin_cm_v]
         set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
-        set tp [dict get $p t_period_s]
-        # beat-like input: one cycle short of fclk over 16 periods: samples sweep the sine's phase
-        set fin [expr {[dict get $p fclk_hz] * 15.0 / 16.0}]
+        set st [jitter_stim $p]
+        set fin [dict get $st fin_hz]
         set nj [dict get $p jitter_noise_v_rms]
-        set n 16
-        set tstop [expr {($n + 3.5) * $tp}]
+        set first [dict get $st first]; set n [dict get $st n]
         set t [head_text $p $c $mode "aperture jitter from transient noise"]
         append t "XDUT2 inp inn outp2 outn2 ckn ckdb ibias vdd vss [netlist::cell $p]\n"
         append t [par_text $p $mode xdut2]
-        append t "* transient noise on the clock, [fmt $nj] V rms, a sample every 5 ps (fixed seed 1)\n"
-        append t [noise_pwl VJ ckn ck $nj 5e-12 $tstop 1]
+        append t "* transient noise on the clock, [fmt $nj] V rms, a sample every 5 ps (fixed seed 1)[expr {[llength [dict get $st windows]] ? ", around the sampled CK falls" : ""}]\n"
+        append t [jitter_noise $p $st VJ ckn ck $nj]
         append t [clocks_text $p $vdd]
-        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin])\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin])\n"
+        append t [sine_lines $cm $a $fin [dict get $st phase_deg]]
         append t [control_head $res]
-        append t "tran 2p [fmt $tstop] 0 5p\n"
+        append t "tran 2p [fmt [dict get $st tstop_s]] 0 [tmax]\n"
         append t "let vq = v(outp)-v(outn)\nlet dv = (v(outp2)-v(outn2)) - vq\n"
-        append t "let acc = 0\nlet cnt = 0\nlet i = 3\n"
-        append t "while i < [expr {$n + 3}]\n"
+        append t "let acc = 0\nlet cnt = 0\nlet i = $first\n"
+        append t "while i < [expr {$first + $n}]\n"
         append t "  meas tran tfi when v(ck)=[fmt [expr {$vdd/2}]] fall=\$&i\n"
         append t "  let th = tfi + 1.5e-9\n"
         append t "  meas tran dvi find dv at=\$&th\n"

@@ -211,32 +211,31 @@ namespace eval xbench {
         return $t
     }
 
-    # -- aperture jitter: one block, the primary's noise record on CK (same seed, same 5 ps grid,
-    # the primary's clock schedule), run twice: noise scale 1 and scale 0 (the same PWL
-    # breakpoints, so both runs step alike). The aperture shift of each sample is measured in
-    # time: the switch gate's crossings (90..50 % of VDD, xmeas::jitter), noisy against quiet.
+    # -- aperture jitter: one block, the primary's stimulus (bench::jitter_stim: its input, its
+    # samples and its noise record, the same seed, grid and windows) on the primary's clock
+    # schedule, run twice: noise scale 1 and scale 0 (the same PWL breakpoints, so both runs step
+    # alike). The aperture shift of each sample is measured in time: the switch gate's crossings
+    # (90..50 % of VDD, xmeas::jitter), noisy against quiet.
     proc jitter_deck {p c xmode scale res} {
         set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
         set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
         set s [primary_schedule $p]
-        set n 16; set first 2
-        # the primary's input and noise record (bench::jitter_deck: 15/16 fclk, seed 1, 5 ps); its
-        # samples are the CK falls 3 .. 18, holds 2 .. 17 here
-        set fin [expr {[dict get $p fclk_hz] * 15.0 / 16.0}]
-        set tstop [expr {($n + 3.5) * [dict get $p t_period_s]}]
+        set st [bench::jitter_stim $p]
+        set n [dict get $st n]
+        # the primary's samples are its CK falls first .. first + n - 1: holds first - 1 .. here
+        set first [expr {[dict get $st first] - 1}]
         set t [head $p $c $xmode "aperture jitter, noise scale $scale"]
         append t [clocks_text $s $vdd [expr {$n + $first + 1}]]
         set nj [expr {$scale * [dict get $p jitter_noise_v_rms]}]
         append t "* the primary's noise record times $scale, in series with CK\n"
-        set np [bench::noise_pwl VJ ckn ck 1.0 5e-12 $tstop 1]
-        append t [string map {"VJ ckn ck" "VJN nz 0"} $np]
+        append t [bench::jitter_noise $p $st VJN nz 0 1.0]
         append t "EJ ckx ck nz 0 [fmt $nj]\n"
         # the block's CK pin sees ck plus the noise: move XDUT's CK onto ckx
         set t [string map [list "XDUT inp inn outp outn ck " "XDUT inp inn outp outn ckx "] $t]
-        append t [sine_inputs $cm $a $fin 0]
+        append t [sine_inputs $cm $a [dict get $st fin_hz] [dict get $st phase_deg]]
         set facts [dict merge [sched_facts $s $vdd] [dict create first_hold $first nsamp $n noise_scale $scale]]
         append t [control $res $facts]
-        append t "tran 2p [fmt $tstop] 0 5p\n"
+        append t "tran 2p [fmt [dict get $st tstop_s]] 0 [bench::tmax]\n"
         append t "wrdata [wave $res] v(xdut.sw)\n.endc\n.end\n"
         return $t
     }

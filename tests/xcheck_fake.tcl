@@ -53,7 +53,7 @@ set decks {
 # J: a DC shift of delta on the noisy CK in place of the noise record (both families write the
 # record with bench::noise_pwl): every sample's aperture moves by delta x edge / VDD
 rename bench::noise_pwl bench::noise_pwl_record
-proc bench::noise_pwl {name np nn sigma_v dt_s tstop_s seed} { return "$name $np $nn DC [format %.6g $sigma_v]\n" }
+proc bench::noise_pwl {name np nn sigma_v args} { return "$name $np $nn DC [format %.6g $sigma_v]\n" }
 
 set template [util::read_file [file join $root tests cases th_fake.spice]]
 set cell [netlist::cell $p]
@@ -203,17 +203,20 @@ known "D: cross   figure droop (magnitude)" [dict get [xmeas::figures $xr tt] dr
 #    falling CK). The primary's held-value route divides by the held node's slope over the 20 ps
 #    before SW's 90 % crossing, about 20 ps before the fake's switch turns off (at 50 %): on the
 #    samples at the steepest phase (|tan| 1.7) measured -8.5 %, so its samples are held to 10 %
-#    and their rms to 5 % (the deck's 5 ps steps over the 26 ps turn-off cost about 1 %); the
+#    and so is their rms (the deck's 5 ps steps over the 26 ps turn-off cost about 1 %; the short
+#    form's five samples all lie on one sweep of the sine's steep half, measured -8.5 .. -3 % each
+#    and -5.5 % in the rms, where the long form's 12, on both sweeps, gave under 5 %); the
 #    timing route (interpolated crossings of the gate) to 2 %. A factor of 2 or a sign fails either.
 lassign [results J] pr xr
 set dt [expr {$delta * $edge / $vdd}]
 set ks [lsearch -all -inline -glob [dict keys [dict get $pr jitter_tt]] jit_dt_*]
-check "J: primary wrote its selected samples (12 of 16)" [expr {[llength $ks] == 12}] $ks
+set nj [dict get [bench::jitter_stim $p] n]
+check "J: primary wrote every sample (the stimulus puts all $nj at steep phases)" [expr {[llength $ks] == $nj}] $ks
 foreach k $ks {
     known "J: primary sample $k" [dict get $pr jitter_tt $k] $dt 0.10 0
     known "J: cross   sample $k" [dict get $xr xjit_tt dt_[string range $k 7 end]] $dt 0.02 0
 }
-known "J: primary jitter" [dict get $pr jitter_tt jitter_s] $dt 0.05 0
+known "J: primary jitter" [dict get $pr jitter_tt jitter_s] $dt 0.10 0
 known "J: cross   jitter" [dict get $xr xjit_tt jitter_s] $dt 0.02 0
 
 puts "xcheck_fake: $count checks, $failures failed"
