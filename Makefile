@@ -32,9 +32,11 @@ datasheet: $(S)/datasheet
 $(B)/sizing.dict: $(SRC) $(wildcard scripts/*)
 	$(TCL) gen $(VARIANT)
 
-$(S)/sim: $(B)/sizing.dict
-	scripts/sim.sh $(VARIANT) sch
-	@mkdir -p $(S) && touch $@
+# the schematic decks of both families (primary and cross-check) in one pool, the longest first
+# over nproc workers (scripts/stage_sims.sh)
+$(S)/sim $(S)/xsim &: $(B)/sizing.dict
+	scripts/stage_sims.sh $(VARIANT) sch xsch
+	@mkdir -p $(S) && touch $(S)/sim $(S)/xsim
 
 $(S)/layout: $(B)/sizing.dict
 	scripts/layout.sh $(VARIANT)
@@ -60,28 +62,23 @@ $(S)/pex: $(S)/lvs
 	scripts/pex.sh $(VARIANT)
 	@touch $@
 
+# the extracted netlist's decks of both families and the devices-only decks in one pool, the
+# longest first, with the planted layout faults (they need only the layout; scripts/faults.sh
+# report gives their verdict in the test's faults stage)
+$(S)/postsim $(S)/xpostsim $(S)/devrun &: $(S)/pex
+	scripts/stage_sims.sh $(VARIANT) pex xpex dev faults
+	@touch $(S)/postsim $(S)/xpostsim $(S)/devrun
+
 # the devices-only extraction in the schematic's hold and settle benches at tt, held to the
 # schematic's figures (10 uV / 1 %): the two netlists describe each device alike
-$(S)/devsim: $(S)/pex $(S)/sim
-	scripts/sim.sh $(VARIANT) dev
+$(S)/devsim: $(S)/devrun $(S)/sim
 	$(TCL) devcheck $(VARIANT)
 	@touch $@
 
-$(S)/postsim: $(S)/pex
-	scripts/sim.sh $(VARIANT) pex
-	@touch $@
-
 # the cross-check family (tcl/xbench.tcl: PWL clocks, own timing and sample instants, waveforms
-# measured by tcl/xmeas.tcl) on the schematic and on the extracted netlist, and every figure of
-# the primary benches held to it (tcl/xcheck.tcl: 10 % or a floor near zero)
-$(S)/xsim: $(B)/sizing.dict
-	scripts/sim.sh $(VARIANT) xsch
-	@mkdir -p $(S) && touch $@
-
-$(S)/xpostsim: $(S)/pex
-	scripts/sim.sh $(VARIANT) xpex
-	@touch $@
-
+# measured by tcl/xmeas.tcl; simulated with the sim and postsim pools above) on the schematic and
+# on the extracted netlist, and every figure of the primary benches held to it (tcl/xcheck.tcl:
+# 10 % or a floor near zero)
 $(S)/xcheck: $(S)/sim $(S)/postsim $(S)/xsim $(S)/xpostsim
 	$(TCL) xcheck $(VARIANT)
 	@touch $@

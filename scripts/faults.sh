@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
-# faults.sh VARIANT: plant each layout fault in a copy (build/<v>/faults/<fault>/), run the check
-# that must catch it, print a table and exit 1 if any fault is not caught or the clean layout is
-# not clean.
+# faults.sh VARIANT [STEP]: plant each layout fault in a copy (build/<v>/faults/<fault>/), run the
+# check that must catch it, print a table and exit 1 if any fault is not caught or the clean layout
+# is not clean. STEP (default all: every step, the faults ncpu at a time):
+#   clean      the clean layout's checks        one FAULT   one planted fault and its check
+#   report     the table and the verdict        jobs        the clean step and each fault as a
+#                                                            pool job line (scripts/pool.sh)
 #   nodummy caphalf missize short open -> LVS        spacing -> DRC        ringgap -> guard ring
 #   ccswap -> common centroid
 # A fault only counts as caught when its check really ran and failed for a layout reason (LVS:
@@ -12,7 +15,8 @@
 # result is taken from build/<v>/signoff/drc if that is newer than the GDS, else scripts/drc.sh
 # runs.
 source "$(dirname "$0")/common.sh"
-V=${1:?usage: faults.sh VARIANT}
+V=${1:?usage: faults.sh VARIANT [all|clean|one FAULT|report|jobs]}
+STEP=${2:-all}
 B=$(variant_dir "$V") || exit 1
 CELL=th_$V
 SD=$IVTRAK_ROOT/scripts
@@ -68,54 +72,91 @@ run_fault() {
 FAULTS=$(tclsh <(echo "source $IVTRAK_ROOT/tcl/layout.tcl; puts [lrange \$layout::faults 1 end]"))
 [[ -n $FAULTS ]] || die "FAULTS $CELL: FAIL, no fault list"
 
-# the clean layout first
-clean_ok=yes
-# (reused when it is newer than the sized dict and the generator, so that a DRC report made just
-# before by scripts/drc.sh stays valid)
-GDS=$B/layout/$CELL.gds
-if [[ -s $GDS && $GDS -nt $B/sizing.dict && $GDS -nt $IVTRAK_ROOT/tcl/layout.tcl ]]; then
-    echo "reusing $GDS" > "$OUT/clean_layout.out"
-else
-    "$SD/layout.sh" "$V" > "$OUT/clean_layout.out" 2>&1 || clean_ok="no (layout: $(tail -1 "$OUT/clean_layout.out"))"
-fi
-if [[ $clean_ok == yes ]]; then
-    "$SD/lvs.sh" "$V" > "$OUT/clean_lvs.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_lvs.out"))"
-    "$SD/guardring.sh" "$V" > "$OUT/clean_guardring.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_guardring.out"))"
-    "$SD/centroid.sh" "$V" > "$OUT/clean_centroid.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_centroid.out"))"
-    SUM=$B/signoff/drc/summary.txt
-    if [[ -f $SUM && $SUM -nt $GDS ]] && cmp -s <(sed -n 's/^TOTAL //p' "$SUM") <(echo 0); then
-        drcline="DRC $CELL: 0 violations (report of $(date -r "$SUM" +%H:%M:%S), newer than the GDS)"
+# the clean layout's checks; writes $OUT/clean.status (line 1: yes or the reason, line 2: the DRC line)
+clean_checks() {
+    local clean_ok=yes drcline="DRC not run"
+    # (reused when it is newer than the sized dict and the generator, so that a DRC report made just
+    # before by scripts/drc.sh stays valid)
+    GDS=$B/layout/$CELL.gds
+    if [[ -s $GDS && $GDS -nt $B/sizing.dict && $GDS -nt $IVTRAK_ROOT/tcl/layout.tcl ]]; then
+        echo "reusing $GDS" > "$OUT/clean_layout.out"
     else
-        "$SD/drc.sh" "$V" > "$OUT/clean_drc.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_drc.out"))"
-        drcline=$(tail -1 "$OUT/clean_drc.out")
+        "$SD/layout.sh" "$V" > "$OUT/clean_layout.out" 2>&1 || clean_ok="no (layout: $(tail -1 "$OUT/clean_layout.out"))"
     fi
-fi
+    if [[ $clean_ok == yes ]]; then
+        "$SD/lvs.sh" "$V" > "$OUT/clean_lvs.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_lvs.out"))"
+        "$SD/guardring.sh" "$V" > "$OUT/clean_guardring.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_guardring.out"))"
+        "$SD/centroid.sh" "$V" > "$OUT/clean_centroid.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_centroid.out"))"
+        SUM=$B/signoff/drc/summary.txt
+        if [[ -f $SUM && $SUM -nt $GDS ]] && cmp -s <(sed -n 's/^TOTAL //p' "$SUM") <(echo 0); then
+            drcline="DRC $CELL: 0 violations (report of $(date -r "$SUM" +%H:%M:%S), newer than the GDS)"
+        else
+            "$SD/drc.sh" "$V" > "$OUT/clean_drc.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_drc.out"))"
+            drcline=$(tail -1 "$OUT/clean_drc.out")
+        fi
+    fi
+    printf '%s\n%s\n' "$clean_ok" "$drcline" > "$OUT/clean.status"
+}
 
-# the faults, up to ncpu at a time (each check is mostly one process)
-jobs=$(ncpu)
-for f in $FAULTS; do
-    rm -f "$OUT/$f/result"
-    run_fault "$f" &
-    while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
-done
-wait
-
-printf '%-10s %-10s %-7s %s\n' fault check caught evidence
-bad=0
-for f in $FAULTS; do
-    if [[ -s $OUT/$f/result ]]; then
-        read -r ff c res ev < "$OUT/$f/result"
+# the table of every fault's result and the verdict
+report() {
+    local clean_ok drcline bad=0 f ff c res ev
+    if [[ -s $OUT/clean.status ]]; then
+        clean_ok=$(sed -n 1p "$OUT/clean.status"); drcline=$(sed -n 2p "$OUT/clean.status")
     else
-        c=$(check_of "$f"); res=ERROR; ev="no result"
+        clean_ok="no (the clean step did not run)"; drcline="DRC not run"
     fi
-    printf '%-10s %-10s %-7s %s\n' "$f" "$c" "$res" "$ev"
-    [[ $res == yes ]] || bad=$((bad + 1))
-done
-echo "clean layout: ${clean_ok}; ${drcline:-DRC not run}"
-echo "faults: $(elapsed "$t0") s"
-if [[ $clean_ok == yes && $bad == 0 ]]; then
-    echo "FAULTS $CELL: PASS ($(echo $FAULTS | wc -w) planted faults caught, clean layout clean)"
-    exit 0
-fi
-echo "FAULTS $CELL: FAIL ($bad fault(s) not caught; clean layout clean: ${clean_ok})"
-exit 1
+    printf '%-10s %-10s %-7s %s\n' fault check caught evidence
+    for f in $FAULTS; do
+        if [[ -s $OUT/$f/result ]]; then
+            read -r ff c res ev < "$OUT/$f/result"
+        else
+            c=$(check_of "$f"); res=ERROR; ev="no result"
+        fi
+        printf '%-10s %-10s %-7s %s\n' "$f" "$c" "$res" "$ev"
+        [[ $res == yes ]] || bad=$((bad + 1))
+    done
+    echo "clean layout: ${clean_ok}; ${drcline}"
+    echo "faults: $(elapsed "$t0") s"
+    if [[ $clean_ok == yes && $bad == 0 ]]; then
+        echo "FAULTS $CELL: PASS ($(echo $FAULTS | wc -w) planted faults caught, clean layout clean)"
+        return 0
+    fi
+    echo "FAULTS $CELL: FAIL ($bad fault(s) not caught; clean layout clean: ${clean_ok})"
+    return 1
+}
+
+# estimated run time of one step on one core (s), for the pool's longest-first order: the DRC
+# fault runs the full deck (25-55 s), the others one LVS or KLayout check after Magic's layout
+cost_of() {
+    case $1 in
+        clean) echo 20 ;;
+        *) [[ $(check_of "$1") == drc ]] && echo 60 || echo 15 ;;
+    esac
+}
+
+case $STEP in
+    clean)  clean_checks ;;
+    one)    f=${3:?faults.sh VARIANT one FAULT}
+            echo " $FAULTS " | grep -q " $f " || die "faults.sh: unknown fault $f (of: $FAULTS)"
+            rm -f "$OUT/$f/result"; run_fault "$f"; cat "$OUT/$f/result" ;;
+    report) report ;;
+    jobs)   # one KLayout process per pool job (the pool has the cores)
+            rm -f "$OUT/clean.status"
+            printf '%s\tIVTRAK_MAXCPU=1 %s %s clean > %s 2>&1\n' "$(cost_of clean)" "$SD/faults.sh" "$V" "$OUT/clean.out"
+            for f in $FAULTS; do
+                rm -f "$OUT/$f/result"
+                printf '%s\tIVTRAK_MAXCPU=1 %s %s one %s > %s 2>&1\n' "$(cost_of "$f")" "$SD/faults.sh" "$V" "$f" "$OUT/$f.out"
+            done ;;
+    all)    clean_checks
+            # the faults, up to ncpu at a time (each check is mostly one process)
+            jobs=$(ncpu)
+            for f in $FAULTS; do
+                rm -f "$OUT/$f/result"
+                run_fault "$f" &
+                while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
+            done
+            wait
+            report ;;
+    *)      die "faults.sh: unknown step $STEP (all, clean, one FAULT, report, jobs)" ;;
+esac

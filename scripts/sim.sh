@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Run every bench deck of a variant in one mode (sch | pex), one ngspice thread each, up to nproc
-# decks at once. A deck that fails or writes no result file fails the stage.
+# Run every bench deck of a variant in one mode (sch | pex | ...), one ngspice thread each, up to
+# nproc decks at once. A deck that fails or writes no result file fails the stage.
 set -u
 variant=${1:?variant}; mode=${2:?mode sch|pex}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -10,13 +10,15 @@ dir=$build/$variant/benches/$mode
 res=$build/$variant/results/$mode
 export PDK=ihp-sg13g2
 [ -f "$dir/decks.txt" ] || { echo "sim: no decks in $dir (run the netlist stage first)"; exit 1; }
-rm -f "$res"/*.txt "$res"/*.wave; mkdir -p "$res"
-jobs=${IVTRAK_JOBS:-$(nproc)}
+# IVTRAK_SIM_RUN=0: only check the results that a shared pool made (scripts/stage_sims.sh)
+run=${IVTRAK_SIM_RUN:-1}
+[ "$run" = 1 ] && { rm -f "$res"/*.txt "$res"/*.wave; mkdir -p "$res"; }
 cd "$dir"
 list=$(mktemp); trap 'rm -f "$list"' EXIT
 while read -r deck; do case $deck in $only) echo "$deck";; esac; done < decks.txt > "$list"
-# each deck's wall time goes to its log ("wall N s") and to deck_times.tsv (deck, seconds)
-xargs -P "$jobs" -I{} sh -c 's=$(date +%s.%N); ngspice -b {} > {}.log 2>&1; echo "rc $?" >> {}.log; e=$(date +%s.%N); awk -v s=$s -v e=$e "BEGIN { printf \"wall %.1f s\\n\", e - s }" >> {}.log' < "$list"
+# each deck's wall time goes to its log ("wall N s") and to deck_times.tsv (deck, seconds); the
+# decks run the longest first, IVTRAK_JOBS (nproc) at once (scripts/deck_jobs.tcl, scripts/pool.sh)
+[ "$run" = 1 ] && "$root/scripts/deck_jobs.tcl" "$dir" < "$list" | "$root/scripts/pool.sh"
 while read -r deck; do
   printf '%s\t%s\n' "$deck" "$(sed -n 's/^wall \([0-9.]*\) s$/\1/p' "$deck.log" | tail -1)"
 done < "$list" > deck_times.tsv

@@ -24,21 +24,39 @@ stage() {  # stage NAME command...
 stage unit        tclsh tests/unit.tcl
 stage gate        tclsh tests/gate.tcl
 stage xfake       tclsh tests/xcheck_fake.tcl
+# a stage in the background (its output to build/<name>.out), and the wait for it
+bg_stage() {  # bg_stage NAME command...
+  local name=$1; shift
+  ( t0=$(date +%s)
+    if "$@" > "build/$name.out" 2>&1; then s=ok; else s=FAILED; fi
+    echo "$name $(( $(date +%s) - t0 )) s $s" > "build/$name.stage" ) &
+  bg_pid=$!
+}
+wait_stage() {  # wait_stage NAME
+  local name=$1
+  wait "$bg_pid"
+  echo "=== $name (in the background since the netlist stage)"; cat "build/$name.out"
+  local line; line=$(cat "build/$name.stage" 2>/dev/null || echo "$name ? s FAILED")
+  echo "$line" | tee -a "$times"
+  if [[ $line == *" ok" ]]; then npass=$((npass + 1)); else fail=1; nfail=$((nfail + 1)); fi
+}
 stage netlist     make -s VARIANT=$variant netlist
-stage sim         make -s VARIANT=$variant sim
+# the schematic decks of both families (one pool) run beside the layout, its sign-off and the
+# extraction; the extracted decks of both families, the devices-only decks and the planted layout
+# faults share the next pool
+bg_stage sim      make -s VARIANT=$variant sim xsim
 stage layout      make -s VARIANT=$variant layout
 stage drc         make -s VARIANT=$variant drc
 stage lvs         make -s VARIANT=$variant lvs
 stage guardring   make -s VARIANT=$variant guardring
 stage centroid    make -s VARIANT=$variant centroid
 stage pex         make -s VARIANT=$variant pex
+wait_stage sim
+stage postsim     make -s VARIANT=$variant postsim xpostsim
 stage devsim      make -s VARIANT=$variant devsim
-stage postsim     make -s VARIANT=$variant postsim
-stage xsim        make -s VARIANT=$variant xsim
-stage xpostsim    make -s VARIANT=$variant xpostsim
 stage xcheck      make -s VARIANT=$variant xcheck
 stage datasheet   make -s VARIANT=$variant datasheet
-stage faults      scripts/faults.sh $variant
+stage faults      scripts/faults.sh $variant report
 stage spec_fault  scripts/spec_fault.sh $variant
 stage mccheck     tclsh tests/mc_checks.tcl $variant
 stage mutants     tclsh tests/mutants.tcl $variant
