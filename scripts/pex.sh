@@ -170,5 +170,10 @@ else
     die "PEX $CELL: FAIL, no extracted netlist simulates (see $P/op_*.txt)"
 fi
 echo "$kind" > "$P/kind.txt"   # read by the datasheet
+# the nominal decks' netlists: parallel instances as one of m = their count (the Monte Carlo decks
+# read the netlist itself, every instance drawn apart; scripts/nominal.tcl, bench::dut_include)
+for f in "$P/$CELL.pex.spice" "$P/$CELL.pex_dev.spice"; do
+    tclsh "$IVTRAK_ROOT/scripts/nominal.tcl" "$f" || die "PEX $CELL: FAIL, no nominal netlist of $(basename "$f")"
+done
 echo "pex: $(elapsed "$t0") s"
 echo "PEX $CELL: $P/$CELL.pex.spice = $kind, .subckt $CELL $PINS, .op agrees with the schematic"

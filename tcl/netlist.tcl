@@ -121,10 +121,51 @@ namespace eval netlist {
         return $out
     }
 
+    # The netlist of the nominal decks (no mismatch): every set of parallel instances that differ
+    # in nothing but their name (the same nodes, model and parameters: a side's ef_n_per_side
+    # emitter followers, its hold-cap units, the mirror end dummies) as one instance of m = their
+    # count. The kit draws mismatch once per instance, so the Monte Carlo decks keep the separate
+    # instances (bench::dut_include); without mismatch the two forms give the same figures
+    # (docs/speed.md) and the simulator evaluates one HBT where it evaluated eight. Any of the block's
+    # SPICE netlists (schematic, extracted); an instance continued on '+' lines is kept as it is.
+    proc merge_parallel {text} {
+        set lines [split $text \n]
+        set count {}; set first {}
+        for {set i 0} {$i < [llength $lines]} {incr i} {
+            set l [lindex $lines $i]
+            if {![string match {[Xx]*} $l] || [string match "+*" [lindex $lines [expr {$i + 1}]]]} continue
+            set key [lrange $l 1 end]
+            if {![dict exists $count $key]} { dict set first $key $i }
+            dict incr count $key
+        }
+        set out {}
+        for {set i 0} {$i < [llength $lines]} {incr i} {
+            set l [lindex $lines $i]
+            if {![string match {[Xx]*} $l] || [string match "+*" [lindex $lines [expr {$i + 1}]]]} {
+                lappend out $l; continue
+            }
+            set key [lrange $l 1 end]
+            if {[dict get $first $key] != $i} continue
+            set n [dict get $count $key]
+            if {$n > 1} {
+                if {[regexp {(^| )m=([0-9]+)( |$)} $l -> a m b]} {
+                    regsub {(^| )m=[0-9]+( |$)} $l "\\1m=[expr {$m * $n}]\\2" l
+                } else {
+                    append l " m=$n"
+                }
+            }
+            lappend out $l
+        }
+        return [join $out \n]
+    }
+    # the nominal decks' netlist beside a netlist file: <name>.nom.spice
+    proc nominal_file {f} { return "[file rootname $f].nom.spice" }
+
     proc write {p dir} {
         file mkdir $dir
         set cell [cell $p]
         util::write_file [file join $dir $cell.spice] [text $p spice]
+        util::write_file [file join $dir $cell.nom.spice] [merge_parallel [text $p spice]]
         util::write_file [file join $dir $cell.cdl] [text $p cdl]
     }
 }

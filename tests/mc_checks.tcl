@@ -18,7 +18,7 @@ netlist::write $p [file join $dir netlist]
 set pexsrc [file join $root build $variant pex [netlist::cell $p].pex.spice]
 if {![file exists $pexsrc]} { puts "mc_checks: no extracted netlist $pexsrc (run make pex)"; exit 1 }
 file mkdir [file join $dir pex]
-file copy $pexsrc [file join $dir pex]
+file copy $pexsrc [netlist::nominal_file $pexsrc] [file join $dir pex]
 set runs 4; set seed 4242
 set decks {sch {mm_a 1 mm_b 1 off 0} pex {mm_a 1 off 0}}
 dict for {mode dset} $decks {

@@ -125,13 +125,34 @@ foreach {mode gen} {sch bench::decks pex bench::decks dev bench::decks xsch xben
         if {$sfx ne ""} { incr nmc }
         foreach want [list ".lib cornerMOSlv.lib $mos$sfx" ".lib cornerHBT.lib $hbt$sfx" ".lib cornerCAP.lib $cap$sfx" \
                           ".temp $temp" "VDD vdd 0 [format %.6g [expr {[dict get $p vdd_v] * $scale}]]" \
-                          ".include ../../[dict get $include $mode]"] {
+                          ".include ../../[expr {$sfx ne "" ? [dict get $include $mode] : [netlist::nominal_file [dict get $include $mode]]}]"] {
             if {[string first "$want\n" $text] < 0} { lappend bad "$mode/$deck lacks '$want'" }
         }
         if {[regexp -all -line {^\.lib } $text] != 3} { lappend bad "$mode/$deck: [regexp -all -line {^\.lib } $text] .lib lines" }
     }
 }
-check "every deck ($ndecks, both families): its corner's sections, temperature, supply and netlist" [expr {$bad eq ""}] [join $bad "; "]
+check "every deck ($ndecks, both families): its corner's sections, temperature, supply and netlist (the Monte Carlo decks the netlist itself, the others its nominal form)" [expr {$bad eq ""}] [join $bad "; "]
+# the nominal netlist: parallel instances as one of m = their count, nothing else changed
+set sch [netlist::text $p spice]
+set nom [netlist::merge_parallel $sch]
+set want {}
+foreach l [split $sch \n] {
+    if {![string match X* $l]} continue
+    set k [lrange $l 1 end]; regsub { m=1$} $k "" k; regsub { m=1 } $k " " k
+    dict incr want $k
+}
+set got {}
+foreach l [split $nom \n] {
+    if {![string match X* $l]} continue
+    set m 1; regexp { m=([0-9]+)( |$)} $l -> m
+    set k [lrange $l 1 end]; regsub { m=[0-9]+$} $k "" k; regsub { m=[0-9]+ } $k " " k
+    dict incr got $k $m
+}
+set nef [dict get $p ef_n_per_side]
+check "nominal netlist: the same devices, parallel ones as one instance of m = their count (EF: m=$nef)" \
+    [expr {[lsort -stride 2 $want] eq [lsort -stride 2 $got] && [regexp -all -line "^XQP0 VDD INP EP VSS npn13G2 Nx=1 m=$nef\$" $nom] == 1 \
+           && [regexp -all -line {^XQP[1-9]} $nom] == 0 && [string equal [lrange [split $nom \n] 0 1] [lrange [split $sch \n] 0 1]]}] \
+    [lsearch -all -inline -glob [split $nom \n] XQ*]
 set devdecks [lmap d [bench::decks $p dev] {lindex $d 0}]
 check "devices-only decks: hold and settle at tt" \
     [expr {$devdecks eq {hold_tt_l0.sp hold_tt_l1.sp hold_tt_l2.sp hold_tt_l3.sp hold_tt_l4.sp settle_tt.sp}}] $devdecks

@@ -67,6 +67,8 @@ dict for {cfg over} $configs {
     set par ""
     dict for {k v} [dict merge $base $over] { append par ".param $k=[format %.10g $v]\n" }
     util::write_file [file join $dir pex $cell.pex.spice] "$par[string map [list th_fake $cell] $template]"
+    # (the nominal decks read <name>.nom.spice: the fake has no parallel instances, the same text)
+    util::write_file [netlist::nominal_file [file join $dir pex $cell.pex.spice]] "$par[string map [list th_fake $cell] $template]"
     lassign [dict get $decks $cfg] want_p want_x
     foreach {mode gen want} [list pex bench::decks $want_p xpex xbench::decks $want_x] {
         set bd [file join $dir benches $mode]
