@@ -10,21 +10,34 @@ namespace eval bench {
 
     proc fmt {v} { return [format %.6g $v] }
 
-    # Forms of the benches: short (CI and the datasheet) or long (the forms the short ones are
-    # held to in docs/speed.md; IVTRAK_FORM=long when the decks are generated)
+    # Forms of the benches: short (CI and the datasheet) or long (the benches until 2026-12-17,
+    # which the short ones are held to in docs/speed.md; IVTRAK_FORM=long when the decks are
+    # generated). Each form is a set of choices, measured one by one in docs/speed.md:
+    #   tmax_s     the transients' maximum time step
+    #   hold_fall  the CK fall whose hold the hold decks measure (hold_deck)
+    #   nominal    1: the nominal decks on the netlist's nominal form (dut_include)
+    #   klu        1: ngspice's KLU sparse solver (head_text)
+    #   jitter     the jitter bench's sample set and noise record (jit_forms)
+    variable forms {
+        short {tmax_s 10e-12 hold_fall 2 nominal 1 klu 1 jitter short}
+        long  {tmax_s 5e-12 hold_fall 4 nominal 0 klu 0 jitter long}
+    }
     variable form [expr {[info exists ::env(IVTRAK_FORM)] ? $::env(IVTRAK_FORM) : "short"}]
-    if {$form ni {short long}} { error "bench: IVTRAK_FORM '$form': short or long" }
-    # the transients' maximum time step of each form
-    variable tmax_s {short 5e-12 long 5e-12}
-    proc tmax {} { variable tmax_s; variable form; return [fmt [dict get $tmax_s $form]] }
+    if {![dict exists $forms $form]} { error "bench: IVTRAK_FORM '$form': one of [dict keys $forms]" }
+    proc opt {key} { variable forms; variable form; return [dict get $forms $form $key] }
+    proc tmax {} { return [fmt [opt tmax_s]] }
 
-    proc dut_include {p mode} {
+    # the DUT netlist of a deck: with mismatch (the Monte Carlo decks) the netlist itself, every
+    # instance drawn apart; else its nominal form, parallel instances as one of m = their count
+    # (netlist::merge_parallel: <name>.nom.spice, written by netlist::write and scripts/pex.sh)
+    proc dut_include {p mode {mismatch 0}} {
         set cell [netlist::cell $p]
         switch $mode {
-            sch { return "../../netlist/$cell.spice" }
-            pex { return "../../pex/$cell.pex.spice" }
-            dev { return "../../pex/$cell.pex_dev.spice" }
+            sch { set f "../../netlist/$cell.spice" }
+            pex { set f "../../pex/$cell.pex.spice" }
+            dev { set f "../../pex/$cell.pex_dev.spice" }
         }
+        return [expr {$mismatch || ![opt nominal] ? $f : [netlist::nominal_file $f]}]
     }
 
     proc corner_vdd {p c} {
@@ -78,8 +91,8 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set vdd [corner_vdd $p $c]
         set t "* ivtrak [dict get $p name] bench $title, corner $c, mode $mode (generated)\n"
         append t [corner_text $c $mismatch]
-        append t ".include [dut_include $p $mode]\n"
-        append t ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear\n"
+        append t ".include [dut_include $p $mode $mismatch]\n"
+        append t ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear[expr {[opt klu] ? " klu" : ""}]\n"
         # a 1 TOhm shunt on every node: the two-block jitter deck needs it for its operating point;
         # it adds 0.5 pA at most to the hold node (droop 1 V/s on 0.65 pF, far below what is measured)
         append t ".option rshunt=1e12\n"
@@ -120,10 +133,10 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return $t
     }
 
-    # clocked_head, one transient to tstop_s (5 ps maximum step) and the differential output vod
+    # clocked_head, one transient to tstop_s (maximum step: tmax) and the differential output vod
     proc clocked_deck {p c mode title inputs res tstop_s} {
         set t [clocked_head $p $c $mode $title $inputs $res]
-        append t "tran 2p [fmt $tstop_s] 0 5p\n"
+        append t "tran 2p [fmt $tstop_s] 0 [tmax]\n"
         append t "let vod = v(outp)-v(outn)\n"
         return $t
     }
@@ -146,12 +159,14 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # point, moved -26 uV after extraction at it); v1 = output 1.5 ns after tsw (switch and dummy
     # settled). track_drift_v: v0 against the output 1 ns earlier (the reference is flat).
     # Droop: slope from tf + 0.7 to + 2.2 ns.
+    # The hold is measured at the hold_fall-th CK fall (opt): the short form's 2nd (the tracked and
+    # held values are settled two periods after the start, docs/speed.md), the long form's 4th.
     variable t_ref_s 150e-12
     proc hold_deck {p c mode vd res} {
         set vdd [corner_vdd $p $c]
         set cm [dict get $p vin_cm_v]
         set tp [dict get $p t_period_s]
-        set k 4
+        set k [opt hold_fall]
         set in "VINP inp 0 [fmt [expr {$cm + $vd/2.0}]]\nVINN inn 0 [fmt [expr {$cm - $vd/2.0}]]\n"
         set t [clocked_deck $p $c $mode "hold vd=$vd V" $in $res [expr {($k + 1.2) * $tp}]]
         append t "let voc = (v(outp)+v(outn))/2\n"
@@ -343,7 +358,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     #    millivolt moves no aperture. Measured on sch tt with the long form below: every sample
     #    within 0.3 fs of the whole record's, the rms within 0.02 fs; 24,900 timepoints instead
     #    of 87,300 (docs/speed.md).
-    # Forms (bench::form): long = the bench until 2026-12-17, 16 samples at CK falls 3..18 over
+    # Forms (opt jitter): long = the bench until 2026-12-17, 16 samples at CK falls 3..18 over
     # 19.5 periods, of which the slope rule keeps 10 (falls 6..10 and 14..18 at every corner);
     # short = five of them, the long form's falls 6..10, at CK falls 2..6: the input and the noise
     # record advanced by lead = 4 periods, so that every sampled edge meets the input phase and the
@@ -356,8 +371,8 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         long  {first 3 n 16 lead_periods 0 windowed 0}
     }
     proc jitter_stim {p} {
-        variable jit_forms; variable form; variable jit_window_s
-        set f [dict get $jit_forms $form]
+        variable jit_forms; variable jit_window_s
+        set f [dict get $jit_forms [opt jitter]]
         set tp [dict get $p t_period_s]
         set fin [expr {[dict get $p fclk_hz] * 15.0 / 16.0}]
         set lead_s [expr {[dict get $f lead_periods] * $tp}]
@@ -490,7 +505,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
                    "VINP inp 0 [fmt $cm]\nVINN inn 0 [fmt $cm]\n" $res $mismatch]
         append t "setseed $seed\nreset\n"
         append t "let run = 0\nwhile run < $runs\n"
-        append t "  tran 2p [fmt $tstop] 0 5p\n"
+        append t "  tran 2p [fmt $tstop] 0 [tmax]\n"
         append t [held_instant_lines $vdd $k]
         append t "  meas tran hp find v(outp) at=\$&ts\n  meas tran hn find v(outn) at=\$&ts\n"
         append t "  let ov = hp - hn\n"

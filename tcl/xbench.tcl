@@ -131,7 +131,7 @@ namespace eval xbench {
         append t [clocks_text $s $vdd $nper]
         append t "VINP inp 0 pwl([join $inp { }])\nVINN inn 0 pwl([join $inn { }])\n"
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
         append t "wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
@@ -158,7 +158,7 @@ namespace eval xbench {
         dict set facts step_v [expr {4.0 * $a}]
         dict set facts settle_frac [dict get $p settle_frac]
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
         append t "wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
@@ -206,7 +206,7 @@ namespace eval xbench {
         append t [sine_inputs $cm $a $fin 30]
         set facts [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin first_hold $xwarm nsamp $n amp_diff_v [expr {2.0 * $a}]]]
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
         append t "wrdata [wave $res] v(outp) v(outn) v(xdut.sw) v(xdut.ep) v(xdut.en) v(inp) v(inn)\n.endc\n.end\n"
         return $t
     }
@@ -256,7 +256,7 @@ namespace eval xbench {
         set facts [dict merge [sched_facts $s $vdd] [dict create mc_seed $seed mc_runs $runs mc_hold $mc_hold]]
         append t [control $res $facts]
         append t "setseed $seed\nreset\nset appendwrite\nlet run = 0\nwhile run < $runs\n"
-        append t "  tran 2p [fmt [tr $s [expr {$mc_hold + 1}]]] 0 5p\n"
+        append t "  tran 2p [fmt [tr $s [expr {$mc_hold + 1}]]] 0 [bench::tmax]\n"
         append t "  wrdata [wave $res] v(outp) v(outn) v(xdut.sw)\n"
         append t "  destroy all\n  reset\n  let run = run + 1\nend\n.endc\n.end\n"
         return $t
