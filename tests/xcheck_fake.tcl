@@ -13,6 +13,12 @@ source [file join $root tcl ivtrak.tcl]
 set variant fast200_nmos
 set p [sized $root $variant]
 dict set p mc_runs_pex 3
+# The short form's decks with the long form's 5 ps maximum step: the fake's gates are ramps with
+# corners (0.8 x the 30 ps CK edge), which a 10 ps step cuts across (measured: edges 2-4 ps long,
+# the beat test's SFDR 0.08 dB low, the timing route's aperture 20 % late without the noise record's
+# breakpoints); the block's own edges are smooth, where the 10 ps step moved each figure by under
+# 1 % of its limit (docs/speed.md). Every measurement line is the short form's.
+dict set bench::forms short tmax_s 5e-12
 set build [file join $root build tests_fake]
 file delete -force $build
 set cm [dict get $p vin_cm_v]
