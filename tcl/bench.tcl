@@ -13,19 +13,21 @@ namespace eval bench {
     # Forms of the benches: short (CI and the datasheet) or long (the benches until 2026-12-17,
     # which the short ones are held to in docs/speed.md; IVTRAK_FORM=long when the decks are
     # generated). Each form is a set of choices, measured one by one in docs/speed.md:
-    #   tmax_s     the transients' maximum time step
+    #   tmax_s     the transients' maximum time step; tmax_hold_s the hold decks' (both families:
+    #              the gate edges are read there, 10 ps moved the SW fall by 0.3 ps, 0.95 % of
+    #              its 33.75 ps limit, against 0.1 ps at 5 ps; docs/speed.md)
     #   hold_fall  the CK fall whose hold the hold decks measure (hold_deck)
     #   nominal    1: the nominal decks on the netlist's nominal form (dut_include)
     #   klu        1: ngspice's KLU sparse solver (head_text)
     #   jitter     the jitter bench's sample set and noise record (jit_forms)
     variable forms {
-        short {tmax_s 10e-12 hold_fall 2 nominal 1 klu 1 jitter short}
-        long  {tmax_s 5e-12 hold_fall 4 nominal 0 klu 0 jitter long}
+        short {tmax_s 10e-12 tmax_hold_s 5e-12 hold_fall 2 nominal 1 klu 1 jitter short}
+        long  {tmax_s 5e-12 tmax_hold_s 5e-12 hold_fall 4 nominal 0 klu 0 jitter long}
     }
     variable form [expr {[info exists ::env(IVTRAK_FORM)] ? $::env(IVTRAK_FORM) : "short"}]
     if {![dict exists $forms $form]} { error "bench: IVTRAK_FORM '$form': one of [dict keys $forms]" }
     proc opt {key} { variable forms; variable form; return [dict get $forms $form $key] }
-    proc tmax {} { return [fmt [opt tmax_s]] }
+    proc tmax {{bench ""}} { return [fmt [opt [expr {$bench eq "hold" ? "tmax_hold_s" : "tmax_s"}]]] }
 
     # the DUT netlist of a deck: with mismatch (the Monte Carlo decks) the netlist itself, every
     # instance drawn apart; else its nominal form, parallel instances as one of m = their count
@@ -133,10 +135,11 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return $t
     }
 
-    # clocked_head, one transient to tstop_s (maximum step: tmax) and the differential output vod
-    proc clocked_deck {p c mode title inputs res tstop_s} {
+    # clocked_head, one transient to tstop_s (maximum step: tmax of the bench) and the differential
+    # output vod
+    proc clocked_deck {p c mode title inputs res tstop_s {bench ""}} {
         set t [clocked_head $p $c $mode $title $inputs $res]
-        append t "tran 2p [fmt $tstop_s] 0 [tmax]\n"
+        append t "tran 2p [fmt $tstop_s] 0 [tmax $bench]\n"
         append t "let vod = v(outp)-v(outn)\n"
         return $t
     }
@@ -168,7 +171,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set tp [dict get $p t_period_s]
         set k [opt hold_fall]
         set in "VINP inp 0 [fmt [expr {$cm + $vd/2.0}]]\nVINN inn 0 [fmt [expr {$cm - $vd/2.0}]]\n"
-        set t [clocked_deck $p $c $mode "hold vd=$vd V" $in $res [expr {($k + 1.2) * $tp}]]
+        set t [clocked_deck $p $c $mode "hold vd=$vd V" $in $res [expr {($k + 1.2) * $tp}] hold]
         append t "let voc = (v(outp)+v(outn))/2\n"
         append t "meas tran tf when v(ck)=[fmt [expr {$vdd/2}]] fall=$k\n"
         append t "meas tran trp when v(ck)=[fmt [expr {$vdd/2}]] rise=[expr {$k - 1}]\n"

@@ -131,7 +131,7 @@ namespace eval xbench {
         append t [clocks_text $s $vdd $nper]
         append t "VINP inp 0 pwl([join $inp { }])\nVINN inn 0 pwl([join $inn { }])\n"
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax hold]\n"
         append t "wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
