@@ -15,13 +15,14 @@ namespace eval bench {
     # generated). Each form is a set of choices, measured one by one in docs/speed.md:
     #   tmax_s     the transients' maximum time step; tmax_hold_s the hold decks' (both families:
     #              the gate edges are read there, 10 ps moved the SW fall by 0.3 ps, 0.95 % of
-    #              its 33.75 ps limit, against 0.1 ps at 5 ps; docs/speed.md)
+    #              its 33.75 ps limit, against 0.1 ps at 5 ps). 20 ps elsewhere moved no figure
+    #              by more than 0.31 % of its limit (settling, 7.9 ps); docs/speed.md
     #   hold_fall  the CK fall whose hold the hold decks measure (hold_deck)
     #   nominal    1: the nominal decks on the netlist's nominal form (dut_include)
     #   klu        1: ngspice's KLU sparse solver (head_text)
     #   jitter     the jitter bench's sample set and noise record (jit_forms)
     variable forms {
-        short {tmax_s 10e-12 tmax_hold_s 5e-12 hold_fall 2 nominal 1 klu 1 jitter short}
+        short {tmax_s 20e-12 tmax_hold_s 5e-12 hold_fall 2 nominal 1 klu 1 jitter short}
         long  {tmax_s 5e-12 tmax_hold_s 5e-12 hold_fall 4 nominal 0 klu 0 jitter long}
     }
     variable form [expr {[info exists ::env(IVTRAK_FORM)] ? $::env(IVTRAK_FORM) : "short"}]
