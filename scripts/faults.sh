@@ -84,9 +84,16 @@ clean_checks() {
         "$SD/layout.sh" "$V" > "$OUT/clean_layout.out" 2>&1 || clean_ok="no (layout: $(tail -1 "$OUT/clean_layout.out"))"
     fi
     if [[ $clean_ok == yes ]]; then
-        "$SD/lvs.sh" "$V" > "$OUT/clean_lvs.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_lvs.out"))"
-        "$SD/guardring.sh" "$V" > "$OUT/clean_guardring.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_guardring.out"))"
-        "$SD/centroid.sh" "$V" > "$OUT/clean_centroid.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_centroid.out"))"
+        # (a check the flow's own stage passed on this GDS is not run again: its stamp, touched by
+        # the Makefile only when the check passed, is newer than the GDS)
+        local chk
+        for chk in lvs guardring centroid; do
+            if [[ -f $B/stamps/$chk && $B/stamps/$chk -nt $GDS ]]; then
+                echo "passed in the flow's $chk stage ($(date -r "$B/stamps/$chk" +%H:%M:%S), newer than the GDS)" > "$OUT/clean_$chk.out"
+            else
+                "$SD/$chk.sh" "$V" > "$OUT/clean_$chk.out" 2>&1 || clean_ok="no ($(tail -1 "$OUT/clean_$chk.out"))"
+            fi
+        done
         SUM=$B/signoff/drc/summary.txt
         if [[ -f $SUM && $SUM -nt $GDS ]] && cmp -s <(sed -n 's/^TOTAL //p' "$SUM") <(echo 0); then
             drcline="DRC $CELL: 0 violations (report of $(date -r "$SUM" +%H:%M:%S), newer than the GDS)"
@@ -130,7 +137,7 @@ report() {
 # fault runs the full deck (25-55 s), the others one LVS or KLayout check after Magic's layout
 cost_of() {
     case $1 in
-        clean) echo 20 ;;
+        clean) echo 5 ;;
         *) [[ $(check_of "$1") == drc ]] && echo 60 || echo 15 ;;
     esac
 }
