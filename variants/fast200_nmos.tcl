@@ -13,6 +13,9 @@
 #    current at ff_cold -FS.
 #  - settle_margin 1.8: the hand Ron is a tt fit; at ss_hot the extracted settling measured 2.37 ns
 #    of 2.5 ns with 1.5, 2.02 ns with 1.8.
+#  - mc_sample_rise 2 (bench): the Monte Carlo offset held before the 2nd CK rise; seed 1001's 25
+#    offsets agree with the 3rd rise's within 0.1 uV (the results' last digit), at 0.43 x the run
+#    time (2026-12-17, docs/speed.md).
 dict create \
     name              fast200_nmos \
     kit               ihp-sg13g2 \
@@ -44,7 +47,7 @@ dict create \
     fft_n             64 \
     beat_k            7 \
     sfdr_warmup_periods 4 \
-    mc_sample_rise    3 \
+    mc_sample_rise    2 \
     mc_seed0          1001 \
     mc_decks_sch      4 \
     mc_runs_sch       25 \

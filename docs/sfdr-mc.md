@@ -58,14 +58,15 @@ even-order term.
   area once per instance, whatever Nx is (kit-design-facts). The 8 separate followers per side
   average that.
 - **Deck.** Both inputs sit at the common mode. The deck takes the held differential output 50
-  ps before the 3rd CK rise, the same instant as the beat test. In the control script,
+  ps before the 2nd CK rise (`mc_sample_rise`), the same instant as the beat test. In the control script,
   `setseed`, then `reset` (so run 0 draws from that seed too), then `tran` / `destroy all` /
   `reset` per run.
 - **Runs and seeds.** The schematic runs 4 decks x 25 runs and the extracted netlist 2 x 16.
   Each deck has its own fixed seed, 1001 + j. `params::check` refuses fewer runs than 100 / 30.
 - **Interval.** The 95 % interval of sigma comes from chi-square with n - 1 degrees of freedom
   (`dsp::stats`). For 100 runs it is about -12 % / +16 % of sigma; for 32 runs, -20 % / +33 %.
-- **Short form.** With the same seed, the held offsets at the 3rd and at the 6th CK rise agree
+- **Short form.** With seed 1001, the 25 held offsets at the 2nd and at the 3rd CK rise agree
+  within 0.1 uV (2026-12-17; the 2nd rise takes 0.43 x the run time). Before, with the same seed, the held offsets at the 3rd and at the 6th CK rise agree
   within 0.1 uV. With a 1 ps maximum step they agree within 0.2 uV (5 runs each).
 - **Prediction.** From the HBT mismatch alone: sqrt(2) VT 10 % / sqrt(8) = 1.29 mV. Measured:
   1.36 mV schematic, 1.42 mV extracted.
