@@ -25,17 +25,18 @@ stage unit        tclsh tests/unit.tcl
 stage gate        tclsh tests/gate.tcl
 stage xfake       tclsh tests/xcheck_fake.tcl
 # a stage in the background (its output to build/<name>.out), and the wait for it
+declare -A bg_pid
 bg_stage() {  # bg_stage NAME command...
   local name=$1; shift
   ( t0=$(date +%s)
     if "$@" > "build/$name.out" 2>&1; then s=ok; else s=FAILED; fi
     echo "$name $(( $(date +%s) - t0 )) s $s" > "build/$name.stage" ) &
-  bg_pid=$!
+  bg_pid[$name]=$!
 }
 wait_stage() {  # wait_stage NAME
   local name=$1
-  wait "$bg_pid"
-  echo "=== $name (in the background since the netlist stage)"; cat "build/$name.out"
+  wait "${bg_pid[$name]}"
+  echo "=== $name (in the background)"; cat "build/$name.out"
   local line; line=$(cat "build/$name.stage" 2>/dev/null || echo "$name ? s FAILED")
   echo "$line" | tee -a "$times"
   if [[ $line == *" ok" ]]; then npass=$((npass + 1)); else fail=1; nfail=$((nfail + 1)); fi
@@ -57,9 +58,12 @@ stage devsim      make -s VARIANT=$variant devsim
 stage xcheck      make -s VARIANT=$variant xcheck
 stage datasheet   make -s VARIANT=$variant datasheet
 stage faults      scripts/faults.sh $variant report
-stage spec_fault  scripts/spec_fault.sh $variant
-stage mccheck     tclsh tests/mc_checks.tcl $variant
+# the planted spec fault and the Monte Carlo checks (a few decks each) beside the measurement slips
+bg_stage spec_fault scripts/spec_fault.sh $variant
+bg_stage mccheck  tclsh tests/mc_checks.tcl $variant
 stage mutants     tclsh tests/mutants.tcl $variant
+wait_stage spec_fault
+wait_stage mccheck
 echo "=== stage times"; cat "$times"
 [ $fail = 0 ] && echo "TESTS PASSED" || echo "TESTS FAILED"
 echo "$npass passed, $nfail failed" | tee build/test_summary.txt
