@@ -338,9 +338,10 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return 0
     }
 
-    # time of the k-th CK fall (50 %, k = 1, 2, ...; hold start) in the clock model above: the
-    # oscillator's half period, plus the inverter, nor and half the dac_bridge fall (26 ps;
-    # xcheck::schedule_pairs holds it to the edges the settling deck measures)
+    # time of the k-th CK fall (50 %, k = 1, 2, ...; hold start) in the clock model above: k - 1
+    # periods and a half, plus 26 ps of the digital chain and the dac_bridge ramp (the cross-check's
+    # jitter decks use the same edges, xbench::primary_schedule; xcheck::schedule_pairs holds them to
+    # the CK edges the settling deck measures, within 0.5 ps)
     proc t_ck_fall {p k} {
         set tp [dict get $p t_period_s]
         return [expr {($k - 1) * $tp + $tp / 2.0 + 26e-12}]

@@ -42,7 +42,7 @@ namespace eval xbench {
     # the jitter decks use it, so that the noise record meets the clock at the same instants.
     proc primary_schedule {p} {
         set t [dict get $p t_period_s]
-        set s [schedule $p [expr {$t / 2.0 + 26e-12}]]
+        set s [schedule $p [bench::t_ck_fall $p 1]]
         dict set s thigh_s [expr {$t / 2.0 + 26e-12 - ([dict get $p nonoverlap_s] + 25e-12)}]
         return $s
     }
