@@ -19,10 +19,9 @@ make test       # the tests CI runs (.ci/run calls this): unit tests, the whole 
                 # cross-check, planted faults and planted measurement slips
 ```
 
-`.ci/run` (and so `make test`) took 46.6 min on 2 cores (`taskset -c 0,1`, 2026-12-17, clean clone
-of 8b18d00; schematic benches 11.2 min, post-layout benches 11.9 min, cross-check decks 5.4 + 5.8
-min, cross-check measurement 0.5 min, planted layout faults 3.3 min, planted measurement slips
-4.1 min) and 24.5 min on 8 (63518a3, before the slips were pooled). Per-deck wall times are written to
+`.ci/run` (and so `make test`) took 5.7 min (340 s) on 2 cores (`taskset -c 0,1`, 2026-12-17, clean
+clone of ca65011; before issue 9: 46.6 min) and 4.8 min on 4 (632a28e, the same code); `docs/speed.md` gives where the time goes, what
+each speed-up cost in accuracy and the floor on 2 cores. Per-deck wall times are written to
 `build/<v>/benches/<mode>/deck_times.tsv`. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
 kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `klayout` module.
 
@@ -30,17 +29,16 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 
 | target | does | writes |
 |---|---|---|
-| `netlist` | `tclsh tcl/ivtrak.tcl gen V`: size, print the hand hold step, write everything generated | `sizing.txt`, `sizing.dict`, `netlist/th_V.{spice,cdl}`, `benches/{sch,pex}/*.sp`, `layout/th_V.tcl` |
-| `sim` | all schematic decks, one ngspice thread each, `nproc` in parallel (`scripts/sim.sh V sch`) | `results/sch/*.txt` |
+| `netlist` | `tclsh tcl/ivtrak.tcl gen V`: size, print the hand hold step, write everything generated | `sizing.txt`, `sizing.dict`, `netlist/th_V.{spice,nom.spice,cdl}`, `benches/{sch,pex}/*.sp`, `layout/th_V.tcl` |
+| `sim` (with `xsim`) | every schematic deck of both families (primary and cross-check) in one pool, one ngspice thread each, the longest first over `nproc` workers (`scripts/stage_sims.sh V sch xsch`); `tests/run.sh` runs it beside the layout stages | `results/{sch,xsch}/*.txt` |
 | `layout` | Magic builds the block (`scripts/layout.sh`) | `layout/th_V.gds`, `th_V.png` |
 | `drc` | kit `run_drc.py`, full + maximal deck, no density (a block, not a finished tile) | `signoff/drc/` |
 | `lvs` | kit `run_lvs.py --run_mode=deep` against the generated CDL (W, L, ng, Nx, cap w/l) | `signoff/lvs/` |
 | `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
 | `centroid` | KLayout Python: hold-cap units assigned to OUTP/OUTN by connectivity; equal count and size, one centroid (0.01 um), P/N alternate along rows and columns | `signoff/centroid.txt` |
-| `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist | `pex/th_V.pex.spice`, `pex/th_V.pex_dev.spice` |
-| `devsim` | the devices-only extraction in the schematic's hold and settle decks at tt, every figure within 10 uV / 1 % of the schematic's (`spec::devcheck`) | `results/dev/*.txt` |
-| `postsim` | the same decks on the extracted netlist (`scripts/sim.sh V pex`) | `results/pex/*.txt` |
-| `xsim`, `xpostsim` | the cross-check deck family (`tcl/xbench.tcl`) on the schematic and the extracted netlist, tt and ss_hot | `results/x{sch,pex}/*.txt` (stimulus facts), `*.wave` (waveforms) |
+| `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist; the nominal forms of both (`scripts/nominal.tcl`) | `pex/th_V.pex{,_dev}.spice`, `pex/th_V.pex{,_dev}.nom.spice` |
+| `postsim` (with `xpostsim`) | the same decks of both families on the extracted netlist, the devices-only decks and the planted layout faults in one pool, the longest first (`scripts/stage_sims.sh V pex xpex dev faults`) | `results/{pex,xpex,dev}/*.txt`, `faults/*/result` |
+| `devsim` | the devices-only extraction in the schematic's hold and settle decks at tt, every figure within 10 uV / 1 % of the schematic's (`spec::devcheck`) | (a check) |
 | `xcheck` | `tcl/xmeas.tcl` measures the waveforms, `tcl/xcheck.tcl` holds every primary figure to them (10 %, or a floor near zero) | `xcheck.txt` (every pair), `xcheck.md` (largest disagreement per figure) |
 | `datasheet` | `tcl/spec.tcl`: every figure at every corner against `spec/spec.tsv`, the unmet list and the release checked; `tcl/plot.tcl` draws the plots (gnuplot) | `datasheets/V.md`, `datasheets/V_*.png` |
 
@@ -124,10 +122,18 @@ block's own inverters drive the switch gates. Per corner: `hold_*` (five DC diff
 gate's own 90 % crossing and the held one 1.5 ns after it; droop, supply current, the four gate
 edges of SW and SWD, HBT VCE/VCB over the whole transient), `settle_*` (full-scale differential step at the start of a track phase, both
 directions), `feedthrough_*` (hold, full-scale sine at 0.45 fclk), `jitter_*` (two blocks, one
-with 1 mV rms transient noise on its CK; the held difference over the input slope). The noise is
-trnoise's form (a Gaussian sample every 5 ps, linear between) written as a PWL from a fixed seed:
-ngspice 45's trnoise seeds its Gaussian pool from the process id (`initw()` in `wallace.c`), so no
-seed option makes it repeat.
+with 1 mV rms transient noise on its CK; the held difference over the held node's slope; five
+samples at CK falls 2..6). The noise is trnoise's form (a Gaussian sample every 5 ps, linear
+between) written as a PWL from a fixed seed: ngspice 45's trnoise seeds its Gaussian pool from the
+process id (`initw()` in `wallace.c`), so no seed option makes it repeat. It is written only
+around the sampled CK falls (60 ps before to 200 ps after), where it moves the aperture; a deck
+costs less than a settling deck (`docs/speed.md`).
+
+The benches are short forms: a 10 ps maximum step (5 ps in the hold decks), the hold at the 2nd CK
+fall, the nominal decks on the netlist's nominal form (parallel instances as one of m = their
+count; the Monte Carlo decks keep every instance), KLU. `IVTRAK_FORM=long` writes the long forms
+(the benches until 2026-12-17); `docs/speed.md` gives what each choice saves and moves, and the
+datasheet of both forms (every figure within 1 % of its limit, `tests/forms.tcl`).
 
 The jitter figure of each sample is the held difference over the quiet block's held-node slope
 in the 20 ps before its switch gate falls through 90 % (until 2026-12-17: over the input's slope
@@ -145,7 +151,7 @@ excluded: the offset is a row of its own), and names the spur's harmonic order (
 whose alias h k mod N lands in that bin). `sfdr_nyquist_*` is the same with fin = fclk (N/2 - 1)/N
 (stretch row). `mc_tt_s*` are the Monte Carlo offset decks: the kit's mismatch sections
 (`mos_tt_mismatch`, `hbt_typ_mismatch`, `cap_typ_mismatch`), both inputs at the common mode, the
-held differential output at the 3rd CK rise, `reset` per run; `mc_decks_sch` x `mc_runs_sch` =
+held differential output at the 2nd CK rise (`mc_sample_rise`), `reset` per run; `mc_decks_sch` x `mc_runs_sch` =
 4 x 25 runs on the schematic and 2 x 16 on the extracted netlist, each deck from its own fixed
 seed (`setseed mc_seed0 + j`). `docs/sfdr-mc.md` gives the choices, the hand prediction of the
 SFDR and the evidence that the short forms measure what the long ones do.

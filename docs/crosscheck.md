@@ -18,8 +18,8 @@ fast200_nmos on 2026-12-17.
 | settling | step at the 4th track start (20 ps ramp), final value at CK's fall six periods later, threshold 0.1 % of the nominal step | step at the 2nd track start (10 ps ramp), final value: mean over the last 0.45 ns of the track five periods later, threshold 0.1 % of the measured step |
 | SFDR | 4 warm-up periods, a point 50 ps before CK rises, DFT (`dsp::sfdr`) | 6 warm-up periods, input phase 30 deg, the mean over 0.8..1.6 ns after SW's 10 % fall, Goertzel per bin, its own spur order |
 | feedthrough | peak-to-peak out over in, 10..40 ns | projection on the tone over 12 whole cycles, from 4 ns after the hold starts |
-| aperture jitter | two blocks in one deck; each sample's held difference over the held node's slope | one block run twice (noise, noise x 0, the same breakpoints); each sample's shift of the switch gate's fall, averaged over its 90..50 % crossings |
-| Monte Carlo offset | a point 50 ps before the 3rd CK rise | the mean over 0.8..1.6 ns after SW's 10 % fall in the 4th hold |
+| aperture jitter | two blocks in one deck; each sample's held difference over the held node's slope | one block run twice (noise, noise x 0, the same breakpoints); each sample's shift of the switch gate's fall, averaged over its 90..50 % crossings; both on one stimulus (`bench::jitter_stim`: five samples, the noise record around the sampled CK falls) |
+| Monte Carlo offset | a point 50 ps before the 2nd CK rise (the 3rd until issue 9) | the mean over 0.8..1.6 ns after SW's 10 % fall in the 4th hold |
 | HBT VCE/VCB | `meas max` per deck | the record's extremes of the emitter and input nodes |
 | aggregation per corner | `spec::figures` | `xmeas::figures` |
 
@@ -67,8 +67,10 @@ A swapped sense shows in the signed values even where the datasheet figure is a 
 
 ## Result (CI, every pair; the datasheet prints the same table)
 
-451 pairs at tt and ss_hot, schematic and extracted, all within tolerance. The largest
-disagreement per figure:
+451 pairs at tt and ss_hot, schematic and extracted, all within tolerance (since issue 9: 431
+pairs, the jitter decks have five samples). The largest disagreement per figure (the jitter and
+Monte Carlo rows from the CI of issue 9, the primary's Monte Carlo sample now before the 2nd CK
+rise):
 
 | figure | where | primary | cross-check | difference | of tolerance |
 |---|---|---|---|---|---|
@@ -81,11 +83,11 @@ disagreement per figure:
 | SFDR beat / Nyquist | sch tt | 59.57 / 63.35 dB | 59.65 / 63.43 dB | +0.08 dB | 17 % |
 | SFDR beat | sch / pex ss_hot | 53.55 / 53.90 dB | 53.54 / 53.90 dB | -0.01 / 0.00 dB | 2 % |
 | Monte Carlo sigma (25 runs sch, 16 pex) | sch tt | 1.215 mV | 1.215 mV | -78 nV | 0 % |
-| Monte Carlo, per run | sch tt | -110.4 uV | -110.5 uV | -0.1 % | 1 % |
+| Monte Carlo, per run | pex tt | -32.3 uV | -31.4 uV | 0.9 uV | 9 % |
 | droop | sch ss_hot | -66.7 V/s | -18.0 V/s | 49 V/s | 1 % (near zero) |
 | feedthrough | pex tt | -50.7 dB | -50.7 dB | -0.03 % | 0 % |
-| aperture jitter, rms | pex ss_hot | 29.48 fs | 27.22 fs | -7.7 % | 77 % |
-| aperture jitter, one sample | sch ss_hot | -8.41 fs | -4.73 fs | 3.7 fs | 74 % |
+| aperture jitter, rms | pex ss_hot | 27.70 fs | 25.80 fs | -6.9 % | 69 % |
+| aperture jitter, one sample | pex ss_hot | -31.95 fs | -26.75 fs | 5.2 fs | 65 % |
 
 On the schematic the feedthrough is -139 dB (primary) and -116 dB (cross-check). Both are below
 the -86 dB floor, which is numerical noise on a 0.2 V input.
@@ -120,7 +122,7 @@ made of:
 - leakage, feedthrough and supply current.
 
 Each configuration runs the decks of the figures it knows, in both families, at tt. The run takes
-13 s of simulation and has 162 checks.
+13 s of simulation and has 148 checks.
 
 | configuration | known answers | tolerance |
 |---|---|---|
@@ -128,7 +130,7 @@ Each configuration runs the decks of the figures it knows, in both families, at 
 | T | settling = tdsw + tau ln 1000, with tau 100 ps up and 150 ps down; the settled values; settle_s is the slower direction | 0.5 % |
 | S | HD2 -60 dBc over HD3 -66 dBc: SFDR 60.01 dB, spur order 2 (beat bin 14, Nyquist bin 2), the fundamental | 0.05 dB, 0.2 % |
 | D | droop -(ilp - iln)/ch = -30 kV/s | 1 % |
-| J | a DC shift of 10 mV on the noisy CK moves every aperture by 10 mV x 30 ps / 1.4 V = 214.3 fs | 2 % timing route; 10 % per sample and 5 % rms for the held route |
+| J | a DC shift of 10 mV on the noisy CK moves every aperture by 10 mV x 30 ps / 1.4 V = 214.3 fs | 2 % timing route; 10 % per sample and in the rms for the held route |
 
 The held route's tolerance in J is wider for two measured reasons:
 
@@ -136,6 +138,11 @@ The held route's tolerance in J is wider for two measured reasons:
   steepest phase that costs -8.5 %.
 - The deck's 5 ps steps across a 26 ps turn-off cost about 1 % in the rms. With a sharper
   turn-off the cost was -5 %, and it was -0.2 % at 0.5 ps steps.
+- Since the jitter bench's short form (`docs/speed.md`), its five samples all lie on one sweep of
+  the sine's steep half: -8.5 .. -3 % each, -5.5 % in the rms (the long form's 12 gave under 5 %).
+
+The fake runs the short form's decks with the long form's 5 ps maximum step: its gates are ramps
+with corners, which a 10 ps step cuts across (the edges read 2-4 ps long).
 
 The routines are also tested alone on synthetic records in `tests/unit.tcl`:
 
@@ -204,6 +211,11 @@ make mutants                     # the planted slips (after make xcheck)
 ```
 
 ## Cost
+
+Since issue 9 (`docs/speed.md`) the cross-check decks share their pools with the primary's (`sim`
+with `xsim`, `postsim` with `xpostsim`), the jitter decks carry the noise record only around their
+five sampled edges (1-3 s each instead of 34-66 s), and the CI times are in `docs/speed.md`. The
+table below is from before.
 
 Wall times of the stages, from the CI runs (clean clone):
 

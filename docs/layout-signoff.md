@@ -13,7 +13,7 @@ All sign-off scripts read only `build/<v>/` (plus the kit) and write to `build/<
 | `scripts/guardring.sh V [FAULT]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), own ring around every npn | 2 s |
 | `scripts/centroid.sh V [FAULT]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
 | `scripts/pex.sh V` | Magic C (coupling) and RC (flattened copy) extraction with a patched tech copy; `.op` against the schematic | 2 s |
-| `scripts/faults.sh V` | nodummy caphalf missize short open -> LVS, spacing -> DRC, ringgap -> guard ring, ccswap -> common centroid | 60 s (4 cpu, before ccswap), 99 s (2 cpu, clean DRC report reused) |
+| `scripts/faults.sh V [all\|clean\|one F\|report\|jobs]` | nodummy caphalf missize short open -> LVS, spacing -> DRC, ringgap -> guard ring, ccswap -> common centroid; in CI each fault is one job of the post-layout pool (`jobs`), and the faults stage prints the `report` | 60 s (4 cpu, before ccswap), 99 s (2 cpu, clean DRC report reused) |
 | `scripts/layout_sweep.sh V [--drc]` | the generator on the sizes of `tests/cases/layout_sweep.tcl` (layout, LVS, guard ring, common centroid) | 40 s (150 s with DRC); 67 s with the centroid check on 2 cpu |
 
 **Common-centroid check (`scripts/centroid.py`).** Each MIM polygon (36/0) is one cap_cmim unit.
