@@ -8,81 +8,81 @@ sch = schematic netlist, pex = extracted layout (Magic, RC extraction with coupl
 | row | kind | limit | brief | predicted | sch tt | sch ss_hot | sch ff_cold | pex tt | pex ss_hot | pex ff_cold | worst margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | offset_sigma | binding | <= 2 mV | 2 mV | 1.293 mV | 1.361 mV [1.195 mV, 1.581 mV] n=100 | n/a | n/a | 1.208 mV [968.2 uV, 1.606 mV] n=32 | n/a | n/a | +32 % | pass |
-| hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 212.8 uV | 164.6 uV | 188.8 uV | 317.5 uV | 261.7 uV | 304.1 uV | +68 % | pass |
-| hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 425.6 uV | 329.2 uV | 377.4 uV | 342.4 uV | 261.2 uV | 276.5 uV | +15 % | pass |
-| sfdr | binding | >= 50.0 dB | 50.0 dB | 49.5 dB | 59.6 dB HD3 | 53.6 dB HD3 | 60.2 dB HD3 | 59.7 dB HD3 | 53.9 dB HD3 | 60.3 dB HD3 | +3.6 dB | pass |
-| settling | binding | <= 2.5 ns (0.5 Tclk) | 2.5 ns | 1.027 ns | 1.013 ns | 1.816 ns | 730.9 ps | 1.08 ns | 1.914 ns | 786.3 ps | +23 % | pass |
-| supply_current | binding | <= 5 mA | 5 mA | 1.221 mA | 1.151 mA | 1.2 mA | 1.116 mA | 1.153 mA | 1.203 mA | 1.118 mA | +76 % | pass |
+| hold_step | binding | <= 1 mV | 1 mV | 284.1 uV | 213.4 uV | 164.6 uV | 188.5 uV | 317.5 uV | 261.7 uV | 304.2 uV | +68 % | pass |
+| hold_step_change | binding | <= 500 uV | 500 uV | 568.2 uV | 426.8 uV | 329.2 uV | 377 uV | 342.4 uV | 261.4 uV | 276.6 uV | +15 % | pass |
+| sfdr | binding | >= 50.0 dB | 50.0 dB | 49.5 dB | 59.5 dB HD3 | 53.5 dB HD3 | 60.2 dB HD3 | 59.7 dB HD3 | 53.9 dB HD3 | 60.3 dB HD3 | +3.5 dB | pass |
+| settling | binding | <= 2.5 ns (0.5 Tclk) | 2.5 ns | 1.027 ns | 1.008 ns | 1.813 ns | 723.1 ps | 1.075 ns | 1.912 ns | 779 ps | +24 % | pass |
+| supply_current | binding | <= 5 mA | 5 mA | 1.221 mA | 1.15 mA | 1.2 mA | 1.117 mA | 1.153 mA | 1.203 mA | 1.118 mA | +76 % | pass |
 | hbt_vce | binding | <= 1.6 V | 1.6 V | 1.366 V | 1.231 V | 1.068 V | 1.362 V | 1.231 V | 1.068 V | 1.362 V | +15 % | pass |
 | hbt_vcb | binding | <= 1.6 V | 1.6 V | 520 mV | 450 mV | 380 mV | 520 mV | 450 mV | 380 mV | 520 mV | +68 % | pass |
-| droop | stretch | <= 80 kV/s | - | - | 133.3 V/s | 66.67 V/s | 533.3 V/s | 133.3 V/s | 13.33 V/s | 533.3 V/s | +99 % | pass (stretch) |
+| droop | stretch | <= 80 kV/s | - | - | 133.3 V/s | 6.667 V/s | 533.3 V/s | 133.3 V/s | 66.67 V/s | 533.3 V/s | +99 % | pass (stretch) |
 | feedthrough | stretch | <= -60.0 dB | - | - | -139.4 dB | -141.2 dB | -137.7 dB | -50.7 dB | -51.5 dB | -49.9 dB | -10.1 dB | FAIL (stretch) |
-| sfdr_nyquist | stretch | >= 50.0 dB | - | 56.7 dB | 63.4 dB HD3 | 54.7 dB HD3 | 61.7 dB HD3 | 63.1 dB HD3 | 54.6 dB HD3 | 61.7 dB HD3 | +4.6 dB | pass (stretch) |
-| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 20.49 fs | 29.21 fs | 13.39 fs | 20.86 fs | 29.48 fs | 13.6 fs | +97 % | pass (stretch) |
-| hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 892.8 uV | 880.6 uV | 941 uV | 1.057 mV | 1.004 mV | 1.161 mV | -16 % | FAIL (stretch) |
-| gate_fall | stretch | <= 56.25 ps (1.25 Tedge) | - | 44.9 ps | 43.92 ps | 60.73 ps | 34.31 ps | 46.23 ps | 63.98 ps | 36.4 ps | -14 % | FAIL (stretch) |
-| gate_fall_min | stretch | >= 33.75 ps (0.75 Tedge) | - | 44.9 ps | 43.89 ps | 60.61 ps | 34.23 ps | 46.2 ps | 63.76 ps | 36.32 ps | +1 % | pass (stretch) |
+| sfdr_nyquist | stretch | >= 50.0 dB | - | 56.7 dB | 63.4 dB HD3 | 54.7 dB HD3 | 61.7 dB HD3 | 63.1 dB HD3 | 54.6 dB HD3 | 61.8 dB HD3 | +4.6 dB | pass (stretch) |
+| aperture_jitter | stretch | <= 1 ps | - | 21.43 fs | 17.56 fs | 27.49 fs | 10.97 fs | 17.93 fs | 27.7 fs | 11.12 fs | +97 % | pass (stretch) |
+| hold_step_se | stretch | <= 1 mV | - | 1.477 mV | 893.1 uV | 880.6 uV | 940.2 uV | 1.057 mV | 1.004 mV | 1.161 mV | -16 % | FAIL (stretch) |
+| gate_fall | stretch | <= 56.25 ps (1.25 Tedge) | - | 44.9 ps | 43.91 ps | 60.65 ps | 34.3 ps | 46.23 ps | 63.97 ps | 36.38 ps | -14 % | FAIL (stretch) |
+| gate_fall_min | stretch | >= 33.75 ps (0.75 Tedge) | - | 44.9 ps | 43.89 ps | 60.61 ps | 34.26 ps | 46.2 ps | 63.88 ps | 36.32 ps | +2 % | pass (stretch) |
 
 SFDR records (one held sample per period, late in hold; rectangular window, coherent):
 
 | mode | corner | test | fin | fund. bin | fundamental | SFDR | worst spur bin | order | spur |
 |---|---|---|---|---|---|---|---|---|---|
-| sch | tt | beat | 221.9 MHz | 7 | -0.31 dBFS | 59.6 dB | 21 | HD3 | -59.9 dBFS |
-| sch | tt | nyquist | 96.88 MHz | 31 | -0.19 dBFS | 63.4 dB | 29 | HD3 | -63.5 dBFS |
-| sch | ss_hot | beat | 221.9 MHz | 7 | -0.64 dBFS | 53.6 dB | 21 | HD3 | -54.2 dBFS |
+| sch | tt | beat | 221.9 MHz | 7 | -0.31 dBFS | 59.5 dB | 21 | HD3 | -59.9 dBFS |
+| sch | tt | nyquist | 96.88 MHz | 31 | -0.19 dBFS | 63.4 dB | 29 | HD3 | -63.6 dBFS |
+| sch | ss_hot | beat | 221.9 MHz | 7 | -0.64 dBFS | 53.5 dB | 21 | HD3 | -54.2 dBFS |
 | sch | ss_hot | nyquist | 96.88 MHz | 31 | -0.26 dBFS | 54.7 dB | 29 | HD3 | -54.9 dBFS |
 | sch | ff_cold | beat | 221.9 MHz | 7 | -0.23 dBFS | 60.2 dB | 21 | HD3 | -60.4 dBFS |
-| sch | ff_cold | nyquist | 96.88 MHz | 31 | -0.17 dBFS | 61.7 dB | 29 | HD3 | -61.8 dBFS |
+| sch | ff_cold | nyquist | 96.88 MHz | 31 | -0.17 dBFS | 61.7 dB | 29 | HD3 | -61.9 dBFS |
 | pex | tt | beat | 221.9 MHz | 7 | -0.38 dBFS | 59.7 dB | 21 | HD3 | -60.1 dBFS |
-| pex | tt | nyquist | 96.88 MHz | 31 | -0.22 dBFS | 63.1 dB | 29 | HD3 | -63.3 dBFS |
+| pex | tt | nyquist | 96.88 MHz | 31 | -0.22 dBFS | 63.1 dB | 29 | HD3 | -63.4 dBFS |
 | pex | ss_hot | beat | 221.9 MHz | 7 | -0.72 dBFS | 53.9 dB | 21 | HD3 | -54.6 dBFS |
 | pex | ss_hot | nyquist | 96.88 MHz | 31 | -0.30 dBFS | 54.6 dB | 29 | HD3 | -54.9 dBFS |
 | pex | ff_cold | beat | 221.9 MHz | 7 | -0.29 dBFS | 60.3 dB | 21 | HD3 | -60.6 dBFS |
-| pex | ff_cold | nyquist | 96.88 MHz | 31 | -0.20 dBFS | 61.7 dB | 29 | HD3 | -61.9 dBFS |
+| pex | ff_cold | nyquist | 96.88 MHz | 31 | -0.20 dBFS | 61.8 dB | 29 | HD3 | -62.0 dBFS |
 
 Monte Carlo offset (kit local-mismatch sections, zero differential input, held output; sigma's 95 % interval from chi-square):
 
 | mode | corner | runs | seeds | mean | sigma | 95 % interval of sigma | limit |
 |---|---|---|---|---|---|---|---|
-| sch | tt | 100 | 1001, 1002, 1003, 1004 | 39.29 uV | 1.361 mV | 1.195 mV .. 1.581 mV | 2 mV |
-| pex | tt | 32 | 1001, 1002 | -42.84 uV | 1.208 mV | 968.2 uV .. 1.606 mV | 2 mV |
+| sch | tt | 100 | 1001, 1002, 1003, 1004 | 39.28 uV | 1.361 mV | 1.195 mV .. 1.581 mV | 2 mV |
+| pex | tt | 32 | 1001, 1002 | -42.85 uV | 1.208 mV | 968.2 uV .. 1.606 mV | 2 mV |
 
 Cross-check: every figure measured again by another deck family (PWL clocks, its own timing and sample instants) and another measurement path (waveforms measured by tcl/xmeas.tcl); the largest disagreement per figure over tt and ss_hot, schematic and extracted (tolerance: 10 %, or the floor near zero of tcl/xcheck.tcl):
 
 | figure | where | primary | cross-check | difference | tolerance | of tolerance |
 |---|---|---|---|---|---|---|
 | input level | sch tt hold_tt_l0 vd_in_v | -200 mV | -200 mV | 0 V (+0.0 %) | 20 mV | 0% |
-| hold step, differential | pex ss_hot hold_ss_hot_l3 hs_diff_v | -64.67 uV | -67 uV | -2.331 uV (-3.6 %) | 10 uV | 23% |
-| hold step, per side | sch tt hold_tt_l3 hs_n_v | 731.8 uV | 745.3 uV | 13.48 uV (+1.8 %) | 73.18 uV | 18% |
-| tracked output | pex ss_hot hold_ss_hot_l3 vod_track_v | 98 mV | 98.04 mV | 45.78 uV (+0.0 %) | 9.8 mV | 0% |
-| droop | sch ss_hot hold_ss_hot_l4 droop_v_per_s | -66.67 V/s | -17.98 V/s | 48.69 V/s (+73.0 %) | 6.7 kV/s | 1% |
-| supply current | sch tt hold_tt_l4 idd_a | 1.144 mA | 1.144 mA | -189.3 nA (-0.0 %) | 114.4 uA | 0% |
-| gate edge | sch tt hold_tt_l0 swd_fall_s | 40.19 ps | 40.75 ps | 563.2 fs (+1.4 %) | 4.019 ps | 14% |
-| HBT VCE/VCB | sch ss_hot sfdr_beat_ss_hot vce_max_v | 1.068 V | 1.067 V | -95.66 uV (-0.0 %) | 106.8 mV | 0% |
-| settling | pex tt settle_tt settle_up_s | 1.057 ns | 1.068 ns | 10.93 ps (+1.0 %) | 105.7 ps | 10% |
-| settled value | pex tt settle_tt final_dn_v | -196.1 mV | -196 mV | 42.59 uV (+0.0 %) | 19.61 mV | 0% |
-| feedthrough | sch tt feedthrough_tt ratio | 1.07e-07 | 1.66e-06 | 1.55e-6 (+1449.6 %) | 5e-05 | 3% |
-| SFDR beat | sch tt sfdr_beat_tt sfdr_db | 59.57 dB | 59.65 dB | +0.08 dB | 0.50 dB | 15% |
-| SFDR nyquist | sch tt sfdr_nyquist_tt sfdr_db | 63.35 dB | 63.43 dB | +0.08 dB | 0.50 dB | 17% |
-| aperture jitter, per sample | sch ss_hot jitter_ss_hot jit_dt_18 | -8.41 fs | -4.728 fs | 3.681 fs (+43.8 %) | 5 fs | 74% |
-| aperture jitter | pex ss_hot jitter_ss_hot jitter_s | 29.48 fs | 27.22 fs | -2.262 fs (-7.7 %) | 2.948 fs | 77% |
-| MC offset, per run | sch tt mc_tt_s0 offset_v_9 | -110.4 uV | -110.5 uV | -139.4 nV (-0.1 %) | 11.04 uV | 1% |
-| MC offset sigma | pex tt mc_tt_s0 mean | 267.1 uV | 267.2 uV | 75.9 nV (+0.0 %) | 26.71 uV | 0% |
-| figure hold_step_v | sch tt figure hold_step_v | 212.8 uV | 209.9 uV | -2.884 uV (-1.4 %) | 21.28 uV | 14% |
-| figure hold_step_change_v | sch tt figure hold_step_change_v | 425.6 uV | 419.7 uV | -5.911 uV (-1.4 %) | 42.56 uV | 14% |
-| figure hold_step_se_v | sch tt figure hold_step_se_v | 892.8 uV | 901.6 uV | 8.756 uV (+1.0 %) | 89.28 uV | 10% |
-| figure idd_a | pex tt figure idd_a | 1.153 mA | 1.152 mA | -188.6 nA (-0.0 %) | 115.3 uA | 0% |
-| figure droop_v_per_s | sch ss_hot figure droop_v_per_s | 66.67 V/s | 18 V/s | -48.66 V/s (-73.0 %) | 6.7 kV/s | 1% |
-| figure sw_fall_max_s | sch tt figure sw_fall_max_s | 43.92 ps | 44.26 ps | 344.7 fs (+0.8 %) | 4.392 ps | 8% |
-| figure sw_fall_min_s | sch tt figure sw_fall_min_s | 43.89 ps | 44.16 ps | 271.3 fs (+0.6 %) | 4.389 ps | 6% |
-| figure settle_s | pex tt figure settle_s | 1.08 ns | 1.07 ns | -10.07 ps (-0.9 %) | 108 ps | 9% |
-| figure vce_max_v | sch tt figure vce_max_v | 1.231 V | 1.231 V | 11.78 uV (+0.0 %) | 123.1 mV | 0% |
+| hold step, differential | pex ss_hot hold_ss_hot_l3 hs_diff_v | -64.6 uV | -67 uV | -2.401 uV (-3.7 %) | 10 uV | 24% |
+| hold step, per side | sch tt hold_tt_l3 hs_n_v | 732.1 uV | 745.3 uV | 13.18 uV (+1.8 %) | 73.21 uV | 18% |
+| tracked output | pex ss_hot hold_ss_hot_l3 vod_track_v | 98 mV | 98.04 mV | 45.77 uV (+0.0 %) | 9.8 mV | 0% |
+| droop | pex ss_hot hold_ss_hot_l4 droop_v_per_s | -66.67 V/s | -24.68 V/s | 41.98 V/s (+63.0 %) | 6.7 kV/s | 1% |
+| supply current | pex ss_hot hold_ss_hot_l3 idd_a | 1.202 mA | 1.202 mA | -248.6 nA (-0.0 %) | 120.2 uA | 0% |
+| gate edge | sch tt hold_tt_l4 swd_rise_s | 46.3 ps | 46.96 ps | 664.9 fs (+1.4 %) | 4.63 ps | 14% |
+| HBT VCE/VCB | pex ss_hot sfdr_beat_ss_hot vce_max_v | 1.067 V | 1.067 V | -38.14 uV (-0.0 %) | 106.7 mV | 0% |
+| settling | pex tt settle_tt settle_up_s | 1.052 ns | 1.063 ns | 11.1 ps (+1.1 %) | 105.2 ps | 11% |
+| settled value | pex tt settle_tt final_dn_v | -196.1 mV | -196 mV | 42.6 uV (+0.0 %) | 19.61 mV | 0% |
+| feedthrough | sch tt feedthrough_tt ratio | 1.07e-07 | 1.65e-06 | 1.55e-6 (+1445.4 %) | 5e-05 | 3% |
+| SFDR beat | sch ss_hot sfdr_beat_ss_hot sfdr_db | 53.55 dB | 53.73 dB | +0.18 dB | 0.50 dB | 36% |
+| SFDR nyquist | pex tt sfdr_nyquist_tt sfdr_db | 63.14 dB | 63.23 dB | +0.09 dB | 0.50 dB | 17% |
+| aperture jitter, per sample | pex ss_hot jitter_ss_hot jit_dt_6 | -31.95 fs | -26.75 fs | 5.2 fs (+16.3 %) | 7.989 fs | 65% |
+| aperture jitter | pex ss_hot jitter_ss_hot jitter_s | 27.7 fs | 25.8 fs | -1.899 fs (-6.9 %) | 2.77 fs | 69% |
+| MC offset, per run | pex tt mc_tt_s0 offset_v_6 | -32.3 uV | -31.4 uV | 902.6 nV (+2.8 %) | 10 uV | 9% |
+| MC offset sigma | pex tt mc_tt_s0 mean | 267.1 uV | 268.1 uV | 979.3 nV (+0.4 %) | 26.71 uV | 4% |
+| figure hold_step_v | sch tt figure hold_step_v | 213.4 uV | 209.9 uV | -3.484 uV (-1.6 %) | 21.34 uV | 16% |
+| figure hold_step_change_v | sch tt figure hold_step_change_v | 426.8 uV | 419.7 uV | -7.11 uV (-1.7 %) | 42.68 uV | 17% |
+| figure hold_step_se_v | sch tt figure hold_step_se_v | 893.1 uV | 901.6 uV | 8.456 uV (+0.9 %) | 89.31 uV | 9% |
+| figure idd_a | pex tt figure idd_a | 1.153 mA | 1.152 mA | -168.7 nA (-0.0 %) | 115.3 uA | 0% |
+| figure droop_v_per_s | pex ss_hot figure droop_v_per_s | 66.67 V/s | 24.68 V/s | -41.98 V/s (-63.0 %) | 6.7 kV/s | 1% |
+| figure sw_fall_max_s | sch tt figure sw_fall_max_s | 43.91 ps | 44.26 ps | 359.7 fs (+0.8 %) | 4.391 ps | 8% |
+| figure sw_fall_min_s | sch tt figure sw_fall_min_s | 43.89 ps | 44.16 ps | 272.3 fs (+0.6 %) | 4.389 ps | 6% |
+| figure settle_s | pex tt figure settle_s | 1.075 ns | 1.065 ns | -9.7 ps (-0.9 %) | 107.5 ps | 9% |
+| figure vce_max_v | sch tt figure vce_max_v | 1.231 V | 1.231 V | 31.75 uV (+0.0 %) | 123.1 mV | 0% |
 | figure vcb_max_v | sch ss_hot figure vcb_max_v | 380 mV | 380 mV | 111 aV (+0.0 %) | 38 mV | 0% |
-| figure jitter_s | pex ss_hot figure jitter_s | 29.48 fs | 27.22 fs | -2.262 fs (-7.7 %) | 2.948 fs | 77% |
-| figure sfdr_db | sch tt figure sfdr_db | 59.57 dB | 59.65 dB | +0.08 dB | 0.50 dB | 15% |
-| figure sfdr_nyq_db | sch tt figure sfdr_nyq_db | 63.35 dB | 63.43 dB | +0.08 dB | 0.50 dB | 17% |
-| figure offset_sigma_v | sch tt figure offset_sigma_v | 1.215 mV | 1.215 mV | -77.52 nV (-0.0 %) | 121.5 uV | 0% |
-| figure feedthrough_db | sch tt figure feedthrough (ratio) | 1.07e-07 | 1.66e-06 | 1.55e-6 (+1449.6 %) | 5e-05 | 3% |
+| figure jitter_s | pex ss_hot figure jitter_s | 27.7 fs | 25.8 fs | -1.899 fs (-6.9 %) | 2.77 fs | 69% |
+| figure sfdr_db | sch ss_hot figure sfdr_db | 53.55 dB | 53.73 dB | +0.18 dB | 0.50 dB | 36% |
+| figure sfdr_nyq_db | pex tt figure sfdr_nyq_db | 63.14 dB | 63.23 dB | +0.09 dB | 0.50 dB | 17% |
+| figure offset_sigma_v | sch tt figure offset_sigma_v | 1.215 mV | 1.215 mV | -221.6 nV (-0.0 %) | 121.5 uV | 0% |
+| figure feedthrough_db | sch tt figure feedthrough (ratio) | 1.07e-07 | 1.65e-06 | 1.55e-6 (+1445.4 %) | 5e-05 | 3% |
 | jitter clock schedule | sch tt settle_tt track_dn_s (CK rise) | 55.14 ns | 55.14 ns | -6.617e-24 s (-0.0 %) | 500 fs | 0% |
 
 Plots:
