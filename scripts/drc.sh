@@ -5,15 +5,19 @@
 # reports, not from the exit code. Guarded against the known KLayout 0.30.x hang/crash in the
 # maximal deck: hard timeout (SIGKILL) and a check for "generated an exception" in the log; such a
 # run is retried once, a second failure fails the check.
-#   IVTRAK_MAXCPU (default 4) caps --mp (parallel rule tables); each KLayout process runs
-#   IVTRAK_DRC_THREADS (default 1) threads (run_drc.py --density_thr, which also sets the threads of
-#   the main and maximal decks); IVTRAK_DRC_TIMEOUT (default 300 s; a clean run takes 25-55 s) per attempt.
+#   IVTRAK_DRC_MP (default 1) is run_drc.py's --mp: with 1 the kit runs the whole deck in one
+#   KLayout process; with more it runs each of its ~38 rule tables in a process of its own, each
+#   loading the layout again. Measured on th_fast200_nmos (2026-12-17, 4 cores free): --mp 1 25 s
+#   and 24 s of CPU, --mp 2 60 s and 113 s, --mp 4 75 s and 116 s (docs/speed.md). Each KLayout
+#   process runs IVTRAK_DRC_THREADS (default 1) threads (run_drc.py --density_thr, which also sets
+#   the threads of the main and maximal decks); IVTRAK_DRC_TIMEOUT (default 300 s; a clean run
+#   takes 25-55 s) per attempt.
 source "$(dirname "$0")/common.sh"
 V=${1:?usage: drc.sh VARIANT [FAULT]}
 F=${2:-none}
 signoff_layout "$V" "$F" DRC
 S=$(dirname "$L")/signoff/drc
-MP=${IVTRAK_DRC_MP:-$(ncpu)}
+MP=${IVTRAK_DRC_MP:-1}
 TO=${IVTRAK_DRC_TIMEOUT:-300}
 t0=$(now)
 for attempt in 1 2; do

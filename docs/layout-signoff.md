@@ -8,7 +8,7 @@ All sign-off scripts read only `build/<v>/` (plus the kit) and write to `build/<
 | script | what | typical time (8-core host, 4 used) |
 |---|---|---|
 | `scripts/layout.sh V [FAULT]` | generator -> Magic (kit gencells + npn13G2 KLayout PCell read-only) -> `layout/th_V.gds`, PNG `build/V/th_V.png` | 6 s |
-| `scripts/drc.sh V [FAULT]` | kit `run_drc.py`, full + maximal deck, `--no_density`; counts the .lyrdb; SIGKILL timeout + "generated an exception" guard, one retry | 25-32 s (`--mp 4`), 54-60 s (`--mp 2`) |
+| `scripts/drc.sh V [FAULT]` | kit `run_drc.py`, full + maximal deck, `--no_density`; counts the .lyrdb; SIGKILL timeout + "generated an exception" guard, one retry | 25 s and 24 s of CPU (`--mp 1`, the default since issue 9), 25-32 s (`--mp 4`, 116 s of CPU), 54-60 s (`--mp 2`, 113 s of CPU) |
 | `scripts/lvs.sh V [FAULT]` | kit `run_lvs.py --run_mode=deep` vs `netlist/th_V.cdl`; lvsdb read back; finger counts | 8 s |
 | `scripts/guardring.sh V [FAULT]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), own ring around every npn | 2 s |
 | `scripts/centroid.sh V [FAULT]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
@@ -37,7 +37,7 @@ half of a side's units); the check then FAILs with `no common centroid exists fo
 side on a 2 x 3 grid` (sweep cases `s_odd`, k = 3, and `s_small`, k = 1), which
 `layout_sweep.sh` prints and does not count; `s_large` (k = 4) passes.
 
-Environment: `IVTRAK_MAXCPU` (default 4) caps parallel KLayout work; `IVTRAK_DRC_THREADS` (1),
+Environment: `IVTRAK_MAXCPU` (default 4) caps parallel KLayout work; `IVTRAK_DRC_MP` (1: run_drc.py's `--mp`), `IVTRAK_DRC_THREADS` (1),
 `IVTRAK_DRC_TIMEOUT` (300 s per attempt), `IVTRAK_LVS_TIMEOUT` (600 s), `IVTRAK_PEX_RC_TIMEOUT` (600 s).
 
 Kit problems worked around (kit left unchanged):
