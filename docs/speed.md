@@ -222,40 +222,43 @@ resolution of a droop read from two values of 4 digits over 1.5 ns.
 
 | run | cores | whole CI | tests first (unit, gate, behavioural block) | sim pool (sch + xsch, beside layout, DRC, LVS, extraction) | postsim pool (pex + xpex + dev + faults) | checks after (devsim, xcheck, datasheet, faults report, slips; spec fault and Monte Carlo checks beside) |
 |---|---|---|---|---|---|---|
-| ca65011, 2026-12-17 09:14 | 2 (`taskset -c 0,1`) | 340 s (5.7 min) | 10 s | 143 s | 142 s (62 jobs) | 46 s |
-| 632a28e (the same code), 09:22 | 4 (`taskset -c 0-3`) | 290 s (4.8 min; 737 s user + 26 s system CPU) | 13 s | 116 s | 111 s (62 jobs) | 50 s |
+| ca65011, 2026-12-17 09:14 | 2 (`taskset -c 0,1`) | 340 s (5.7 min; 638 s user + 22 s system CPU) | 10 s | 143 s | 142 s (62 jobs) | 46 s |
+| 632a28e (the same code), 09:22 | 4 (`taskset -c 0-3`) | 290 s (4.8 min; 737 + 26 s CPU) | 13 s | 116 s | 111 s (62 jobs) | 50 s |
+| dfcb174 (DRC `--mp 1`), 09:34 | 2 | 346 s (648 + 18 s CPU; my component timings ran beside it on the other cores) | 13 s | 121 s | 170 s | 42 s |
+| dfcb174, 09:40 | 4 | 216 s (3.6 min; 685 + 19 s CPU) | 15 s | 73 s | 89 s | 39 s |
 
 Before: 46.6 min on 2 cores (8b18d00, README), and 691 s on 8 cores (20e6601, 2026-12-17, shared
 machine).
 
-**The floor on 2 cores.** The 2-core run used 638 s of user and 22 s of system CPU (bash
-`times` over `.ci/run`). That is 660 core-seconds, so no schedule on 2 cores can finish it in
-under 330 s. The run took 340 s, within 3 % of that. To reach 5 minutes, the CI's work itself
-would have to fall under 600 core-seconds. Where the 660 go:
+**The floor on 2 cores.** The CI's CPU time is 650-700 core-seconds (bash `times` over
+`.ci/run`: 660 in the 2-core run of ca65011, 704 in the 4-core run of dfcb174). Nothing is left
+idle: the 2-core runs finished within 3-5 % of CPU / 2. So on 2 cores the floor is about 330 s,
+and 5 minutes would need the work itself under 600 core-seconds. The machine was shared with
+other jobs throughout, and CPU seconds vary with its load by about 10 %.
 
-- **The datasheet's bench decks, both families: about 370 core-s.** The pex, xpex and dev decks
-  took 190 s in the second pool, which ran exactly 2 workers on 2 cores, so their wall times are
-  CPU times. The sch and xsch decks took about 180 s; their wall-time sum in the first pool,
-  284 s, is inflated by the DRC running beside them.
-  - SFDR's ten 69-period records are 45 % of this. N = 64 samples is the row's definition.
-  - Monte Carlo's 173 runs are 20 %. 100 and 32 runs are `params::check`'s minimum.
-- **Sign-off and its planted faults: about 200 core-s.**
-  - The KLayout DRC runs twice: the flow's own and the planted spacing fault's. The flow's took
-    100 s of wall time with 2 processes beside the pool.
-  - LVS runs 6 times, Magic builds 9 layouts, and the guard-ring and centroid checks run.
-- **The rest: about 90 core-s.** This is the planted measurement slips (11 slips' decks, 30 s on 2
-  workers), the behavioural block's known answers, the spec fault and the Monte Carlo checks.
+The work, measured piece by piece in a finished clone (`time`, each piece alone on free cores):
 
-What would bring it under 5 minutes:
+| piece | CPU |
+|---|---|
+| the sch and xsch bench decks (49, `stage_sims.sh V sch xsch`) | 191 s |
+| the pex, xpex and dev bench decks (53) | 205 s |
+| the sign-off DRC (`--mp 1`; 113-116 s with `--mp` 2 or 4, as before dfcb174) | 24 s |
+| the planted layout faults (9 layouts, 6 LVS, 1 DRC, guard ring, common centroid) | 99 s |
+| layout, LVS, guard ring, centroid and extraction of the flow | about 20 s |
+| the rest: measurement slips (11 slips' decks), the behavioural block, spec fault, Monte Carlo checks, cross-check measurement, datasheet | about 100 s |
 
-- **A cheaper sign-off DRC.** Its two full runs are about a quarter of the CPU. It is not a
-  simulation option and was not touched here.
-- **The cross-check family at fewer corners, or with fewer SFDR records.** Its decks are 30 % of
-  the bench time. This would change what the cross-check proves.
-
-None of the simulation options left would do it:
-
-- **Faster options that fail.** `xtrtol` and `reltol` 1e-3 each move a figure by 1 % of its limit
-  or more.
-- **Larger steps that save too little.** A larger step helps only where 20 ps still binds; the
-  SFDR decks' average step at 20 ps is already 10.8 ps.
+- **The bench decks are 400 core-s, 200 s on 2 cores by themselves.**
+  - SFDR's ten 69-period records are 50 % of them. N = 64 held samples is the row's definition.
+  - Monte Carlo's 173 runs are 22 %. 100 and 32 runs are `params::check`'s minimum.
+  - The cross-check family is 35 %.
+  - Shares are of the deck wall times of the 4-core run of dfcb174.
+- **Why no simulation option can close the rest.**
+  - The options left move a figure by 1 % of its limit or more: `xtrtol`, `reltol` 1e-3, C-only
+    extraction.
+  - A larger step helps only where 20 ps still binds. The SFDR decks' average step at 20 ps is
+    already 10.8 ps.
+- **What would reach 5 minutes on 2 cores.**
+  - The cross-check family at one corner instead of two would save about 60 core-s, 30 s on 2
+    cores. It would change what the cross-check proves.
+  - Fewer SFDR records or Monte Carlo runs would change the rows' definitions.
+  - Neither was done.
