@@ -19,9 +19,9 @@ make test       # the tests CI runs (.ci/run calls this): unit tests, the whole 
                 # cross-check, planted faults and planted measurement slips
 ```
 
-`.ci/run` (and so `make test`) took 5.7 min (340 s) on 2 cores (`taskset -c 0,1`, 2026-12-17, clean
-clone of ca65011; before issue 9: 46.6 min) and 3.6 min on 4 (dfcb174, with the sign-off DRC in one
-process); `docs/speed.md` gives where the time goes, what
+`.ci/run` (and so `make test`) took 5.7-6.3 min (340-376 s, four runs) on 2 cores (`taskset -c
+0,1`, 2026-12-17, clean clones of ca65011..4797229; before issue 9: 46.6 min) and 3.6 min on 4
+(dfcb174); `docs/speed.md` gives where the time goes, what
 each speed-up cost in accuracy and the floor on 2 cores. Per-deck wall times are written to
 `build/<v>/benches/<mode>/deck_times.tsv`. `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the shell's default
 kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `klayout` module.

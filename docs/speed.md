@@ -226,15 +226,19 @@ resolution of a droop read from two values of 4 digits over 1.5 ns.
 | 632a28e (the same code), 09:22 | 4 (`taskset -c 0-3`) | 290 s (4.8 min; 737 + 26 s CPU) | 13 s | 116 s | 111 s (62 jobs) | 50 s |
 | dfcb174 (DRC `--mp 1`), 09:34 | 2 | 346 s (648 + 18 s CPU; my component timings ran beside it on the other cores) | 13 s | 121 s | 170 s | 42 s |
 | dfcb174, 09:40 | 4 | 216 s (3.6 min; 685 + 19 s CPU) | 15 s | 73 s | 89 s | 39 s |
+| 4797229 (docs since dfcb174), 09:44 | 2 | 376 s (705 + 19 s CPU; the machine loaded by other jobs) | 15 s | 123 s | 182 s | 56 s |
+| 4797229, 09:52 | 2 | 357 s (665 + 19 s CPU; load average 1-3 on the other cores) | 15 s | 129 s | 161 s | 52 s |
 
 Before: 46.6 min on 2 cores (8b18d00, README), and 691 s on 8 cores (20e6601, 2026-12-17, shared
 machine).
 
-**The floor on 2 cores.** The CI's CPU time is 650-700 core-seconds (bash `times` over
-`.ci/run`: 660 in the 2-core run of ca65011, 704 in the 4-core run of dfcb174). Nothing is left
-idle: the 2-core runs finished within 3-5 % of CPU / 2. So on 2 cores the floor is about 330 s,
-and 5 minutes would need the work itself under 600 core-seconds. The machine was shared with
-other jobs throughout, and CPU seconds vary with its load by about 10 %.
+**The floor on 2 cores.** The CI's CPU time is 660-725 core-seconds (bash `times` over
+`.ci/run`: 660 in the 2-core run of ca65011; 666, 724 and 684 in the 2-core runs of
+dfcb174/4797229; 704 in the 4-core run). Nothing is left idle: the 2-core runs finished within
+3-5 % of CPU / 2. So on 2 cores the floor is 330-360 s, and 5 minutes would need the work itself
+under 600 core-seconds. The machine was shared with other jobs throughout, and CPU seconds vary
+with its load by about 10 %. That is why the DRC's saving measured alone (about 90 core-s) does
+not show clearly in these totals.
 
 The work, measured piece by piece in a finished clone (`time`, each piece alone on free cores):
 
