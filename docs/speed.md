@@ -180,7 +180,7 @@ hold at the 4th CK fall, the separate instances, no KLU, and the jitter deck's 1
 whole record. `IVTRAK_FORM=long` generates it. The Monte Carlo sample instant is the variant's
 parameter (`mc_sample_rise`: 2 now, 3 before), so the command below uses the variant's 2; the
 table compares against the CI before, at 3. Both forms were run on the same netlists: the long
-form by the CI of 20e6601 (`/work/base`), the short form by the CI of this change. The extracted
+form by the CI of 20e6601 (a clean clone), the short form by the CI of this change. The extracted
 netlists of the two runs are identical (`diff`).
 
 ```sh
@@ -190,8 +190,13 @@ IVTRAK_BUILD=$PWD/build/long scripts/stage_sims.sh fast200_nmos sch pex
 tclsh tests/forms.tcl build/long build                               # exit 1 past 1 % of a limit
 ```
 
-Largest move per row, at any mode and corner (the full table, one line per row, mode and corner,
-is what `tests/forms.tcl` prints):
+These commands were run on a clone of 4797229. The 66 long decks (sch and pex) took 303 s on 4
+workers and 1,202 s of CPU; the short forms of the same decks take about 400 s of CPU. The result
+was `forms: largest move 0.361 % of a limit`, the same as against the CI before. The offset sigma
+moved by 0.001 % at the same Monte Carlo instant.
+
+Largest move per row, at any mode and corner, against the CI before (the full table, one line
+per row, mode and corner, is what `tests/forms.tcl` prints):
 
 | row | limit | worst move at | long form | short form | moved | of limit |
 |---|---|---|---|---|---|---|
