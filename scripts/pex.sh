@@ -175,5 +175,10 @@ echo "RC netlist: $(ncap "$P/$CELL.pex_rc.spice") caps, $(nres "$P/$CELL.pex_rc.
 tail -2 "$P/op_rc.txt"
 cp "$P/$CELL.pex_rc.spice" "$P/$CELL.pex.spice"
 echo RC > "$P/kind.txt"   # read by the datasheet
+# the nominal decks' netlists: parallel instances as one of m = their count (the Monte Carlo decks
+# read the netlist itself, every instance drawn apart; scripts/nominal.tcl, bench::dut_include)
+for f in "$P/$CELL.pex.spice" "$P/$CELL.pex_dev.spice"; do
+    tclsh "$IVTRAK_ROOT/scripts/nominal.tcl" "$f" || die "PEX $CELL: FAIL, no nominal netlist of $(basename "$f")"
+done
 echo "pex: $(elapsed "$t0") s"
 echo "PEX $CELL: $P/$CELL.pex.spice = RC, .subckt $CELL $PINS, .op agrees with the schematic"

@@ -42,7 +42,7 @@ namespace eval xbench {
     # the jitter decks use it, so that the noise record meets the clock at the same instants.
     proc primary_schedule {p} {
         set t [dict get $p t_period_s]
-        set s [schedule $p [expr {$t / 2.0 + 26e-12}]]
+        set s [schedule $p [bench::t_ck_fall $p 1]]
         dict set s thigh_s [expr {$t / 2.0 + 26e-12 - ([dict get $p nonoverlap_s] + 25e-12)}]
         return $s
     }
@@ -131,7 +131,7 @@ namespace eval xbench {
         append t [clocks_text $s $vdd $nper]
         append t "VINP inp 0 pwl([join $inp { }])\nVINN inn 0 pwl([join $inn { }])\n"
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax hold]\n"
         append t "wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
@@ -158,7 +158,7 @@ namespace eval xbench {
         dict set facts step_v [expr {4.0 * $a}]
         dict set facts settle_frac [dict get $p settle_frac]
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
         append t "wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
@@ -206,39 +206,38 @@ namespace eval xbench {
         append t [sine_inputs $cm $a $fin 30]
         set facts [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin first_hold $xwarm nsamp $n amp_diff_v [expr {2.0 * $a}]]]
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 5p\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
         append t "wrdata [wave $res] v(outp) v(outn) v(xdut.sw) v(xdut.ep) v(xdut.en) v(inp) v(inn)\n.endc\n.end\n"
         return $t
     }
 
-    # -- aperture jitter: one block, the primary's noise record on CK (same seed, same 5 ps grid,
-    # the primary's clock schedule), run twice: noise scale 1 and scale 0 (the same PWL
-    # breakpoints, so both runs step alike). The aperture shift of each sample is measured in
-    # time: the switch gate's crossings (90..50 % of VDD, xmeas::jitter), noisy against quiet.
+    # -- aperture jitter: one block, the primary's stimulus (bench::jitter_stim: its input, its
+    # samples and its noise record, the same seed, grid and windows) on the primary's clock
+    # schedule, run twice: noise scale 1 and scale 0 (the same PWL breakpoints, so both runs step
+    # alike). The aperture shift of each sample is measured in time: the switch gate's crossings
+    # (90..50 % of VDD, xmeas::jitter), noisy against quiet.
     proc jitter_deck {p c xmode scale res} {
         set vdd [bench::corner_vdd $p $c]; set cm [dict get $p vin_cm_v]
         set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
         set s [primary_schedule $p]
-        set n 16; set first 2
-        # the primary's input and noise record (bench::jitter_deck: 15/16 fclk, seed 1, 5 ps); its
-        # samples are the CK falls 3 .. 18, holds 2 .. 17 here
-        set fin [expr {[dict get $p fclk_hz] * 15.0 / 16.0}]
-        set tstop [expr {($n + 3.5) * [dict get $p t_period_s]}]
+        set st [bench::jitter_stim $p]
+        set n [dict get $st n]
+        # the primary's samples are its CK falls first .. first + n - 1: holds first - 1 .. here
+        set first [expr {[dict get $st first] - 1}]
         set t [head $p $c $xmode "aperture jitter, noise scale $scale"]
         append t [clocks_text $s $vdd [expr {$n + $first + 1}]]
         set nj [expr {$scale * [dict get $p jitter_noise_v_rms]}]
         append t "* the primary's noise record times $scale, in series with CK\n"
-        set np [bench::noise_pwl VJ ckn ck 1.0 5e-12 $tstop 1]
-        append t [string map {"VJ ckn ck" "VJN nz 0"} $np]
+        append t [bench::jitter_noise $p $st VJN nz 0 1.0]
         append t "EJ ckx ck nz 0 [fmt $nj]\n"
         # the block's CK pin sees ck plus the noise: move XDUT's CK onto ckx
         set xdut [netlist::instance XDUT $p [bench::dut_nodes]]
         if {[string first "$xdut\n" $t] < 0} { error "xbench: no DUT line '$xdut' in the jitter deck" }
         set t [string map [list "$xdut\n" "[netlist::instance XDUT $p [bench::dut_nodes {CK ckx}]]\n"] $t]
-        append t [sine_inputs $cm $a $fin 0]
+        append t [sine_inputs $cm $a [dict get $st fin_hz] [dict get $st phase_deg]]
         set facts [dict merge [sched_facts $s $vdd] [dict create first_hold $first nsamp $n noise_scale $scale]]
         append t [control $res $facts]
-        append t "tran 2p [fmt $tstop] 0 5p\n"
+        append t "tran 2p [fmt [dict get $st tstop_s]] 0 [bench::tmax]\n"
         append t "wrdata [wave $res] v(xdut.sw)\n.endc\n.end\n"
         return $t
     }
@@ -259,7 +258,7 @@ namespace eval xbench {
         set facts [dict merge [sched_facts $s $vdd] [dict create mc_seed $seed mc_runs $runs mc_hold $mc_hold]]
         append t [control $res $facts]
         append t "setseed $seed\nreset\nset appendwrite\nlet run = 0\nwhile run < $runs\n"
-        append t "  tran 2p [fmt [tr $s [expr {$mc_hold + 1}]]] 0 5p\n"
+        append t "  tran 2p [fmt [tr $s [expr {$mc_hold + 1}]]] 0 [bench::tmax]\n"
         append t "  wrdata [wave $res] v(outp) v(outn) v(xdut.sw)\n"
         append t "  destroy all\n  reset\n  let run = run + 1\nend\n.endc\n.end\n"
         return $t

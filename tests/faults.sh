@@ -11,8 +11,12 @@
 # specification reason (LVS: a completed comparison that fails, or the port order; DRC: violations
 # counted in the report; guard ring and common centroid: the checker's FAIL verdict; spec: the
 # settling row FAIL). The flow's own layout, netlists and benches must exist (make layout).
+# Steps: all (default: every fault and twin, ncpu at a time, then the table), jobs (one pool job
+# line per fault and twin, "cost<TAB>command", for scripts/stage_sims.sh), one ID, twin VIEW,
+# report (the table and the verdict from the results written).
 source "$(dirname "$0")/../scripts/common.sh"
-V=${1:?usage: tests/faults.sh VARIANT}
+V=${1:?usage: tests/faults.sh VARIANT [all|jobs|one ID|twin VIEW|report]}
+STEP=${2:-all}
 B=$(variant_dir "$V") || exit 1
 CELL=th_$V
 SD=$IVTRAK_ROOT/scripts
@@ -60,7 +64,7 @@ plant() {  # fault_file dir twin|damage -> 0 on success
             if [[ $mode != twin ]]; then
                 tclsh "$FDIR/apply.tcl" text "$ff" "$B/netlist/$CELL.spice" "$sb/$V/netlist/$CELL.spice" || return 1
             fi
-            IVTRAK_BUILD=$sb IVTRAK_DECKS='settle_*' "$SD/sim.sh" "$V" sch || return 1
+            IVTRAK_JOBS=1 IVTRAK_BUILD=$sb IVTRAK_DECKS='settle_*' "$SD/sim.sh" "$V" sch || return 1
             SB=$sb ;;
         *) echo "unknown view '$view'"; return 1 ;;
     esac
@@ -144,16 +148,42 @@ for id in $IDS; do
     view=$(tclsh "$FDIR/apply.tcl" info "$FDIR/$id.tcl" | awk '{print $1}')
     [[ -n ${twin_of[$view]:-} ]] || twin_of[$view]=$FDIR/$id.tcl
 done
-jobs=$(ncpu)
-for id in $IDS; do
-    run_fault "$id" &
-    while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
-done
-for view in "${!twin_of[@]}"; do
-    run_twin "$view" "${twin_of[$view]}" &
-    while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
-done
-wait
+# a fault's or a twin's cost for the pool's longest-first order (seconds on one core, measured):
+# a DRC about 25, an extraction of a source copy's layout and its checks about 15, an LVS about 8
+cost_of() {  # view check clean
+    case "$1 $2 $3" in
+        *drc*) echo 30 ;;
+        source*|magic*) echo 15 ;;
+        spice*) echo 12 ;;
+        *) echo 8 ;;
+    esac
+}
+case $STEP in
+    jobs)
+        for id in $IDS; do
+            read -r view c clean <<< "$(tclsh <(echo "lassign [exec tclsh {$FDIR/apply.tcl} info {$FDIR/$id.tcl}] v c cl; puts \"\$v \$c \$cl\""))"
+            printf '%s\t%s %s one %s\n' "$(cost_of "$view" "$c" "$clean")" "$FDIR/../faults.sh" "$V" "$id"
+        done
+        for view in "${!twin_of[@]}"; do
+            printf '%s\t%s %s twin %s\n' "$(cost_of "$view" twin drc)" "$FDIR/../faults.sh" "$V" "$view"
+        done
+        exit 0 ;;
+    one)  run_fault "${3:?fault id}"; exit 0 ;;
+    twin) run_twin "${3:?view}" "${twin_of[${3}]:?no fault file of view $3}"; exit 0 ;;
+    all)
+        jobs=$(ncpu)
+        for id in $IDS; do
+            run_fault "$id" &
+            while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
+        done
+        for view in "${!twin_of[@]}"; do
+            run_twin "$view" "${twin_of[$view]}" &
+            while (( $(jobs -rp | wc -l) >= jobs )); do wait -n; done
+        done
+        wait ;;
+    report) ;;
+    *) die "faults.sh: step '$STEP' (all, jobs, one ID, twin VIEW, report)" ;;
+esac
 
 printf '%-14s %-7s %-10s %-7s %s\n' fault view check caught evidence
 bad=0

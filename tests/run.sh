@@ -29,8 +29,28 @@ stage frozen      tclsh tests/spec_frozen.tcl
 stage limits      tclsh tests/limits.tcl
 stage xfake       tclsh tests/xcheck_fake.tcl
 stage xcache      tclsh tests/xmeas_cache.tcl
+# a stage in the background (its output to build/<name>.out), and the wait for it
+declare -A bg_pid
+bg_stage() {  # bg_stage NAME command...
+  local name=$1; shift
+  ( t0=$(date +%s)
+    if "$@" > "build/$name.out" 2>&1; then s=ok; else s=FAILED; fi
+    echo "$name $(( $(date +%s) - t0 )) s $s" > "build/$name.stage" ) &
+  bg_pid[$name]=$!
+}
+wait_stage() {  # wait_stage NAME
+  local name=$1
+  wait "${bg_pid[$name]}"
+  echo "=== $name (in the background)"; cat "build/$name.out"
+  local line; line=$(cat "build/$name.stage" 2>/dev/null || echo "$name ? s FAILED")
+  echo "$line" | tee -a "$times"
+  if [[ $line == *" ok" ]]; then npass=$((npass + 1)); else fail=1; nfail=$((nfail + 1)); fi
+}
 stage netlist     make -s VARIANT=$variant netlist
-stage sim         make -s VARIANT=$variant sim
+# the schematic decks of both families (one pool) run beside the layout, its sign-off and the
+# extraction; the extracted decks of both families, the devices-only decks and the planted layout
+# faults share the next pool
+bg_stage sim      make -s VARIANT=$variant sim xsim
 stage layout      make -s VARIANT=$variant layout
 stage drc         make -s VARIANT=$variant drc
 stage drc_crash   tests/drc_crash.sh $variant
@@ -40,17 +60,18 @@ stage guardring   make -s VARIANT=$variant guardring
 stage centroid    make -s VARIANT=$variant centroid
 stage pex         make -s VARIANT=$variant pex
 stage pex_rc      tests/pex_rc.sh $variant
+wait_stage sim
+stage postsim     make -s VARIANT=$variant postsim xpostsim
 stage devsim      make -s VARIANT=$variant devsim
-stage postsim     make -s VARIANT=$variant postsim
-stage xsim        make -s VARIANT=$variant xsim
-stage xpostsim    make -s VARIANT=$variant xpostsim
 stage xcheck      make -s VARIANT=$variant xcheck
 stage datasheet   make -s VARIANT=$variant datasheet
-stage faults      tests/faults.sh $variant
+stage faults      tests/faults.sh $variant report
 stage xfaults     tests/xschem_faults.sh $variant
 stage unmet       tclsh tcl/ivtrak.tcl unmet
-stage mccheck     tclsh tests/mc_checks.tcl $variant
+# the Monte Carlo checks (a few decks) beside the measurement slips
+bg_stage mccheck  tclsh tests/mc_checks.tcl $variant
 stage mutants     tclsh tests/mutants.tcl $variant
+wait_stage mccheck
 echo "=== stage times"; cat "$times"
 [ $fail = 0 ] && echo "TESTS PASSED" || echo "TESTS FAILED"
 echo "$npass passed, $nfail failed" | tee build/test_summary.txt

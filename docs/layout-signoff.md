@@ -8,12 +8,12 @@ All sign-off scripts read only `build/<v>/` (plus the kit) and write to `build/<
 | script | what | typical time (8-core host, 4 used) |
 |---|---|---|
 | `scripts/layout.sh V` (`scripts/magic_gds.sh DIR CELL` builds a Magic script in its folder) | generator -> Magic (kit gencells + npn13G2 KLayout PCell read-only) -> `layout/th_V.gds`, PNG `build/V/th_V.png` | 6 s |
-| `scripts/drc.sh V [LAYOUT_DIR]` | kit `run_drc.py`, main + maximal deck, `--no_density`, in the form without concurrency (`--mp 1 --density_thr 0`: one klayout at a time, no KLayout worker threads; `docs/drc-stability.md`); counts the .lyrdb; both decks must report completion; a crash is retried at most `IVTRAK_DRC_RETRIES` (1) times; no time limit | 15 s alone on the machine, 20-30 s beside other work (was 25-32 s with `--mp 4`) |
+| `scripts/drc.sh V [LAYOUT_DIR]` | kit `run_drc.py`, main + maximal deck, `--no_density`, in the form without concurrency (`--mp 1 --density_thr 0`: one klayout at a time, no KLayout worker threads; `docs/drc-stability.md`); counts the .lyrdb; both decks must report completion; a crash is retried at most `IVTRAK_DRC_RETRIES` (1) times; no time limit | 15 s alone on the machine, 20-30 s beside other work (was 25-32 s with `--mp 4`: 116 s of CPU, 54-60 s with `--mp 2`: 113 s of CPU) |
 | `scripts/lvs.sh V [LAYOUT_DIR [CDL]]` | the CDL's `.subckt` line in the declared pin order (`netlist::pins`); kit `run_lvs.py --run_mode=deep` vs `netlist/th_V.cdl`; lvsdb read back; finger counts | 8 s |
 | `scripts/guardring.sh V [LAYOUT_DIR]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), every npn inside an HBT-only ring (one ring per side around its HBT array) | 2 s |
 | `scripts/centroid.sh V [LAYOUT_DIR]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
 | `scripts/pex.sh V` | Magic C (coupling) and RC (flattened copy) extraction with a patched tech copy; the RC netlist's `.op` against the schematic; RC or the stage fails naming why (no C-only fallback, `tests/pex_rc.sh`) | 2-3 s |
-| `tests/faults.sh V` | every planted fault of `tests/faults/` on a copy (table in the README), and each copying path undamaged (its twin) | 174 s (4 cpu) |
+| `tests/faults.sh V` | every planted fault of `tests/faults/` on a copy (table in the README), and each copying path undamaged (its twin) | in CI each fault and twin is one job of the post-layout pool (`tests/faults.sh V jobs`), and the faults stage prints the `report`; 174 s alone on 4 cpu |
 | `scripts/layout_sweep.sh V [--drc]` | the generator on the sizes of `tests/cases/layout_sweep.tcl` (layout, LVS, guard ring, common centroid) | 40 s (150 s with DRC); 67 s with the centroid check on 2 cpu |
 
 **Common-centroid check (`scripts/centroid.py`).** Each MIM polygon (36/0) is one cap_cmim unit.
