@@ -118,8 +118,10 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     proc par_text {p mode dut} {
         if {$mode eq "pex"} { return "" }
         set t "* estimated wiring and gencell load of the clock lines (sizing::driver; bench-side)\n"
-        # (CK, CKDB: pins, driven by the ideal clock bridge; their load changes nothing)
-        foreach n {SW SWD CKB1 CKD1} {
+        # (CK, CKDB: pins, driven by the ideal clock bridge; their load changes nothing); the nets
+        # the driver cell drives, by their roles
+        foreach role {sw_line swd_line sw_mid swd_mid} {
+            set n [block::role $p $role]
             append t "CPAR_${n}_$dut $dut.[string tolower $n] 0 [fmt [dict get $p ${n}_bench_f]]\n"
         }
         return $t
@@ -151,9 +153,13 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return $t
     }
 
+    # the vector of an internal node of the DUT instance (default XDUT) by its role in the block's
+    # cells (block::roles: aperture_gate, dummy_gate, emitter_P, emitter_N, ...)
+    proc probe {p role {dut xdut}} { return "v($dut.[string tolower [block::role $p $role]])" }
+
     # max HBT VCE (collector = VDD) over the whole transient: VDD - lowest emitter
-    proc vce_lines {} {
-        set t "let vce_p = v(vdd) - v(xdut.ep)\nlet vce_n = v(vdd) - v(xdut.en)\n"
+    proc vce_lines {p} {
+        set t "let vce_p = v(vdd) - [probe $p emitter_P]\nlet vce_n = v(vdd) - [probe $p emitter_N]\n"
         append t "meas tran vcep max vce_p\nmeas tran vcen max vce_n\n"
         append t [put vce_max_v "max(vcep, vcen)"]
         append t "let vcb_p = v(vdd) - v(inp)\nlet vcb_n = v(vdd) - v(inn)\n"
@@ -182,7 +188,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "let voc = (v(outp)+v(outn))/2\n"
         append t "meas tran tf when v(ck)=[fmt [expr {$vdd/2}]] fall=$k\n"
         append t "meas tran trp when v(ck)=[fmt [expr {$vdd/2}]] rise=[expr {$k - 1}]\n"
-        append t "meas tran tsw when v(xdut.sw)=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tf\n"
+        append t "meas tran tsw when [probe $p aperture_gate]=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tf\n"
         append t "let t0 = tsw - [fmt $bench::t_ref_s]\nlet tq = t0 - 1e-9\nlet tb = tsw + 1.5e-9\n"
         append t "let ta = tf + 0.7e-9\nlet tc = tf + 2.2e-9\n"
         foreach {name sig} {md vod mc voc mp v(outp) mn v(outn)} {
@@ -191,7 +197,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "meas tran mdq find vod at=\$&tq\n"
         append t "meas tran mda find vod at=\$&ta\nmeas tran mdc find vod at=\$&tc\n"
         append t "let tpe = trp + [fmt $tp]\nmeas tran iavg avg i(vdd) from=trp to=\$&tpe\n"
-        append t [edge_lines $vdd]
+        append t [edge_lines $p $vdd]
         append t [put vd_in_v [fmt $vd]]
         append t [put vod_track_v md0]
         append t [put hs_diff_v "md1 - md0"]
@@ -199,11 +205,10 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t [put hs_p_v "mp1 - mp0"]
         append t [put hs_n_v "mn1 - mn0"]
         append t [put track_drift_v "md0 - mdq"]
-        append t [put t_ref_before_ck_s "tf - t0"]
         append t [put droop_v_per_s "(mdc - mda) / 1.5e-9"]
         append t [put idd_a "-iavg"]
         foreach e {sw_fall sw_rise swd_rise swd_fall} { append t [put ${e}_s $e] }
-        append t [vce_lines]
+        append t [vce_lines $p]
         append t ".endc\n.end\n"
         return $t
     }
@@ -211,12 +216,13 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # Edges of the switch-gate lines (90-10 % / 10-90 % of the supply) after the CK fall at tf: SW
     # falls and SWD rises at the hold start, SW rises and SWD falls at the next track start.
     # Vectors sw_fall, sw_rise, swd_rise, swd_fall.
-    proc edge_lines {vdd} {
+    proc edge_lines {p vdd} {
         set lo [fmt [expr {0.1 * $vdd}]]; set hi [fmt [expr {0.9 * $vdd}]]
         set t ""
-        foreach {net dir a b} [list sw fall $hi $lo sw rise $lo $hi swd rise $lo $hi swd fall $hi $lo] {
-            append t "meas tran ${net}_${dir}_a when v(xdut.$net)=$a $dir=1 td=\$&tf\n"
-            append t "meas tran ${net}_${dir}_b when v(xdut.$net)=$b $dir=1 td=\$&tf\n"
+        foreach {net role dir a b} [list sw aperture_gate fall $hi $lo sw aperture_gate rise $lo $hi \
+                                        swd dummy_gate rise $lo $hi swd dummy_gate fall $hi $lo] {
+            append t "meas tran ${net}_${dir}_a when [probe $p $role]=$a $dir=1 td=\$&tf\n"
+            append t "meas tran ${net}_${dir}_b when [probe $p $role]=$b $dir=1 td=\$&tf\n"
             append t "let ${net}_${dir} = ${net}_${dir}_b - ${net}_${dir}_a\n"
         }
         return $t
@@ -262,19 +268,16 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
             append t "let res_$tag = abs(end_$tag - fin_$tag)\n"
             append t "if res_$tag < [fmt $tol]\n  let st_$tag = ts_$tag - tr_$tag\nelse\n  let st_$tag = 1\nend\n"
             append t [put settle_${tag}_s st_$tag]
-            append t [put settle_err_${tag}_frac "res_$tag / [fmt $step]"]
-            append t [put step_lag_${tag}_s "tr_$tag - [fmt [expr {$tag eq "up" ? $t1 : $t2}]]"]
             # for the datasheet's settling plot (tcl/plot.tcl)
             append t [put track_${tag}_s tr_$tag]
             append t [put track_end_${tag}_s te_$tag]
             append t [put final_${tag}_v fin_$tag]
         }
         append t [put settle_s "max(st_up, st_dn)"]
-        append t [put settle_err_frac "max(res_up, res_dn) / [fmt $step]"]
         append t [put step_v [fmt $step]]
         # the differential output waveform (build only, never committed) for the settling plot
         append t "wrdata [file rootname $res].wave vod\n"
-        append t [vce_lines]
+        append t [vce_lines $p]
         append t ".endc\n.end\n"
         return $t
     }
@@ -440,7 +443,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "  meas tran tfi when v(ck)=[fmt [expr {$vdd/2}]] fall=\$&i\n"
         append t "  let th = tfi + 1.5e-9\n"
         append t "  meas tran dvi find dv at=\$&th\n"
-        append t "  meas tran t90 when v(xdut.sw)=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tfi\n"
+        append t "  meas tran t90 when [probe $p aperture_gate]=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tfi\n"
         append t "  let t70 = t90 - 20e-12\n"
         append t "  meas tran qa find vq at=\$&t70\n  meas tran qb find vq at=\$&t90\n"
         append t "  let sli = (qb - qa) / 20e-12\n"
@@ -496,7 +499,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t [put fund_bin [sizing::sfdr_bin $p $kind]]
         append t [put fs_amp_v [fmt [expr {2.0 * $a}]]]
         append t [sample_lines $p $vdd s $w $n]
-        append t [vce_lines]
+        append t [vce_lines $p]
         append t ".endc\n.end\n"
         return $t
     }
@@ -534,10 +537,6 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set out {}
         foreach f {-1 -0.5 0 0.5 1} { lappend out [expr {$f * $fs}] }
         return $out
-    }
-
-    proc case_name {vd} {
-        return [string map {- m . p} [format "vd%+.3f" $vd]]
     }
 
     # all decks of one mode: list of {deckfile resultfile text}

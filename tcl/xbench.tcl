@@ -92,7 +92,16 @@ namespace eval xbench {
         return [dict merge [dict filter $s key tf0_s tclk_s thigh_s] [dict create vdd_v $vdd]]
     }
     proc wave {res} { return "[file rootname $res].wave" }
-    variable probes {v(outp) v(outn) v(xdut.sw) v(xdut.swd) v(xdut.ep) v(xdut.en) v(inp) v(inn) i(vdd)}
+    # the waveforms the measurement reads (tcl/xmeas.tcl): pins by name, the DUT's internal nodes
+    # by their roles in the block's cells (block::roles), written under the role's name
+    proc probe_lets {p} {
+        set t ""
+        foreach role {aperture_gate dummy_gate emitter_P emitter_N} {
+            append t "let [string tolower $role] = [bench::probe $p $role]\n"
+        }
+        return $t
+    }
+    variable probes {v(outp) v(outn) aperture_gate dummy_gate emitter_p emitter_n v(inp) v(inn) i(vdd)}
 
     # -- hold step, droop, supply current, gate edges, HBT voltages: one deck, the five DC levels
     # -FS..+FS (level j: the j-th of bench::levels, the figure's definition) in a staircase of its
@@ -132,7 +141,7 @@ namespace eval xbench {
         append t "VINP inp 0 pwl([join $inp { }])\nVINN inn 0 pwl([join $inn { }])\n"
         append t [control $res $facts]
         append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax hold]\n"
-        append t "wrdata [wave $res] $probes\n.endc\n.end\n"
+        append t "[probe_lets $p]wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
 
@@ -159,7 +168,7 @@ namespace eval xbench {
         dict set facts settle_frac [dict get $p settle_frac]
         append t [control $res $facts]
         append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
-        append t "wrdata [wave $res] $probes\n.endc\n.end\n"
+        append t "[probe_lets $p]wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
 
@@ -207,7 +216,7 @@ namespace eval xbench {
         set facts [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin first_hold $xwarm nsamp $n amp_diff_v [expr {2.0 * $a}]]]
         append t [control $res $facts]
         append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
-        append t "wrdata [wave $res] v(outp) v(outn) v(xdut.sw) v(xdut.ep) v(xdut.en) v(inp) v(inn)\n.endc\n.end\n"
+        append t "[probe_lets $p]wrdata [wave $res] v(outp) v(outn) aperture_gate emitter_p emitter_n v(inp) v(inn)\n.endc\n.end\n"
         return $t
     }
 
@@ -238,7 +247,7 @@ namespace eval xbench {
         set facts [dict merge [sched_facts $s $vdd] [dict create first_hold $first nsamp $n noise_scale $scale]]
         append t [control $res $facts]
         append t "tran 2p [fmt [dict get $st tstop_s]] 0 [bench::tmax]\n"
-        append t "wrdata [wave $res] v(xdut.sw)\n.endc\n.end\n"
+        append t "[probe_lets $p]wrdata [wave $res] aperture_gate\n.endc\n.end\n"
         return $t
     }
 
@@ -259,7 +268,7 @@ namespace eval xbench {
         append t [control $res $facts]
         append t "setseed $seed\nreset\nset appendwrite\nlet run = 0\nwhile run < $runs\n"
         append t "  tran 2p [fmt [tr $s [expr {$mc_hold + 1}]]] 0 [bench::tmax]\n"
-        append t "  wrdata [wave $res] v(outp) v(outn) v(xdut.sw)\n"
+        append t "  [string map {\n "\n  "} [string trimright [probe_lets $p]]]\n  wrdata [wave $res] v(outp) v(outn) aperture_gate\n"
         append t "  destroy all\n  reset\n  let run = run + 1\nend\n.endc\n.end\n"
         return $t
     }

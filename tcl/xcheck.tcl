@@ -65,7 +65,6 @@ namespace eval xcheck {
         if {![dict exists $m $deck $key]} { error "xcheck: cross-check result $deck has no '$key'" }
         return [dict get $m $deck $key]
     }
-    proc edge_kind {key} { return [expr {[string match sw*_s $key] ? "edge" : "s"}] }
 
     # all pairs of one (mode, corner): res = primary results of the mode, m = xmeas::measure
     proc pairs {res m c} {

@@ -99,8 +99,6 @@ namespace eval xmeas {
         return [expr {$s / ($b - $a)}]
     }
     # largest and smallest value over [a, b]
-    proc hi {t v a b} { lassign [span $t $v $a $b] ts vs; return [tcl::mathfunc::max {*}$vs] }
-    proc lo {t v a b} { lassign [span $t $v $a $b] ts vs; return [tcl::mathfunc::min {*}$vs] }
     # crossings of level in [a, b], dir rise | fall | any, linear between samples
     proc crossings {t v level dir a b} {
         set out {}
@@ -231,7 +229,7 @@ namespace eval xmeas {
     }
     # HBT VCE (collector on VDD) and VCB over the whole record
     proc hbt {blk vdd} {
-        set ve [tcl::mathfunc::min {*}[col $blk v(xdut.ep)] {*}[col $blk v(xdut.en)]]
+        set ve [tcl::mathfunc::min {*}[col $blk emitter_p] {*}[col $blk emitter_n]]
         set vb [tcl::mathfunc::min {*}[col $blk v(inp)] {*}[col $blk v(inn)]]
         return [dict create vce_max_v [expr {$vdd - $ve}] vcb_max_v [expr {$vdd - $vb}]]
     }
@@ -241,7 +239,7 @@ namespace eval xmeas {
     proc hold {fa blk} {
         set t [col $blk time]; set vdd [dict get $fa vdd_v]
         set op [col $blk v(outp)]; set on [col $blk v(outn)]; set vod [diff $op $on]
-        set sw [col $blk v(xdut.sw)]; set swd [col $blk v(xdut.swd)]
+        set sw [col $blk aperture_gate]; set swd [col $blk dummy_gate]
         set idd [lmap x [col $blk i(vdd)] { expr {-$x} }]
         set out [hbt $blk $vdd]
         for {set j 0} {[dict exists $fa level${j}_v]} {incr j} {
@@ -312,7 +310,7 @@ namespace eval xmeas {
     # beat / near-Nyquist SFDR: the held values of holds first_hold .. + nsamp - 1
     proc sfdr_deck {fa blk} {
         set t [col $blk time]
-        set vod [diff [col $blk v(outp)] [col $blk v(outn)]]; set sw [col $blk v(xdut.sw)]
+        set vod [diff [col $blk v(outp)] [col $blk v(outn)]]; set sw [col $blk aperture_gate]
         set k0 [expr {int([dict get $fa first_hold])}]; set n [expr {int([dict get $fa nsamp])}]
         set x {}
         for {set i 0} {$i < $n} {incr i} { lappend x [held $t $vod $sw $fa [expr {$k0 + $i}]] }
@@ -338,7 +336,7 @@ namespace eval xmeas {
                 set tc {}
                 foreach fa [list $fan $faq] blk [list $blkn $blkq] {
                     set t [col $blk time]
-                    lappend tc [first_crossing $t [col $blk v(xdut.sw)] [expr {$lev * $vdd}] fall [xbench::tf $fa $k] [expr {[xbench::tf $fa $k] + 0.6e-9}] "SW fall, hold $k"]
+                    lappend tc [first_crossing $t [col $blk aperture_gate] [expr {$lev * $vdd}] fall [xbench::tf $fa $k] [expr {[xbench::tf $fa $k] + 0.6e-9}] "SW fall, hold $k"]
                 }
                 set dt [expr {$dt + ([lindex $tc 0] - [lindex $tc 1]) / [llength $jit_levels]}]
             }
@@ -357,7 +355,7 @@ namespace eval xmeas {
         set i 0
         foreach blk $blocks {
             set t [col $blk time]
-            set v [held $t [diff [col $blk v(outp)] [col $blk v(outn)]] [col $blk v(xdut.sw)] $fa $k]
+            set v [held $t [diff [col $blk v(outp)] [col $blk v(outn)]] [col $blk aperture_gate] $fa $k]
             dict set out offset_v_$i $v; lappend x $v; incr i
         }
         if {$i != int([dict get $fa mc_runs])} { error "xmeas: Monte Carlo: [dict get $fa mc_runs] runs asked, $i written" }

@@ -26,8 +26,8 @@ set mutations {
         hold_tt_* xcheck caught {P and N outputs swapped in the per-side hold step}
     vod_sense {swapped sense} tcl/bench.tcl {append t "let vod = v(outp)-v(outn)\n"} {append t "let vod = v(outn)-v(outp)\n"}
         {hold_tt_* settle_tt} xcheck caught {differential output taken N minus P}
-    tsw_edge  {swapped edge} tcl/bench.tcl {meas tran tsw when v(xdut.sw)=[fmt [expr {0.9 * $vdd}]] fall=1}
-        {meas tran tsw when v(xdut.sw)=[fmt [expr {0.9 * $vdd}]] rise=1}
+    tsw_edge  {swapped edge} tcl/bench.tcl {meas tran tsw when [probe $p aperture_gate]=[fmt [expr {0.9 * $vdd}]] fall=1}
+        {meas tran tsw when [probe $p aperture_gate]=[fmt [expr {0.9 * $vdd}]] rise=1}
         hold_tt_* xcheck caught {hold-step reference on the switch gate's rise instead of its fall}
     gate_edge {swapped edge} tcl/bench.tcl {foreach e {sw_fall sw_rise swd_rise swd_fall} { append t [put ${e}_s $e] }}
         {foreach {e f} {sw_fall sw_rise sw_rise sw_fall swd_rise swd_rise swd_fall swd_fall} { append t [put ${e}_s $f] }}

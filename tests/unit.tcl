@@ -378,7 +378,7 @@ for {set i 0} {$i <= 70000} {incr i} {
         set vd [expr {-0.2 + 0.4 * exp(-($tt - $td) / 150e-12)}] }
     lappend t $tt; lappend op [expr {0.3 + $vd / 2}]; lappend on [expr {0.3 - $vd / 2}]
 }
-set blk [dict create time $t v(outp) $op v(outn) $on v(xdut.ep) [lrepeat [llength $t] 0.2] v(xdut.en) [lrepeat [llength $t] 0.2] \
+set blk [dict create time $t v(outp) $op v(outn) $on emitter_p [lrepeat [llength $t] 0.2] emitter_n [lrepeat [llength $t] 0.2] \
              v(inp) [lrepeat [llength $t] 1.0] v(inn) [lrepeat [llength $t] 1.0]]
 set r [xmeas::settle $fa $blk]
 foreach {tag tau sgn} {up 100e-12 1 dn 150e-12 -1} {
