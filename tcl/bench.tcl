@@ -21,14 +21,48 @@ namespace eval bench {
     #   nominal    1: the nominal decks on the netlist's nominal form (dut_include)
     #   klu        1: ngspice's KLU sparse solver (head_text)
     #   jitter     the jitter bench's sample set and noise record (jit_forms)
+    # (tmax and tmax_hold as fractions of the clock period: 20 ps and 5 ps at 200 MHz, bench::timing)
     variable forms {
-        short {tmax_s 20e-12 tmax_hold_s 5e-12 hold_fall 2 nominal 1 klu 1 jitter short}
-        long  {tmax_s 5e-12 tmax_hold_s 5e-12 hold_fall 4 nominal 0 klu 0 jitter long}
+        short {tmax_frac 4e-3 tmax_hold_frac 1e-3 hold_fall 2 nominal 1 klu 1 jitter short}
+        long  {tmax_frac 1e-3 tmax_hold_frac 1e-3 hold_fall 4 nominal 0 klu 0 jitter long}
     }
     variable form [expr {[info exists ::env(IVTRAK_FORM)] ? $::env(IVTRAK_FORM) : "short"}]
     if {![dict exists $forms $form]} { error "bench: IVTRAK_FORM '$form': one of [dict keys $forms]" }
     proc opt {key} { variable forms; variable form; return [dict get $forms $form $key] }
-    proc tmax {{bench ""}} { return [fmt [opt [expr {$bench eq "hold" ? "tmax_hold_s" : "tmax_s"}]]] }
+    # the maximum time step of a deck (p: the variant; bench hold: the hold decks')
+    proc tmax {p {bench ""}} { return [fmt [dict get [timing $p] [expr {$bench eq "hold" ? "tmax_hold_s" : "tmax_s"}]]] }
+
+    # The benches' time scale, one dict per variant: every maximum step, window and instant of a
+    # deck is a fraction of the clock period Tclk (the value at 200 MHz in parentheses) or, where it
+    # belongs to the switch-gate edge rather than to the clock, a multiple of the designed edge
+    # sw_gate_edge_s (45 ps): so a 10 MS/s member's decks hold about as many time points as a
+    # 200 MS/s member's, and fast200_nmos's decks come out as before.
+    proc timing {p} {
+        # hold_ref_s (150 ps): the tracked value before the switch gate falls, before the CK edge
+        # reaches the output; hold_drift_s (1 ns): the tracked value's drift before it;
+        # hold_after_s (1.5 ns): the held value after the gate's fall (switch and dummy settled);
+        # droop_a_s .. droop_b_s (0.7 .. 2.2 ns after the CK fall): the droop window in hold;
+        # feed_*: the feedthrough deck's hold start (3 ns), its window from 10 ns over feed_periods
+        # whole periods of the input tone, its print step and maximum step (5 ps, 10 ps);
+        # jit_hold_s, jit_tail_s: the jitter bench's held instant (1.5 ns) and its end (2 ns).
+        set tp [dict get $p t_period_s]
+        set te [dict get $p sw_gate_edge_s]
+        return [dict create \
+            tmax_s        [expr {[opt tmax_frac] * $tp}] \
+            tmax_hold_s   [expr {[opt tmax_hold_frac] * $tp}] \
+            hold_ref_s    [expr {$te * 10.0 / 3.0}] \
+            hold_drift_s  [expr {0.2 * $tp}] \
+            hold_after_s  [expr {0.3 * $tp}] \
+            droop_a_s     [expr {0.14 * $tp}] \
+            droop_b_s     [expr {0.44 * $tp}] \
+            feed_hold_s   [expr {0.6 * $tp}] \
+            feed_t0_s     [expr {2.0 * $tp}] \
+            feed_periods  3 \
+            feed_tstep_s  [expr {1e-3 * $tp}] \
+            feed_tmax_s   [expr {2e-3 * $tp}] \
+            jit_hold_s    [expr {0.3 * $tp}] \
+            jit_tail_s    [expr {0.4 * $tp}]]
+    }
 
     # the DUT netlist of a deck: with mismatch (the Monte Carlo decks) the netlist itself, every
     # instance drawn apart; else its nominal form, parallel instances as one of m = their count
@@ -108,6 +142,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "VDD vdd 0 [fmt $vdd]\nVSS vss 0 0\n"
         append t "IB vdd ibias [fmt [dict get $p ibias_a]]\n"
         append t "[netlist::instance XDUT $p [dut_nodes]]\n"
+        append t [nodesets $p xdut outp outn]
         append t [par_text $p $mode xdut]
         return $t
     }
@@ -148,7 +183,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # output vod
     proc clocked_deck {p c mode title inputs res tstop_s {bench ""}} {
         set t [clocked_head $p $c $mode $title $inputs $res]
-        append t "tran 2p [fmt $tstop_s] 0 [tmax $bench]\n"
+        append t "tran 2p [fmt $tstop_s] 0 [tmax $p $bench]\n"
         append t "let vod = v(outp)-v(outn)\n"
         return $t
     }
@@ -156,6 +191,16 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # the vector of an internal node of the DUT instance (default XDUT) by its role in the block's
     # cells (block::roles: aperture_gate, dummy_gate, emitter_P, emitter_N, ...)
     proc probe {p role {dut xdut}} { return "v($dut.[string tolower [block::role $p $role]])" }
+
+    # The hand operating point as a starting guess for the simulator's (every deck converges at
+    # every corner from it): the followers' emitters and the hold nodes at the typical emitter
+    # level of the sizing (ve_typ_v).
+    proc nodesets {p dut outp outn} {
+        set ve [fmt [dict get $p ve_typ_v]]
+        set t ".nodeset"
+        foreach role {emitter_P emitter_N} { append t " [probe $p $role $dut]=$ve" }
+        return "$t v($outp)=$ve v($outn)=$ve\n"
+    }
 
     # max HBT VCE (collector = VDD) over the whole transient: VDD - lowest emitter
     proc vce_lines {p} {
@@ -177,8 +222,8 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # Droop: slope from tf + 0.7 to + 2.2 ns.
     # The hold is measured at the hold_fall-th CK fall (opt): the short form's 2nd (the tracked and
     # held values are settled two periods after the start, docs/speed.md), the long form's 4th.
-    variable t_ref_s 150e-12
     proc hold_deck {p c mode vd res} {
+        set tm [timing $p]
         set vdd [corner_vdd $p $c]
         set cm [dict get $p vin_cm_v]
         set tp [dict get $p t_period_s]
@@ -189,8 +234,8 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "meas tran tf when v(ck)=[fmt [expr {$vdd/2}]] fall=$k\n"
         append t "meas tran trp when v(ck)=[fmt [expr {$vdd/2}]] rise=[expr {$k - 1}]\n"
         append t "meas tran tsw when [probe $p aperture_gate]=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tf\n"
-        append t "let t0 = tsw - [fmt $bench::t_ref_s]\nlet tq = t0 - 1e-9\nlet tb = tsw + 1.5e-9\n"
-        append t "let ta = tf + 0.7e-9\nlet tc = tf + 2.2e-9\n"
+        append t "let t0 = tsw - [fmt [dict get $tm hold_ref_s]]\nlet tq = t0 - [fmt [dict get $tm hold_drift_s]]\nlet tb = tsw + [fmt [dict get $tm hold_after_s]]\n"
+        append t "let ta = tf + [fmt [dict get $tm droop_a_s]]\nlet tc = tf + [fmt [dict get $tm droop_b_s]]\n"
         foreach {name sig} {md vod mc voc mp v(outp) mn v(outn)} {
             append t "meas tran ${name}0 find $sig at=\$&t0\nmeas tran ${name}1 find $sig at=\$&tb\n"
         }
@@ -205,7 +250,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t [put hs_p_v "mp1 - mp0"]
         append t [put hs_n_v "mn1 - mn0"]
         append t [put track_drift_v "md0 - mdq"]
-        append t [put droop_v_per_s "(mdc - mda) / 1.5e-9"]
+        append t [put droop_v_per_s "(mdc - mda) / [fmt [expr {[dict get $tm droop_b_s] - [dict get $tm droop_a_s]}]]"]
         append t [put idd_a "-iavg"]
         foreach e {sw_fall sw_rise swd_rise swd_fall} { append t [put ${e}_s $e] }
         append t [vce_lines $p]
@@ -282,23 +327,30 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         return $t
     }
 
-    # -- feedthrough in hold (stretch): hold from 3 ns on, full-scale sine at 0.45 fclk on the input --
+    # -- feedthrough in hold (stretch): hold from feed_hold_s on, full-scale sine at 0.45 fclk on the
+    # input, measured over feed_periods whole periods of the tone from feed_t0_s (bench::timing)
     proc feedthrough_deck {p c mode res} {
+        set tm [timing $p]
         set vdd [corner_vdd $p $c]
         set cm [dict get $p vin_cm_v]
         set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
         set fin [expr {0.45 * [dict get $p fclk_hz]}]
+        set th [dict get $tm feed_hold_s]
+        set w0 [dict get $tm feed_t0_s]
+        set w1 [expr {$w0 + [dict get $tm feed_periods] / $fin}]
         set t [head_text $p $c $mode "feedthrough in hold"]
-        append t "* bench clock sources: one track phase, then hold (dummy on 80 ps later)\n"
-        append t "VCK ck 0 pwl(0 [fmt $vdd] 3n [fmt $vdd] 3.03n 0)\n"
-        set td [expr {3e-9 + [dict get $p dummy_delay_s]}]
+        append t "* bench clock sources: one track phase, then hold (dummy on dummy_delay_s later)\n"
+        append t "VCK ck 0 pwl(0 [fmt $vdd] [fmt $th] [fmt $vdd] [fmt [expr {$th + $bench::clk_edge_s}]] 0)\n"
+        set td [expr {$th + [dict get $p dummy_delay_s]}]
         append t "VCKDB ckdb 0 pwl(0 0 [fmt $td] 0 [fmt [expr {$td + $bench::clk_edge_s}]] [fmt $vdd])\n"
-        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] 6n)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] 6n)\n"
+        set ts [fmt [expr {2.0 * $th}]]
+        append t "VINP inp 0 sin([fmt $cm] [fmt $a] [fmt $fin] $ts)\nVINN inn 0 sin([fmt $cm] [fmt [expr {-$a}]] [fmt $fin] $ts)\n"
         append t [control_head $res]
-        append t "tran 5p 40n 0 10p\n"
+        append t "tran [fmt [dict get $tm feed_tstep_s]] [fmt $w1] 0 [fmt [dict get $tm feed_tmax_s]]\n"
         append t "let vod = v(outp)-v(outn)\nlet vid = v(inp)-v(inn)\n"
-        append t "meas tran omax max vod from=10n to=40n\nmeas tran omin min vod from=10n to=40n\n"
-        append t "meas tran imax max vid from=10n to=40n\nmeas tran imin min vid from=10n to=40n\n"
+        set win "from=[fmt $w0] to=[fmt $w1]"
+        append t "meas tran omax max vod $win\nmeas tran omin min vod $win\n"
+        append t "meas tran imax max vid $win\nmeas tran imin min vid $win\n"
         append t [put feedthrough_db "db((omax - omin) / (imax - imin))"]
         append t ".endc\n.end\n"
         return $t
@@ -393,7 +445,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set first [dict get $f first]; set n [dict get $f n]
         set last [expr {$first + $n - 1}]
         # the last sample is held 1.5 ns after its CK fall
-        set tstop [expr {[dict get $f windowed] ? [t_ck_fall $p $last] + 2e-9 : ($n + 3.5) * $tp}]
+        set tstop [expr {[dict get $f windowed] ? [t_ck_fall $p $last] + [dict get [timing $p] jit_tail_s] : ($n + 3.5) * $tp}]
         set windows {}
         if {[dict get $f windowed]} {
             lassign $jit_window_s before_s after_s
@@ -430,18 +482,19 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set first [dict get $st first]; set n [dict get $st n]
         set t [head_text $p $c $mode "aperture jitter from transient noise"]
         append t "[netlist::instance XDUT2 $p [dut_nodes {OUTP outp2 OUTN outn2 CK ckn}]]\n"
+        append t [nodesets $p xdut2 outp2 outn2]
         append t [par_text $p $mode xdut2]
         append t "* transient noise on the clock, [fmt $nj] V rms, a sample every 5 ps (fixed seed 1)[expr {[llength [dict get $st windows]] ? ", around the sampled CK falls" : ""}]\n"
         append t [jitter_noise $p $st VJ ckn ck $nj]
         append t [clocks_text $p $vdd]
         append t [sine_lines $cm $a $fin [dict get $st phase_deg]]
         append t [control_head $res]
-        append t "tran 2p [fmt [dict get $st tstop_s]] 0 [tmax]\n"
+        append t "tran 2p [fmt [dict get $st tstop_s]] 0 [tmax $p]\n"
         append t "let vq = v(outp)-v(outn)\nlet dv = (v(outp2)-v(outn2)) - vq\n"
         append t "let acc = 0\nlet cnt = 0\nlet i = $first\n"
         append t "while i < [expr {$first + $n}]\n"
         append t "  meas tran tfi when v(ck)=[fmt [expr {$vdd/2}]] fall=\$&i\n"
-        append t "  let th = tfi + 1.5e-9\n"
+        append t "  let th = tfi + [fmt [dict get [timing $p] jit_hold_s]]\n"
         append t "  meas tran dvi find dv at=\$&th\n"
         append t "  meas tran t90 when [probe $p aperture_gate]=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tfi\n"
         append t "  let t70 = t90 - 20e-12\n"
@@ -519,7 +572,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
                    "VINP inp 0 [fmt $cm]\nVINN inn 0 [fmt $cm]\n" $res $mismatch]
         append t "setseed $seed\nreset\n"
         append t "let run = 0\nwhile run < $runs\n"
-        append t "  tran 2p [fmt $tstop] 0 [tmax]\n"
+        append t "  tran 2p [fmt $tstop] 0 [tmax $p]\n"
         append t [held_instant_lines $vdd $k]
         append t "  meas tran hp find v(outp) at=\$&ts\n  meas tran hn find v(outn) at=\$&ts\n"
         append t "  let ov = hp - hn\n"

@@ -289,8 +289,11 @@ namespace eval spec {
 
     proc limit_value {r sized} {
         set l [dict get $r limit]
-        # time limits in clock periods (Tclk)
+        # time limits in clock periods (Tclk); a rate in single-sided spans per half clock period
         if {[dict get $r unit] eq "Tclk"} { return [expr {$l * [dict get $sized t_period_s]}] }
+        if {[dict get $r unit] eq "Span/Thalf"} {
+            return [expr {$l * [dict get $sized vin_fs_diff_pp_v] / 2.0 / ([dict get $sized t_period_s] / 2.0)}]
+        }
         return $l
     }
 
@@ -329,7 +332,7 @@ namespace eval spec {
         switch $unit {
             dB    { return [format "%.1f dB" $v] }
             Tclk  { return [util::eng $v s] }
-            V/s   { return [util::eng $v V/s] }
+            V/s - Span/Thalf { return [util::eng $v V/s] }
             default { return [util::eng $v $unit] }
         }
     }
@@ -496,7 +499,7 @@ namespace eval spec {
         foreach r $rows {
             set u [dict get $r unit]
             set limtxt "[dict get $r cmp] [show [dict get $r lim] $u]"
-            if {$u eq "Tclk"} { append limtxt " ([dict get $r limit] $u)" }
+            if {$u in {Tclk Span/Thalf}} { append limtxt " ([dict get $r limit] $u)" }
             set line "| [dict get $r row] | [dict get $r kind] | $limtxt | [show [dict get $r pred] $u] |"
             foreach mode $modes {
                 foreach c $cs {

@@ -18,9 +18,9 @@
 namespace eval xbench {
     variable modes {xsch xpex}
     variable corners {tt ss_hot}
-    # end of the first track phase (CK 50 % fall), the origin of this family's clock schedule;
-    # the primary's first CK fall is at T/2 + 26 ps
-    variable tf0_s 1.0e-9
+    # end of the first track phase (CK 50 % fall), the origin of this family's clock schedule, as a
+    # fraction of the clock period (1 ns at 200 MHz); the primary's first CK fall is at T/2 + 26 ps
+    variable tf0_frac 0.2
 
     proc fmt {v} { return [format %.6g $v] }
     proc primary_mode {xmode} { return [string range $xmode 1 end] }
@@ -30,9 +30,9 @@ namespace eval xbench {
     # Hold phase k lasts from tf(k) = tf0 + k tclk to tr(k) = tf(k) + tclk - thigh. The decks write
     # tf0_s, tclk_s and thigh_s among their facts, so tcl/xmeas.tcl finds the phases with tf, tr.
     proc schedule {p {tf0 ""}} {
-        variable tf0_s
+        variable tf0_frac
         set t [dict get $p t_period_s]
-        return [dict create tf0_s [expr {$tf0 eq "" ? $tf0_s : $tf0}] tclk_s $t \
+        return [dict create tf0_s [expr {$tf0 eq "" ? $tf0_frac * $t : $tf0}] tclk_s $t \
                     thigh_s [expr {$t / 2.0 - [dict get $p nonoverlap_s]}] \
                     dly_s [dict get $p dummy_delay_s] edge_s $bench::clk_edge_s]
     }
@@ -140,7 +140,7 @@ namespace eval xbench {
         append t [clocks_text $s $vdd $nper]
         append t "VINP inp 0 pwl([join $inp { }])\nVINN inn 0 pwl([join $inn { }])\n"
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax hold]\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax $p hold]\n"
         append t "[probe_lets $p]wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
@@ -167,7 +167,7 @@ namespace eval xbench {
         dict set facts step_v [expr {4.0 * $a}]
         dict set facts settle_frac [dict get $p settle_frac]
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax $p]\n"
         append t "[probe_lets $p]wrdata [wave $res] $probes\n.endc\n.end\n"
         return $t
     }
@@ -178,8 +178,8 @@ namespace eval xbench {
         set a [expr {[dict get $p vin_fs_diff_pp_v] / 4.0}]
         set s [schedule $p]
         set fin [expr {0.45 * [dict get $p fclk_hz]}]
-        # 12 whole input cycles measured, from 4 ns after the hold starts
-        set t0 [expr {[tf $s 0] + 4e-9}]
+        # 12 whole input cycles measured, from 0.8 clock periods (4 ns at 200 MHz) after the hold starts
+        set t0 [expr {[tf $s 0] + 0.8 * [dict get $s tclk_s]}]
         set t1 [expr {$t0 + 12.0 / $fin}]
         set t [head $p $c $xmode "feedthrough in hold"]
         append t [clock_lines $s $vdd [list [tf $s 0]] {}]
@@ -215,7 +215,7 @@ namespace eval xbench {
         append t [sine_inputs $cm $a $fin 30]
         set facts [dict merge [sched_facts $s $vdd] [dict create fin_hz $fin first_hold $xwarm nsamp $n amp_diff_v [expr {2.0 * $a}]]]
         append t [control $res $facts]
-        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax]\n"
+        append t "tran 2p [fmt [tr $s [expr {$nper - 1}]]] 0 [bench::tmax $p]\n"
         append t "[probe_lets $p]wrdata [wave $res] v(outp) v(outn) aperture_gate emitter_p emitter_n v(inp) v(inn)\n.endc\n.end\n"
         return $t
     }
@@ -246,7 +246,7 @@ namespace eval xbench {
         append t [sine_inputs $cm $a [dict get $st fin_hz] [dict get $st phase_deg]]
         set facts [dict merge [sched_facts $s $vdd] [dict create first_hold $first nsamp $n noise_scale $scale]]
         append t [control $res $facts]
-        append t "tran 2p [fmt [dict get $st tstop_s]] 0 [bench::tmax]\n"
+        append t "tran 2p [fmt [dict get $st tstop_s]] 0 [bench::tmax $p]\n"
         append t "[probe_lets $p]wrdata [wave $res] aperture_gate\n.endc\n.end\n"
         return $t
     }
@@ -267,7 +267,7 @@ namespace eval xbench {
         set facts [dict merge [sched_facts $s $vdd] [dict create mc_seed $seed mc_runs $runs mc_hold $mc_hold]]
         append t [control $res $facts]
         append t "setseed $seed\nreset\nset appendwrite\nlet run = 0\nwhile run < $runs\n"
-        append t "  tran 2p [fmt [tr $s [expr {$mc_hold + 1}]]] 0 [bench::tmax]\n"
+        append t "  tran 2p [fmt [tr $s [expr {$mc_hold + 1}]]] 0 [bench::tmax $p]\n"
         append t "  [string map {\n "\n  "} [string trimright [probe_lets $p]]]\n  wrdata [wave $res] v(outp) v(outn) aperture_gate\n"
         append t "  destroy all\n  reset\n  let run = run + 1\nend\n.endc\n.end\n"
         return $t

@@ -222,10 +222,12 @@ namespace eval xmeas {
         set t10 [first_crossing $t $v [expr {0.1 * $vdd}] $dir $a $b $what]
         return [expr {abs($t10 - $t90)}]
     }
-    # the held differential value of hold k: mean over 0.8 .. 1.6 ns after SW's 10 % crossing
+    # the held differential value of hold k: mean over 0.16 .. 0.32 clock periods (0.8 .. 1.6 ns at
+    # 200 MHz) after SW's 10 % crossing
     proc held {t vod sw fa k} {
         set t10 [lindex [sw_fall_times $t $sw $fa $k] 1]
-        return [mean $t $vod [expr {$t10 + 0.8e-9}] [expr {$t10 + 1.6e-9}]]
+        set tc [dict get $fa tclk_s]
+        return [mean $t $vod [expr {$t10 + 0.16 * $tc}] [expr {$t10 + 0.32 * $tc}]]
     }
     # HBT VCE (collector on VDD) and VCB over the whole record
     proc hbt {blk vdd} {
@@ -246,14 +248,17 @@ namespace eval xmeas {
             set k [expr {int([dict get $fa level${j}_hold])}]
             set tf [xbench::tf $fa $k]; set tr [xbench::tr $fa $k]
             lassign [sw_fall_times $t $sw $fa $k] t90 t10
-            set wa [expr {$tf - 0.6e-9}]; set wb [expr {$tf - 0.1e-9}]
-            set ha [expr {$t10 + 0.9e-9}]; set hb [expr {$t10 + 1.7e-9}]
+            # tracked: 0.12 .. 0.02 clock periods before the CK fall (0.6 .. 0.1 ns at 200 MHz);
+            # held: 0.18 .. 0.34 periods after SW's 10 % crossing (0.9 .. 1.7 ns)
+            set tc [dict get $fa tclk_s]
+            set wa [expr {$tf - 0.12 * $tc}]; set wb [expr {$tf - 0.02 * $tc}]
+            set ha [expr {$t10 + 0.18 * $tc}]; set hb [expr {$t10 + 0.34 * $tc}]
             set f [dict create vd_in_v [dict get $fa level${j}_v]]
             dict set f hs_p_v [expr {[mean $t $op $ha $hb] - [mean $t $op $wa $wb]}]
             dict set f hs_n_v [expr {[mean $t $on $ha $hb] - [mean $t $on $wa $wb]}]
             dict set f hs_diff_v [expr {[mean $t $vod $ha $hb] - [mean $t $vod $wa $wb]}]
             dict set f vod_track_v [mean $t $vod $wa $wb]
-            dict set f droop_v_per_s [slope $t $vod [expr {$t10 + 0.5e-9}] [expr {$tr - 0.3e-9}]]
+            dict set f droop_v_per_s [slope $t $vod [expr {$t10 + 0.1 * $tc}] [expr {$tr - 0.06 * $tc}]]
             dict set f idd_a [mean $t $idd [xbench::tr $fa [expr {$k - 2}]] $tr]
             dict set f sw_fall_s [expr {$t10 - $t90}]
             dict set f sw_rise_s [edge $t $sw $vdd rise $tr "SW rise, track after hold $k"]
@@ -277,8 +282,11 @@ namespace eval xmeas {
             set k [expr {int([dict get $fa ${tag}_hold])}]
             set ts [xbench::tr $fa $k]; set te [xbench::tf $fa [expr {$k + 1}]]
             set tfin [xbench::tf $fa [expr {$k + 6}]]
-            set fin [mean $t $vod [expr {$tfin - 0.5e-9}] [expr {$tfin - 0.05e-9}]]
-            set beg [mean $t $vod [expr {[xbench::tf $fa $k] - 0.5e-9}] [expr {[xbench::tf $fa $k] - 0.05e-9}]]
+            # the final and the starting value: means over 0.1 .. 0.01 clock periods (0.5 .. 0.05 ns
+            # at 200 MHz) before a CK fall
+            set tc [dict get $fa tclk_s]
+            set fin [mean $t $vod [expr {$tfin - 0.1 * $tc}] [expr {$tfin - 0.01 * $tc}]]
+            set beg [mean $t $vod [expr {[xbench::tf $fa $k] - 0.1 * $tc}] [expr {[xbench::tf $fa $k] - 0.01 * $tc}]]
             set tol [expr {[dict get $fa settle_frac] * abs($fin - $beg)}]
             set err [lmap x $vod { expr {abs($x - $fin)} }]
             set c [crossings $t $err $tol any $ts $te]

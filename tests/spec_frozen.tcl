@@ -24,7 +24,7 @@ set frozen {
     supply_current   {binding <= 5e-3   A    all}
     hbt_vce          {binding <= 1.6    V    all}
     hbt_vcb          {binding <= 1.6    V    all}
-    droop            {stretch <= 8e4    V/s  all}
+    droop            {stretch <= 1e-3   Span/Thalf all}
     feedthrough      {stretch <= -60    dB   all}
     sfdr_nyquist     {stretch >= 50     dB   all}
     aperture_jitter  {stretch <= 1e-12  s    all}
