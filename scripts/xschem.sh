@@ -40,6 +40,9 @@ else
         echo "$deck" > "$d/benches/sch/decks.txt"
         if [[ $k == generated ]]; then cp "$B/netlist/$CELL.spice" "$d/netlist/"
         else cp "$RUN/sim/$CELL.spice" "$d/netlist/"; fi
+        # the nominal decks read the netlist's nominal form (parallel instances as one of m = their
+        # count, scripts/nominal.tcl), made here from whichever netlist the bench runs on
+        tclsh "$IVTRAK_ROOT/scripts/nominal.tcl" "$d/netlist/$CELL.spice"
         IVTRAK_BUILD=$RUN/bench/$k IVTRAK_DECKS=$deck IVTRAK_JOBS=1 "$IVTRAK_ROOT/scripts/sim.sh" "$V" sch \
             > "$RUN/bench/$k.log" 2>&1 &
     done

@@ -23,7 +23,7 @@ namespace eval bench {
     #   jitter     the jitter bench's sample set and noise record (jit_forms)
     # (tmax and tmax_hold as fractions of the clock period: 20 ps and 5 ps at 200 MHz, bench::timing)
     variable forms {
-        short {tmax_frac 4e-3 tmax_hold_frac 1e-3 hold_fall 2 nominal 1 klu 1 jitter short}
+        short {tmax_frac 4e-3 tmax_hold_frac 1e-3 hold_fall 2 nominal 1 klu 0 jitter short}
         long  {tmax_frac 1e-3 tmax_hold_frac 1e-3 hold_fall 4 nominal 0 klu 0 jitter long}
     }
     variable form [expr {[info exists ::env(IVTRAK_FORM)] ? $::env(IVTRAK_FORM) : "short"}]
@@ -130,7 +130,9 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
 "
     }
 
-    proc head_text {p c mode title {mismatch 0}} {
+    # ck0: CK's level at t = 0 (0: hold, the XSPICE clocks' start; 1: track, the PWL clocks')
+    # vin0: the inputs {INP INN} at t = 0 ("" : both at the common mode)
+    proc head_text {p c mode title {mismatch 0} {ck0 0} {vin0 ""}} {
         set vdd [corner_vdd $p $c]
         set t "* ivtrak [dict get $p name] bench $title, corner $c, mode $mode (generated)\n"
         append t [corner_text $c $mismatch]
@@ -142,7 +144,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "VDD vdd 0 [fmt $vdd]\nVSS vss 0 0\n"
         append t "IB vdd ibias [fmt [dict get $p ibias_a]]\n"
         append t "[netlist::instance XDUT $p [dut_nodes]]\n"
-        append t [nodesets $p xdut outp outn]
+        append t [nodesets $p $c $vdd $ck0 xdut outp outn $vin0]
         append t [par_text $p $mode xdut]
         return $t
     }
@@ -172,7 +174,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # The start of every clocked deck: models (mismatch 1: the kit's local-mismatch sections), DUT,
     # XSPICE clocks, the input sources and the control head.
     proc clocked_head {p c mode title inputs res {mismatch 0}} {
-        set t [head_text $p $c $mode $title $mismatch]
+        set t [head_text $p $c $mode $title $mismatch 0 [initial_inputs $p $inputs]]
         append t [clocks_text $p [corner_vdd $p $c]]
         append t $inputs
         append t [control_head $res]
@@ -192,14 +194,46 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # cells (block::roles: aperture_gate, dummy_gate, emitter_P, emitter_N, ...)
     proc probe {p role {dut xdut}} { return "v($dut.[string tolower [block::role $p $role]])" }
 
-    # The hand operating point as a starting guess for the simulator's (every deck converges at
-    # every corner from it): the followers' emitters and the hold nodes at the typical emitter
-    # level of the sizing (ve_typ_v).
-    proc nodesets {p dut outp outn} {
-        set ve [fmt [dict get $p ve_typ_v]]
+    # the inputs' values at t = 0 in an input-source text: a DC value, a pwl's first value, a sine's
+    # offset plus its value at the start ({INP INN}; the common mode where no source is found)
+    proc initial_inputs {p text} {
+        set out {}
+        foreach pin {INP INN} {
+            set v [dict get $p vin_cm_v]
+            if {[regexp -line "^VIN[string index $pin 2] \\S+ \\S+ (\\S+)\\s*\$" $text -> dc] && [string is double -strict $dc]} {
+                set v $dc
+            } elseif {[regexp -line "^VIN[string index $pin 2] \\S+ \\S+ pwl\\(0 (\\S+)" $text -> v0]} {
+                set v $v0
+            } elseif {[regexp -line "^VIN[string index $pin 2] \\S+ \\S+ sin\\((\\S+) (\\S+) \\S+(?: (\\S+) \\S+ (\\S+))?" $text -> vo va td ph]} {
+                set v [expr {$vo + ($ph ne "" && $td ne "" && $td == 0 ? $va * sin($ph * 3.14159265358979 / 180.0) : 0.0)}]
+            }
+            lappend out $v
+        }
+        return $out
+    }
+
+    # The hand operating point as a starting guess for the simulator's: the followers' emitters and the hold nodes at
+    # the typical emitter level of the sizing (ve_typ_v), the driver's lines as CK's level at t = 0
+    # sets them (ck0 1: track, SW high and SWD low; CKDB is CK's delayed complement).
+    proc nodesets {p c vdd ck0 dut outp outn {vin0 ""}} {
+        if {$vin0 eq ""} { set vin0 [lrepeat 2 [dict get $p vin_cm_v]] }
+        # each side's emitter: its input less the follower's VBE at the corner's temperature
+        set which [dict get {tt typ ss_hot hot ff_cold cold} $c]
+        set vbe [sizing::vbe_v $p [dict get $p ic_per_hbt_a] $which]
+        lassign [lmap v $vin0 {fmt [expr {$v - $vbe}]}] vep ven
         set t ".nodeset"
-        foreach role {emitter_P emitter_N} { append t " [probe $p $role $dut]=$ve" }
-        return "$t v($outp)=$ve v($outn)=$ve\n"
+        append t " [probe $p emitter_P $dut]=$vep [probe $p emitter_N $dut]=$ven"
+        append t " v($outp)=$vep v($outn)=$ven"
+        foreach {role level} [list sw_line $ck0 sw_mid [expr {1 - $ck0}] swd_line [expr {1 - $ck0}] swd_mid $ck0] {
+            append t " [probe $p $role $dut]=[fmt [expr {$level * $vdd}]]"
+        }
+        append t "\n"
+        # starting in hold the hold nodes float in DC (only leakage defines them), which left about
+        # half of prec10_nmos's operating points unsolved whatever the guess: held at the hand level
+        # for the operating point (.ic without uic), free from t = 0 on; the first track phase then
+        # takes them to the input, long before any figure is read
+        if {!$ck0} { append t ".ic v($outp)=$vep v($outn)=$ven\n" }
+        return $t
     }
 
     # max HBT VCE (collector = VDD) over the whole transient: VDD - lowest emitter
@@ -338,7 +372,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set th [dict get $tm feed_hold_s]
         set w0 [dict get $tm feed_t0_s]
         set w1 [expr {$w0 + [dict get $tm feed_periods] / $fin}]
-        set t [head_text $p $c $mode "feedthrough in hold"]
+        set t [head_text $p $c $mode "feedthrough in hold" 0 1]
         append t "* bench clock sources: one track phase, then hold (dummy on dummy_delay_s later)\n"
         append t "VCK ck 0 pwl(0 [fmt $vdd] [fmt $th] [fmt $vdd] [fmt [expr {$th + $bench::clk_edge_s}]] 0)\n"
         set td [expr {$th + [dict get $p dummy_delay_s]}]
@@ -482,7 +516,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set first [dict get $st first]; set n [dict get $st n]
         set t [head_text $p $c $mode "aperture jitter from transient noise"]
         append t "[netlist::instance XDUT2 $p [dut_nodes {OUTP outp2 OUTN outn2 CK ckn}]]\n"
-        append t [nodesets $p xdut2 outp2 outn2]
+        append t [nodesets $p $c $vdd 0 xdut2 outp2 outn2]
         append t [par_text $p $mode xdut2]
         append t "* transient noise on the clock, [fmt $nj] V rms, a sample every 5 ps (fixed seed 1)[expr {[llength [dict get $st windows]] ? ", around the sampled CK falls" : ""}]\n"
         append t [jitter_noise $p $st VJ ckn ck $nj]

@@ -78,7 +78,7 @@ namespace eval xbench {
     # model sections, DUT (with the schematic's bench-side wiring load), supply and bias: the
     # primary's header (what defines the figure is shared)
     proc head {p c xmode title {mismatch 0}} {
-        return [bench::head_text $p $c [primary_mode $xmode] "cross-check deck (tcl/xbench.tcl): $title" $mismatch]
+        return [bench::head_text $p $c [primary_mode $xmode] "cross-check deck (tcl/xbench.tcl): $title" $mismatch 1]
     }
 
     # .control start: one thread, the fact lines of the stimulus into the deck's .txt

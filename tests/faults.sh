@@ -64,6 +64,8 @@ plant() {  # fault_file dir twin|damage -> 0 on success
             if [[ $mode != twin ]]; then
                 tclsh "$FDIR/apply.tcl" text "$ff" "$B/netlist/$CELL.spice" "$sb/$V/netlist/$CELL.spice" || return 1
             fi
+            # the nominal decks read the netlist's nominal form: made again from the copy
+            tclsh "$SD/nominal.tcl" "$sb/$V/netlist/$CELL.spice" || return 1
             IVTRAK_JOBS=1 IVTRAK_BUILD=$sb IVTRAK_DECKS='settle_*' "$SD/sim.sh" "$V" sch || return 1
             SB=$sb ;;
         *) echo "unknown view '$view'"; return 1 ;;
