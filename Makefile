@@ -10,8 +10,12 @@ export PDK := ihp-sg13g2
 TCL     := tclsh tcl/ivtrak.tcl
 SRC     := $(wildcard tcl/*.tcl) variants/$(VARIANT).tcl
 
-.PHONY: all deps netlist sim layout drc lvs xschem xfaults guardring centroid pex devsim postsim xsim xpostsim xcheck datasheet faults mccheck mutants test unit kitfit clean
+.PHONY: family all deps netlist sim layout drc lvs xschem xfaults guardring centroid pex devsim postsim xsim xpostsim xcheck datasheet faults mccheck mutants test unit kitfit clean
 all: datasheet
+
+# every built member of the family (variants/*.tcl), each through its whole flow
+family:
+	for v in $(basename $(notdir $(wildcard variants/*.tcl))); do $(MAKE) VARIANT=$$v datasheet || exit 1; done
 
 netlist:   $(B)/sizing.dict
 sim:       $(S)/sim

@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
 # The project's tests (what CI runs): unit tests, the spec gate row by row, both measurement
-# paths on a behavioural block with known answers, the whole flow on the default variant
-# (generate, benches at three corners, layout, DRC, LVS, the xschem views, guard ring, common
-# centroid, PEX, post-layout benches, the cross-check family against them, spec gate and
-# datasheet), the extraction's RC-or-fail test, a planted KLayout crash in the DRC, the cross-check
-# cache's reuse on content, the planted faults, the xschem views' planted copies, the unmet list
-# against the family, the faults and the release, and the planted measurement slips. Stage times go to
-# build/times.txt.
+# paths on a behavioural block with known answers, the whole flow on every built member of the
+# family (variants/*.tcl: generate, benches at three corners, layout, DRC, LVS, the xschem views,
+# guard ring, common centroid, PEX, post-layout benches, the cross-check family against them, spec
+# gate and datasheet, the planted faults), and on the default variant the tests of the flow's own
+# machinery (the extraction's RC-or-fail test, a planted KLayout crash in the DRC, the xschem views'
+# planted copies, the Monte Carlo checks, the planted measurement slips); then the unmet list
+# against the family, the faults and the release. Stage times go to build/times.txt.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -46,26 +46,36 @@ wait_stage() {  # wait_stage NAME
   echo "$line" | tee -a "$times"
   if [[ $line == *" ok" ]]; then npass=$((npass + 1)); else fail=1; nfail=$((nfail + 1)); fi
 }
-stage netlist     make -s VARIANT=$variant netlist
-# the schematic decks of both families (one pool) run beside the layout, its sign-off and the
-# extraction; the extracted decks of both families, the devices-only decks and the planted layout
-# faults share the next pool
-bg_stage sim      make -s VARIANT=$variant sim xsim
-stage layout      make -s VARIANT=$variant layout
-stage drc         make -s VARIANT=$variant drc
-stage drc_crash   tests/drc_crash.sh $variant
-stage lvs         make -s VARIANT=$variant lvs
-stage xschem      make -s VARIANT=$variant xschem
-stage guardring   make -s VARIANT=$variant guardring
-stage centroid    make -s VARIANT=$variant centroid
-stage pex         make -s VARIANT=$variant pex
-stage pex_rc      tests/pex_rc.sh $variant
-wait_stage sim
-stage postsim     make -s VARIANT=$variant postsim xpostsim
-stage devsim      make -s VARIANT=$variant devsim
-stage xcheck      make -s VARIANT=$variant xcheck
-stage datasheet   make -s VARIANT=$variant datasheet
-stage faults      tests/faults.sh $variant report
+# one member's flow; the machinery tests on the default variant only
+member() {  # member VARIANT
+  local v=$1 d=""
+  [ "$v" = "$variant" ] || d=":$v"
+  stage netlist$d     make -s VARIANT=$v netlist
+  # the schematic decks of both families (one pool) run beside the layout, its sign-off and the
+  # extraction; the extracted decks of both families, the devices-only decks and the planted
+  # faults share the next pool
+  bg_stage sim$d      make -s VARIANT=$v sim xsim
+  stage layout$d      make -s VARIANT=$v layout
+  stage drc$d         make -s VARIANT=$v drc
+  [ -z "$d" ] && stage drc_crash   tests/drc_crash.sh $v
+  stage lvs$d         make -s VARIANT=$v lvs
+  stage xschem$d      make -s VARIANT=$v xschem
+  stage guardring$d   make -s VARIANT=$v guardring
+  stage centroid$d    make -s VARIANT=$v centroid
+  stage pex$d         make -s VARIANT=$v pex
+  [ -z "$d" ] && stage pex_rc      tests/pex_rc.sh $v
+  wait_stage sim$d
+  stage postsim$d     make -s VARIANT=$v postsim xpostsim
+  stage devsim$d      make -s VARIANT=$v devsim
+  stage xcheck$d      make -s VARIANT=$v xcheck
+  stage datasheet$d   make -s VARIANT=$v datasheet
+  stage faults$d      tests/faults.sh $v report
+}
+member $variant
+for f in variants/*.tcl; do
+  v=$(basename "$f" .tcl)
+  [ "$v" = "$variant" ] || member "$v"
+done
 stage xfaults     tests/xschem_faults.sh $variant
 stage unmet       tclsh tcl/ivtrak.tcl unmet
 # the Monte Carlo checks (a few decks) beside the measurement slips
