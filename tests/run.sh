@@ -64,6 +64,7 @@ member() {  # member VARIANT
   stage centroid$d    make -s VARIANT=$v centroid
   stage pex$d         make -s VARIANT=$v pex
   [ -z "$d" ] && stage pex_rc      tests/pex_rc.sh $v
+  [ -z "$d" ] && stage sim_fail    tests/sim_fail.sh $v
   wait_stage sim$d
   stage postsim$d     make -s VARIANT=$v postsim xpostsim
   stage devsim$d      make -s VARIANT=$v devsim
