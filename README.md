@@ -86,6 +86,18 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
   `th_fake.spice`, recorded attempts for the release gate's test); `tests/fixtures/` is for files taken from elsewhere (none yet).
 - `kitfit/` the characterisation decks behind `tcl/kit.tcl`.
 
+## The family built so far
+
+- `fast200_nmos`: the 200 MS/s front end (below).
+- `prec10_nmos`: the precision member, a 12-bit converter's front end at 10 MS/s: the same cells,
+  a parameter set of its own (`variants/prec10_nmos.tcl`): 10.4 pF per side (8 cap_cmim units of
+  29.45 um, common centroid on 2 x 8), a 4.26 um switch, tail 450 uA per side. `make
+  VARIANT=prec10_nmos` runs its flow, `make family` every member's; CI runs both and prints both
+  datasheets.
+
+The other members of the family (spec/family.tsv) stand on the unmet list; `docs/tg-exploration.md`
+holds the first measurements for the transmission-gate member.
+
 ## The circuit (variant `fast200_nmos`, first small form of the 200 MS/s front end)
 
 Per side: 8 separate npn13G2 (Nx=1) emitter followers in parallel (the kit draws HBT mismatch
@@ -145,11 +157,21 @@ the driver's minimum). An unknown kit, or one missing under `$PDK_ROOT`, stops w
 
 ## Benches (`tcl/bench.tcl`, one deck per bench, corner and level; short forms)
 
+Every time of a deck follows the variant's clock (`bench::timing`): maximum steps, windows and
+instants are fractions of the clock period, or multiples of the designed gate edge where they
+belong to the edge (values at 200 MHz below), so that prec10_nmos's 10 MS/s decks hold about as
+many time points as fast200_nmos's. Every deck starts from the hand operating point of its own
+input and corner (`bench::nodesets`: `.nodeset` on the emitters, the hold nodes and the driver's
+lines; starting in hold, the hold nodes, which float in DC, are held at their tracked level for the
+operating point with `.ic`), and a deck that fails keeps no result (`scripts/sim.sh`,
+`tests/sim_fail.sh`).
+
 Clock phases are XSPICE digital models (d_osc, cross-coupled d_nor with d_buffer delay lines for the
 non-overlap, a delayed inverted phase for the dummy, dac_bridge to the block's CK/CKDB pins); the
 block's own inverters drive the switch gates. Per corner: `hold_*` (five DC differential levels
--FS..+FS: hold step per side and differential, the tracked value taken 150 ps before the switch
-gate's own 90 % crossing and the held one 1.5 ns after it; droop, supply current, the four gate
+-FS..+FS: hold step per side and differential, the tracked value taken 150 ps (10/3 gate edges)
+before the switch gate's own 90 % crossing and the held one 0.3 clock periods (1.5 ns) after it;
+droop over 0.14..0.44 periods after the CK fall, supply current, the four gate
 edges of SW and SWD, HBT VCE/VCB over the whole transient), `settle_*` (full-scale differential step at the start of a track phase, both
 directions), `feedthrough_*` (hold, full-scale sine at 0.45 fclk), `jitter_*` (two blocks, one
 with 1 mV rms transient noise on its CK; the held difference over the held node's slope; five
