@@ -128,6 +128,7 @@ unit:
 	tclsh tests/gate.tcl
 	tclsh tests/spec_frozen.tcl
 	tclsh tests/limits.tcl
+	tclsh tests/bench_meas.tcl
 	tclsh tests/xcheck_fake.tcl
 	tclsh tests/xmeas_cache.tcl
 

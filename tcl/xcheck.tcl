@@ -66,6 +66,12 @@ namespace eval xcheck {
         return [dict get $m $deck $key]
     }
 
+    # the largest value of key over the primary's hold decks (levels) of corner c
+    proc levels_max {res c key} {
+        set hv [lmap d [lsearch -all -inline -glob [dict keys $res] hold_${c}_l*] { get $res $d $key }]
+        return [tcl::mathfunc::max {*}$hv]
+    }
+
     # all pairs of one (mode, corner): res = primary results of the mode, m = xmeas::measure
     proc pairs {res m c} {
         set out {}
@@ -90,8 +96,7 @@ namespace eval xcheck {
             }
         }
         foreach key {vce_max_v vcb_max_v} {
-            set hv [lmap d [lsearch -all -inline -glob [dict keys $res] hold_${c}_l*] { get $res $d $key }]
-            lappend out [pair {HBT VCE/VCB} "hold_${c}_l* $key" [tcl::mathfunc::max {*}$hv] [xget $m $h $key] V]
+            lappend out [pair {HBT VCE/VCB} "hold_${c}_l* $key" [levels_max $res $c $key] [xget $m $h $key] V]
         }
         # settling, each direction
         foreach {key group kind} {settle_up_s settling s settle_dn_s settling s final_up_v {settled value} V

@@ -197,6 +197,25 @@ foreach {what ratios} {first {0.9 0.2 0.5} last {0.2 0.5 0.9} middle {0.2 0.9 0.
     set w [dict get [xcheck::summary $rows] "group V"]
     check "xcheck::summary: the largest disagreement (0.9 of tolerance, $what) is picked" [expr {abs([lindex $w end] - 0.9) < 1e-9}] $w
 }
+# the cross-check's HBT pair: the largest over the primary's hold levels (xcheck::levels_max), and
+# the cross path's own VCE/VCB over a waveform block (xmeas::hbt: the lowest emitter and input of
+# either side), the extreme first and last, on either side
+foreach {what vals} {first {1.30 1.20 1.25} last {1.20 1.25 1.30} middle {1.20 1.30 1.25}} {
+    set res {}
+    set i 0
+    foreach v $vals { dict set res hold_tt_l$i vce_max_v $v; incr i }
+    check "xcheck::levels_max: the largest level's VCE (1.30 V, $what)" [expr {[xcheck::levels_max $res tt vce_max_v] == 1.30}]
+}
+foreach {what pe ne pi ni} {
+    "P lowest first" {0.10 0.30 0.20} {0.25 0.25 0.25} {0.90 1.1 1.0} {1.0 1.0 1.0}
+    "P lowest last"  {0.30 0.20 0.10} {0.25 0.25 0.25} {1.1 1.0 0.90} {1.0 1.0 1.0}
+    "N lowest first" {0.25 0.25 0.25} {0.10 0.30 0.20} {1.0 1.0 1.0} {0.90 1.1 1.0}
+    "N lowest last"  {0.25 0.25 0.25} {0.30 0.20 0.10} {1.0 1.0 1.0} {1.1 1.0 0.90}
+} {
+    set blk [dict create time {0 1 2} emitter_p $pe emitter_n $ne v(inp) $pi v(inn) $ni]
+    set h [xmeas::hbt $blk 1.4]
+    check "xmeas::hbt, $what: VCE 1.3 V, VCB 0.5 V" [expr {abs([dict get $h vce_max_v] - 1.3) < 1e-12 && abs([dict get $h vcb_max_v] - 0.5) < 1e-12}] $h
+}
 foreach {what vals} {first {3e-9 1e-9 2e-9} last {1e-9 2e-9 3e-9}} {
     set allres {}
     foreach mode {sch pex} {

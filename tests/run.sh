@@ -29,6 +29,8 @@ stage frozen      tclsh tests/spec_frozen.tcl
 stage limits      tclsh tests/limits.tcl
 stage xfake       tclsh tests/xcheck_fake.tcl
 stage xcache      tclsh tests/xmeas_cache.tcl
+stage benchmeas   tclsh tests/bench_meas.tcl
+stage minmax      tests/minmax_swaps.sh
 # a stage in the background (its output to build/<name>.out), and the wait for it
 declare -A bg_pid
 bg_stage() {  # bg_stage NAME command...

@@ -18,7 +18,7 @@ dict set p mc_runs_pex 3
 # the beat test's SFDR 0.08 dB low, the timing route's aperture 20 % late without the noise record's
 # breakpoints); the block's own edges are smooth, where the 10 ps step moved each figure by under
 # 1 % of its limit (docs/speed.md). Every measurement line is the short form's.
-dict set bench::forms short tmax_s 5e-12
+dict set bench::forms short tmax_frac [expr {5e-12 / [dict get $p t_period_s]}]
 set build [file join $root build tests_fake]
 file delete -force $build
 set cm [dict get $p vin_cm_v]
