@@ -74,8 +74,12 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
   and the kit bugs they work around.
 - `spec/` the specification (`README.md`, the table `spec.tsv`, the family `family.tsv`, the faults
   `faults.tsv`) and the unmet list `unmet.tsv`.
-- `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`), the frozen limits
-  (`spec_frozen.tcl`), the planted faults (`faults.sh`, one damage file each in `faults/`), both measurement paths
+- `tests/` unit tests (`unit.tcl`), the spec gate row by row (`gate.tcl`, with every extreme
+  in both orders and one item past its limit among many), the frozen limits (`spec_frozen.tcl`),
+  the generator's refusals at their limits (`limits.tcl` on `cases/limits/`, written by
+  `limits_gen.tcl`), the primary benches' own lines on stand-in blocks (`bench_meas.tcl`), every
+  min/max swapped one at a time (`minmax_swaps.sh`), a failing deck keeping no result
+  (`sim_fail.sh`), the planted faults (`faults.sh`, one damage file each in `faults/`), both measurement paths
   on a behavioural block with known answers (`xcheck_fake.tcl`), the xschem views' planted copies
   (`xschem_faults.sh`, one damage file each in `xfaults/`), the planted measurement slips
   (`mutants.tcl`), the Monte Carlo checks (`mc_checks.tcl`), the extraction's RC-or-fail test (`pex_rc.sh`), a
