@@ -1,7 +1,12 @@
-# cap_shift_past: one hold-cap unit (CHP1) moved 25 nm in x in a copy of the generated Magic
-# script: OUTP's centroid moves by 12.5 nm (one unit of two), one 2.5 nm step past the
-# common-centroid check's 0.01 um tolerance. The check must fail on this one unit.
-set what  "CHP1 moved +0.025 um (centroid offset 0.0125 um)"
+# cap_shift_past: one hold-cap unit (CHP1) of the k units on OUTP moved in x in a copy of the
+# generated Magic script by 12.5 nm * k: OUTP's centroid moves by 12.5 nm, one 2.5 nm step past
+# the common-centroid check's 0.01 um tolerance, whatever the member's unit count. The check must
+# fail on this one unit.
+set what  "CHP1 moved by k * 0.0125 um (OUTP centroid offset 0.0125 um)"
 set view  magic
 set check centroid
-proc damage {text} { return [faults::move_place $text CHP1 0.025 0.0] }
+proc damage {text} {
+    set k [llength [regexp -all -inline -line {^magic::gencell \S+cap_cmim CHP[0-9]+ } $text]]
+    if {$k < 2} { faults::fail "the view holds $k OUTP hold-cap units, want at least 2" }
+    return [faults::move_place $text CHP1 [faults::snap [expr {0.0125 * $k}]] 0.0]
+}

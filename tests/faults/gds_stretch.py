@@ -32,13 +32,18 @@ clone.copy_shapes(src)
 inst.cell_index = clone.cell_index()
 dbu = ly.dbu
 d = int(round(float(step) / dbu))
-a = int(round(float(at) / dbu))
 activ = ly.find_layer(1, 0)
 if activ is None:
     fail("no Activ layer")
 span = clone.bbox_per_layer(activ)
 if span.empty():
     fail("the device cell has no Activ")
+# at: a coordinate (um), or "top-D": D um below the top of the device's diffusion (the channel's end,
+# above the last source/drain contact row)
+if str(at).startswith("top"):
+    a = span.top - int(round(float(str(at)[4:]) / dbu))
+else:
+    a = int(round(float(at) / dbu))
 moved = grown = 0
 for li in ly.layer_indexes():
     shapes = clone.shapes(li)

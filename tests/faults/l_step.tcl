@@ -3,7 +3,7 @@
 # the diffusion grow by 5 nm, the drain strip moves with them, the gate heads stay). The kit's LVS
 # compares MOS L exactly (no tolerance set for sg13_lv_nmos), so 5 nm is past it. LVS alone must
 # fail: DRC, guard ring and centroid stay clean.
-set what  "MDP L 0.130 -> 0.135 um (one 5 nm grid step)"
+set what  "MDP L + 5 nm (one grid step)"
 set view  gds
 set check lvs
 set clean {drc guardring centroid}
