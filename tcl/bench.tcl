@@ -436,7 +436,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
     # time of the k-th CK fall (50 %, k = 1, 2, ...; hold start) in the clock model above: k - 1
     # periods and a half, plus 26 ps of the digital chain and the dac_bridge ramp (the cross-check's
     # jitter decks use the same edges, xbench::primary_schedule; xcheck::schedule_pairs holds them to
-    # the CK edges the settling deck measures, within 0.5 ps)
+    # the CK edges the jitter deck measures, within 0.5 ps)
     proc t_ck_fall {p k} {
         set tp [dict get $p t_period_s]
         return [expr {($k - 1) * $tp + $tp / 2.0 + 26e-12}]
@@ -514,6 +514,8 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set fin [dict get $st fin_hz]
         set nj [dict get $p jitter_noise_v_rms]
         set first [dict get $st first]; set n [dict get $st n]
+        # each sample's CK rise before it (rise i - 1) must exist
+        if {$first < 2} { error "bench: the jitter form's first sampled CK fall is $first, want at least 2" }
         set t [head_text $p $c $mode "aperture jitter from transient noise"]
         append t "[netlist::instance XDUT2 $p [dut_nodes {OUTP outp2 OUTN outn2 CK ckn}]]\n"
         append t [nodesets $p $c $vdd 0 xdut2 outp2 outn2]
@@ -527,7 +529,16 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t "let vq = v(outp)-v(outn)\nlet dv = (v(outp2)-v(outn2)) - vq\n"
         append t "let acc = 0\nlet cnt = 0\nlet i = $first\n"
         append t "while i < [expr {$first + $n}]\n"
+        append t "  let im = i - 1\n"
         append t "  meas tran tfi when v(ck)=[fmt [expr {$vdd/2}]] fall=\$&i\n"
+        # the sampled CK fall and the CK rise before it, as measured (50 %), for the cross-check's
+        # clock schedule (xcheck::schedule_pairs): written as their lateness after (i - 1/2) and
+        # (i - 1) periods, so that ngspice's five digits resolve 0.01 ps. The noise record's 5 ps
+        # points around each fall keep the step fine there (the settling deck's 4e-3 Tclk step
+        # placed a 10 MHz edge 5 ps off).
+        append t "  meas tran tri when v(ck)=[fmt [expr {$vdd/2}]] rise=\$&im\n"
+        append t "  let lf = tfi - (i - 0.5) * [fmt [dict get $p t_period_s]]\n  let lr = tri - im * [fmt [dict get $p t_period_s]]\n"
+        append t "  echo \"ck_fall_late_s_\$&i \$&lf\" >> \$resfile\n  echo \"ck_rise_late_s_\$&i \$&lr\" >> \$resfile\n"
         append t "  let th = tfi + [fmt [dict get [timing $p] jit_hold_s]]\n"
         append t "  meas tran dvi find dv at=\$&th\n"
         append t "  meas tran t90 when [probe $p aperture_gate]=[fmt [expr {0.9 * $vdd}]] fall=1 td=\$&tfi\n"

@@ -15,7 +15,8 @@ namespace eval xcheck {
         A     0.10 10e-6   {10 uA: 0.2 % of the supply-current limit}
         s     0.10 10e-12  {10 ps: 0.4 % of the 2.5 ns settling limit}
         edge  0.10 1e-12   {1 ps: 2 % of the 45 ps designed gate edge (rise and fall differ by 8 ps)}
-        jit   0.10 1e-15   {1 fs: 0.1 % of the 1 ps jitter limit}
+        jit   0.10 1e-15   {1 fs: 0.1 % of the 1 ps jitter limit; the rms over a sample set takes the rms
+                            of its samples' jit1 tolerances where that is larger (xcheck::pairs)}
         jit1  0.25 5e-15   {one jitter sample (10-50 fs): the held-value route divides a held difference of
                             about 10 uV by the held node's slope before the aperture and so weighs the
                             switch's own turn-off; the timing route averages the gate's crossings over
@@ -36,12 +37,14 @@ namespace eval xcheck {
         error "xcheck: no tolerance for kind '$kind'"
     }
 
-    # one compared pair: {group item primary cross kind}
-    proc pair {group item p x kind} { return [list $group $item $p $x $kind] }
+    # one compared pair: {group item primary cross kind ?tolerance?}; a pair's own tolerance (an
+    # aggregate's, from its items' tolerances) takes the place of its kind's where it is larger
+    proc pair {group item p x kind {tol ""}} { return [list $group $item $p $x $kind {*}$tol] }
 
-    proc verdict {p x kind} {
+    proc verdict {p x kind {own ""}} {
         set d [expr {$x - $p}]
         set tol [tolerance $kind $p]
+        if {$own ne ""} { set tol [expr {max($tol, $own)}] }
         set ok [expr {abs($d) <= $tol}]
         set r [expr {$tol > 0 ? abs($d) / $tol : ($d == 0 ? 0.0 : 1e9)}]
         return [list $d $tol $ok $r]
@@ -119,14 +122,21 @@ namespace eval xcheck {
         # aperture jitter: each of the primary's samples (CK fall i), and the rms over that set
         set js [lsort -dictionary [lsearch -all -inline -glob [dict keys [dict get $res jitter_$c]] jit_dt_*]]
         if {![llength $js]} { error "xcheck: jitter_$c has no per-sample values (jit_dt_*)" }
-        set s 0.0
+        # The rms's own tolerance: the rms of the samples' tolerances. Each cross sample within t_i
+        # of its primary sample puts the cross rms within rms(t_i) of the primary's (Minkowski:
+        # |rms(x) - rms(p)| <= rms(x - p)); 10 % of the rms alone would fail sample sets that agree
+        # one by one (prec10_nmos sch tt: 15.8 vs 14.2 fs, every sample within its 5 fs).
+        set s 0.0; set st 0.0
         foreach k $js {
             set x [xget $m xjit_$c dt_[string range $k 7 end]]
-            lappend out [pair {aperture jitter, per sample} "jitter_$c $k" [get $res jitter_$c $k] $x jit1]
+            set pk [get $res jitter_$c $k]
+            lappend out [pair {aperture jitter, per sample} "jitter_$c $k" $pk $x jit1]
             set s [expr {$s + $x * $x}]
+            set st [expr {$st + [tolerance jit1 $pk] ** 2}]
         }
         set xr [expr {sqrt($s / [llength $js])}]
-        lappend out [pair {aperture jitter} "jitter_$c jitter_s" [get $res jitter_$c jitter_s] $xr jit]
+        set jtol [expr {sqrt($st / [llength $js])}]
+        lappend out [pair {aperture jitter} "jitter_$c jitter_s" [get $res jitter_$c jitter_s] $xr jit $jtol]
         # Monte Carlo offset: the first seed's runs, run by run, mean and sigma
         if {[dict exists $res mc_${c}_s0]} {
             set po [spec::values_prefix $res mc_${c}_s0 offset_v_]
@@ -149,7 +159,8 @@ namespace eval xcheck {
             if {![dict exists $pf $key] || ![dict exists $xf $key]} {
                 error "xcheck: figure $key at $c measured by one path only"
             }
-            lappend out [pair "figure $key" "figure $key" [dict get $pf $key] [dict get $xf $key] $kind]
+            lappend out [pair "figure $key" "figure $key" [dict get $pf $key] [dict get $xf $key] $kind \
+                             [expr {$key eq "jitter_s" ? $jtol : ""}]]
         }
         if {[dict exists $pf feedthrough_db]} {
             lappend out [pair "figure feedthrough_db" "figure feedthrough (ratio)" \
@@ -158,18 +169,25 @@ namespace eval xcheck {
         return $out
     }
 
-    # the primary's CK edges (its settling deck measures them) against the schedule the jitter
-    # decks of this family use (xbench::primary_schedule): each edge against the schedule's edge
-    # of the same period
+    # the primary's CK edges, as its jitter deck measures them at each sample (the fall, and the
+    # rise before it: ck_fall_late_s_<i> after (i - 1/2) periods, ck_rise_late_s_<i> after i - 1),
+    # against the schedule the cross-check's jitter decks use (xbench::primary_schedule): each edge
+    # against the schedule's edge of the same period
     proc schedule_pairs {res c p} {
         set s [xbench::primary_schedule $p]
         set t [dict get $s tclk_s]
+        set d [dict get $res jitter_$c]
+        set fs [lsort -dictionary [lsearch -all -inline -glob [dict keys $d] ck_fall_late_s_*]]
+        if {![llength $fs]} { error "xcheck: jitter_$c has no measured CK edges (ck_fall_late_s_*)" }
         set out {}
-        foreach {key which} {track_up_s tr track_end_up_s tf track_dn_s tr track_end_dn_s tf} {
-            set v [get $res settle_$c $key]
-            set k [expr {int(round(($v - [xbench::$which $s 0]) / $t))}]
-            lappend out [pair {jitter clock schedule} "settle_$c $key (CK [expr {$which eq "tr" ? "rise" : "fall"}])" \
-                             $v [xbench::$which $s $k] clk]
+        foreach kf $fs {
+            set i [string range $kf 15 end]
+            foreach {which v} [list tf [expr {($i - 0.5) * $t + [get $res jitter_$c $kf]}] \
+                                   tr [expr {($i - 1) * $t + [get $res jitter_$c ck_rise_late_s_$i]}]] {
+                set k [expr {int(round(($v - [xbench::$which $s 0]) / $t))}]
+                lappend out [pair {jitter clock schedule} "jitter_$c CK [expr {$which eq "tr" ? "rise [expr {$i - 1}]" : "fall $i"}]" \
+                                 $v [xbench::$which $s $k] clk]
+            }
         }
         return $out
     }
@@ -181,8 +199,8 @@ namespace eval xcheck {
             foreach c $xbench::corners {
                 foreach pr [concat [pairs [dict get $allres $mode] [dict get $allx $mode] $c] \
                                 [schedule_pairs [dict get $allres $mode] $c $sized]] {
-                    lassign $pr group item p x kind
-                    lappend rows [list $mode $c $group $item $p $x $kind {*}[verdict $p $x $kind]]
+                    lassign $pr group item p x kind own
+                    lappend rows [list $mode $c $group $item $p $x $kind {*}[verdict $p $x $kind $own]]
                 }
             }
         }

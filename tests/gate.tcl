@@ -252,6 +252,19 @@ foreach {kind rel abs why} $xcheck::tolerances {
     }
 }
 
+# a pair's own tolerance (the jitter rms's: the rms of its samples' tolerances) replaces its
+# kind's where larger, on either side, and never narrows it
+foreach {own f want} {5e-15 0.99 1 5e-15 -0.99 1 5e-15 1.01 0 5e-15 -1.01 0} {
+    set p 15.8e-15
+    set x [expr {$p + $f * $own}]
+    check "xcheck jit, own tolerance [format %.3g $own]: cross [format %+.2f $f] x it -> [expr {$want ? "agree" : "disagree"}]" \
+        [expr {[lindex [xcheck::verdict $p $x jit $own] 2] == $want}]
+}
+check "xcheck jit: an own tolerance below the kind's does not narrow it" \
+    [lindex [xcheck::verdict 15.8e-15 [expr {15.8e-15 + 0.99 * 1.58e-15}] jit 1e-16] 2]
+check "xcheck jit: a factor of 2 disagrees with the own tolerance" \
+    [expr {![lindex [xcheck::verdict 15.8e-15 31.6e-15 jit 5.2e-15] 2]}]
+
 # -- single items: over many pairs of every kind, one pair just past its tolerance makes the
 # cross-check fail (one disagreement), its twin just inside passes; the same for the devices-only
 # check, one figure at a time (the four gate edges each alone among the others)

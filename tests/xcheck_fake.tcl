@@ -226,6 +226,14 @@ foreach k $ks {
 }
 known "J: primary jitter" [dict get $pr jitter_tt jitter_s] $dt 0.10 0
 known "J: cross   jitter" [dict get $xr xjit_tt jitter_s] $dt 0.02 0
+# the primary's CK edges, measured in its jitter deck, on the schedule the cross-check's jitter
+# decks use (xcheck::schedule_pairs): every sampled fall and the rise before it, within 0.5 ps
+set sp [xcheck::schedule_pairs $pr tt $p]
+check "J: schedule pairs, a fall and a rise per sample" [expr {[llength $sp] == 2 * $nj}] [llength $sp]
+foreach pair $sp {
+    lassign $pair group item pv xv kind
+    known "J: $item on the schedule" $pv $xv 0 0.5e-12
+}
 
 puts "xcheck_fake: $count checks, $failures failed"
 exit [expr {$failures ? 1 : 0}]
