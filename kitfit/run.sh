@@ -7,6 +7,8 @@ export PDK=ihp-sg13g2
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run"/ && echo 'set num_threads=1' >> "$run/.spiceinit"
 cd "$run"
 for d in gate_cap ron kp_long; do echo "== $d"; ngspice -b $d.sp 2>&1 | grep -E "=|^[0-9]+\s"; done
+# the TG's off-state gate-drain capacitances (tg_cgd_n_f_per_um, tg_cgd_p_f_per_um)
+echo "== tg_cov"; ngspice -b tg_cov.sp 2>&1 | grep "^TGCOV"
 # driver edges: t = k C / Wn + t0, from two loads at Wn = 2 um (drv_fall_k_ohm_um, drv_fall_t0_s, ...)
 echo "== edge"
 ngspice -b edge.sp 2>&1 | grep '^EDGE' | awk '{c[NR] = $3 + 0; f[NR] = $5; r[NR] = $7}

@@ -157,7 +157,8 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set t "* estimated wiring and gencell load of the clock lines (sizing::driver; bench-side)\n"
         # (CK, CKDB: pins, driven by the ideal clock bridge; their load changes nothing); the nets
         # the driver cell drives, by their roles
-        foreach role {sw_line swd_line sw_mid swd_mid} {
+        foreach role {sw_line swd_line sw_mid swd_mid swb_line swdb_line} {
+            if {![block::has_role $p $role]} continue
             set n [block::role $p $role]
             append t "CPAR_${n}_$dut $dut.[string tolower $n] 0 [fmt [dict get $p ${n}_bench_f]]\n"
         }
@@ -224,7 +225,9 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         set t ".nodeset"
         append t " [probe $p emitter_P $dut]=$vep [probe $p emitter_N $dut]=$ven"
         append t " v($outp)=$vep v($outn)=$ven"
-        foreach {role level} [list sw_line $ck0 sw_mid [expr {1 - $ck0}] swd_line [expr {1 - $ck0}] swd_mid $ck0] {
+        foreach {role level} [list sw_line $ck0 sw_mid [expr {1 - $ck0}] swd_line [expr {1 - $ck0}] swd_mid $ck0 \
+                                  swb_line [expr {1 - $ck0}] swdb_line $ck0] {
+            if {![block::has_role $p $role]} continue
             append t " [probe $p $role $dut]=[fmt [expr {$level * $vdd}]]"
         }
         append t "\n"
@@ -287,6 +290,7 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         append t [put droop_v_per_s "(mdc - mda) / [fmt [expr {[dict get $tm droop_b_s] - [dict get $tm droop_a_s]}]]"]
         append t [put idd_a "-iavg"]
         foreach e {sw_fall sw_rise swd_rise swd_fall} { append t [put ${e}_s $e] }
+        append t [skew_lines $p $vdd]
         append t [vce_lines $p]
         append t ".endc\n.end\n"
         return $t
@@ -304,6 +308,24 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
             append t "meas tran ${net}_${dir}_b when [probe $p $role]=$b $dir=1 td=\$&tf\n"
             append t "let ${net}_${dir} = ${net}_${dir}_b - ${net}_${dir}_a\n"
         }
+        return $t
+    }
+
+    # The skews of a block whose switch has complementary gates (roles aperture_gate_b, dummy_gate_b:
+    # cells::switch_tg) at the hold start after the CK fall at tf, 50 % crossings: sw_skew_s = SWB
+    # rises - SW falls, swd_skew_s = SWDB falls - SWD rises (positive: the complement late); and at
+    # the next track start, sw_skew_track_s = SWB falls - SW rises. Nothing for other blocks.
+    proc skew_lines {p vdd} {
+        if {![block::has_role $p aperture_gate_b]} { return "" }
+        set h [fmt [expr {0.5 * $vdd}]]
+        set t ""
+        foreach {name role dir} {swf aperture_gate fall swbr aperture_gate_b rise swdr dummy_gate rise swdbf dummy_gate_b fall \
+                                 swr aperture_gate rise swbf aperture_gate_b fall} {
+            append t "meas tran t_$name when [probe $p $role]=$h $dir=1 td=\$&tf\n"
+        }
+        append t [put sw_skew_s "t_swbr - t_swf"]
+        append t [put swd_skew_s "t_swdbf - t_swdr"]
+        append t [put sw_skew_track_s "t_swbf - t_swr"]
         return $t
     }
 

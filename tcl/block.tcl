@@ -5,20 +5,36 @@
 # cell's terminals to the block's nets. Pins of the block: netlist::pins.
 namespace eval block {
     proc switch_cell {p} { return switch_[dict get $p switch_kind] }
+    # the switch-gate driver: the cell driver_<kind> when the switch kind has one (driver_tg: four
+    # phases), else cells::driver (two phases)
+    proc driver_cell {p} {
+        set c driver_[dict get $p switch_kind]
+        return [expr {$c in [cells::names] ? $c : "driver"}]
+    }
+    # a cell's terminals on the block's nets of the same names (the clock lines, VDD, VSS), the
+    # emitter and hold-node terminals E, OUT on the side's own
+    proc side_conn {cell side} {
+        set c {}
+        foreach t [cells::call $cell pins] {
+            dict set c $t [expr {$t in {E OUT} ? "$t$side" : $t}]
+        }
+        return $c
+    }
 
     proc instances {p} {
         set sw [switch_cell $p]
+        set drv [driver_cell $p]
         set mirror {EP EP EN EN BIAS IBIAS VSS VSS}
         set caps {OUTP OUTP OUTN OUTN VSS VSS}
         set out {}
         foreach side {P N} {
             lappend out [list ef_array $side [dict create VDD VDD IN IN$side E E$side VSS VSS]]
             lappend out [list mirror $side $mirror]
-            lappend out [list $sw $side [dict create E E$side OUT OUT$side SW SW SWD SWD VSS VSS]]
+            lappend out [list $sw $side [side_conn $sw $side]]
             lappend out [list hold_caps $side $caps]
         }
         lappend out [list mirror "" $mirror]
-        lappend out [list driver "" {CK CK CKDB CKDB SW SW SWD SWD VDD VDD VSS VSS}]
+        lappend out [list $drv "" [side_conn $drv ""]]
         return $out
     }
     # the cells of the block, each once, in instance order
@@ -43,6 +59,8 @@ namespace eval block {
         foreach c [cells $p] { set out [dict merge $out [cells::call $c params]] }
         return $out
     }
+
+    proc has_role {p role} { return [dict exists [roles $p] $role] }
 
     proc devices {p} {
         set devs {}
@@ -87,7 +105,7 @@ namespace eval block {
             cells::call $c check $p
         }
         limits::mos $p
-        foreach c [list $sw driver] {
+        foreach c [list $sw [driver_cell $p]] {
             set p [cells::call $c size $p]
             cells::call $c check $p
         }

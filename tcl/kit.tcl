@@ -7,7 +7,10 @@
 # (kitfit/edge.sp); metal*, *_pair, gencell_*: capacitance as Magic extracts it with the kit's tech
 # (kitfit/wirecap.tcl: lines over the substrate C/L = w area + 2 fringe; two Metal3 lines at the
 # layout's 0.5 um gap, per line in all; the gate node of a gencell finger, the drain node of a
-# one-finger gencell per um of W, as the layout draws them).
+# one-finger gencell per um of W, as the layout draws them); tg_cgd_*: the off-state gate-drain
+# capacitance per um of W at the hold node's level, drain = source = 0.3 V, ng = 2, L 0.13 um
+# (kitfit/tg_cov.sp: sg13_lv_nmos gate 0 V 0.486 fF/um; sg13_lv_pmos, bulk 1.4 V, in weak inversion,
+# 0.344 / 0.400 / 0.454 fF/um at gate 1.4 / 0.7 / 0 V, their mean over the gate's swing).
 namespace eval kit {
     variable known {ihp-sg13g2}
 
@@ -38,6 +41,8 @@ namespace eval kit {
         ihp-sg13g2,gencell_gate_f_per_finger 0.40e-15
         ihp-sg13g2,gencell_ndrain_f_per_um 0.52e-15
         ihp-sg13g2,gencell_pdrain_f_per_um 0.43e-15
+        ihp-sg13g2,tg_cgd_n_f_per_um  0.486e-15
+        ihp-sg13g2,tg_cgd_p_f_per_um  0.399e-15
         ihp-sg13g2,cmim_f_per_um2     1.5e-15
         ihp-sg13g2,cmim_f_per_um      0.04e-15
         ihp-sg13g2,vbe100u_cold_v     0.8534

@@ -473,10 +473,29 @@ namespace eval layout {
         return $fp
     }
 
+    # A block whose switch cell has no drawing yet (its footprint says drawn 0 and names the drawn
+    # cell it stands in for, proxy): the floorplan estimate of the clock lines (wire_load) draws the
+    # block with that cell and cells::driver in its place, the same nmos devices; no Magic script is
+    # written for it (files). Returns the parameter set to draw.
+    proc switch_footprint {p} {
+        return [cells::call [block::switch_cell $p] footprint $p [devindex [netlist::devices $p]]]
+    }
+    proc drawn {p} {
+        set fs [switch_footprint $p]
+        return [expr {![dict exists $fs drawn] || [dict get $fs drawn]}]
+    }
+    proc proxy {p} {
+        set fs [switch_footprint $p]
+        if {![dict exists $fs drawn] || [dict get $fs drawn]} { return $p }
+        return [dict replace $p switch_kind [string range [dict get $fs proxy] 7 end]]
+    }
+
     # the Magic script and the npn geometry it assumes: dict file name -> text, and the block's size
-    # (every geometric check of the drawing runs here, before anything is written)
+    # (every geometric check of the drawing runs here, before anything is written); nothing for a
+    # block not drawn yet (drawn)
     proc files {p} {
         variable lines; variable ports
+        if {![drawn $p]} { return [list {} 0 0] }
         set fp [draw $p]
         set cell [netlist::cell $p]
         # ports in the netlist pin order
@@ -518,7 +537,7 @@ namespace eval layout {
     # net -> {wire_f C}.
     proc wire_load {p} {
         variable wires
-        draw $p
+        draw [proxy $p]
         set kit [dict get $p kit]
         set out [dict create]
         foreach w $wires {
