@@ -10,7 +10,9 @@
 # one-finger gencell per um of W, as the layout draws them); tg_cgd_*: the off-state gate-drain
 # capacitance per um of W at the hold node's level, drain = source = 0.3 V, ng = 2, L 0.13 um
 # (kitfit/tg_cov.sp: sg13_lv_nmos gate 0 V 0.486 fF/um; sg13_lv_pmos, bulk 1.4 V, in weak inversion,
-# 0.344 / 0.400 / 0.454 fF/um at gate 1.4 / 0.7 / 0 V, their mean over the gate's swing).
+# 0.344 / 0.400 / 0.454 fF/um at gate 1.4 / 0.7 / 0 V, their mean over the gate's swing);
+# drv1_*, drv2_*: 50 % delays t50 = k C_load / Wn + d0 (kitfit/delay.sp; rise / fall: the output's
+# direction) of one inverter on the clock pin (drv1) and of the block's two-inverter chain (drv2).
 namespace eval kit {
     variable known {ihp-sg13g2}
 
@@ -41,6 +43,14 @@ namespace eval kit {
         ihp-sg13g2,gencell_gate_f_per_finger 0.40e-15
         ihp-sg13g2,gencell_ndrain_f_per_um 0.52e-15
         ihp-sg13g2,gencell_pdrain_f_per_um 0.43e-15
+        ihp-sg13g2,drv1_fall_k_ohm_um 1202
+        ihp-sg13g2,drv1_fall_d0_s     14.12e-12
+        ihp-sg13g2,drv1_rise_k_ohm_um 1266
+        ihp-sg13g2,drv1_rise_d0_s     13.56e-12
+        ihp-sg13g2,drv2_fall_k_ohm_um 1245
+        ihp-sg13g2,drv2_fall_d0_s     44.75e-12
+        ihp-sg13g2,drv2_rise_k_ohm_um 1287
+        ihp-sg13g2,drv2_rise_d0_s     42.26e-12
         ihp-sg13g2,tg_cgd_n_f_per_um  0.486e-15
         ihp-sg13g2,tg_cgd_p_f_per_um  0.399e-15
         ihp-sg13g2,cmim_f_per_um2     1.5e-15

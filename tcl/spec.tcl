@@ -73,7 +73,7 @@ namespace eval spec {
         foreach r $rows {
             if {[dict get $r variant] ne $variant} continue
             set item [dict get $r item]
-            if {$item eq "built" || [string match fault:* $item]} continue
+            if {$item eq "built" || [string match fault:* $item] || [string match stage:* $item]} continue
             dict set out $item $r
         }
         return $out
@@ -127,10 +127,36 @@ namespace eval spec {
     }
     proc out_of_reach {root r} { return [expr {[attempts_recorded $root $r] >= 3}] }
 
+    # The stages of a built member that may stand on the list (item stage:<name>) while its
+    # schematic stands signed off: its layout (and the faults planted in it), its sign-off (DRC,
+    # LVS, the xschem views against the layout, guard ring, centroid) and its extracted netlist's
+    # columns. stamps: dict member -> the stages that ran on the build (build/<v>/stamps: layout,
+    # lvs, pex), so that a listed stage that ran is taken off.
+    variable unbuilt_stages {layout signoff pex}
+    proc stage_stamps {build m} {
+        set out {}
+        foreach {st f} {layout layout signoff lvs pex pex} {
+            if {[file exists [file join $build $m stamps $f]]} { lappend out $st }
+        }
+        return $out
+    }
+    # the unbuilt stages listed for a member
+    proc unbuilt {root m {ulist ""}} {
+        if {$ulist eq ""} { set ulist [unmet_rows $root] }
+        set out {}
+        foreach r $ulist {
+            if {[dict get $r variant] eq $m && [string match stage:* [dict get $r item]]} {
+                lappend out [string range [dict get $r item] 6 end]
+            }
+        }
+        return $out
+    }
+
     # The gate over the whole list: members, faults, names. built: the built members; caught: dict
     # member -> faults planted and caught; rowsets: dict member -> evaluated rows (the members whose
     # datasheet was made); released: 0/1. Returns the errors.
-    proc list_gate {root ulist family faults built caught rowsets released} {
+    proc list_gate {root ulist family faults built caught rowsets released {stamps {}}} {
+        variable unbuilt_stages
         set errs {}
         set spec_rows [lmap r [table $root] {dict get $r row}]
         set listed {}
@@ -142,6 +168,13 @@ namespace eval spec {
             if {![dict exists $family $v]} { lappend errs "$what: unknown member '$v' (spec/family.tsv)"; continue }
             if {$item eq "built"} {
                 if {$v in $built} { lappend errs "$what: variants/$v.tcl exists, the member is built: take it off" }
+            } elseif {[string match stage:* $item]} {
+                set st [string range $item 6 end]
+                if {$st ni $unbuilt_stages} { lappend errs "$what: unknown stage '$st' (one of: $unbuilt_stages)"
+                } elseif {$v ni $built} { lappend errs "$what: the member is not built"
+                } elseif {[dict exists $stamps $v] && $st in [dict get $stamps $v]} {
+                    lappend errs "$what: the stage ran for this member: take it off"
+                }
             } elseif {[string match fault:* $item]} {
                 set id [string range $item 6 end]
                 if {![dict exists $faults $id]} { lappend errs "$what: unknown fault '$id' (spec/faults.tsv)"
@@ -166,6 +199,9 @@ namespace eval spec {
         foreach m $built {
             if {![dict exists $caught $m]} continue
             dict for {id d} $faults {
+                # a fault planted in the layout or checked on it cannot be planted while the
+                # member's layout stands on the list (its stage:layout row names it)
+                if {[dict get $d check] ne "spec" && [dict exists $listed $m,stage:layout]} continue
                 if {$id ni [dict get $caught $m] && ![dict exists $listed $m,fault:$id]} {
                     lappend errs "fault $id is not planted and caught on $m and not on the unmet list"
                 }
@@ -567,7 +603,9 @@ namespace eval spec {
         set built [built_members $root $fam]
         set caught {}
         set errs {}
+        set stamps {}
         foreach m $built {
+            dict set stamps $m [stage_stamps $build $m]
             if {![file isdirectory [file join $build $m faults]]} {
                 lappend errs "member $m: no fault results under [file join $build $m faults] (run its fault stages)"
                 continue
@@ -578,7 +616,7 @@ namespace eval spec {
         puts -nonewline [unmet_text $root $ulist]
         set rel [release $root]
         puts "release: [expr {$rel eq "" ? "none" : "[dict get $rel version] of [dict get $rel date]"}]"
-        return [concat $errs [list_gate $root $ulist $fam [faults $root] $built $caught {} [expr {$rel ne ""}]]]
+        return [concat $errs [list_gate $root $ulist $fam [faults $root] $built $caught {} [expr {$rel ne ""}] $stamps]]
     }
 
     # check one mode of a build without writing the datasheet; returns the gate's errors

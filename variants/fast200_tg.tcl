@@ -3,11 +3,15 @@
 # cells switch_tg and driver_tg (switch_kind tg), every other choice as fast200_nmos's
 # (variants/fast200_nmos.tcl gives the reason of each). Plain Tcl dict, every number with its unit
 # in the key name. What differs, and why (docs/tg-switch.md):
-#  - tg_wn_scale 1.5: the nmos 1.5 times the width the Ron budget asks for. At this supply and input
-#    window the pmos conducts nothing (weak inversion), so Ron, settling and SFDR rest on the nmos;
-#    fast200_nmos's binding margins were SFDR +3.5 dB (ss_hot) and the hold-step change +15 %. A
-#    wider nmos buys SFDR and costs charge, and the pmos, sized by the hand model to cancel the
-#    change over the input range, takes that cost back.
+#  - tg_wn_scale 1.0: the nmos at the width the Ron budget asks for, as fast200_nmos's. At this
+#    supply and input window the pmos conducts nothing (weak inversion), so Ron, settling and SFDR
+#    rest on the nmos; a wider nmos would buy SFDR (fast200_nmos's binding margins: SFDR +3.5 dB at
+#    ss_hot, the hold-step change +15 %) only if the pmos took the extra charge's change back. With
+#    driver_tg's one-stage complements aligned on SW's 50 % crossing (measured 2.1 ps), their ramp
+#    is three times slower than SW's (130 ps against 42 ps) and the pmos's charge no longer cancels:
+#    measured 2026-12-17 at tg_wn_scale 1.5 (Wn 8.20 um), tt, the change was 715 / 711 / 603 uV with
+#    Wp 0 / 14.8 / 44.5 um (limit 500 uV), 758 uV at ff_cold. Until a driver gives SWB SW's edge and
+#    crossing together, the nmos stays at the Ron budget's width (docs/tg-switch.md).
 #  - tg_model_dt_s 0.1 ps: the hand model's integration step (the 56 ps gate ramp in 560 steps).
 dict create \
     name              fast200_tg \
@@ -35,7 +39,7 @@ dict create \
     sw_finger_max_um  3.0 \
     sw_gate_edge_s    45e-12 \
     drv_l_um          0.13 \
-    tg_wn_scale       1.5 \
+    tg_wn_scale       1.0 \
     tg_model_dt_s     0.1e-12 \
     jitter_noise_v_rms 1e-3 \
     ch_units_per_side 2 \

@@ -5,15 +5,16 @@
 # (the pmos dummies), so that SWB is SW's complement and SWDB SWD's.
 #
 # The skew, designed: from one clock pin an even and an odd number of stages cannot arrive together;
-# the one-stage complement leads the two-stage line by about stage 1's delay. The hand model of
-# the hold step (cells::switch_tg) tolerates a much wider lead than lag (the nmos turns off late
-# in SW's fall, when SW reaches vi + Vtn, so a late SWB finds the nmos already off), so the lead is
-# the side taken. Predicted (a stage's output starts when its input crosses VDD/2 and ramps
-# linearly over its 0-100 % time, edge / 0.8): skew = t50(SWB rise) - t50(SW fall)
-#   = 0.625 (edge(SWB rise) - edge(CKB1 rise) - edge(SW fall)), and the same for SWDB / SWD;
-# each line's edge from the kit chain's law t = k C / Wn + t0 (kitfit/edge.sp). MK and ML are sized
-# for the same designed edge as SW and SWD (sw_gate_edge_s) on their own loads, so that the pmos
-# gates ramp as fast as the nmos gates: the hand model's cancellation assumes equal ramps.
+# the one-stage complement, sized for the same edge as SW, leads the two-stage line by about stage
+# 1's delay (the first netlist so sized measured SWB 40.4 ps early at tt), far outside the skew
+# budget of the hand model of the hold step (cells::switch_tg, a few ps). So MK and ML are sized
+# slower, for the width that puts their 50 % crossing on SW's / SWD's: each line's 50 % delay from
+# its clock pin by the kit's delay laws t50 = k C / Wn + d0 (kitfit/delay.sp): drv1 for one inverter
+# on the pin, drv2 for the block's two-inverter chain (its d0 scaled by stage 1's load over the kit
+# chain's, as cells::driver scales t0). Predicted skew = t50(SWB rises) - t50(SW falls), and
+# t50(SWDB falls) - t50(SWD rises), after the 0.05 um rounding of MK's and ML's widths. The pmos
+# gates then ramp slower than the nmos gates (edges by the kit's edge law, t = k C / Wn + t0):
+# the hand model takes each line's own ramp.
 namespace eval cells::driver_tg {
     namespace path {::layout ::sizing}
 
@@ -41,28 +42,50 @@ namespace eval cells::driver_tg {
         set self [expr {[kc $p gencell_ndrain_f_per_um] + 2.0 * [kc $p gencell_pdrain_f_per_um]}]
         set gf [kc $p gencell_gate_f_per_finger]
         set wl [layout::wire_load $p]
+        # MK, ML and the pmos width depend on each other (the pmos gates are MK's load, MK's edge
+        # the pmos gates' ramp in the hand model that sets Wp): iterated until Wp moves by less than
+        # 1 % (each step takes the mean of the last width and the model's: MK's 0.05 um rounding
+        # alone made a limit cycle of 5 %), then MK, ML sized once more for the last Wp
+        set p [size_kl $p $wl $self $gf $l]
+        for {set it 0} {$it < 20} {incr it} {
+            set wp [dict get $p swp_w_um]
+            set wm [dict get [cells::switch_tg::size_wp $p] swp_w_um]
+            set p [cells::switch_tg::set_wp $p [expr {($wp + $wm) / 2.0}]]
+            set p [size_kl $p $wl $self $gf $l]
+            if {abs($wm - $wp) <= 0.01 * $wp} break
+        }
+        if {abs($wm - $wp) > 0.01 * $wp} { error "sizing: the pmos width and its driver do not settle (last Wp $wp, the model's $wm um)" }
+        dict set p sw_skew_pred_s  [expr {[dict get $p SWB_t50_pred_s] - [dict get $p SW_t50_pred_s]}]
+        dict set p swd_skew_pred_s [expr {[dict get $p SWDB_t50_pred_s] - [dict get $p SWD_t50_pred_s]}]
+        return $p
+    }
+    # MK and ML for the present pmos width (see above)
+    proc size_kl {p wl self gf l} {
         set kl {}
-        foreach line {SWB SWDB} twin {SW SWD} edge {rise fall} pred {swb_rise_pred_s swdb_fall_pred_s} {
+        foreach line {SWB SWDB} twin {SW SWD} edge {rise fall} tedge {fall rise} mid {CKB1 CKD1} k2 {1 3} \
+                pred {swb_rise_pred_s swdb_fall_pred_s} {
             dict set p ${line}_par_f [expr {[dict get $wl $twin wire_f] + [dict get $p [string tolower $line]_gate_fingers] * $gf}]
             set load [expr {[dict get $p [string tolower $line]_gate_cap_f] + [dict get $p ${line}_par_f]}]
-            set t0 [kc $p drv_${edge}_t0_s]
-            set w [drive_w $p $edge $load $self $t0]
+            # the twin's 50 % delay through the chain (stage 2 Wn w2 on the twin's load and its own drain)
+            set w2 [lindex [dict get $p drv_wn_um] $k2]
+            set cin [driver_cin_f $p $w2 $l]
+            set d0 [expr {[kc $p drv2_${tedge}_d0_s] * ($cin + [dict get $p ${mid}_par_f]) / $cin}]
+            set t_twin [expr {[kc $p drv2_${tedge}_k_ohm_um] * ([dict get $p ${twin}_load_f] + $self * $w2) / $w2 + $d0}]
+            # one stage on the pin: t50 = k (C + self W) / W + d0  ->  W = k C / (t - d0 - k self)
+            set k1 [kc $p drv1_${edge}_k_ohm_um]
+            set room [expr {$t_twin - [kc $p drv1_${edge}_d0_s] - $k1 * $self}]
+            if {$room <= 0} { error "sizing: one stage cannot be as slow as the $twin chain's [util::eng $t_twin s] on the $line load" }
+            set w [expr {max(0.3, round($k1 * $load / $room / 0.05) * 0.05)}]
+            set t_line [expr {$k1 * ($load + $self * $w) / $w + [kc $p drv1_${edge}_d0_s]}]
             dict set p ${line}_load_f $load
-            dict set p $pred [edge_s $p $edge $load $self $t0 $w]
+            dict set p ${line}_t50_pred_s $t_line
+            dict set p ${twin}_t50_pred_s $t_twin
+            dict set p $pred [edge_s $p $edge $load $self [kc $p drv_${edge}_t0_s] $w]
             dict set p ${line}_bench_f [expr {[dict get $p ${line}_par_f] + $self * $w}]
             lappend kl [format %.2f $w]
         }
         dict set p drv_kl_wn_um $kl
         dict set p drv_kl_wp_um [lmap w $kl {format %.2f [expr {2 * $w}]}]
-        # stage 1's edges (CKB1 rises as SW falls; CKD1 falls as SWD rises)
-        foreach mid {CKB1 CKD1} k {0 2} edge {rise fall} key {ckb1_rise_pred_s ckd1_fall_pred_s} {
-            set w1 [lindex [dict get $p drv_wn_um] $k]
-            set w2 [lindex [dict get $p drv_wn_um] [expr {$k + 1}]]
-            set load [expr {[driver_cin_f $p $w2 $l] + [dict get $p ${mid}_par_f]}]
-            dict set p $key [edge_s $p $edge $load $self [kc $p drv_${edge}_t0_s] $w1]
-        }
-        dict set p sw_skew_pred_s  [expr {0.625 * ([dict get $p swb_rise_pred_s] - [dict get $p ckb1_rise_pred_s] - [dict get $p sw_fall_pred_s])}]
-        dict set p swd_skew_pred_s [expr {0.625 * ([dict get $p swdb_fall_pred_s] - [dict get $p ckd1_fall_pred_s] - [dict get $p swd_rise_pred_s])}]
         return $p
     }
     proc predict {p} { return $p }

@@ -50,18 +50,29 @@ namespace eval cells::switch_tg {
         set t_slew [expr {[dict get $p ch_f] * [dict get $p vin_fs_diff_pp_v] / 2.0 / [dict get $p itail_a]}]
         dict set p tau_typ_s $tau_typ
         dict set p settle_pred_s [expr {$t_slew + [dict get $p n_tau] * $tau_typ}]
-        # Wp from the hand model at tt, zero skew
+        return [size_wp $p]
+    }
+    # Wp from the hand model at tt, zero skew (the pmos lines' ramps: driver_tg's prediction once it
+    # exists, the designed edge before; driver_tg sizes MK, ML and calls this again until Wp repeats);
+    # then the pmos devices and the gate loads of the four lines
+    proc size_wp {p} {
+        set w [dict get $p sw_w_um]
         set lo 0.25; set hi 6.0
         set flo [change_signed $p tt [expr {$lo * $w}] 0.0]
         set fhi [change_signed $p tt [expr {$hi * $w}] 0.0]
         if {$flo * $fhi > 0} { error "sizing: no pmos width in 0.25..6 Wn cancels the hold-step change (model: $flo, $fhi V)" }
-        for {set i 0} {$i < 40} {incr i} {
+        for {set i 0} {$i < 16} {incr i} {
             set mid [expr {($lo + $hi) / 2.0}]
             set fm [change_signed $p tt [expr {$mid * $w}] 0.0]
             if {$fm * $flo > 0} { set lo $mid; set flo $fm } else { set hi $mid }
         }
-        dict set p tg_wp_over_wn [expr {($lo + $hi) / 2.0}]
-        lassign [fingers $p [expr {$w * [dict get $p tg_wp_over_wn]}]] ngp wp
+        return [set_wp $p [expr {$w * ($lo + $hi) / 2.0}]]
+    }
+    # the pmos switch at width wp (fingers as the nmos's), its dummy, and the four lines' gate loads
+    proc set_wp {p wp} {
+        set w [dict get $p sw_w_um]
+        dict set p tg_wp_over_wn [expr {$wp / $w}]
+        lassign [fingers $p $wp] ngp wp
         dict set p swp_ng $ngp; dict set p swp_w_um $wp
         dict set p dump_ng [expr {$ngp / 2}]; dict set p dump_w_um [format %.2f [expr {$wp / 2.0}]]
         # gate loads of the four lines (the pmos gates: overlap over the whole edge, no channel)
@@ -69,7 +80,7 @@ namespace eval cells::switch_tg {
         dict set p swd_gate_cap_f [expr {2.0 * [gate_cap_f $p [dict get $p dum_w_um]]}]
         dict set p swb_gate_cap_f  [expr {2.0 * [pgate_cap_f $p $wp]}]
         dict set p swdb_gate_cap_f [expr {2.0 * [pgate_cap_f $p [dict get $p dump_w_um]]}]
-        dict set p sw_gate_fingers  [expr {2 * $ng}]
+        dict set p sw_gate_fingers  [expr {2 * [dict get $p sw_ng]}]
         dict set p swd_gate_fingers [expr {2 * [dict get $p dum_ng]}]
         dict set p swb_gate_fingers  [expr {2 * $ngp}]
         dict set p swdb_gate_fingers [expr {2 * [dict get $p dump_ng]}]
@@ -91,8 +102,9 @@ namespace eval cells::switch_tg {
     #             + Cgd_p Wp dSWB/dt                         pmos overlap (weak inversion: no channel)
     #             + Cgd_n Wn dSWD/dt + dQd/dt, Qd = Cox (Wn/2) L (SWD - v - Vtn)+   nmos dummy (D = S)
     #             + Cgd_p Wp dSWDB/dt                        pmos dummy (D = S, two overlaps of Wp/2)
-    # with linear gate ramps of 0-100 % time T = edge / 0.8: SW falls at t = 0, SWB rises at the
-    # skew s, SWD rises and SWDB falls dummy_delay_s later (SWDB with the same skew). Cgd: the
+    # with linear gate ramps of 0-100 % time edge / 0.8 (SW, SWD: the designed edge; SWB, SWDB:
+    # driver_tg's predicted edges): SW falls at t = 0, SWB's 50 % crossing the skew s after SW's,
+    # SWD rises and SWDB falls dummy_delay_s later (SWDB with the same skew against SWD). Cgd: the
     # off-state gate-drain capacitance per um at the hold level (kitfit/tg_cov.sp). Corners: the
     # corner's supply and emitter level; the tt device fits (the kit fits are tt only).
     proc corner_levels {p c} {
@@ -109,13 +121,20 @@ namespace eval cells::switch_tg {
         set wn [dict get $p sw_w_um]; set l [dict get $p sw_l_um]; set ch [dict get $p ch_f]
         set cox [kc $p cox_f_per_um2]; set cgn [kc $p tg_cgd_n_f_per_um]; set cgp [kc $p tg_cgd_p_f_per_um]
         set ref [dict get $p r_ef_ohm]
+        # ramps (0-100 %): SW and SWD as designed (sw_gate_edge_s), SWB and SWDB as driver_tg
+        # predicts them; s: the skew of the 50 % crossings, SWB's start s + T/2 - Tb/2
         set T [expr {[dict get $p sw_gate_edge_s] / 0.8}]
+        set Tb [expr {([dict exists $p swb_rise_pred_s] ? [dict get $p swb_rise_pred_s] : [dict get $p sw_gate_edge_s]) / 0.8}]
+        set Tdb [expr {([dict exists $p swdb_fall_pred_s] ? [dict get $p swdb_fall_pred_s] : [dict get $p sw_gate_edge_s]) / 0.8}]
+        set sb [expr {$s + ($T - $Tb) / 2.0}]
+        set sdb [expr {$s + ($T - $Tdb) / 2.0}]
         set td [dict get $p dummy_delay_s]
         set dt [dict get $p tg_model_dt_s]
         set vtn [sw_vt_v $p $vi]
         set rate [expr {$vdd / $T}]
-        set t0 [expr {min(0.0, $s) - $dt}]
-        set t1 [expr {$td + max(0.0, $s) + $T + 20e-12}]
+        set rb [expr {$vdd / $Tb}]; set rdb [expr {$vdd / $Tdb}]
+        set t0 [expr {min(0.0, $sb) - $dt}]
+        set t1 [expr {$td + max(0.0, $sdb) + max($T, $Tdb) + 20e-12}]
         set v $vi
         set n [expr {int(ceil(($t1 - $t0) / $dt))}]
         for {set k 0} {$k < $n} {incr k} {
@@ -123,13 +142,13 @@ namespace eval cells::switch_tg {
             # gate levels and slopes
             set sw  [expr {$t <= 0 ? $vdd : ($t >= $T ? 0.0 : $vdd * (1.0 - $t / $T))}]
             set dsw [expr {($t > 0 && $t < $T) ? -$rate : 0.0}]
-            set ts [expr {$t - $s}]
-            set dswb [expr {($ts > 0 && $ts < $T) ? $rate : 0.0}]
+            set ts [expr {$t - $sb}]
+            set dswb [expr {($ts > 0 && $ts < $Tb) ? $rb : 0.0}]
             set tdd [expr {$t - $td}]
             set swd [expr {$tdd <= 0 ? 0.0 : ($tdd >= $T ? $vdd : $vdd * $tdd / $T)}]
             set dswd [expr {($tdd > 0 && $tdd < $T) ? $rate : 0.0}]
-            set tdb [expr {$t - $td - $s}]
-            set dswdb [expr {($tdb > 0 && $tdb < $T) ? -$rate : 0.0}]
+            set tdb [expr {$t - $td - $sdb}]
+            set dswdb [expr {($tdb > 0 && $tdb < $Tdb) ? -$rdb : 0.0}]
             # currents into the hold node
             set i [expr {($cgn * $wn) * $dsw + ($cgp * $wp) * ($dswb + $dswdb) + ($cgn * $wn) * $dswd}]
             if {$sw - $vi - $vtn > 0} {
