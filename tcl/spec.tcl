@@ -88,9 +88,9 @@ namespace eval spec {
     }
     proc faults {root} {
         set out {}
-        foreach f [read_tsv [file join $root spec faults.tsv] 3] {
-            lassign $f id check what
-            dict set out $id [dict create check $check what $what]
+        foreach f [read_tsv [file join $root spec faults.tsv] 4] {
+            lassign $f id check what sw
+            dict set out $id [dict create check $check what $what switch $sw]
         }
         return $out
     }
@@ -202,6 +202,8 @@ namespace eval spec {
                 # a fault planted in the layout or checked on it cannot be planted while the
                 # member's layout stands on the list (its stage:layout row names it)
                 if {[dict get $d check] ne "spec" && [dict exists $listed $m,stage:layout]} continue
+                # a fault for other switches than the member's (spec/faults.tsv switch column)
+                if {[dict exists $d switch] && [dict get $d switch] ni [list all [dict get $family $m switch]]} continue
                 if {$id ni [dict get $caught $m] && ![dict exists $listed $m,fault:$id]} {
                     lappend errs "fault $id is not planted and caught on $m and not on the unmet list"
                 }

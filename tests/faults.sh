@@ -22,7 +22,16 @@ CELL=th_$V
 SD=$IVTRAK_ROOT/scripts
 FDIR=$IVTRAK_ROOT/tests/faults
 OUT=$B/faults
-[[ -s $B/layout/$CELL.tcl && -s $B/layout/$CELL.gds ]] || die "FAULTS $CELL: FAIL, no layout in $B/layout (make layout)"
+# a member whose layout stands on the unmet list (spec/unmet.tsv "<v> stage:layout"; its schematic
+# step is built) has no layout to damage: only its schematic faults (view spice) are planted, and
+# the faults planted in the layout are left to the list's row, as the list gate reads it
+# (spec::list_gate). A fault file names the switch kinds it applies to (kinds; all by default).
+LAYOUT_UNBUILT=no
+tclsh "$IVTRAK_ROOT/tcl/ivtrak.tcl" unbuilt "$V" | grep -qx layout && LAYOUT_UNBUILT=yes
+KIND=$(tclsh <(echo "puts [dict get [string trim [read [open {$B/sizing.dict}]]] switch_kind]"))
+if [[ $LAYOUT_UNBUILT == no ]]; then
+    [[ -s $B/layout/$CELL.tcl && -s $B/layout/$CELL.gds ]] || die "FAULTS $CELL: FAIL, no layout in $B/layout (make layout)"
+fi
 t0=$(now)
 mkdir -p "$OUT"
 
@@ -66,7 +75,8 @@ plant() {  # fault_file dir twin|damage -> 0 on success
             fi
             # the nominal decks read the netlist's nominal form: made again from the copy
             tclsh "$SD/nominal.tcl" "$sb/$V/netlist/$CELL.spice" || return 1
-            IVTRAK_JOBS=1 IVTRAK_BUILD=$sb IVTRAK_DECKS='settle_*' "$SD/sim.sh" "$V" sch || return 1
+            IVTRAK_JOBS=1 IVTRAK_BUILD=$sb IVTRAK_DECKS="$(tclsh "$FDIR/apply.tcl" info "$ff" | tclsh <(echo 'puts [lindex [gets stdin] 5]'))" "$SD/sim.sh" "$V" sch || return 1
+            ROW=$(tclsh "$FDIR/apply.tcl" info "$ff" | tclsh <(echo 'puts [lindex [gets stdin] 6]'))
             SB=$sb ;;
         *) echo "unknown view '$view'"; return 1 ;;
     esac
@@ -96,8 +106,8 @@ failed_check() {  # check
                               || grep -m1 "^$head $CELL: FAIL" <<< "$log" | sed "s/^$head $CELL: FAIL:* *//")"
               else echo "no $(tail -1 <<< "$log")"; fi ;;
         spec) log=$(tclsh "$IVTRAK_ROOT/tcl/ivtrak.tcl" check "$V" "$SB" sch 2>&1)
-              if grep -q "binding row settling is 'FAIL'" <<< "$log"; then echo "yes binding row settling is FAIL"
-              else echo "no $(grep -m1 '^settling' <<< "$log")"; fi ;;
+              if grep -q "binding row $ROW is 'FAIL'" <<< "$log"; then echo "yes binding row $ROW is FAIL"
+              else echo "no $(grep -m1 "^$ROW " <<< "$log")"; fi ;;
         *) echo "no unknown check $c" ;;
     esac
 }
@@ -143,7 +153,15 @@ run_twin() {  # view fault_file_of_that_view
 }
 
 only=${IVTRAK_FAULTS:-*}    # glob: plant only the faults that match (development; CI plants all)
-IDS=$(cd "$FDIR" && for f in *.tcl; do id=${f%.tcl}; [[ $id != apply ]] && case $id in $only) echo "$id";; esac; done)
+IDS=""; SKIPPED=""
+for f in "$FDIR"/*.tcl; do
+    id=$(basename "$f" .tcl); [[ $id != apply ]] || continue
+    case $id in $only) ;; *) continue ;; esac
+    read -r fview fkinds <<< "$(tclsh "$FDIR/apply.tcl" info "$f" | tclsh <(echo 'set i [gets stdin]; puts "[lindex $i 0] [lindex $i 7]"'))"
+    if [[ $fkinds != all && " $fkinds " != *" $KIND "* ]]; then SKIPPED+="$id(for switch kinds $fkinds) "; continue; fi
+    if [[ $LAYOUT_UNBUILT == yes && $fview != spice ]]; then SKIPPED+="$id(layout) "; continue; fi
+    IDS+="$id "
+done
 [[ -n $IDS ]] || die "FAULTS $CELL: FAIL, no fault files in $FDIR"
 declare -A twin_of
 for id in $IDS; do
@@ -201,6 +219,7 @@ for view in "${!twin_of[@]}"; do
     printf '%-14s %-7s %-10s %-7s %s\n' "twin_$view" "$view" "-" "$res" "$ev"
     [[ $res == yes ]] || bad=$((bad + 1))
 done
+[[ -z $SKIPPED ]] || echo "not planted on $V: $SKIPPED(the layout's faults wait for its layout, on the unmet list; a fault for other switch kinds does not apply)"
 echo "faults: $(elapsed "$t0") s"
 n=$(echo $IDS | wc -w)
 if (( bad == 0 )); then

@@ -104,6 +104,30 @@ namespace eval faults {
         lset lines $i $line
         return [join $lines \n]
     }
+    # driver_tg's one-stage SWB driver (MKN, MKP) widened so that SWB's predicted 50 % crossing
+    # leads SW's by frac x the hand model's skew budget on the lead side (tg_skew_lo_s): by the kit's
+    # one-stage delay law t50 = k (C + self W) / W + d0 (drv1_rise, tcl/kit.tcl), W = k C / (t - d0 - k self)
+    # with t = SW's predicted t50 + frac x tg_skew_lo_s. Needs the sized set (sizing.dict beside the view).
+    proc skew_swb {text frac} {
+        variable sized
+        if {![info exists sized]} { fail "skew_swb: no sizing.dict beside the view" }
+        foreach k {SW_t50_pred_s SWB_load_f tg_skew_lo_s drv_kl_wn_um kit} {
+            if {![dict exists $sized $k]} { fail "skew_swb: the sized set has no $k (not a TG member)" }
+        }
+        set here [file dirname [file normalize [info script]]]
+        source [file join $here .. .. tcl kit.tcl]
+        set kit [dict get $sized kit]
+        set self [expr {[kit::get $kit gencell_ndrain_f_per_um] + 2.0 * [kit::get $kit gencell_pdrain_f_per_um]}]
+        set k1 [kit::get $kit drv1_rise_k_ohm_um]; set d0 [kit::get $kit drv1_rise_d0_s]
+        set t [expr {[dict get $sized SW_t50_pred_s] + $frac * [dict get $sized tg_skew_lo_s]}]
+        set room [expr {$t - $d0 - $k1 * $self}]
+        if {$room <= 0} { fail "skew_swb: no width makes SWB that early" }
+        set w [expr {$k1 * [dict get $sized SWB_load_f] / $room}]
+        set f [expr {$w / [lindex [dict get $sized drv_kl_wn_um] 0]}]
+        puts "skew_swb: SWB to lead by [format %.2f [expr {-$frac * [dict get $sized tg_skew_lo_s] * 1e12}]] ps: MK Wn [format %.3f $w] um (x [format %.3f $f])"
+        foreach dev {XMKN XMKP} { set text [scale_spice_param $text $dev w $f] }
+        return $text
+    }
     proc apply_edits {dir edits} {
         foreach {file old new} $edits {
             set path [file join $dir $file]
@@ -120,13 +144,20 @@ lassign $argv cmd ffile a b c
 if {![file exists $ffile]} { faults::fail "no fault file $ffile" }
 set clean {}
 set expect caught
+# a fault of the schematic (view spice, check spec): the decks run on the copy (glob) and the spec
+# row that must fail; kinds: the switch kinds of the members it applies to (all: every member)
+set decks settle_*
+set row settling
+set kinds all
 source $ffile
 if {$expect ni {caught pass}} { faults::fail "$ffile: expect '$expect' (caught or pass)" }
 foreach v {what view check} { if {![info exists $v]} { faults::fail "$ffile sets no '$v'" } }
 switch -- $cmd {
-    info   { puts [list $view $check $clean $what $expect] }
+    info   { puts [list $view $check $clean $what $expect $decks $row $kinds] }
     text   {
         if {$view eq "source"} { faults::fail "$ffile edits the sources, not a view" }
+        set sd [file join [file dirname [file dirname $a]] sizing.dict]
+        if {[file exists $sd]} { set faults::sized [string trim [faults::read_file $sd]] }
         set t [faults::read_file $a]
         set d [damage $t]
         if {$d eq $t} { faults::fail "$ffile changed nothing in $a" }
