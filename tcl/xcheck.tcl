@@ -247,7 +247,9 @@ namespace eval xcheck {
     proc run {variant build} {
         set dir [file join $build $variant results]
         set allres {}; set allx {}
-        foreach xmode $xbench::modes {
+        # a member whose extracted netlist stands on the unmet list (stage:pex): the schematic pair only
+        set xmodes [expr {"pex" in [spec::unbuilt $::ivtrak_root $variant] ? {xsch} : $xbench::modes}]
+        foreach xmode $xmodes {
             set mode [xbench::primary_mode $xmode]
             dict set allres $mode [spec::results [file join $dir $mode]]
             dict set allx $mode [xmeas::measure_cached [file join $dir $xmode]]
@@ -265,7 +267,7 @@ namespace eval xcheck {
         util::write_file [file join $build $variant xcheck.txt] "[join $lines \n]\n"
         util::write_file [file join $build $variant xcheck.md] $md
         foreach l $lines { if {[string match FAIL* $l]} { puts $l } }
-        puts "xcheck $variant: $n pairs at [join $xbench::corners {, }] (sch, pex), $nbad outside tolerance; largest disagreement per figure:"
+        puts "xcheck $variant: $n pairs at [join $xbench::corners {, }] ([join [lmap m $xmodes {xbench::primary_mode $m}] {, }]), $nbad outside tolerance; largest disagreement per figure:"
         puts $md
         return $nbad
     }

@@ -6,7 +6,8 @@
 # gate and datasheet, the planted faults), and on the default variant the tests of the flow's own
 # machinery (the extraction's RC-or-fail test, a planted KLayout crash in the DRC, the xschem views'
 # planted copies, the Monte Carlo checks, the planted measurement slips); then the unmet list
-# against the family, the faults and the release. Stage times go to build/times.txt.
+# against the family, the faults and the release. A member whose layout stands on the unmet list
+# runs its schematic stages only (member_schematic below, with the reason). Stage times go to build/times.txt.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -74,10 +75,27 @@ member() {  # member VARIANT
   stage datasheet$d   make -s VARIANT=$v datasheet
   stage faults$d      tests/faults.sh $v report
 }
+# A member whose layout stands on the unmet list (spec/unmet.tsv "<v> stage:layout", with its
+# sign-off and extraction: the schematic step of a new member, e.g. fast200_tg) runs its schematic
+# stages only: generate, the schematic decks of both families, the cross-check on them, the spec
+# gate and its datasheet (schematic columns), its schematic planted faults. Its layout, DRC, LVS,
+# xschem-against-layout, guard-ring, centroid, extraction and extracted stages are not run, because
+# there is no drawing of its switch and driver cells yet; the list gate (tcl/spec.tcl) requires the
+# stage rows to be there and takes them off once the stages run. Every built member runs member().
+member_schematic() {  # member_schematic VARIANT
+  local v=$1 d=":$1"
+  echo "=== $v: schematic stages only (its layout, sign-off and extraction stand on spec/unmet.tsv: $(tclsh tcl/ivtrak.tcl unbuilt $v | tr '\n' ' '))"
+  stage netlist$d     make -s VARIANT=$v netlist
+  stage sim$d         make -s VARIANT=$v sim xsim
+  stage xcheck$d      tclsh tcl/ivtrak.tcl xcheck $v
+  stage datasheet$d   tclsh tcl/ivtrak.tcl datasheet $v
+  stage faults$d      tests/faults.sh $v all
+}
 member $variant
 for f in variants/*.tcl; do
   v=$(basename "$f" .tcl)
-  [ "$v" = "$variant" ] || member "$v"
+  [ "$v" = "$variant" ] && continue
+  if tclsh tcl/ivtrak.tcl unbuilt "$v" | grep -qx layout; then member_schematic "$v"; else member "$v"; fi
 done
 stage xfaults     tests/xschem_faults.sh $variant
 stage unmet       tclsh tcl/ivtrak.tcl unmet
