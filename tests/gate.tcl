@@ -184,6 +184,21 @@ foreach {order lv} [list forward $levels reversed [reversed $levels] "sides trad
     }
 }
 
+# the skew of complementary switch gates (a TG block's hold decks, sw_skew_s): the largest and the
+# smallest over the levels, the extreme first, last and in the middle, either sign
+foreach {what vals} {first {3e-12 -1e-12 1e-12 -2e-12 0.5e-12} last {-1e-12 1e-12 -2e-12 0.5e-12 3e-12}
+                     middle {1e-12 -2e-12 3e-12 0.5e-12 -1e-12}} {
+    set res {}
+    set i 0
+    foreach v $vals { dict set res hold_tt_l$i [dict create hs_diff_v 1e-4 hs_p_v 1e-4 hs_n_v 1e-4 idd_a 1e-3 droop_v_per_s 1 sw_skew_s $v]; incr i }
+    set f [spec::figures $res tt]
+    check "spec::figures: SW/SWB skew max 3 ps, min -2 ps over the levels ($what)" \
+        [expr {[dict get $f sw_skew_max_s] == 3e-12 && [dict get $f sw_skew_min_s] == -2e-12}] \
+        "[dict get $f sw_skew_max_s] [dict get $f sw_skew_min_s]"
+}
+set f [spec::figures [dict create hold_tt_l0 [dict create hs_diff_v 1e-4 hs_p_v 1e-4 hs_n_v 1e-4 idd_a 1e-3 droop_v_per_s 1]] tt]
+check "spec::figures: no skew figure for a block without complementary gates" [expr {![dict exists $f sw_skew_max_s]}]
+
 # -- the largest disagreement of each group (xcheck::summary), the worst settling a plot picks
 # (plot::worst_settling): the extreme first and last
 foreach {what ratios} {first {0.9 0.2 0.5} last {0.2 0.5 0.9} middle {0.2 0.9 0.5}} {

@@ -179,6 +179,28 @@ check "list gate: an unknown member fails" [expr {[lsearch -glob [lg [list [urow
 check "list gate: an unknown row fails" [expr {[lsearch -glob [lg [list [urow b built] [urow a no_row]]] "*unknown row 'no_row'*"] >= 0}]
 check "list gate: an unknown fault fails" [expr {[lsearch -glob [lg [list [urow b built] [urow a fault:f9]]] "*unknown fault 'f9'*"] >= 0}]
 check "list gate: a row listed twice fails" [expr {[lsearch -glob [lg [list [urow b built] [urow b built]]] "*listed twice"] >= 0}]
+# a built member's unbuilt stages (stage:layout, stage:signoff, stage:pex: the schematic step of a
+# member); faults scoped by switch (spec/faults.tsv switch column). Members a (nmos) and b (tgate)
+# built; f1 a layout fault (lvs) for all, f2 a schematic fault (spec) for tgate only
+set flt3 [dict create f1 {check lvs switch all} f2 {check spec switch tgate}]
+proc lg3 {ulist caught {stamps {}}} {
+    global root fam2 flt3
+    return [spec::list_gate $root $ulist $fam2 $flt3 {a b} $caught {} 0 $stamps]
+}
+set e [lg3 [list [urow b stage:layout]] {a f1 b f2}]
+check "list gate: b's layout listed, its layout fault not planted, its schematic fault caught: no error" [expr {$e eq ""}] $e
+set e [lg3 {} {a f1 b f2}]
+check "list gate: b's layout fault not planted and no stage:layout row fails" [expr {[lsearch -glob $e "fault f1 is not planted and caught on b*"] >= 0}] $e
+set e [lg3 [list [urow b stage:layout]] {a f1 b {}}]
+check "list gate: b's schematic fault not planted fails even with its layout listed" [expr {[lsearch -glob $e "fault f2 is not planted and caught on b*"] >= 0}] $e
+set e [lg3 [list [urow b stage:layout]] {a f1 b f2}]
+check "list gate: a tgate-only fault is not asked of the nmos member" [expr {[lsearch -glob $e "*f2*on a*"] < 0}] $e
+set e [lg3 [list [urow b stage:layout] [urow b stage:wiring]] {a f1 b f2}]
+check "list gate: an unknown stage fails" [expr {[lsearch -glob $e "*unknown stage 'wiring'*"] >= 0}] $e
+set e [spec::list_gate $root [list [urow b stage:pex]] $fam2 $flt3 {a} {a f1} {} 0]
+check "list gate: a stage row of a member not built fails" [expr {[lsearch -glob $e "*b stage:pex: the member is not built"] >= 0}] $e
+set e [lg3 [list [urow b stage:layout]] {a f1 b f2} {b layout}]
+check "list gate: a listed stage that ran fails (take it off)" [expr {[lsearch -glob $e "*b stage:layout: the stage ran*"] >= 0}] $e
 # a release over the list: refused with an ordinary row; an out-of-reach row needs three recorded
 # attempts (tests/cases/attempts.md: "## a sfdr" has two, "## a settling" three)
 set att tests/cases/attempts.md
