@@ -66,7 +66,9 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 - `tcl/cells/` the sub-cells, one file each with the same procs (`params size predict check pins
   devices roles footprint draw`, `tcl/cells.tcl`): `ef_array` (the emitter followers of a side),
   `mirror` (tails, reference, end dummies), `switch_nmos` (switch and half-width dummy),
-  `hold_caps` (the common-centroid cap array), `driver` (the switch-gate chains). `tcl/block.tcl`
+  `switch_tg` (the transmission gate, its two dummies and the hand model of its hold step; no
+  drawing yet), `hold_caps` (the common-centroid cap array), `driver` (the switch-gate chains),
+  `driver_tg` (driver's chains and the two one-stage complements; no drawing yet). `tcl/block.tcl`
   composes them into the block (instances in netlist order, each cell's terminals mapped to the
   block's nets; the variant's `switch_kind` picks the switch cell) and runs the sizing pipeline;
   the benches take the nodes they probe from the cells' roles.
@@ -99,8 +101,18 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
   VARIANT=prec10_nmos` runs its flow, `make family` every member's; CI runs both and prints both
   datasheets.
 
-The other members of the family (spec/family.tsv) stand on the unmet list; `docs/tg-exploration.md`
-holds the first measurements for the transmission-gate member.
+- `fast200_tg`: the transmission-gate member, schematic step (issue 19): the cells `switch_tg`
+  (nmos and pmos in parallel, each with its half-width dummy on its own delayed complementary
+  clock, pmos bulk on VDD) and `driver_tg` (four phases SW, SWB, SWD, SWDB from CK/CKDB, SWB's
+  crossing designed onto SW's), `variants/fast200_tg.tcl`, every schematic bench of fast200_nmos
+  at three corners, `datasheets/fast200_tg.md` with the schematic columns and the SW/SWB skew as a
+  design check. Its layout, sign-off and extracted columns stand on the unmet list (`stage:layout`,
+  `stage:signoff`, `stage:pex`), so `tests/run.sh` runs its schematic stages only: netlist, both
+  deck families, the cross-check on the schematic, the datasheet, and its schematic faults.
+  `docs/tg-switch.md` has the hand analysis and where the lecture's TG paragraph does not apply,
+  and `docs/tg-exploration.md` the first measurements.
+
+The other members of the family (spec/family.tsv) stand on the unmet list.
 
 ## The circuit (variant `fast200_nmos`, first small form of the 200 MS/s front end)
 
@@ -324,7 +336,11 @@ Gaussian, the hold step against input level, the settling error of the worst cor
 schematic as xschem draws it (the xschem stage's picture).
 
 **The unmet list** (`spec/unmet.tsv`) holds the whole gap, one row each: every binding figure not
-met, every member of the family not built yet, every planted fault not planted yet. CI prints it
+met, every member of the family not built yet, every planted fault not planted yet, every stage
+of a built member not built yet (`stage:layout`, `stage:signoff`, `stage:pex`: a member whose
+schematic step is done; its layout's faults are excused while `stage:layout` stands, its schematic
+faults are not; a listed stage whose stamp exists in the build fails the gate; `tclsh
+tcl/ivtrak.tcl unbuilt V` prints a member's listed stages). CI prints it
 with its row count (`tclsh tcl/ivtrak.tcl unmet`), and its gate fails when a member without a
 signed-off variant or a fault not caught is missing from it, when a listed row, member or fault
 now passes, and when a row names an unknown member, row or fault. **No release stands**: release
@@ -351,6 +367,7 @@ clean on the same copy), planted by `tests/faults/apply.tcl` and run by `tests/f
 | l_step: MDP L + 5 nm | the GDS | LVS alone (DRC, guard ring, centroid clean) |
 | port_swap_in, port_swap_out: INP/INN, OUTP/OUTN swapped in the `.subckt` line | the CDL | LVS (port order) |
 | sch_missize: MSWP, MSWN at W/4 | the SPICE netlist | the specification check (settling fails) |
+| swb_skew_past / _inside (transmission-gate members): driver_tg's MK widened so that SWB leads SW by 1.5 / 0.5 x the hand model's skew budget | the SPICE netlist (hold decks) | the specification check: the hold-step change fails / passes |
 | pin_missing, pin_wrong_net: the INN label removed; the OUTN label on OUTP | the Magic script | LVS (`lvs_report.py`: every pin a layout pin of its own) |
 | ng_changed: MSWP ng 2 -> 1, same W | the CDL | the finger check (KLayout folds fingers) |
 | hbt_ring_gap: the P side's HBT ring cut by 5 nm | the GDS (`gds_ringcut.py`) | guard-ring check (the other rings closed) |
