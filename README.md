@@ -70,7 +70,7 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
   drawing yet), `hold_caps` (the common-centroid cap array), `driver` (the switch-gate chains),
   `driver_tg` (driver's chains and the two one-stage complements; no drawing yet). `tcl/block.tcl`
   composes them into the block (instances in netlist order, each cell's terminals mapped to the
-  block's nets; the variant's `switch_kind` picks the switch cell) and runs the sizing pipeline;
+  block's nets; the variant's `switch_kind` picks the switch cell, and `driver_<kind>` when there is one) and runs the sizing pipeline;
   the benches take the nodes they probe from the cells' roles.
 - `scripts/` tool drivers (bash, Magic Tcl, KLayout Python); `docs/layout-signoff.md` describes them
   and the kit bugs they work around.
