@@ -8,7 +8,7 @@ holds every one to its value and fails on a move of one part in 10^12 either way
 | `spec.tsv` | the table: binding and stretch rows, figure, comparison, limit, unit, corners, definition |
 | `family.tsv` | the ten members the specification asks for: nmos / transmission-gate switch x direct / Miller-capacitor hold x 200 MS/s / 10 MS/s precision sizing, a bootstrapped-switch member and a 3.3 V member |
 | `faults.tsv` | the planted faults the sign-off must catch, each with the check that must catch it |
-| `unmet.tsv` | the unmet list: every binding figure not met, every member not built, every fault not planted yet |
+| `unmet.tsv` | the unmet list: every binding figure not met, every member not built, every fault not planted yet, every stage of a built member not built yet (`stage:layout`, `stage:signoff`, `stage:pex`) |
 
 ## Binding rows (held at every corner they name, on the schematic and on the extracted layout)
 
@@ -47,6 +47,19 @@ one grid step past the LVS tolerance, and two ports swapped in the netlist's `.s
 is damage applied to a copy; a fault the flow does not plant yet stands on the unmet list.
 
 ## The unmet list and releases
+
+A member may be built in steps: its schematic first (parameter set, cells, schematic benches at
+every corner, datasheet with the schematic columns, its schematic faults), its layout, sign-off
+and extraction later. Until then each missing stage stands on the list as `<member> stage:layout`,
+`stage:signoff` or `stage:pex` with its reason; its datasheet has the schematic columns only, the
+faults planted in the layout are not asked of it while `stage:layout` stands (its `spec`-checked
+faults are), and a listed stage that has run (its stamp in the build) fails the gate. A fault of
+`faults.tsv` names the switches it applies to (column `switch`: `all`, or a switch of
+`family.tsv`, e.g. the SWB skew faults for `tgate` members).
+
+Design checks of a member with a transmission-gate switch: `sw_skew_min`, `sw_skew_max`, the skew
+of SWB's rise on SW's fall at the hold start at every corner within the hand model's skew budget
+(`docs/tg-switch.md`).
 
 `unmet.tsv` is empty only when every member is built and signed off, every binding row met and
 every fault planted and caught. CI prints it with its row count; the gate (`tclsh tcl/ivtrak.tcl
