@@ -109,18 +109,19 @@ measured 358 / 299 / 229 uV. A fast, aligned complement is the next step's drive
 
 | row | fast200_nmos (sch) | fast200_tg (sch) |
 |---|---|---|
-| offset_sigma | 1.361 mV, +32 % | 1.292 mV, +35 % |
-| hold_step | 213.4 uV, +79 % | 209.4 uV, +79 % |
-| hold_step_change | 426.8 uV, +15 % | 418.8 uV (ff_cold), +16 % |
+| offset_sigma | 1.366 mV, +32 % | 1.292 mV, +35 % |
+| hold_step | 214.0 uV, +79 % | 209.4 uV, +79 % |
+| hold_step_change | 428.0 uV, +14 % | 418.8 uV (ff_cold), +16 % |
 | sfdr | 53.5 dB, +3.5 dB | 54.4 dB, +4.4 dB |
 | settling | 1.813 ns, +27 % | 1.824 ns, +27 % |
 | supply_current | 1.200 mA, +76 % | 1.214 mA, +76 % |
 | hbt_vce | 1.362 V, +15 % | 1.360 V, +15 % |
 | hbt_vcb | 520 mV, +68 % | 520 mV, +68 % |
 
-fast200_nmos's figures are its datasheet's schematic columns (main, release 0.1). The TG moves the
-hold-step change per corner from 427 / 329 / 377 uV to 397 / 248 / 419 uV: better at tt and
-ss_hot, worse at ff_cold, and no margin bought on the binding row. SFDR at ss_hot moves from 53.5
+fast200_nmos's figures are its schematic columns from the same code and benches, measured in the
+same `tests/run.sh` run (2026-12-17, green). The TG moves the hold-step change per corner from
+428 / 329 / 379 uV to 397 / 248 / 419 uV: better at tt and ss_hot, worse at ff_cold, and no margin
+bought on the binding row. SFDR at ss_hot moves from 53.5
 to 54.4 dB.
 
 ## Predicted against simulated (fast200_tg, schematic)
@@ -129,7 +130,7 @@ to 54.4 dB.
 |---|---|---|---|
 | hold step (largest differential) | tt / ss_hot / ff_cold | 25.3 / 122.2 / 60.4 uV | 198.3 / 124.1 / 209.4 uV |
 | hold-step change | tt / ss_hot / ff_cold | 50.5 / 244.4 / 120.8 uV | 396.6 / 248.2 / 418.8 uV |
-| change without the pmos | tt / ss_hot / ff_cold | 464 / 280 / 639 uV | (fast200_nmos: 427 / 329 / 377 uV) |
+| change without the pmos | tt / ss_hot / ff_cold | 464 / 280 / 639 uV | (fast200_nmos: 428 / 329 / 379 uV) |
 | single-ended step | worst | 560 uV | 602.7 uV |
 | SW/SWB skew (SWB - SW, 50 %) | tt / ss_hot / ff_cold | -1.3 ps (one value) | +1.7..1.8 / +1.8..1.9 / -0.5 ps |
 | SWD/SWDB skew (SWDB - SWD) | all | +0.8 ps | +12.7 / +22.7 / +8.5 ps |
