@@ -378,7 +378,8 @@ namespace eval spec {
         return $out
     }
 
-    # Gate: a binding row that fails or is unmeasured must be on the unmet list; a listed row that
+    # Gate: a binding or stretch row that fails or is unmeasured must be on the unmet list (a
+    # stretch miss fails nothing else); a listed row that
     # passes everywhere must leave the list; a design check must pass; while a release stands
     # (spec/released) only out-of-reach rows (three recorded attempts) may stay on the list.
     proc gate {root variant rows} {
@@ -422,9 +423,11 @@ namespace eval spec {
                 if {$st ne "pass"} { lappend errs "design check $row is '$st'" }
                 continue
             }
-            if {$kind ne "binding"} continue
+            # binding and stretch rows alike: every figure not met stands on the unmet list (a
+            # stretch miss fails no stage of its own; it is written down, and holds the release)
+            if {$kind ni {binding stretch}} continue
             if {$st ne "pass" && ![dict exists $um $row]} {
-                lappend errs "binding row $row is '$st' and not on the unmet list"
+                lappend errs "$kind row $row is '$st' and not on the unmet list"
             }
             if {$st eq "pass" && [dict exists $um $row]} {
                 lappend errs "row $row passes at every corner but stands on the unmet list: take it off"
@@ -433,8 +436,8 @@ namespace eval spec {
         dict for {row e} $um {
             if {![dict exists $kinds $row]} {
                 lappend errs "unmet list names unknown row $row"
-            } elseif {[dict get $kinds $row] ne "binding"} {
-                lappend errs "unmet list names [dict get $kinds $row] row $row: only binding rows stand on it"
+            } elseif {[dict get $kinds $row] ni {binding stretch}} {
+                lappend errs "unmet list names [dict get $kinds $row] row $row: only rows of the specification stand on it"
             }
             if {$released && !([dict exists $e oor] && [dict get $e oor])} {
                 lappend errs "released: row $row stands on the unmet list without three recorded attempts"
@@ -667,6 +670,6 @@ namespace eval spec {
         if {[llength $errs]} {
             error "spec: FAIL\n  [join $errs "\n  "]"
         }
-        puts "spec $variant: every binding row passes or stands on the unmet list; every design check passes"
+        puts "spec $variant: every row passes or stands on the unmet list; every design check passes"
     }
 }

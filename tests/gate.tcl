@@ -2,8 +2,9 @@
 # The spec gate, row by row (every row of spec/spec.tsv, binding and stretch, <= and >=): a figure
 # just past the limit fails and one just inside passes, at every corner the row is measured at,
 # on the schematic and on the extracted column; the worst is taken right (a <= row its largest
-# figure, a >= row its smallest); a binding FAIL off the unmet list is a gate error and a stretch
-# FAIL is printed and gates nothing; a corner the row is not measured at is ignored.
+# figure, a >= row its smallest); a FAIL (binding or stretch) off the unmet list is a gate error,
+# listed it is not (a stretch FAIL fails no stage of its own); a corner the row is not measured at
+# is ignored.
 # Then the aggregation inside one corner (spec::figures for the primary path, xmeas::figures for
 # the cross-check path): each figure takes the right extreme over the levels and decks. Last, the
 # cross-check's own tolerance gate, kind by kind.
@@ -67,8 +68,8 @@ foreach r [concat $tab $design] {
                     check "$row $side at $mode $c: worst margin is this corner's ([format %.4g $m])" \
                         [expr {abs([dict get $ev worst] - $m) < 1e-9}] "worst [dict get $ev worst]"
                 }
-                # the gate: a binding FAIL off the unmet list is an error; listed, it is not; a
-                # stretch FAIL is never an error
+                # the gate: a FAIL off the unmet list is an error; listed, it is not (a stretch FAIL
+                # fails no stage of its own: it stands on the list)
                 set entry [dict create variant fast200_nmos item $row best - reason listed attempts - oor 0]
                 set errs [spec::gate_on {} 0 [list $ev]]
                 set listed [spec::gate_on [dict create $row $entry] 0 [list $ev]]
@@ -82,13 +83,12 @@ foreach r [concat $tab $design] {
                         check "$row $side at $mode $c: design check FAIL is a gate error" [expr {[llength $errs] == 1}] $errs
                         check "$row $side at $mode $c: a design check cannot stand on the unmet list" [expr {[llength $listed] == 2}] $listed
                     } else {
-                        check "$row $side at $mode $c: stretch FAIL gates nothing" [expr {$errs eq "" && [llength $listed] == 1}] "$errs / $listed"
+                        check "$row $side at $mode $c: stretch FAIL off the unmet list is a list error" [expr {[llength $errs] == 1}] $errs
+                        check "$row $side at $mode $c: stretch FAIL on the unmet list passes the gate" [expr {$listed eq ""}] $listed
                     }
                 } else {
                     check "$row $side at $mode $c: a pass is no gate error" [expr {$errs eq ""}] $errs
-                    if {$kind ne "stretch"} {
-                        check "$row $side at $mode $c: a passing $kind row on the unmet list is a gate error" [expr {[llength $listed] == 1}] $listed
-                    }
+                    check "$row $side at $mode $c: a passing $kind row on the unmet list is a gate error" [expr {[llength $listed] == 1}] $listed
                 }
             }
         }

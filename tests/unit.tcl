@@ -121,7 +121,9 @@ set errs [spec::gate_on $um 0 $rows]
 check "gate: failing row off the list caught" [expr {[lsearch -glob $errs "*hold_step*not on the unmet list*"] >= 0}] $errs
 check "gate: passing row on the list caught" [expr {[lsearch -glob $errs "*sfdr passes*"] >= 0}] $errs
 check "gate: unmeasured listed row accepted" [expr {[lsearch -glob $errs "*offset_sigma*"] < 0}] $errs
-check "gate: stretch row gates nothing" [expr {[lsearch -glob $errs "*droop*"] < 0}] $errs
+check "gate: a failing stretch row off the list caught" [expr {[lsearch -glob $errs "*stretch row droop*not on the unmet list*"] >= 0}] $errs
+check "gate: a failing stretch row on the list accepted" \
+    [expr {[lsearch -glob [spec::gate_on [dict merge $um [dict create droop [entry]]] 0 $rows] "*droop*"] < 0}]
 check "gate: an unmet list naming an unknown row is refused" \
     [expr {[lsearch -glob [spec::gate_on [dict create no_such_row [entry]] 0 $rows] "*unknown row no_such_row*"] >= 0}]
 check "release file of the project is well formed (or absent)" [expr {![catch {spec::release $root} e]}] $e
@@ -132,9 +134,11 @@ check "release file: a good one parses" [expr {[dict get [spec::release_parse $g
 check "release file: a short commit is refused" [catch {spec::release_parse [string map {aaaaaaaaaa aaaa} $good] x}]
 check "release file: a missing version is refused" [catch {spec::release_parse [regsub {version\t0.1\n} $good ""] x}]
 # after a release: a listed ordinary row is an error, an out-of-reach one is not, a binding miss off the list fails
-set pass_rows [list [dict create row sfdr kind binding status pass] [dict create row droop kind stretch status FAIL]]
+set pass_rows [list [dict create row sfdr kind binding status pass] [dict create row droop kind stretch status pass]]
 set fail_rows [list [dict create row sfdr kind binding status FAIL]]
-check "gate released: all binding rows pass, empty list: no error" [expr {[spec::gate_on {} 1 $pass_rows] eq ""}]
+check "gate released: every row passes, empty list: no error" [expr {[spec::gate_on {} 1 $pass_rows] eq ""}]
+check "gate released: a listed stretch miss without three attempts is an error" \
+    [expr {[lsearch -glob [spec::gate_on [dict create droop [entry 0]] 1 [list [dict create row droop kind stretch status FAIL]]] "released: *"] >= 0}]
 check "gate released: an ordinary failing row on the unmet list is an error" \
     [expr {[lsearch -glob [spec::gate_on [dict create sfdr [entry 0]] 1 $fail_rows] "released: *"] >= 0}]
 check "gate released: an out-of-reach failing row on the unmet list is no error" \

@@ -323,12 +323,12 @@ chi-square), and links four plots: the beat-test spectra, the offset histogram w
 Gaussian, the hold step against input level, the settling error of the worst corner; and the
 schematic as xschem draws it (the xschem stage's picture).
 
-**The unmet list** (`spec/unmet.tsv`) holds the whole gap, one row each: every binding figure not
-met, every member of the family not built yet, every planted fault not planted yet. CI prints it
+**The unmet list** (`spec/unmet.tsv`) holds the whole gap, one row each: every figure not met
+(binding or stretch row; a stretch miss fails no stage of its own, it stands here), every member of the family not built yet, every planted fault not planted yet. CI prints it
 with its row count (`tclsh tcl/ivtrak.tcl unmet`), and its gate fails when a member without a
 signed-off variant or a fault not caught is missing from it, when a listed row, member or fault
 now passes, and when a row names an unknown member, row or fault. **No release stands**: release
-0.1 was withdrawn (the list holds the nine members not built yet). A release
+0.1 was withdrawn (the list holds the members not built yet and fast200_nmos's two stretch misses). A release
 (`spec/released`) may be cut only when the list is empty, or when every row left on it is one that
 analysis and three recorded attempts (in docs/) show out of reach.
 

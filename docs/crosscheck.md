@@ -163,8 +163,9 @@ For every row of `spec/spec.tsv` (13 rows: binding and stretch, <= and >=) and e
 - a corner the row is not measured at is ignored;
 - a binding FAIL off the unmet list is a gate error; on the list it is not, and after a release
   it is an error anyway;
-- a stretch FAIL prints `FAIL (stretch)` and gates nothing. A stretch row on the unmet list is
-  itself an error;
+- a stretch FAIL prints `FAIL (stretch)` and fails no stage of its own; like a binding FAIL it
+  must stand on the unmet list (off it, a gate error), and a passing stretch row on the list is an
+  error;
 - a design-check FAIL is a gate error whatever the unmet list says, and a design check on the
   list is refused;
 - a figure missing at a measured corner is `not measured`.

@@ -8,7 +8,7 @@ holds every one to its value and fails on a move of one part in 10^12 either way
 | `spec.tsv` | the table: binding and stretch rows, figure, comparison, limit, unit, corners, definition |
 | `family.tsv` | the ten members the specification asks for: nmos / transmission-gate switch x direct / Miller-capacitor hold x 200 MS/s / 10 MS/s precision sizing, a bootstrapped-switch member and a 3.3 V member |
 | `faults.tsv` | the planted faults the sign-off must catch, each with the check that must catch it |
-| `unmet.tsv` | the unmet list: every binding figure not met, every member not built, every fault not planted yet |
+| `unmet.tsv` | the unmet list: every figure not met (binding or stretch), every member not built, every fault not planted yet |
 
 ## Binding rows (held at every corner they name, on the schematic and on the extracted layout)
 
@@ -24,7 +24,10 @@ holds every one to its value and fails on a move of one part in 10^12 either way
 | hbt_vcb | <= 1.6 V | the same bound on VCB |
 
 Stretch rows (droop, feedthrough in hold, SFDR near Nyquist, aperture jitter from transient noise,
-single-ended hold step) are measured and printed and gate nothing.
+single-ended hold step) are measured and printed, and a stretch miss fails no stage of its own (the
+brief: a stretch row gates nothing). Like a binding miss it stands on the unmet list, which holds
+every figure not met: the gate fails only when the list is wrong (a miss not on it, a listed row
+that passes), and no release is cut while it holds the row.
 
 Corners: tt (27 C, nominal supply), ss_hot (125 C, supply - 5 %) and ff_cold (-40 C, supply + 5 %),
 with the kit's model sections of the same names (`tcl/kit.tcl`); a test reads every generated deck
