@@ -5,15 +5,7 @@
 # emitter (the largest VCE) on either side, early or late in the record, so that a min taken for a
 # max on either side, or a side dropped, fails.
 #   tclsh tests/bench_meas.tcl      exit 1 on any failed check
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::ivtrak_nomain 1
-source [file join $root tcl ivtrak.tcl]
-set failures 0; set count 0
-proc check {name cond {detail ""}} {
-    global failures count
-    incr count
-    if {$cond} { puts "ok   $name" } else { puts "FAIL $name $detail"; incr failures }
-}
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set p [sized $root fast200_nmos]
 set tmp [file join $root build tests_bench_meas]
 file delete -force $tmp
@@ -140,5 +132,4 @@ check "feedthrough_deck: the output tone at -60 dB of the input's reads -60 dB (
     [expr {[dict exists $r feedthrough_db] && abs([dict get $r feedthrough_db] + 60.0) < 0.05}] $r
 
 if {!$failures} { file delete -force $tmp }
-puts "bench_meas: $count checks, $failures failed"
-exit [expr {$failures ? 1 : 0}]
+finish bench_meas

@@ -9,15 +9,7 @@
 # the cross-check path): each figure takes the right extreme over the levels and decks. Last, the
 # cross-check's own tolerance gate, kind by kind.
 #   tclsh tests/gate.tcl       exit 1 on any failed check
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::ivtrak_nomain 1
-source [file join $root tcl ivtrak.tcl]
-set failures 0; set count 0
-proc check {name cond {detail ""}} {
-    global failures count
-    incr count
-    if {$cond} { puts "ok   $name" } else { puts "FAIL $name $detail"; incr failures }
-}
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set p [sized $root fast200_nmos]
 set tab [spec::table $root]
 set modes $spec::modes
@@ -314,5 +306,4 @@ foreach k $dkeys {
     }
 }
 
-puts "gate: $count checks, $failures failed"
-exit [expr {$failures ? 1 : 0}]
+finish gate

@@ -6,15 +6,7 @@
 # case was written). Then every kind of refusal, run as the command a designer runs, must leave a
 # build folder that held files byte-identical.
 #   tclsh tests/limits.tcl      exit 1 on any failed check
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::ivtrak_nomain 1
-source [file join $root tcl ivtrak.tcl]
-set failures 0; set count 0
-proc check {name cond {detail ""}} {
-    global failures count
-    incr count
-    if {$cond} { puts "ok   $name" } else { puts "FAIL $name $detail"; incr failures }
-}
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 proc outcome {p} {
     if {[catch {outputs_of $p} msg]} { return [lindex [split $msg \n] 0] }
     return ok
@@ -69,5 +61,4 @@ dict for {kind f} $kinds {
     check "refusal '$kind' ($name): the build folder is byte-identical" [expr {[snapshot $b] eq $before}]
 }
 file delete -force $tmp
-puts "limits: $count checks, $failures failed"
-exit [expr {$failures ? 1 : 0}]
+finish limits

@@ -4,15 +4,7 @@
 # 1e-12 (up and down, for every row) must fail the check, and so must a row turned from binding
 # to stretch, a row dropped and a row's corners narrowed.
 #   tclsh tests/spec_frozen.tcl      exit 1 on any failed check
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::ivtrak_nomain 1
-source [file join $root tcl ivtrak.tcl]
-set failures 0; set count 0
-proc check {name cond {detail ""}} {
-    global failures count
-    incr count
-    if {$cond} { puts "ok   $name" } else { puts "FAIL $name $detail"; incr failures }
-}
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # row -> {kind cmp limit unit corners}: the specification's values
 set frozen {
@@ -97,5 +89,4 @@ set errs [frozen_errors [table_of [edited hold_step 4 1e-3]]]
 check "an unchanged copy passes" [expr {$errs eq ""}] $errs
 
 file delete -force $tmp
-puts "spec_frozen: $count checks, $failures failed"
-exit [expr {$failures ? 1 : 0}]
+finish spec_frozen

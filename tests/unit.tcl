@@ -1,18 +1,10 @@
 #!/usr/bin/env tclsh
 # Unit tests of the generator's refusals and of the spec gate (fast: no simulator, no layout).
 #   tclsh tests/unit.tcl      exit 1 on any failed assertion
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set tmp [file join $root build tests_unit]
 file delete -force $tmp
 file mkdir $tmp
-set failures 0
-set count 0
-
-proc check {name cond {detail ""}} {
-    global failures count
-    incr count
-    if {$cond} { puts "ok   $name" } else { puts "FAIL $name $detail"; incr failures }
-}
 
 # run the generator; return {exitcode output}
 proc ivtrak {args} {
@@ -59,8 +51,6 @@ check "default variant sizes" [expr {$rc == 0}] $out
 check "hand hold step printed" [string match "*predicted hold step, single-ended*predicted hold step, differential*" $out] $out
 
 # sizing follows the lecture: dummy W2 = W1/2, same L
-source [file join $root tcl util.tcl]
-foreach f {kit params limits sizing netlist layout cells block} { source [file join $root tcl $f.tcl] }
 set p [sizing::all [params::check [params::load $root fast200_nmos]]]
 check "dummy W2 = W1/2" [expr {abs([dict get $p dum_w_um] * 2 - [dict get $p sw_w_um]) < 1e-9}]
 check "hold-step prediction: differential below single-ended no-dummy" \
@@ -73,7 +63,6 @@ check "netlist has [expr {2*[dict get $p ef_n_per_side]}] HBTs" \
 
 # xschem views (tcl/xschem.tcl): the symbol's pin boxes in the declared order with the pin table's
 # directions; one kit-symbol instance per device of the list; the netlist comparison finds each slip
-source [file join $root tcl xschem.tcl]
 set sym [xschem::sym_text $p]
 set boxes [regexp -all -inline {name=(\S+) dir=(\S+)\x7d} $sym]
 set got {}
@@ -112,7 +101,6 @@ foreach {what from to} {
 }
 
 # spec gate: an unmeasured or failing binding row off the unmet list fails; a listed row that passes fails
-source [file join $root tcl spec.tcl]
 proc entry {{oor 0}} { return [dict create variant v item x best - reason listed attempts - oor $oor] }
 set rows [list [dict create row hold_step kind binding status FAIL] [dict create row sfdr kind binding status pass] \
               [dict create row offset_sigma kind binding status "not measured"] [dict create row droop kind stretch status FAIL]]
@@ -222,7 +210,6 @@ check "the project's unmet list names every unbuilt member" \
     [expr {[llength [lsearch -all [lmap r $ulist {dict get $r item}] built]] == [dict size $fam] - [llength $built]}]
 
 # -- the corners every generated deck uses are the spec's: model sections, temperature, supply ------
-source [file join $root tcl bench.tcl]
 # spec/corners.tsv read here on its own (not through kit::), and held to what the decks use
 set spec_corners {}
 foreach line [split [util::read_file [file join $root spec corners.tsv]] \n] {
@@ -240,7 +227,6 @@ foreach c [kit::corners] {
 }
 set bad {}
 set nmc 0
-source [file join $root tcl xbench.tcl]
 set include {sch netlist/th_fast200_nmos.spice pex pex/th_fast200_nmos.pex.spice dev pex/th_fast200_nmos.pex_dev.spice
              xsch netlist/th_fast200_nmos.spice xpex pex/th_fast200_nmos.pex.spice}
 set ndecks 0
@@ -293,7 +279,6 @@ check "the cross-check family's corners are the datasheet's: [join $xbench::corn
     [expr {[llength $xbench::corners] >= 2 && "tt" in $xbench::corners && [llength [lmap c $xbench::corners {if {$c ni [kit::corners]} {set c} else continue}]] == 0}]
 
 # -- dsp: the spectrum and the statistics behind the sfdr and offset_sigma rows --------------------
-source [file join $root tcl dsp.tcl]
 proc near {a b tol} { return [expr {abs($a - $b) <= $tol}] }
 foreach {q df ref} {0.025 99 73.361 0.975 99 128.422 0.025 29 16.047 0.975 29 45.722 0.025 4 0.4844 0.975 4 11.143} {
     set v [dsp::chi2_quantile $q $df]
@@ -331,7 +316,6 @@ check "stats: 95 % interval of sigma 0.9473 .. 4.5437" \
 
 # -- the cross-check path's routines (tcl/xmeas.tcl) on the same synthetic records and on synthetic
 # waveforms with known answers ----------------------------------------------------------------------
-source [file join $root tcl xmeas.tcl]
 foreach {what x k sdb bin order} [list \
     "HD3 -60 dBc over HD2 -70 dBc, DC offset" [record 64 7 0.2 {3 -60 0.1 2 -70 0.7} 0.05] 7 60.0 21 3 \
     "HD2 -55 dBc over HD3 -65 dBc"            [record 64 7 0.2 {2 -55 0.2 3 -65 0.0}] 7 55.0 14 2 \
@@ -484,5 +468,4 @@ lassign [spec::devcheck_compare [dict create hold_tt_l0 {hs_diff_v 0}] {}] lines
 check "devcheck: no devices-only results fails" [expr {$errs ne ""}]
 
 file delete -force $tmp
-puts "unit: $count checks, $failures failed"
-exit [expr {$failures ? 1 : 0}]
+finish unit

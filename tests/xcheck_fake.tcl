@@ -7,9 +7,7 @@
 # gate edge, offset and aperture shift. Each configuration runs the decks of the figures it
 # knows, at tt, through scripts/sim.sh; every figure must land on its known answer.
 #   tclsh tests/xcheck_fake.tcl            exit 1 on any miss
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::ivtrak_nomain 1
-source [file join $root tcl ivtrak.tcl]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set variant fast200_nmos
 set p [sized $root $variant]
 dict set p mc_runs_pex 3
@@ -24,12 +22,6 @@ file delete -force $build
 set cm [dict get $p vin_cm_v]
 set vdd [bench::corner_vdd $p tt]
 set edge $bench::clk_edge_s
-set failures 0; set count 0
-proc check {name cond {detail ""}} {
-    global failures count
-    incr count
-    if {$cond} { puts "ok   $name" } else { puts "FAIL $name $detail"; incr failures }
-}
 # value within max(rel x |want|, abs) of want
 proc known {name got want rel abs} {
     set tol [expr {max($rel * abs($want), $abs)}]
@@ -235,5 +227,4 @@ foreach pair $sp {
     known "J: $item on the schedule" $pv $xv 0 0.5e-12
 }
 
-puts "xcheck_fake: $count checks, $failures failed"
-exit [expr {$failures ? 1 : 0}]
+finish xcheck_fake

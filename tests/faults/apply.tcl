@@ -83,6 +83,13 @@ namespace eval faults {
         lset lines $i [format "place_centred %s %.3f %.3f %s %s" $n [expr {$cx + $dx}] [expr {$cy + $dy}] $w $h]
         return [join $lines \n]
     }
+    # hold-cap unit name (one of the k OUTP units CHP0..) moved in x by k * off_um, so that OUTP's
+    # centroid moves by off_um whatever the member's unit count
+    proc shift_cap_unit {text name off_um} {
+        set k [llength [regexp -all -inline -line {^magic::gencell \S+cap_cmim CHP[0-9]+ } $text]]
+        if {$k < 2} { fail "the view holds $k OUTP hold-cap units, want at least 2" }
+        return [move_place $text $name [snap [expr {$off_um * $k}]] 0.0]
+    }
     # two pins swapped in the first .subckt line
     proc swap_ports {text a b} {
         set lines [split $text \n]

@@ -6,8 +6,4 @@ set what  "CHP1 moved by k * 0.0075 um (OUTP centroid offset 0.0075 um)"
 set view  magic
 set check centroid
 set expect pass
-proc damage {text} {
-    set k [llength [regexp -all -inline -line {^magic::gencell \S+cap_cmim CHP[0-9]+ } $text]]
-    if {$k < 2} { faults::fail "the view holds $k OUTP hold-cap units, want at least 2" }
-    return [faults::move_place $text CHP1 [faults::snap [expr {0.0075 * $k}]] 0.0]
-}
+proc damage {text} { return [faults::shift_cap_unit $text CHP1 0.0075] }

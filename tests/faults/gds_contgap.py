@@ -8,38 +8,18 @@
 # of the ring uncovered; side=past plants G*, side=inside G* - 5 nm.
 #   klayout -zz -rd gds_in=A.gds -rd gds_out=B.gds -rd top=CELL -rd side=past|inside [-rd maxgap=1.0]
 #           -r gds_contgap.py
+import os
 import sys
 import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gdslib
 
-def fail(msg):
-    print("gds_contgap: " + msg)
-    sys.exit(1)
-
-ly = db.Layout()
-ly.read(gds_in)
-tc = ly.cell(top)
-if tc is None:
-    fail("no cell " + top)
+fail = gdslib.failer("gds_contgap")
+ly, tc = gdslib.open_top(gds_in, top, fail)
 dbu = ly.dbu
 mg = int(round(float(globals().get("maxgap", "1.0")) / dbu))
 step = int(round(0.005 / dbu))
-
-def L(l, d=0):
-    i = ly.find_layer(l, d)
-    return db.Region(tc.begin_shapes_rec(i)) if i is not None else db.Region()
-
-activ, psd, nwell = L(1), L(14), L(31)
-gates = (L(5) & activ).merged()
-mim = L(36).merged()
-trans = L(26).merged()
-ptap = ((activ & psd) - nwell).merged()
-best = None
-for poly in ptap.each():
-    for i in range(poly.holes()):
-        hole = db.Region(db.Polygon([p for p in poly.each_point_hole(i)]))
-        if not (trans & hole).is_empty() and (gates & hole).is_empty() and (mim & hole).is_empty():
-            if best is None or poly.bbox().left < best[0].bbox().left:
-                best = (poly, hole.bbox())
+best = gdslib.hbt_ring(ly, tc)
 if best is None:
     fail("no HBT-only ring found")
 poly, hb = best

@@ -5,18 +5,14 @@
 # both bars holds nothing of that layer, of the layers next to it (vias above and below) and no MIM.
 #   klayout -zz -rd gds_in=A.gds -rd gds_out=B.gds -rd top=CELL -rd layer=L/D -rd space=UM
 #           -rd width=UM -rd length=UM -r gds_space.py
+import os
 import sys
 import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gdslib
 
-def fail(msg):
-    print("gds_space: " + msg)
-    sys.exit(1)
-
-ly = db.Layout()
-ly.read(gds_in)
-tc = ly.cell(top)
-if tc is None:
-    fail("no cell " + top)
+fail = gdslib.failer("gds_space")
+ly, tc = gdslib.open_top(gds_in, top, fail)
 dbu = ly.dbu
 ln, dt = [int(x) for x in layer.split("/")]
 # the metal and its neighbours in the stack: (metal, via below, via above)

@@ -9,18 +9,14 @@
 # (cx, cy): a point inside the device instance (um, top frame); at: the cut line in the device
 # cell's own frame (um). Any surprise (no or several instances, a shape that is not a box) stops
 # with an error: a fault that no longer applies fails.
+import os
 import sys
 import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gdslib
 
-def fail(msg):
-    print("gds_stretch: " + msg)
-    sys.exit(1)
-
-ly = db.Layout()
-ly.read(gds_in)
-topc = ly.cell(top)
-if topc is None:
-    fail("no cell " + top)
+fail = gdslib.failer("gds_stretch")
+ly, topc = gdslib.open_top(gds_in, top, fail)
 pt = db.DPoint(float(cx), float(cy))
 hits = [i for i in topc.each_inst() if i.dbbox().contains(pt) and i.cell.name.startswith("sg13_lv_")]
 if len(hits) != 1:

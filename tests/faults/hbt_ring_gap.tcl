@@ -4,4 +4,4 @@
 set what  "P-side HBT ring cut by a 5 nm slot"
 set view  gds
 set check guardring
-set gds   {gds_ringcut.py ring hbt width 0.005}
+set gds   {gds_ringcut.py width 0.005}
