@@ -271,3 +271,26 @@ The work, measured piece by piece in a finished clone (`time`, each piece alone 
     cores. It would change what the cross-check proves.
   - Fewer SFDR records or Monte Carlo runs would change the rows' definitions.
   - Neither was done.
+
+### Since: three members and the full fault suite (24b2b06, 2026-12-17 11:36)
+
+A clean clone on 2 cores (`taskset -c 0,1`) took 1618 s (27.0 min), 48 passed, 0 failed. The stage
+times (`build/times.txt`; sim runs in the background beside layout, DRC, LVS, xschem, guard ring,
+centroid and extraction, so its time overlaps theirs):
+
+| part | stages | 2-core time |
+|---|---|---|
+| tests before the flow | unit, gate, spec_frozen, limits (158 cases), xcheck_fake, xcache, bench_meas, minmax swaps (29) | 131 s |
+| fast200_nmos | netlist 1, layout 9, drc 24, lvs 12, xschem 12, guard ring 3, centroid 2, pex 3, sim 116, postsim 365, xcheck 7, datasheet 1 | 555 s |
+| fast200_tg (schematic step only) | netlist 19, sim 140, xcheck 3, datasheet 1, faults 31 | 194 s |
+| prec10_nmos | netlist 5, layout 11, drc 30, lvs 16, xschem 19, guard ring 4, centroid 4, pex 3, sim 168, postsim 506, xcheck 25, datasheet 1 | 792 s |
+| the flow's machinery, on the default member | drc_crash 45, pex_rc 5, sim_fail 2, xfaults 46, mutants 51, mccheck 9 | 158 s |
+
+The 5 minutes per member are not met once a member carries the whole sign-off suite: each built
+member's postsim pool now holds 32 planted-fault jobs beside its 53 extracted decks (9 layout faults
+when the table above was measured; issues 16 and 22 asked for the rest: W/L steps, port swaps, pin
+and ring faults, cap shifts and spacing cuts, each with a twin). Both cores stay busy throughout, so
+the floor is the work itself: fast200_nmos's 555 s, of which the extracted decks are about 200 s
+and the fault suite most of the rest. prec10_nmos's decks cost 1.2 times fast200_nmos's (424,757
+against 358,369 schematic timepoints, the same bench time scale in clock periods). Going lower
+would mean planting fewer faults or dropping benches the specification defines; neither was done.
