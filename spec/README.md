@@ -24,8 +24,8 @@ holds every one to its value and fails on a move of one part in 10^12 either way
 | hbt_vcb | <= 1.6 V | the same bound on VCB |
 
 Stretch rows (droop, feedthrough in hold, SFDR near Nyquist, aperture jitter from transient noise,
-single-ended hold step) are measured and printed, and a stretch miss fails no stage of its own (the
-brief: a stretch row gates nothing). Like a binding miss it stands on the unmet list, which holds
+single-ended hold step) are measured and printed, and a stretch miss fails no stage of its own (a
+stretch row gates nothing). Like a binding miss it stands on the unmet list, which holds
 every figure not met: the gate fails only when the list is wrong (a miss not on it, a listed row
 that passes), and no release is cut while it holds the row.
 
