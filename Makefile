@@ -76,7 +76,7 @@ $(S)/pex: $(S)/lvs
 	@touch $@
 
 # the extracted netlist's decks of both families and the devices-only decks in one pool, the
-# longest first, with the planted layout faults (they need only the layout; scripts/faults.sh
+# longest first, with the planted layout faults (they need only the layout; tests/faults.sh
 # report gives their verdict in the test's faults stage)
 $(S)/postsim $(S)/xpostsim $(S)/devrun &: $(S)/pex
 	scripts/stage_sims.sh $(VARIANT) pex xpex dev faults

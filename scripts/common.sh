@@ -7,6 +7,7 @@ KIT=$PDK_ROOT/$PDK
 MAGICRC=$KIT/libs.tech/magic/ihp-sg13g2.magicrc
 KLDRC=$KIT/libs.tech/klayout/tech/drc/run_drc.py
 KLLVS=$KIT/libs.tech/klayout/tech/lvs/run_lvs.py
+XSCHEMRC=$KIT/libs.tech/xschem/xschemrc
 PYTHON_EXE=${PYTHON_EXE:-python3}
 
 die() { echo "$*"; exit 1; }

@@ -39,7 +39,8 @@ RCP=$T/ihp-sg13g2.magicrc
 # -- extraction
 PINS=$(sed -n "s/^\.subckt $CELL //p" "$SCH")
 # the extracted netlists carry the declared pin order (fix() below holds them to PINS)
-[[ $(echo $PINS) == "$(declared_pins)" ]] || die "PEX $CELL: FAIL, the schematic's .subckt line has '$PINS', the declared pin order is '$(declared_pins)'"
+DECL=$(declared_pins)
+[[ $(echo $PINS) == "$DECL" ]] || die "PEX $CELL: FAIL, the schematic's .subckt line has '$PINS', the declared pin order is '$DECL'"
 cat > "$P/ext_c.tcl" <<TCL
 addpath $LD
 load $CELL

@@ -43,8 +43,8 @@ for deck in "${decks[@]}"; do
     rd=$runs/${deck%.sp}; log=$rd/$deck.log
     [ -f "$log" ] || { echo "sim: $deck did not run (no $log)"; fail=1; continue; }
     printf '%s\t%s\n' "$deck" "$(sed -n 's/^wall \([0-9.]*\) s$/\1/p' "$log" | tail -1)" >> "$dir/deck_times.tsv"
-    missing=""
-    for o in $(outputs "$deck"); do [ -f "$rd/$o" ] || missing="$missing $o"; done
+    missing=""; outs=$(outputs "$deck")
+    for o in $outs; do [ -f "$rd/$o" ] || missing="$missing $o"; done
     r=$rd/${deck%.sp}.txt
     why=""
     if grep -q -E "$bad" "$log"; then why="failed: $(grep -m1 -E "$bad" "$log")"
@@ -54,6 +54,6 @@ for deck in "${decks[@]}"; do
     elif awk '$1 !~ /^#/ && NF == 1 { bad = 1 } END { exit !bad }' "$r"; then why="wrote a key without a value"
     fi
     if [ -n "$why" ]; then echo "sim: $deck $why (see $log); no result of it is kept"; fail=1; continue; fi
-    for o in $(outputs "$deck"); do cp "$rd/$o" "$res/$o"; done
+    for o in $outs; do cp "$rd/$o" "$res/$o"; done
 done
 [ $fail = 0 ] && echo "sim $variant $mode: $N decks, all wrote results (gathered in $res)" || { echo "sim $variant $mode: FAILED"; exit 1; }

@@ -14,7 +14,6 @@ V=${1:?usage: xschem.sh VARIANT}
 B=$(variant_dir "$V") || exit 1
 CELL=th_$V
 RUN=$B/xschem_run
-RC=$KIT/libs.tech/xschem/xschemrc
 t0=$(now)
 bad=()
 mkdir -p "$RUN"
@@ -24,7 +23,7 @@ mkdir -p "$RUN"
 
 # --- bench: the simulation-mode netlist in the hold deck at tt, beside the generated netlist
 rm -rf "$RUN/sim" "$RUN/bench"; mkdir -p "$RUN/sim"
-( cd "$RUN/sim" && xschem -n -s -q -x --rcfile "$RC" --tcl 'set lvs_netlist 0; set top_is_subckt 1; set undo_type memory' \
+( cd "$RUN/sim" && xschem -n -s -q -x --rcfile "$XSCHEMRC" --tcl 'set lvs_netlist 0; set top_is_subckt 1; set undo_type memory' \
       -o "$RUN/sim" "$B/xschem/$CELL.sch" ) > "$RUN/sim/xschem_sim.log" 2>&1
 SRC=$B/benches/sch
 deck=$(grep -E '^hold_tt_l[0-9]+\.sp$' "$SRC/decks.txt" | sort -V | tail -1)
@@ -82,7 +81,7 @@ read -r x1 y1 x2 y2 < <(awk '
                          if (x < X1) X1 = x; if (x > X2) X2 = x; if (y < Y1) Y1 = y; if (y > Y2) Y2 = y }
     END { printf "%d %d %d %d\n", X1 - 100, Y1 - 60, X2 + 160, Y2 + 60 }' "$B/xschem/$CELL.sch")
 w=2400; h=$(( w * (y2 - y1) / (x2 - x1) ))
-( cd "$P" && xschem -q -x --rcfile "$RC" --tcl 'set dark_colorscheme 0' \
+( cd "$P" && xschem -q -x --rcfile "$XSCHEMRC" --tcl 'set dark_colorscheme 0' \
       --command "xschem print svg $P/$CELL.svg $w $h $x1 $y1 $x2 $y2; exit" "$B/xschem/$CELL.sch" ) > "$P/xschem_print.log" 2>&1
 png=""
 if [[ -s $P/$CELL.svg ]]; then

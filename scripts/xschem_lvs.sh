@@ -15,7 +15,6 @@ B=$(variant_dir "$V") || exit 1
 CELL=th_$V
 VIEWS=${2:-$B/xschem}
 RUN=${3:-$B/xschem_run/views}
-RC=$KIT/libs.tech/xschem/xschemrc
 [[ -s $VIEWS/$CELL.sch && -s $VIEWS/$CELL.sym ]] || die "XSCHEM $CELL: FAIL, no $CELL.sch/.sym in $VIEWS (make netlist)"
 [[ -s $B/layout/$CELL.gds ]] || die "XSCHEM $CELL: FAIL, no layout $B/layout/$CELL.gds (make layout)"
 [[ -n ${HOME:-} && -d $HOME ]] || die "XSCHEM $CELL: FAIL, HOME '${HOME:-}' is not a folder (xschem needs it)"
@@ -25,7 +24,7 @@ RUN=$(cd "$RUN" && pwd)
 t0=$(now)
 why=()
 # xschem reads the schematic, the symbol beside it and the kit's symbols (the kit's xschemrc)
-( cd "$RUN" && xschem -n -s -q -x --rcfile "$RC" --tcl 'set lvs_netlist 1; set undo_type memory' \
+( cd "$RUN" && xschem -n -s -q -x --rcfile "$XSCHEMRC" --tcl 'set lvs_netlist 1; set undo_type memory' \
       -o "$RUN/lvs" "$VIEWS/$CELL.sch" ) > "$RUN/xschem_lvs.log" 2>&1 || why+=("xschem exit $?")
 NET=$RUN/lvs/$CELL.spice
 if [[ -s $NET ]]; then

@@ -155,7 +155,7 @@ measured speed-ups per option are in the table above.
 
 - **One pool per stage.** Every deck of the `sch` and `xsch` modes goes into one pool. Every deck
   of `pex`, `xpex` and `dev` goes into the next pool, and the planted layout faults share it
-  (`scripts/faults.sh V jobs`: the clean layout's checks and each fault as one job, one KLayout
+  (`tests/faults.sh V jobs`: the clean layout's checks and each fault as one job, one KLayout
   process each). The faults need only the layout.
 - **Longest first.** Each pool runs its jobs longest first over `IVTRAK_JOBS` (nproc) workers.
   A deck's cost is estimated from its text: simulated time x blocks x Monte Carlo runs, x1.3 on
