@@ -710,7 +710,6 @@ adac \[p1 p1lateb\] \[ck ckdb\] dac1
         variable modes
         return [files_modes $p $modes bench::decks]
     }
-    proc write {p dir} { util::write_files $dir [files $p] }
     # the decks of each mode (gen p mode: list of {deckfile resultfile text}) into benches/<mode>,
     # with the kit's .spiceinit and the deck list scripts/sim.sh runs
     proc files_modes {p modes gen} {

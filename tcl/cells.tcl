@@ -16,11 +16,10 @@
 namespace eval cells {
     variable procs {params size predict check pins devices roles footprint draw}
     variable dir [file join [file dirname [file normalize [info script]]] cells]
+    # the cells, one per file of tcl/cells/ (read once: every call and terminal lookup asks)
+    variable names [lsort [lmap f [glob -directory $dir *.tcl] {file rootname [file tail $f]}]]
 
-    proc names {} {
-        variable dir
-        return [lsort [lmap f [glob -directory $dir *.tcl] {file rootname [file tail $f]}]]
-    }
+    proc names {} { variable names; return $names }
     # every cell file defines the whole proc set
     proc verify {} {
         variable procs

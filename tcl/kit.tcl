@@ -100,11 +100,7 @@ namespace eval kit {
     proc load_corners {} {
         variable corner_file; variable corners
         set corners {}
-        set h [open $corner_file r]; set text [read $h]; close $h
-        foreach line [split $text \n] {
-            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-            set f [split $line \t]
-            if {[llength $f] != 8} { error "kit: $corner_file: expected 8 tab-separated fields: $line" }
+        foreach f [util::read_tsv $corner_file 8 kit] {
             lassign $f c mos hbt cap res temp scale ext
             dict set corners $c [dict create mos $mos hbt $hbt cap $cap res $res temp_c $temp vdd_scale $scale extraction $ext]
         }

@@ -3,20 +3,9 @@
 namespace eval spec {
     variable modes {sch pex}
 
-    proc read_tsv {path ncol} {
-        set rows {}
-        foreach line [split [util::read_file $path] \n] {
-            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-            set f [split $line \t]
-            if {[llength $f] != $ncol} { error "spec: $path: expected $ncol tab-separated fields: $line" }
-            lappend rows $f
-        }
-        return $rows
-    }
-
     proc table {root} {
         set out {}
-        foreach f [read_tsv [file join $root spec spec.tsv] 8] {
+        foreach f [util::read_tsv [file join $root spec spec.tsv] 8 spec] {
             lassign $f row kind figure cmp limit unit corners def
             if {$kind ni {binding stretch}} { error "spec: row $row: kind '$kind'" }
             if {$cmp ni {<= >=}} { error "spec: row $row: comparison '$cmp'" }
@@ -71,7 +60,7 @@ namespace eval spec {
     proc unmet_rows {root {path ""}} {
         if {$path eq ""} { set path [file join $root spec unmet.tsv] }
         set out {}
-        foreach f [read_tsv $path 5] {
+        foreach f [util::read_tsv $path 5 spec] {
             lassign $f v item best reason attempts
             lappend out [dict create variant $v item $item best $best reason $reason attempts $attempts]
         }
@@ -91,7 +80,7 @@ namespace eval spec {
     }
     proc family {root} {
         set out {}
-        foreach f [read_tsv [file join $root spec family.tsv] 6] {
+        foreach f [util::read_tsv [file join $root spec family.tsv] 6 spec] {
             lassign $f m sw hold sizing vdd what
             dict set out $m [dict create switch $sw hold $hold sizing $sizing supply_v $vdd what $what]
         }
@@ -99,7 +88,7 @@ namespace eval spec {
     }
     proc faults {root} {
         set out {}
-        foreach f [read_tsv [file join $root spec faults.tsv] 4] {
+        foreach f [util::read_tsv [file join $root spec faults.tsv] 4 spec] {
             lassign $f id check what sw
             dict set out $id [dict create check $check what $what switch $sw]
         }

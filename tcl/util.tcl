@@ -13,6 +13,18 @@ namespace eval util {
             write_file $path $text
         }
     }
+    # the rows of a tab-separated table (blank and "#" lines skipped), each a list of ncol fields;
+    # a row of another width is an error of who (the namespace that reads the table)
+    proc read_tsv {path ncol who} {
+        set rows {}
+        foreach line [split [read_file $path] \n] {
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+            set f [split $line \t]
+            if {[llength $f] != $ncol} { error "$who: $path: expected $ncol tab-separated fields: $line" }
+            lappend rows $f
+        }
+        return $rows
+    }
     proc read_file {path} {
         if {![file exists $path]} { error "missing file: $path" }
         set f [open $path r]

@@ -299,5 +299,4 @@ namespace eval xbench {
         variable modes
         return [bench::files_modes $p $modes xbench::decks]
     }
-    proc write {p dir} { util::write_files $dir [files $p] }
 }

@@ -209,7 +209,6 @@ namespace eval xschem {
         set cell [netlist::cell $p]
         return [dict create $cell.sym [sym_text $p] $cell.sch [sch_text $p]]
     }
-    proc write {p dir} { util::write_files $dir [files $p] }
 }
 
 # --- the check: xschem's LVS-mode netlist of the schematic against the generated CDL.

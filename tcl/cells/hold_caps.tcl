@@ -24,7 +24,6 @@ namespace eval cells::hold_caps {
         dict set p ch_unit_um [format %.2f $s]
         dict set p ch_f [expr {$n * ($ca*$s*$s + 4*$cp*$s)}]
         dict set p ch_min_f $ch_min_f
-        limits::cap $p
         return $p
     }
     proc predict {p} { return $p }
