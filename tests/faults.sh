@@ -34,12 +34,14 @@ if [[ $LAYOUT_UNBUILT == no ]]; then
 fi
 t0=$(now)
 mkdir -p "$OUT"
+# one field of a fault file (tests/faults/apply.tcl field)
+field() { tclsh "$FDIR/apply.tcl" field "$1" "$2"; }
 
 # the copy of a view or of the sources, damaged unless $3 is "twin"; sets LD (layout folder) and
 # CDL for the checks, or runs the settling decks for the spice view
 plant() {  # fault_file dir twin|damage -> 0 on success
     local ff=$1 d=$2 mode=$3 view
-    view=$(tclsh "$FDIR/apply.tcl" info "$ff" | awk '{print $1}')
+    view=$(field "$ff" view)
     CDL=$B/netlist/$CELL.cdl
     case $view in
         magic)
@@ -75,8 +77,8 @@ plant() {  # fault_file dir twin|damage -> 0 on success
             fi
             # the nominal decks read the netlist's nominal form: made again from the copy
             tclsh "$SD/nominal.tcl" "$sb/$V/netlist/$CELL.spice" || return 1
-            IVTRAK_JOBS=1 IVTRAK_BUILD=$sb IVTRAK_DECKS="$(tclsh "$FDIR/apply.tcl" info "$ff" | tclsh <(echo 'puts [lindex [gets stdin] 5]'))" "$SD/sim.sh" "$V" sch || return 1
-            ROW=$(tclsh "$FDIR/apply.tcl" info "$ff" | tclsh <(echo 'puts [lindex [gets stdin] 6]'))
+            IVTRAK_JOBS=1 IVTRAK_BUILD=$sb IVTRAK_DECKS="$(field "$ff" decks)" "$SD/sim.sh" "$V" sch || return 1
+            ROW=$(field "$ff" row)
             SB=$sb ;;
         *) echo "unknown view '$view'"; return 1 ;;
     esac
@@ -114,11 +116,10 @@ failed_check() {  # check
 
 # one fault: plant, check, clean checks; result line "id check yes|no evidence"
 run_fault() {  # id
-    local id=$1 ff=$FDIR/$1.tcl d=$OUT/$1 info c clean res ev r2 e2
+    local id=$1 ff=$FDIR/$1.tcl d=$OUT/$1 c clean expect res ev r2 e2
     rm -rf "$d"; mkdir -p "$d"
-    info=$(tclsh "$FDIR/apply.tcl" info "$ff") || { echo "$id ? no $(echo "$info" | tail -1)" > "$d/result"; return; }
-    c=$(tclsh <(echo "puts [lindex {$info} 1]")); clean=$(tclsh <(echo "puts [lindex {$info} 2]"))
-    local expect; expect=$(tclsh <(echo "puts [lindex {$info} 4]"))
+    c=$(field "$ff" check 2>&1) || { echo "$id ? no $(echo "$c" | tail -1)" > "$d/result"; return; }
+    clean=$(field "$ff" clean); expect=$(field "$ff" expect)
     if ! plant "$ff" "$d" damage > "$d/plant.out" 2>&1; then
         echo "$id $c no fault_does_not_apply:_$(tail -1 "$d/plant.out" | tr ' ' '_' | cut -c1-90)" > "$d/result"; return
     fi
@@ -157,7 +158,7 @@ IDS=""; SKIPPED=""
 for f in "$FDIR"/*.tcl; do
     id=$(basename "$f" .tcl); [[ $id != apply ]] || continue
     case $id in $only) ;; *) continue ;; esac
-    read -r fview fkinds <<< "$(tclsh "$FDIR/apply.tcl" info "$f" | tclsh <(echo 'set i [gets stdin]; puts "[lindex $i 0] [lindex $i 7]"'))"
+    fview=$(field "$f" view); fkinds=$(field "$f" kinds)
     if [[ $fkinds != all && " $fkinds " != *" $KIND "* ]]; then SKIPPED+="$id(for switch kinds $fkinds) "; continue; fi
     if [[ $LAYOUT_UNBUILT == yes && $fview != spice ]]; then SKIPPED+="$id(layout) "; continue; fi
     IDS+="$id "
@@ -165,7 +166,7 @@ done
 [[ -n $IDS ]] || die "FAULTS $CELL: FAIL, no fault files in $FDIR"
 declare -A twin_of
 for id in $IDS; do
-    view=$(tclsh "$FDIR/apply.tcl" info "$FDIR/$id.tcl" | awk '{print $1}')
+    view=$(field "$FDIR/$id.tcl" view)
     [[ -n ${twin_of[$view]:-} ]] || twin_of[$view]=$FDIR/$id.tcl
 done
 # a fault's or a twin's cost for the pool's longest-first order (seconds on one core, measured):
@@ -181,7 +182,7 @@ cost_of() {  # view check clean
 case $STEP in
     jobs)
         for id in $IDS; do
-            read -r view c clean <<< "$(tclsh <(echo "lassign [exec tclsh {$FDIR/apply.tcl} info {$FDIR/$id.tcl}] v c cl; puts \"\$v \$c \$cl\""))"
+            view=$(field "$FDIR/$id.tcl" view); c=$(field "$FDIR/$id.tcl" check); clean=$(field "$FDIR/$id.tcl" clean)
             printf '%s\t%s %s one %s\n' "$(cost_of "$view" "$c" "$clean")" "$FDIR/../faults.sh" "$V" "$id"
         done
         for view in "${!twin_of[@]}"; do
@@ -208,7 +209,7 @@ esac
 printf '%-14s %-7s %-10s %-7s %s\n' fault view check caught evidence
 bad=0
 for id in $IDS; do
-    view=$(tclsh "$FDIR/apply.tcl" info "$FDIR/$id.tcl" | awk '{print $1}')
+    view=$(field "$FDIR/$id.tcl" view)
     if [[ -s $OUT/$id/result ]]; then read -r ff c res ev < "$OUT/$id/result"; else c=?; res=ERROR; ev="no result"; fi
     printf '%-14s %-7s %-10s %-7s %s\n' "$id" "$view" "$c" "$res" "$ev"
     [[ $res == yes ]] || bad=$((bad + 1))

@@ -11,6 +11,12 @@ proc check {name cond {detail ""}} {
     incr count
     if {$cond} { puts "ok   $name" } else { puts "FAIL $name $detail"; incr failures }
 }
+# the generator's verdict on a parameter dict, as tests/limits.tcl and tests/limits_gen.tcl read
+# it: "ok", or the first line of the refusal's message
+proc outcome {p} {
+    if {[catch {outputs_of $p} msg]} { return [lindex [split $msg \n] 0] }
+    return ok
+}
 proc finish {name} {
     global failures count
     puts "$name: $count checks, $failures failed"

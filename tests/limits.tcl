@@ -7,10 +7,6 @@
 # build folder that held files byte-identical.
 #   tclsh tests/limits.tcl      exit 1 on any failed check
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
-proc outcome {p} {
-    if {[catch {outputs_of $p} msg]} { return [lindex [split $msg \n] 0] }
-    return ok
-}
 set dir [file join $root tests cases limits]
 set cases [lsort [glob -directory $dir *.tcl]]
 check "limit cases are there ([llength $cases])" [expr {[llength $cases] >= 100}]

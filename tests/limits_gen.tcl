@@ -10,19 +10,12 @@
 # found by bisection on one parameter with the generator itself (the refusal's message flips there),
 # then a case on each side, one part in 10^6 (of the parameter) apart.
 #   tclsh tests/limits_gen.tcl      (rewrites tests/cases/limits/)
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::ivtrak_nomain 1
-source [file join $root tcl ivtrak.tcl]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set out [file join $root tests cases limits]
 file delete -force $out
 file mkdir $out
 set base [params::load $root fast200_nmos]
 
-# outcome of a parameter dict: "ok" or the refusal's message (first line)
-proc outcome {p} {
-    if {[catch {outputs_of $p} msg]} { return [lindex [split $msg \n] 0] }
-    return ok
-}
 proc fmtv {v} { return [expr {[string is integer -strict $v] ? $v : [format %.12g $v]}] }
 set index {}
 proc write_case {id over expect pattern why} {
@@ -36,7 +29,7 @@ proc write_case {id over expect pattern why} {
     append t "dict merge \[source \[file join \[file dirname \[info script\]\] .. .. .. variants fast200_nmos.tcl\]\] {\n    name $id"
     dict for {k v} $over { append t " $k [fmtv $v]" }
     append t "\n}\n"
-    set f [open [file join $out $id.tcl] w]; puts -nonewline $f $t; close $f
+    util::write_file [file join $out $id.tcl] $t
     # the case must do what it says now
     set m [string match $pattern $seen]
     if {($expect eq "refused" && !$m) || ($expect eq "not" && $m)} {

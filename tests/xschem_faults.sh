@@ -37,7 +37,7 @@ run_copy() {  # id twin|damage
     d=$OUT/$([[ $mode == twin ]] && echo "twin_$id" || echo "$id")
     mkdir -p "$d/views"
     cp "$B/xschem/$CELL.sch" "$B/xschem/$CELL.sym" "$d/views/"
-    view=$(tclsh "$IVTRAK_ROOT/tests/faults/apply.tcl" info "$ff" | awk '{print $1}')
+    view=$(tclsh "$IVTRAK_ROOT/tests/faults/apply.tcl" field "$ff" view)
     case $view in xsch) file=$CELL.sch ;; xsym) file=$CELL.sym ;; *) echo "$id ? no unknown_view_$view" > "$d/result"; return ;; esac
     if [[ $mode != twin ]]; then
         tclsh "$IVTRAK_ROOT/tests/faults/apply.tcl" text "$ff" "$B/xschem/$file" "$d/views/$file" > "$d/plant.out" 2>&1 \
@@ -46,7 +46,7 @@ run_copy() {  # id twin|damage
     "$IVTRAK_ROOT/scripts/xschem_lvs.sh" "$V" "$d/views" "$d/run" > "$d/xschem_lvs.out" 2>&1
     verdicts "$d/run" > "$d/verdicts"
     local checks res=yes ev=""
-    checks=$(tclsh <(echo "puts [lindex {$(tclsh "$IVTRAK_ROOT/tests/faults/apply.tcl" info "$ff")} 1]"))
+    checks=$(tclsh "$IVTRAK_ROOT/tests/faults/apply.tcl" field "$ff" check)
     while read -r c r e; do
         if [[ $mode == twin ]]; then
             [[ $r == no ]] || res=no

@@ -1,5 +1,8 @@
 # apply.tcl: plant one fault (tests/faults/<id>.tcl) in a COPY of a view or of the sources.
-#   tclsh tests/faults/apply.tcl info   FAULT_FILE           -> "view check {clean checks} {what}"
+#   tclsh tests/faults/apply.tcl info   FAULT_FILE           -> "view check {clean checks} {what}
+#                                                               expect decks row kinds"
+#   tclsh tests/faults/apply.tcl field  FAULT_FILE NAME      -> that one of the info fields (view,
+#                                                               check, clean, what, expect, decks, row, kinds)
 #   tclsh tests/faults/apply.tcl text   FAULT_FILE IN OUT    damage the text of IN (a copy of a
 #                                                            generated view) into OUT
 #   tclsh tests/faults/apply.tcl source FAULT_FILE SRC_DIR   apply the fault's edits in place to
@@ -24,9 +27,8 @@ namespace eval faults {
     proc drop_lines {text args} {
         set lines [split $text \n]
         foreach re $args {
-            set hits [lsearch -all -regexp $lines $re]
-            if {[llength $hits] != 1} { fail "pattern '$re' matches [llength $hits] lines of the view, want 1" }
-            set lines [lreplace $lines [lindex $hits 0] [lindex $hits 0]]
+            set i [one_line $lines $re]
+            set lines [lreplace $lines $i $i]
         }
         return [join $lines \n]
     }
@@ -51,18 +53,6 @@ namespace eval faults {
         set kv [lrange $line 3 end]
         dict set kv $key $value
         lset lines $i [join [concat [lrange $line 0 2] $kv]]
-        return [join $lines \n]
-    }
-    # "place_centred NAME cx cy w h": grow the drawn box by dw, dh; anchor "low" keeps its lower
-    # and left edges where they were (the centre moves by half the growth), "centre" its centre
-    proc resize_place {text name dw dh anchor} {
-        set lines [split $text \n]
-        set i [one_line $lines "^place_centred $name "]
-        lassign [lindex $lines $i] cmd n cx cy w h
-        if {$anchor eq "low"} {
-            set cx [expr {$cx + $dw / 2.0}]; set cy [expr {$cy + $dh / 2.0}]
-        }
-        lset lines $i [format "place_centred %s %.4f %.4f %.3f %.3f" $n $cx $cy [expr {$w + $dw}] [expr {$h + $dh}]]
         return [join $lines \n]
     }
     # "place_centred NAME cx cy w h" replaced by a move of the cell's lower-left corner to where the
@@ -161,6 +151,10 @@ if {$expect ni {caught pass}} { faults::fail "$ffile: expect '$expect' (caught o
 foreach v {what view check} { if {![info exists $v]} { faults::fail "$ffile sets no '$v'" } }
 switch -- $cmd {
     info   { puts [list $view $check $clean $what $expect $decks $row $kinds] }
+    field  {
+        if {$a ni {view check clean what expect decks row kinds}} { faults::fail "apply.tcl field: no field '$a'" }
+        puts [set $a]
+    }
     text   {
         if {$view eq "source"} { faults::fail "$ffile edits the sources, not a view" }
         set sd [file join [file dirname [file dirname $a]] sizing.dict]
@@ -193,5 +187,5 @@ switch -- $cmd {
         if {$view ne "source"} { faults::fail "$ffile damages a view, not the sources" }
         faults::apply_edits $a $edits
     }
-    default { faults::fail "usage: apply.tcl info|text|source FAULT_FILE ..." }
+    default { faults::fail "usage: apply.tcl info|field|text|gds|source FAULT_FILE ..." }
 }

@@ -37,7 +37,7 @@ a = min(bar, key=lambda s: abs(s.box.center().x - mid)).box
 pitch = min(s.box.left - a.left for s in bar if s.box.left > a.left)
 cw = a.width()
 window = int(round(6.0 / dbu))
-all_conts = db.Region(tc.begin_shapes_rec(ci))
+all_conts = gdslib.region(ly, tc, 6)
 removed = [s for s in bar if a.right < s.box.left and s.box.right <= a.right + window]
 
 def planted(g):

@@ -21,9 +21,7 @@ if ln not in near:
     fail("layer %s has no neighbour list" % layer)
 occ = db.Region()
 for l, d in near[ln]:
-    i = ly.find_layer(l, d)
-    if i is not None:
-        occ += db.Region(tc.begin_shapes_rec(i))
+    occ += gdslib.region(ly, tc, l, d)
 occ.merge()
 sp, w, le = [int(round(float(v) / dbu)) for v in (space, width, length)]
 margin = int(round(3.0 / dbu))
