@@ -111,8 +111,9 @@ namespace eval faults {
         foreach k {SW_t50_pred_s SWB_load_f tg_skew_lo_s drv_kl_wn_um kit} {
             if {![dict exists $sized $k]} { fail "skew_swb: the sized set has no $k (not a TG member)" }
         }
+        # the kit's constants (tcl/kit.tcl, which reads its tables through tcl/util.tcl), at global level
         set here [file dirname [file normalize [info script]]]
-        source [file join $here .. .. tcl kit.tcl]
+        foreach ns {util kit} { uplevel #0 [list source [file join $here .. .. tcl $ns.tcl]] }
         set kit [dict get $sized kit]
         set self [expr {[kit::get $kit gencell_ndrain_f_per_um] + 2.0 * [kit::get $kit gencell_pdrain_f_per_um]}]
         set k1 [kit::get $kit drv1_rise_k_ohm_um]; set d0 [kit::get $kit drv1_rise_d0_s]
