@@ -44,6 +44,8 @@ DECL=$(declared_pins)
 cat > "$P/ext_c.tcl" <<TCL
 addpath $LD
 load $CELL
+flatten ${CELL}_flat
+load ${CELL}_flat
 select top cell
 extract style ngspice()
 extract path extfiles_c
@@ -143,6 +145,10 @@ tclsh "$IVTRAK_ROOT/scripts/pex_coupling.tcl" "$P/extfiles_rc/${CELL}_flat.ext" 
 head -1 "$P/coupling.txt"
 merge "$P/$CELL.pex_c.spice"
 merge "$P/$CELL.pex_rc.spice"
+# every net of the RC netlist one piece: no device terminal joined to nothing by extresist or by
+# the finger merge (scripts/pex_connect.tcl)
+tclsh "$IVTRAK_ROOT/scripts/pex_connect.tcl" "$P/$CELL.pex_rc.spice" > "$P/connect.txt" 2>&1 \
+    || die "PEX $CELL: FAIL, RC netlist: $(head -1 "$P/connect.txt")"
 head -1 "$P/$CELL.pex_c.spice.merge.txt"
 # devices only (no R, no C): the merged C netlist without its capacitors; the benches' "dev" mode
 # compares it with the schematic (the two must differ by nothing but netlist text)

@@ -111,7 +111,7 @@ foreach line [read_lines $ext] {
     incr nx
 }
 
-set lines {}; set report {}; set join [dict create]
+set lines {}; set devs {}; set report {}; set join [dict create]
 foreach s $sdevs {
     set k [key $s]
     set name [dict get $s name]
@@ -158,7 +158,20 @@ foreach s $sdevs {
         }
     }
     # model and parameters as the schematic writes them (npn13G2, not Magic's npn13g2)
-    lappend lines "X$name [join $nodes " "] [join [dict get $s text] " "]"
+    lappend devs [list $name $nodes [dict get $s text]]
+}
+# a joined piece followed to the node it ends at (a first finger's own terminal can itself be
+# joined: the two-finger dummy with D = S, whose second finger's source piece is the first
+# finger's source and drain at once)
+proc resolve {join n} {
+    set seen {}
+    while {[dict exists $join $n] && $n ni $seen} { lappend seen $n; set n [dict get $join $n] }
+    return $n
+}
+# the merged devices on their resolved nodes
+foreach d $devs {
+    lassign $d name nodes text
+    lappend lines "X$name [join [lmap n $nodes {resolve $join $n}] " "] [join $text " "]"
 }
 set left {}
 dict for {k ds} $groups { foreach d $ds { lappend left "X[dict get $d name] ([join $k { }])" } }
@@ -173,11 +186,7 @@ set nrest {}; set gone 0
 foreach line $rest {
     set w [regexp -inline -all {\S+} $line]
     if {[string match {[RrCc]*} [lindex $w 0]] && [llength $w] >= 4} {
-        foreach i {1 2} {
-            set n [lindex $w $i]
-            while {[dict exists $join $n]} { set n [dict get $join $n] }
-            lset w $i $n
-        }
+        foreach i {1 2} { lset w $i [resolve $join [lindex $w $i]] }
         if {[lindex $w 1] eq [lindex $w 2]} { incr gone; continue }
         set line [join $w " "]
     }

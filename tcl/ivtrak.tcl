@@ -51,7 +51,7 @@ proc report {p} {
 proc report_tg {p} {
     set e util::eng
     set l {}
-    lappend l "  TG: nmos Wn [dict get $p sw_w_um] um ([dict get $p sw_ng] fingers) = tg_wn_scale [dict get $p tg_wn_scale] x the Ron budget's [dict get $p sw_w_ron_um] um; pmos Wp [dict get $p swp_w_um] um ([dict get $p swp_ng] fingers, Wp/Wn [format %.3f [dict get $p tg_wp_over_wn]]: the hand model's zero of the hold-step change at tt); dummies Wn/2 [dict get $p dum_w_um] um on SWD, Wp/2 [dict get $p dump_w_um] um on SWDB"
+    lappend l "  TG: nmos Wn [dict get $p sw_w_um] um ([dict get $p sw_ng] fingers) = tg_wn_scale [dict get $p tg_wn_scale] x the Ron budget's [dict get $p sw_w_ron_um] um; pmos Wp [dict get $p swp_w_um] um ([dict get $p swp_ng] fingers, Wp/Wn [format %.3f [dict get $p tg_wp_over_wn]]: the hand model's zero of the hold-step change at tt, MK sized for this Wp's gates; the model's Wp there [format %.3f [expr {[dict get $p swp_w_um] + [dict get $p tg_wp_gap_um]}]] um); dummies Wn/2 [dict get $p dum_w_um] um on SWD, Wp/2 [dict get $p dump_w_um] um on SWDB"
     lappend l "  TG: the lecture's TG premise (same size, input mid-way between the rails, equal charges) does not hold: emitter [format %.3f [dict get $p ve_min_v]]..[format %.3f [dict get $p ve_max_v]] V, the lv pmos stays in weak inversion (VSG <= [format %.2f [dict get $p ve_max_v]] V, |Vtp| about 0.6 V) and brings overlap charge, no conductance"
     foreach c {tt ss_hot ff_cold} {
         set r [lmap x [dict get $p tg_ron_$c] {

@@ -16,6 +16,10 @@
 #   |  trunk                    MTDUMP  MTP  MREF  MTN  MTDUMN                     trunk  |
 #   +-------------------------------------------------------------------------------------+
 #
+# The switch cell offers its columns (outward from the OUTP stack) and its gate lines in its
+# footprint: switch_nmos the dummy and the switch, two lines; switch_tg adds the pmos switch and
+# dummy outward in one NWell and four lines of one length. The driver cell offers its column width.
+#
 # Metal use: Metal1 device straps and rings, Metal2 vertical stubs, Metal3 horizontal buses,
 # Metal4 vertical trunks (EP/EN, clocks, SW/SWD, driver VSS), Metal5 cap bottom plates (VSS),
 # TopMetal1/TopMetal2 cap top plates and OUTP/OUTN.
@@ -307,7 +311,7 @@ namespace eval layout {
     proc plan {p r} {
         set ring_w [rule ring_w]; set gap [rule gap]
         set fm [cells::call mirror footprint $p $r]
-        set fd [cells::call driver footprint $p $r]
+        set fd [cells::call [block::driver_cell $p] footprint $p $r]
         set fe [cells::call ef_array footprint $p $r]
         set fc [cells::call hold_caps footprint $p $r]
         set fs [cells::call [block::switch_cell $p] footprint $p $r]
@@ -360,20 +364,29 @@ namespace eval layout {
         set Wc [dict get $fc Wc]; set Hc [dict get $fc Hc]
         set x_left [expr {-$Wc/2.0 - 2.6}]
         dict set fp x_left $x_left
-        # -- switch and dummy (left of the OUTP stack)
-        set gs [dict get $fs gs]; set gdm [dict get $fs gdm]
+        # -- the switch cell's columns (left of the OUTP stack, outward: x_<key>, each {key hw space},
+        # space: the clearance to the column before it, 1.2 um to the stack for the first) and its
+        # gate lines under the cap array (y_<key> = y_mid - d)
         set yo_s [dict get $fs yo_s]; set hb_s [dict get $fs hb_s]
-        set x_dm [expr {$x_left - 1.2 - [dict get $gdm hw]}]
-        set x_s [expr {$x_dm - [dict get $gdm hw] - $gap - [dict get $gs hw]}]
         dict set fp wfs [dict get $fs wfs]; dict set fp yo_s $yo_s; dict set fp hb_s $hb_s
-        dict set fp x_dm $x_dm; dict set fp x_s $x_s
-        set d_swd [dict get $fs d_swd]; set d_sw [dict get $fs d_sw]
-        set y_mid [expr {$hbt_top + $gap + max($d_sw + 0.25, $Hc/2.0)}]
-        dict set fp y_mid $y_mid; dict set fp y_swd [expr {$y_mid - $d_swd}]; dict set fp y_sw [expr {$y_mid - $d_sw}]
+        set x [expr {$x_left - 1.2}]; set hw_prev 0.0
+        foreach col [dict get $fs columns] {
+            lassign $col key hw space
+            set x [expr {$x - $hw_prev - $space - $hw}]
+            dict set fp x_$key $x
+            set hw_prev $hw
+        }
+        set x_out [expr {$x - $hw_prev}]
+        set d_low 0.0
+        foreach ln [dict get $fs lines] { set d_low [expr {max($d_low, [lindex $ln 1])}] }
+        set y_mid [expr {$hbt_top + $gap + max($d_low + 0.25, $Hc/2.0)}]
+        dict set fp y_mid $y_mid
+        foreach ln [dict get $fs lines] { dict set fp y_[lindex $ln 0] [expr {$y_mid - [lindex $ln 1]}] }
+        dict set fp lines [dict get $fs lines]
         dict set fp y_bus_bot [expr {$y_mid - $Hc/2.0 - 0.8 - 1.05}]
         dict set fp y_bus_top [expr {$y_mid + $Hc/2.0 + 0.8 + 1.05}]
         # -- outer ring (inner half width X_in, inner top Y_in)
-        set X_in [expr {max(-$x_trunk + 0.4, -$x_l, -($x_s - [dict get $gs hw]), -$x_left + 1.05) + $gap}]
+        set X_in [expr {max(-$x_trunk + 0.4, -$x_l, -$x_out, -$x_left + 1.05) + $gap}]
         dict set fp X_in $X_in
         dict set fp Y_in [expr {[dict get $fp y_bus_top] + 1.05 + $gap}]
         return $fp
@@ -406,15 +419,21 @@ namespace eval layout {
         pin $vdd metal3 [expr {-$X - $ring_w / 2.0}] [dict get $fp y_g]
     }
 
-    # the two switch-gate lines under the cap array (Metal3), from switch to switch across the block
-    proc draw_clock_lines {fp sw swd} {
+    # the switch-gate lines under the cap array (Metal3), from side to side across the block: each
+    # of the switch cell's lines {key d xkey term} at y_<key>, out to its column x_<xkey> on both
+    # sides, on the block net of the cell's terminal term
+    proc draw_clock_lines {fp conn cell} {
         variable mx
         set mx 1
-        set xs [expr {abs([dict get $fp x_s])}]; set xdm [expr {abs([dict get $fp x_dm])}]
-        on_net $sw { hwire metal3 [expr {-$xs - 0.2}] [expr {$xs + 0.2}] [dict get $fp y_sw] 0.5 }
-        on_net $swd { hwire metal3 [expr {-$xdm - 0.2}] [expr {$xdm + 0.2}] [dict get $fp y_swd] 0.5 }
-        netlabel $sw metal3 0 [dict get $fp y_sw]
-        netlabel $swd metal3 0 [dict get $fp y_swd]
+        foreach ln [dict get $fp lines] {
+            lassign $ln key - xkey term
+            set xs [expr {abs([dict get $fp x_$xkey])}]
+            on_net [cells::net $cell $conn $term] { hwire metal3 [expr {-$xs - 0.2}] [expr {$xs + 0.2}] [dict get $fp y_$key] 0.5 }
+        }
+        foreach ln [dict get $fp lines] {
+            lassign $ln key - - term
+            netlabel [cells::net $cell $conn $term] metal3 0 [dict get $fp y_$key]
+        }
     }
 
     # ---- output -------------------------------------------------------------------------------
@@ -460,9 +479,10 @@ namespace eval layout {
             cells::call $sw draw $r $fp $side [block::conn $p $sw $side]
         }
         set mx 1
-        cells::call driver draw $r $fp "" [block::conn $p driver ""]
+        set drv [block::driver_cell $p]
+        cells::call $drv draw $r $fp "" [block::conn $p $drv ""]
         cells::call hold_caps draw $r $fp "" [block::conn $p hold_caps P]
-        draw_clock_lines $fp [block::role $p aperture_gate] [block::role $p dummy_gate]
+        draw_clock_lines $fp [block::conn $p $sw P] $sw
         # every device of the list is drawn exactly once
         foreach d $devs {
             set n [dict get $d name]
@@ -473,29 +493,10 @@ namespace eval layout {
         return $fp
     }
 
-    # A block whose switch cell has no drawing yet (its footprint says drawn 0 and names the drawn
-    # cell it stands in for, proxy): the floorplan estimate of the clock lines (wire_load) draws the
-    # block with that cell and cells::driver in its place, the same nmos devices; no Magic script is
-    # written for it (files). Returns the parameter set to draw.
-    proc switch_footprint {p} {
-        return [cells::call [block::switch_cell $p] footprint $p [devindex [netlist::devices $p]]]
-    }
-    proc drawn {p} {
-        set fs [switch_footprint $p]
-        return [expr {![dict exists $fs drawn] || [dict get $fs drawn]}]
-    }
-    proc proxy {p} {
-        set fs [switch_footprint $p]
-        if {![dict exists $fs drawn] || [dict get $fs drawn]} { return $p }
-        return [dict replace $p switch_kind [string range [dict get $fs proxy] 7 end]]
-    }
-
     # the Magic script and the npn geometry it assumes: dict file name -> text, and the block's size
-    # (every geometric check of the drawing runs here, before anything is written); nothing for a
-    # block not drawn yet (drawn)
+    # (every geometric check of the drawing runs here, before anything is written)
     proc files {p} {
         variable lines; variable ports
-        if {![drawn $p]} { return [list {} 0 0] }
         set fp [draw $p]
         set cell [netlist::cell $p]
         # ports in the netlist pin order
@@ -537,7 +538,7 @@ namespace eval layout {
     # net -> {wire_f C}.
     proc wire_load {p} {
         variable wires
-        draw [proxy $p]
+        draw $p
         set kit [dict get $p kit]
         set out [dict create]
         foreach w $wires {

@@ -489,5 +489,13 @@ foreach {what key a b ok} {
 lassign [spec::devcheck_compare [dict create hold_tt_l0 {hs_diff_v 0}] {}] lines errs
 check "devcheck: no devices-only results fails" [expr {$errs ne ""}]
 
+# the extraction's one-piece check (scripts/pex_connect.tcl, called by scripts/pex.sh): a net whose
+# device terminal no resistor joins fails, naming the net and the piece; the same netlist joined passes
+set pc [file join $root scripts pex_connect.tcl]
+set rc [catch {exec tclsh $pc [file join $root tests cases pex_split.spice]} out]
+check "pex_connect: a device terminal joined to nothing fails, naming it" [expr {$rc != 0 && [string match "*net B is in 2 pieces*B.t3*" $out]}] $out
+set rc [catch {exec tclsh $pc [file join $root tests cases pex_joined.spice]} out]
+check "pex_connect: every net in one piece passes" [expr {$rc == 0}] $out
+
 file delete -force $tmp
 finish unit

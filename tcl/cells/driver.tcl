@@ -114,6 +114,36 @@ namespace eval cells::driver {
         return [dict create wn $wn wp $wp pc $pc drv_up0 $drv_up0 drv_down $drv_down xdrv [expr {2 * $pc}]]
     }
 
+    # one inverter of single-finger devices <tag>N (below) and <tag>P (above, in the NWell) at x cx
+    # of the current side: common gate with its input pad (via1 at y_l), output column (strip 0 of
+    # both, Metal2), sources (strip 1) to the taps. Returns {x0 yn xin}: the output column, the nmos
+    # centre, the input pad.
+    proc inverter {r fp tag cx nin nout} {
+        set y_g1 [dict get $fp y_g1]; set y_g2 [dict get $fp y_g2]
+        set y_l [expr {($y_g1 + $y_g2) / 2.0}]
+        set y_nt [dict get $fp y_nt]; set y_pt [dict get $fp y_pt]
+        set dn [dict get $r ${tag}N]; set dp [dict get $r ${tag}P]
+        set yn [expr {$y_g1 - [dict get $dn w_um] / 2.0 - 0.22}]
+        set yp [expr {$y_g2 + [dict get $dp w_um] / 2.0 + 0.22}]
+        set gn [mos ${tag}N nmos [dict get $dn w_um] [dict get $dn l_um] 1 $cx $yn]
+        set gp [mos ${tag}P pmos [dict get $dp w_um] [dict get $dp l_um] 1 $cx $yp]
+        set x0 [sx $gn 0]; set x1 [sx $gn 1]
+        # common gate and its input pad
+        on_net $nin {
+            rect metal1 $x0 [expr {$y_g1 - 0.08}] $x1 [expr {$y_g2 + 0.08}]
+            rect metal1 $x1 [expr {$y_l - 0.2}] [expr {$x1 + 0.7}] [expr {$y_l + 0.2}]
+            set xin [expr {$x1 + 0.45}]
+            via 1 $xin $y_l
+        }
+        # output column (strip 0 of both), sources (strip 1) to the taps
+        on_net $nout { vwire metal2 $x0 $yn $yp 0.2 }
+        vwire metal2 $x1 $y_pt $yn 0.2
+        via 1 $x1 $y_pt
+        vwire metal2 $x1 $yp $y_nt 0.2
+        stack 1 3 $x1 $y_nt
+        return [list $x0 $yn $xin]
+    }
+
     # both chains, drawn once: chain I on the P half, chain J mirrored on the N half
     proc draw {r fp side conn} {
         namespace upvar ::layout mx mx
@@ -137,25 +167,7 @@ namespace eval cells::driver {
             set cxs [list [expr {-1.5 * $pc}] [expr {-0.5 * $pc}]]
             set outs {}; set pads {}
             foreach st {1 2} cx $cxs nin [list $in $mid] nout [list $mid $out] {
-                set dn [dict get $r M${chain}${st}N]; set dp [dict get $r M${chain}${st}P]
-                set yn [expr {$y_g1 - [dict get $dn w_um] / 2.0 - 0.22}]
-                set yp [expr {$y_g2 + [dict get $dp w_um] / 2.0 + 0.22}]
-                set gn [mos M${chain}${st}N nmos [dict get $dn w_um] [dict get $dn l_um] 1 $cx $yn]
-                set gp [mos M${chain}${st}P pmos [dict get $dp w_um] [dict get $dp l_um] 1 $cx $yp]
-                set x0 [sx $gn 0]; set x1 [sx $gn 1]
-                # common gate and its input pad
-                on_net $nin {
-                    rect metal1 $x0 [expr {$y_g1 - 0.08}] $x1 [expr {$y_g2 + 0.08}]
-                    rect metal1 $x1 [expr {$y_l - 0.2}] [expr {$x1 + 0.7}] [expr {$y_l + 0.2}]
-                    set xin [expr {$x1 + 0.45}]
-                    via 1 $xin $y_l
-                }
-                # output column (strip 0 of both), sources (strip 1) to the taps
-                on_net $nout { vwire metal2 $x0 $yn $yp 0.2 }
-                vwire metal2 $x1 $y_pt $yn 0.2
-                via 1 $x1 $y_pt
-                vwire metal2 $x1 $yp $y_nt 0.2
-                stack 1 3 $x1 $y_nt
+                lassign [inverter $r $fp M${chain}${st} $cx $nin $nout] x0 yn xin
                 lappend outs [list $x0 $yn]
                 lappend pads $xin
             }

@@ -32,39 +32,70 @@ namespace eval cells::driver_tg {
     }
 
     # chains I and J as cells::driver sizes them (loads from the floorplan estimate); then MK, ML:
-    # the line's load = the pmos gates + its wiring (the twin of SW's / SWD's line: the pmos line
-    # runs beside the nmos line under the cap array) + the pmos gate fingers; the critical edges at
-    # the hold start: SWB rises (pmos off), SWDB falls (pmos dummy on).
+    # the line's load = the pmos gates + its own wiring as the floorplan draws it (layout::wire_load)
+    # + the pmos gate fingers; the critical edges at the hold start: SWB rises (pmos off), SWDB
+    # falls (pmos dummy on). The pmos width, MK, ML and the floorplan depend on each other (fixed_wp);
+    # chains I, J are sized again on the floorplan of the new pmos width until every width repeats.
     proc size {p} {
         dict set p drv_kl_wn_um {0.30 0.30}; dict set p drv_kl_wp_um {0.60 0.60}
-        set p [cells::driver::size $p]
-        set l [dict get $p drv_l_um]
-        set self [expr {[kc $p gencell_ndrain_f_per_um] + 2.0 * [kc $p gencell_pdrain_f_per_um]}]
-        set gf [kc $p gencell_gate_f_per_finger]
-        set wl [layout::wire_load $p]
-        # MK, ML and the pmos width depend on each other (the pmos gates are MK's load, MK's edge
-        # the pmos gates' ramp in the hand model that sets Wp): iterated until Wp moves by less than
-        # 1 % (each step takes the mean of the last width and the model's: MK's 0.05 um rounding
-        # alone made a limit cycle of 5 %), then MK, ML sized once more for the last Wp
-        set p [size_kl $p $wl $self $gf $l]
-        for {set it 0} {$it < 20} {incr it} {
-            set wp [dict get $p swp_w_um]
-            set wm [dict get [cells::switch_tg::size_wp $p] swp_w_um]
-            set p [cells::switch_tg::set_wp $p [expr {($wp + $wm) / 2.0}]]
-            set p [size_kl $p $wl $self $gf $l]
-            if {abs($wm - $wp) <= 0.01 * $wp} break
+        set last {}
+        for {set it 0} {$it < 6} {incr it} {
+            set p [cells::driver::size $p]
+            set p [fixed_wp $p]
+            set now [list [dict get $p drv_wn_um] [dict get $p drv_kl_wn_um] [dict get $p swp_w_um]]
+            if {$now eq $last} break
+            set last $now
         }
-        if {abs($wm - $wp) > 0.01 * $wp} { error "sizing: the pmos width and its driver do not settle (last Wp $wp, the model's $wm um)" }
+        if {$now ne $last} { error "sizing: the driver and the pmos widths do not settle with the floorplan (last: $last, $now)" }
         dict set p sw_skew_pred_s  [expr {[dict get $p SWB_t50_pred_s] - [dict get $p SW_t50_pred_s]}]
         dict set p swd_skew_pred_s [expr {[dict get $p SWDB_t50_pred_s] - [dict get $p SWD_t50_pred_s]}]
         return $p
+    }
+    # the set at pmos width w: MK, ML sized on the floorplan drawn with w (the pmos gates are MK's
+    # load, MK's edge the pmos gates' ramp in the hand model that sets Wp)
+    proc at_wp {p w} {
+        set l [dict get $p drv_l_um]
+        set self [expr {[kc $p gencell_ndrain_f_per_um] + 2.0 * [kc $p gencell_pdrain_f_per_um]}]
+        set gf [kc $p gencell_gate_f_per_finger]
+        set p [cells::switch_tg::set_wp $p $w]
+        return [size_kl $p [layout::wire_load $p] $self $gf $l]
+    }
+    # the hand model's width at the set q minus q's own (the model's, before the finger rounding)
+    proc wp_gap {q} {
+        set m [cells::switch_tg::size_wp $q]
+        return [expr {[dict get $m tg_wp_over_wn] * [dict get $m sw_w_um] - [dict get $q swp_w_um]}]
+    }
+    # Wp = the model's Wp at MK's ramp for Wp: MK's 0.05 um widths make the model's Wp a step
+    # function of Wp (a plain iteration cycled by 2-5 %), so the fixed point is bracketed by the plain
+    # iteration (Wp <- the model's, until the gap changes sign; at most 8 steps) and bisected to
+    # 0.5 % (at most 12 halvings); the end of the bracket with the smaller gap is taken and its gap
+    # reported (tg_wp_gap_um)
+    proc fixed_wp {p} {
+        set a [dict get $p swp_w_um]
+        set qa [at_wp $p $a]; set ga [wp_gap $qa]
+        set b $a; set qb $qa; set gb $ga
+        for {set k 0} {$k < 8 && $ga != 0} {incr k} {
+            set b [expr {$a + $ga}]
+            set qb [at_wp $p $b]; set gb [wp_gap $qb]
+            if {$ga * $gb <= 0} break
+            set a $b; set qa $qb; set ga $gb
+        }
+        if {$ga != 0 && $ga * $gb > 0} { error "sizing: the pmos width and its driver do not settle in 8 steps (last Wp $a um, the model's [expr {$a + $ga}] um)" }
+        for {set k 0} {$k < 12 && abs($b - $a) > 0.005 * $a} {incr k} {
+            set m [expr {($a + $b) / 2.0}]
+            set qm [at_wp $p $m]; set gm [wp_gap $qm]
+            if {$gm * $ga > 0} { set a $m; set qa $qm; set ga $gm } else { set b $m; set qb $qm; set gb $gm }
+        }
+        set q [expr {abs($ga) <= abs($gb) ? $qa : $qb}]
+        dict set q tg_wp_gap_um [expr {abs($ga) <= abs($gb) ? $ga : $gb}]
+        return $q
     }
     # MK and ML for the present pmos width (see above)
     proc size_kl {p wl self gf l} {
         set kl {}
         foreach line {SWB SWDB} twin {SW SWD} edge {rise fall} tedge {fall rise} mid {CKB1 CKD1} k2 {1 3} \
                 pred {swb_rise_pred_s swdb_fall_pred_s} {
-            dict set p ${line}_par_f [expr {[dict get $wl $twin wire_f] + [dict get $p [string tolower $line]_gate_fingers] * $gf}]
+            dict set p ${line}_par_f [expr {[dict get $wl $line wire_f] + [dict get $p [string tolower $line]_gate_fingers] * $gf}]
             set load [expr {[dict get $p [string tolower $line]_gate_cap_f] + [dict get $p ${line}_par_f]}]
             # the twin's 50 % delay through the chain (stage 2 Wn w2 on the twin's load and its own drain)
             set w2 [lindex [dict get $p drv_wn_um] $k2]
@@ -116,9 +147,45 @@ namespace eval cells::driver_tg {
         dict set r swdb_line $ol
         return $r
     }
-    # not drawn yet (see cells::switch_tg): the floorplan estimate uses cells::driver's drawing
-    proc footprint {p r} { return [dict create drawn 0 proxy driver] }
+    # cells::driver's centre column widened by one column on each side for the one-stage lines:
+    # chains I, J at 1.5 and 0.5 columns from the axis (cells::driver::draw), MK at 2.5 columns on
+    # the P half, ML at 2.5 on the N half; one finger each
+    proc footprint {p r} {
+        foreach n {MKN MKP MLN MLP} {
+            if {[dict get $r $n ng] != 1} { error "layout: driver $n must have one finger" }
+        }
+        set f [cells::driver::footprint $p $r]
+        dict set f xdrv [expr {3 * [dict get $f pc]}]
+        return $f
+    }
+
+    # chains I and J as cells::driver draws them; MK (CK -> SWB) beside chain I, ML (CKDB -> SWDB)
+    # beside chain J, mirrored: input by Metal3 at the pad row to the chain's clock input pad (CK,
+    # CKDB), output by Metal4 up to its line under the cap array (y_swb, y_swdb), as stage 2 of a
+    # chain reaches its own
     proc draw {r fp side conn} {
-        error "layout: driver_tg has no drawing yet (the member's layout stands on spec/unmet.tsv)"
+        namespace upvar ::layout mx mx
+        cells::driver::draw $r $fp $side [dconn $conn]
+        set pc [dict get $fp pc]
+        set y_l [expr {([dict get $fp y_g1] + [dict get $fp y_g2]) / 2.0}]
+        foreach {tag in out} [singles $conn] m {1 -1} chain {I J} lk {y_swb y_swdb} {
+            set mx $m
+            lassign [cells::driver::inverter $r $fp M$tag [expr {-2.5 * $pc}] $in $out] x0 yn xin
+            # the chain's stage-1 input pad (its clock pin's Metal2-Metal4 stack)
+            set d1 [dict get $r M${chain}1N]
+            set g1 [mos_geom nmos [dict get $d1 w_um] [dict get $d1 l_um] 1]
+            set xc [expr {-1.5 * $pc + [lindex [dict get $g1 xs] 1] + 0.45}]
+            on_net $in {
+                via 2 $xin $y_l
+                hwire metal3 [expr {$xin - 0.2}] [expr {$xc + 0.2}] $y_l 0.4
+            }
+            set yl [dict get $fp $lk]
+            on_net $out {
+                stack 2 4 $x0 $y_l
+                vwire metal4 $x0 $y_l $yl 0.4
+                via 3 $x0 $yl
+            }
+        }
+        set mx 1
     }
 }

@@ -136,7 +136,11 @@ namespace eval cells::switch_nmos {
         # y_mid - y_swd: switch bottom, gate pads, the two clock lines (the dummy is centred on the
         # OUT strap, the switch between its two straps)
         set d_swd [expr {max($yo_s + [dict get $gs gbar], [dict get $gdm gbar]) + 0.58 + 0.2 + [rule gap] + 0.25}]
-        return [dict create wfs $wfs gs $gs gdm $gdm yo_s $yo_s hb_s $hb_s d_swd $d_swd d_sw [expr {$d_swd + 1.0}]]
+        # columns outward from the OUTP stack: the dummy, then the switch; the two lines, each out
+        # to its own device: {key d_um xkey terminal}
+        return [dict create wfs $wfs gs $gs gdm $gdm yo_s $yo_s hb_s $hb_s \
+                    columns [list [list dm [dict get $gdm hw] 0.0] [list s [dict get $gs hw] [rule gap]]] \
+                    lines [list [list sw [expr {$d_swd + 1.0}] s SW] [list swd $d_swd dm SWD]]]
     }
 
     proc draw {r fp side conn} {

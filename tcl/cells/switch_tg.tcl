@@ -303,12 +303,90 @@ namespace eval cells::switch_tg {
                     hold_$side [cells::net switch_tg $conn OUT]]
     }
 
-    # Not drawn yet (issue 19 is the schematic step; fast200_tg's layout, sign-off and extracted
-    # columns stand on spec/unmet.tsv): the floorplan offers no geometry, layout::files writes no
-    # Magic script for it, and the clock lines' wiring is estimated on the nmos switch's floorplan of
-    # the same nmos (layout::wire_load; the pmos lines as the twins of the nmos lines beside them).
-    proc footprint {p r} { return [dict create drawn 0 proxy switch_nmos] }
+    # ---- drawing -----------------------------------------------------------------------------------
+    # The nmos switch and its dummy as cells::switch_nmos draws them (its terminals of ours); outward
+    # of them, in one NWell with its n+ tap on VDD above the devices: the pmos switch MSB at the nmos
+    # switch's centre (its strips reach the E strap and the OUT strap), then the pmos dummy MDB
+    # centred on the OUT strap. Four gate lines under the cap array, from the top SWD, SW, SWDB, SWB
+    # (each complement between the other pair's lines, 1 um apart), all four out to the outermost
+    # column on both sides: matched in length, each loaded by its own gates and stubs.
+    proc nconn {conn} {
+        set c {}
+        foreach t [cells::switch_nmos::pins] { dict set c $t [cells::net switch_tg $conn $t] }
+        return $c
+    }
+    # the NWell drawn over the two pmos reaches this far beyond their gencells' boxes (um): Magic's
+    # extraction splits the substrate when the NWell's edge lies on a gencell's box edge
+    proc nw_margin {} { return 0.3 }
+    proc footprint {p r} {
+        set fs [cells::switch_nmos::footprint $p $r]
+        set yo [dict get $fs yo_s]
+        set sb [dict get $r MSBP]; set db [dict get $r MDBP]
+        set gsb [mos_geom pmos [wf $sb] [dict get $sb l_um] [dict get $sb ng]]
+        set gdb [mos_geom pmos [wf $db] [dict get $db l_um] [dict get $db ng]]
+        if {[dict get $gsb sd] < $yo + 0.13} {
+            error "layout: pmos switch MSBP finger [format %.3f [wf $sb]] um does not reach the nmos switch's two straps (need >= [format %.3f [expr {2.0 * ($yo + 0.13 + 0.03)}]] um)"
+        }
+        set d0 [expr {max($yo + [dict get $fs gs gbar], [dict get $fs gdm gbar], $yo + [dict get $gsb gbar], [dict get $gdb gbar]) + 0.58 + 0.2 + [rule gap] + 0.25}]
+        # the pmos columns carry the NWell's margin beyond the gencells (nw_margin), 1.0 um from the
+        # nmos switch's column
+        set m [nw_margin]
+        set cols [dict get $fs columns]
+        lappend cols [list sb [expr {[dict get $gsb hw] + $m}] [expr {[rule gap] + 0.4}]] [list db [expr {[dict get $gdb hw] + $m}] [rule gap]]
+        set lines {}
+        foreach key {swd sw swdb swb} term {SWD SW SWDB SWB} k {0 1 2 3} {
+            lappend lines [list $key [expr {$d0 + $k}] db $term]
+        }
+        return [dict merge $fs [dict create gsb $gsb gdb $gdb columns $cols lines $lines]]
+    }
     proc draw {r fp side conn} {
-        error "layout: switch_tg has no drawing yet (the member's layout stands on spec/unmet.tsv)"
+        cells::switch_nmos::draw $r $fp $side [nconn $conn]
+        set y_mid [dict get $fp y_mid]; set yo [dict get $fp yo_s]
+        set ys [expr {$y_mid - $yo}]
+        set x_sb [dict get $fp x_sb]; set x_db [dict get $fp x_db]
+        # the pmos switch: OUT strips on the OUT strap, the others on the E strap
+        set d [dict get $r MSB$side]
+        set gsb [mos MSB$side pmos [wf $d] [dict get $d l_um] [dict get $d ng] $x_sb $ys]
+        set nf [dict get $gsb nf]
+        set out [strips $gsb [expr {$nf % 2}]]
+        set ep [strips $gsb [expr {($nf + 1) % 2}]]
+        strip_vias $gsb $out $y_mid
+        strip_vias $gsb $ep [expr {$ys - $yo}]
+        on_net [cells::net switch_tg $conn SWB] {
+            set yp [gate_pad_below $gsb $x_sb]
+            vwire metal2 $x_sb [dict get $fp y_swb] $yp 0.4
+            via 2 $x_sb [dict get $fp y_swb]
+        }
+        # the pmos dummy: every strip on the OUT strap
+        set d [dict get $r MDB$side]
+        set gdb [mos MDB$side pmos [wf $d] [dict get $d l_um] [dict get $d ng] $x_db $y_mid]
+        strip_vias $gdb [strips $gdb all] $y_mid
+        on_net [cells::net switch_tg $conn SWDB] {
+            set yp [gate_pad_below $gdb $x_db]
+            vwire metal2 $x_db [dict get $fp y_swdb] $yp 0.4
+            via 2 $x_db [dict get $fp y_swdb]
+        }
+        # the straps, continued over the pmos pair: OUT from the dummy's outer strip, E from the
+        # pmos switch's outer E strip to the nmos switch's centre (inside switch_nmos's E strap)
+        set hb [dict get $fp hb_s]
+        hwire metal3 [expr {[sx $gdb 0] - 0.2}] [dict get $fp x_left] $y_mid $hb
+        hwire metal3 [expr {[sx $gsb [lindex $ep 0]] - 0.4}] [dict get $fp x_s] [expr {$ys - $yo}] $hb
+        # the NWell over both, its n+ tap above them, strapped by Metal4 down to the VDD line (y_g)
+        # through the gap between the two pmos
+        set m [nw_margin]
+        set x0 [expr {$x_db - [dict get $gdb hw] - $m}]; set x1 [expr {$x_sb + [dict get $gsb hw] + $m}]
+        set yb [expr {min($ys - [dict get $gsb hh], $y_mid - [dict get $gdb hh]) - $m}]
+        set yt0 [expr {max($ys + [dict get $gsb hh], $y_mid + [dict get $gdb hh]) + 0.25}]
+        set yt1 [expr {$yt0 + [rule ring_w]}]
+        rect nwell $x0 $yb $x1 [expr {$yt1 + 0.31}]
+        ntap_bar [expr {$x0 + 0.31}] $yt0 [expr {$x1 - 0.31}] $yt1
+        set xv [expr {($x_db + [dict get $gdb hw] + $x_sb - [dict get $gsb hw]) / 2.0}]
+        if {abs($xv - [dict get $fp x_trunk]) < 1.2} {
+            error "layout: the pmos NWell's VDD strap (x [format %.3f $xv] um) would meet the emitter trunk (x [format %.3f [dict get $fp x_trunk]] um)"
+        }
+        set ytm [expr {($yt0 + $yt1) / 2.0}]
+        stack 1 4 $xv $ytm
+        vwire metal4 $xv [dict get $fp y_g] $ytm 0.8
+        via 3 $xv [dict get $fp y_g]
     }
 }

@@ -39,7 +39,7 @@ kit on these machines is sky130A). `PYTHON_EXE` must be the Python with the `kla
 | `xschem` | `scripts/xschem.sh`: xschem netlists `th_V.sch` in batch, LVS mode; the netlist is held to the CDL device by device (`scripts/xschem_cmp.tcl`) and the layout passes the project's LVS against it (`scripts/xschem_lvs.sh`); xschem's simulation netlist in the hold deck at tt at full scale against the generated SPICE (hold steps within 1 uV, supply current within 0.1 %); the schematic's picture | `xschem_run/{views,sim,bench,picture}/`, `xschem_run/bench.txt` |
 | `guardring` | KLayout Python: closed contacted p+ ring with Metal1 around every device | `signoff/guardring.txt` |
 | `centroid` | KLayout Python: hold-cap units assigned to OUTP/OUTN by connectivity; equal count and size, one centroid (0.01 um), P/N alternate along rows and columns | `signoff/centroid.txt` |
-| `pex` | Magic extraction (RC on a flattened copy, C with coupling); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist; the nominal forms of both (`scripts/nominal.tcl`); RC or the stage fails naming why (no C-only fallback) | `pex/th_V.pex{,_dev}.spice`, `pex/th_V.pex{,_dev}.nom.spice` |
+| `pex` | Magic extraction (RC and C with coupling, each on a flattened copy); extresist's double-counted coupling taken back off the ground C (`scripts/pex_coupling.tcl`); Magic's finger devices merged back into the schematic's devices (`scripts/pex_merge.tcl`); a devices-only netlist; the nominal forms of both (`scripts/nominal.tcl`); every net of the RC netlist in one piece (`scripts/pex_connect.tcl`: no device terminal joined to nothing); RC or the stage fails naming why (no C-only fallback) | `pex/th_V.pex{,_dev}.spice`, `pex/th_V.pex{,_dev}.nom.spice` |
 | `postsim` (with `xpostsim`) | the same decks of both families on the extracted netlist, the devices-only decks and the planted faults in one pool, the longest first (`scripts/stage_sims.sh V pex xpex dev faults`) | `results/{pex,xpex,dev}/*.txt`, `faults/*/result` |
 | `devsim` | the devices-only extraction in the schematic's hold and settle decks at tt, every figure within 10 uV / 1 % of the schematic's (`spec::devcheck`) | (a check) |
 | `xcheck` | `tcl/xmeas.tcl` measures the waveforms, `tcl/xcheck.tcl` holds every primary figure to them (10 %, or a floor near zero) | `xcheck.txt` (every pair), `xcheck.md` (largest disagreement per figure) |
@@ -66,9 +66,10 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 - `tcl/cells/` the sub-cells, one file each with the same procs (`params size predict check pins
   devices roles footprint draw`, `tcl/cells.tcl`): `ef_array` (the emitter followers of a side),
   `mirror` (tails, reference, end dummies), `switch_nmos` (switch and half-width dummy),
-  `switch_tg` (the transmission gate, its two dummies and the hand model of its hold step; no
-  drawing yet), `hold_caps` (the common-centroid cap array), `driver` (the switch-gate chains),
-  `driver_tg` (driver's chains and the two one-stage complements; no drawing yet). `tcl/block.tcl`
+  `switch_tg` (the transmission gate, its two dummies and the hand model of its hold step; drawn
+  as switch_nmos's pair with the pmos pair outward in one NWell, its tap on VDD), `hold_caps` (the
+  common-centroid cap array), `driver` (the switch-gate chains), `driver_tg` (driver's chains and
+  the two one-stage complements beside them). `tcl/block.tcl`
   composes them into the block (instances in netlist order, each cell's terminals mapped to the
   block's nets; the variant's `switch_kind` picks the switch cell, and `driver_<kind>` when there is one) and runs the sizing pipeline;
   the benches take the nodes they probe from the cells' roles.
@@ -101,16 +102,16 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
   VARIANT=prec10_nmos` runs its flow, `make family` every member's; CI runs both and prints both
   datasheets.
 
-- `fast200_tg`: the transmission-gate member, schematic step (issue 19): the cells `switch_tg`
-  (nmos and pmos in parallel, each with its half-width dummy on its own delayed complementary
-  clock, pmos bulk on VDD) and `driver_tg` (four phases SW, SWB, SWD, SWDB from CK/CKDB, SWB's
-  crossing designed onto SW's), `variants/fast200_tg.tcl`, every schematic bench of fast200_nmos
-  at three corners, `datasheets/fast200_tg.md` with the schematic columns and the SW/SWB skew as a
-  design check. Its layout, sign-off and extracted columns stand on the unmet list (`stage:layout`,
-  `stage:signoff`, `stage:pex`), so `tests/run.sh` runs its schematic stages only: netlist, both
-  deck families, the cross-check on the schematic, the datasheet, and its schematic faults.
-  `docs/tg-switch.md` has the hand analysis and where the lecture's TG paragraph does not apply,
-  and `docs/tg-exploration.md` the first measurements.
+- `fast200_tg`: the transmission-gate member (issues 19 and 20): the cells `switch_tg` (nmos and
+  pmos in parallel, each with its half-width dummy on its own delayed complementary clock, pmos
+  bulk on VDD) and `driver_tg` (four phases SW, SWB, SWD, SWDB from CK/CKDB, SWB's crossing designed
+  onto SW's), `variants/fast200_tg.tcl`, laid out (the pmos switch and dummy outward of the nmos pair
+  in one NWell with its n+ tap on VDD, inside the block's guard ring; four gate lines of one length
+  under the cap array; the one-stage drivers beside the chains), signed off and extracted like
+  fast200_nmos; `datasheets/fast200_tg.md` with the schematic and extracted columns and the SW/SWB
+  skew at every corner against the hand model's budget. `docs/tg-switch.md` has the hand analysis,
+  where the lecture's TG paragraph does not apply, and the layout; `docs/tg-exploration.md` the
+  first measurements.
 
 The other members of the family (spec/family.tsv) stand on the unmet list.
 

@@ -12,7 +12,7 @@ All sign-off scripts read only `build/<v>/` (plus the kit) and write to `build/<
 | `scripts/lvs.sh V [LAYOUT_DIR [CDL]]` | the CDL's `.subckt` line in the declared pin order (`netlist::pins`); kit `run_lvs.py --run_mode=deep` vs `netlist/th_V.cdl`; lvsdb read back; finger counts | 8 s |
 | `scripts/guardring.sh V [LAYOUT_DIR]` | closed contacted p+ ring with Metal1 around all devices (VSS-labelled), every npn inside an HBT-only ring (one ring per side around its HBT array) | 2 s |
 | `scripts/centroid.sh V [LAYOUT_DIR]` | hold-cap units (MIM 36/0) on OUTP/OUTN by connectivity, equal count and size, centroids within 0.01 um, P/N alternating along rows and columns; prints the P/N map (below) | 2-3 s |
-| `scripts/pex.sh V` | Magic C (coupling) and RC (flattened copy) extraction with a patched tech copy; the RC netlist's `.op` against the schematic; RC or the stage fails naming why (no C-only fallback, `tests/pex_rc.sh`) | 2-3 s |
+| `scripts/pex.sh V` | Magic C (coupling) and RC extraction, both on a flattened copy (the hierarchical C extraction of fast200_tg named two hold-cap bottom plates `CHP1/C2` instead of VSS: its merge lines referred to a pmos gencell node `w_n296_267#` that the gencell's own extraction does not have, which broke the substrate's chain; flattened, fast200_nmos's extracted netlists came out byte-identical), with a patched tech copy; the RC netlist's `.op` against the schematic; RC or the stage fails naming why (no C-only fallback, `tests/pex_rc.sh`) | 2-3 s |
 | `tests/faults.sh V` | every planted fault of `tests/faults/` on a copy (table in the README), and each copying path undamaged (its twin) | in CI each fault and twin is one job of the post-layout pool (`tests/faults.sh V jobs`), and the faults stage prints the `report`; 174 s alone on 4 cpu |
 | `scripts/layout_sweep.sh V [--drc]` | the generator on the sizes of `tests/cases/layout_sweep.tcl` (layout, LVS, guard ring, common centroid) | 40 s (150 s with DRC); 67 s with the centroid check on 2 cpu |
 

@@ -1,12 +1,15 @@
-# The transmission-gate switch (fast200_tg, schematic step)
+# The transmission-gate switch (fast200_tg)
 
 Issue 19, step 1: the switch cell `tcl/cells/switch_tg.tcl`, the four-phase driver
 `tcl/cells/driver_tg.tcl`, their hand analysis (in code, printed by `tclsh tcl/ivtrak.tcl gen
 fast200_tg` before any bench), the parameter set `variants/fast200_tg.tcl` and the member's schematic
-figures at three corners (`datasheets/fast200_tg.md`). The layout, sign-off and extracted columns
-stand on the unmet list (`spec/unmet.tsv`: `fast200_tg stage:layout`, `stage:signoff`, `stage:pex`).
-Every figure below was measured 2026-12-17 with the kit's models, ngspice 45, the project's decks.
-The earlier measurements on fast200_nmos's netlist are in `docs/tg-exploration.md`.
+figures at three corners. Issue 20, step 2: the two cells' drawing, the member's sign-off,
+extraction and extracted figures (section "Layout, sign-off and extraction" below;
+`datasheets/fast200_tg.md` has every column). Every figure below was measured 2026-12-17 with the
+kit's models, ngspice 45, the project's decks. The sections up to "Planted schematic faults" are
+step 1's measurements (Wp 8.56 um, the pmos lines' wiring taken as the nmos lines' twins); the
+layout changed the sizing a little (Wp 8.08 um, below). The earlier measurements on fast200_nmos's
+netlist are in `docs/tg-exploration.md`.
 
 ## The circuit
 
@@ -151,13 +154,111 @@ fast200_nmos's change at tt.
 | sch_missize | MSWP, MSWN at W/4 | settling decks | settling FAIL: caught |
 | twin_spice | undamaged copy | settling decks | passes |
 
-The layout's faults are not planted on fast200_tg: they wait for its layout. The list gate excuses
-them for a member whose `stage:layout` row stands on the list, and asks for every `spec`-checked
-fault. The swb_skew faults apply to transmission-gate members only (`spec/faults.tsv` switch column
-`tgate`).
+The swb_skew faults apply to transmission-gate members only (`spec/faults.tsv` switch column
+`tgate`). The layout's faults came with the layout (below).
+
+## Layout, sign-off and extraction (issue 20)
+
+**Floorplan.** fast200_nmos's block with two additions (`layout::plan` takes the switch cell's
+columns and lines from its footprint, so the nmos members draw byte for byte as before):
+
+- Per side, outward of the nmos switch and its dummy (`cells::switch_tg::draw`): the pmos switch MSB
+  at the nmos switch's centre (its OUT strips reach the OUT strap at y_mid, its E strips the E
+  strap below), then the pmos dummy MDB centred on the OUT strap, both straps continued over them.
+  One NWell covers both, 0.3 um beyond their gencells' boxes, 1.0 um from the nmos switch; its n+
+  tap runs above the two devices and is strapped to the VDD line at the HBT collectors by Metal4
+  through the gap between the two pmos. The block's p+ guard ring surrounds it as every device.
+- Four gate lines under the cap array, Metal3, 1 um apart, from the top SWD, SW, SWDB, SWB, all
+  four out to the outermost column on both sides (matched length; each loaded by its own gates and
+  stubs). The clock lines' load for the drivers' sizing is estimated from the drawing itself, each
+  line on its own net (`layout::wire_load`), where step 1 took the pmos lines as the nmos lines'
+  twins: SW's estimated load is now 28.9 fF (23.7 fF at step 1), SWB's wiring its own.
+- The driver column (`cells::driver_tg::draw`): cells::driver's chains I and J, and the one-stage MK
+  (CK -> SWB) beside chain I, ML (CKDB -> SWDB) beside chain J, each on the column's shared taps and
+  NWell; the input by Metal3 at the pad row to the chain's clock pad, the output by Metal4 up to its
+  line.
+
+Block: 82.38 x 71.45 um (fast200_nmos 77.52 x 70.10 um).
+
+**Sizing with the drawing.** MK, ML, the pmos width and the floorplan depend on each other (MK's
+edge is the pmos gates' ramp in the hand model that sets Wp, the pmos gates and the line MK drives
+are MK's load, and the pmos columns set the lines' length). A plain iteration cycled by 2-5 %
+(MK's 0.05 um widths make the model's Wp a step function), so `driver_tg::fixed_wp` brackets the
+fixed point by the plain iteration and bisects it to 0.5 %; chains I and J are sized again on the
+floorplan of each new Wp until every width repeats. Result: Wp 8.08 um (4 fingers, the model's Wp
+there 8.03 um), MK Wn 0.65 um, ML 0.55 um, chain I stage 2 2.60 um. `gen` takes 42 s (19.6 s at
+step 1).
+
+**Sign-off** (`make VARIANT=fast200_tg`, all stages): DRC 0 on the kit's full deck (main and
+maximal), LVS with pins, port order, sizes and fingers (25 MOS), the xschem views against the
+CDL and the layout, the guard ring (outer ring and an HBT-only ring around each npn), the common
+centroid (offset 0), the RC extraction with the .op against the schematic, the devices-only
+extraction within 10 uV / 1 % of the schematic, the cross-check on the schematic and the
+extracted netlist (455 pairs at tt and ss_hot, none outside its tolerance), Monte Carlo on both.
+
+**Two extraction faults found on the way, mended in the flow** (both invisible to LVS):
+
+1. The hierarchical C extraction named the upper hold-cap row's bottom plates `CHP1/C2` instead of
+   VSS (its merge lines name a pmos gencell node that the gencell's own extraction does not have);
+   `scripts/pex.sh` now extracts C, as it did RC, on a flattened copy. fast200_nmos's extracted
+   netlists came out byte-identical.
+2. `scripts/pex_merge.tcl`, joining Magic's fingers into the schematic's device, renamed the
+   two-finger pmos dummy's source piece to its drain piece in the wiring and left the device on the
+   old name: MDBN hung on one strip. The extracted hold step of the N side was 3.3 mV larger than
+   the P side's at every level and corner (a differential hold step of -3.4 mV, and a droop of
+   -39 kV/s at ss_hot the cross-check did not reproduce). The merge now writes each device on the
+   nodes its joins end at, and `scripts/pex_connect.tcl` fails the extraction when any net of the
+   RC netlist is in more than one piece (tested on `tests/cases/pex_split.spice` and
+   `pex_joined.spice`). The C netlists and fast200_nmos's RC netlist merge byte-identically.
+
+**Extracted figures** (worst over tt, ss_hot, ff_cold; margin to the limit):
+
+| row | fast200_tg sch | fast200_tg pex | fast200_nmos sch | fast200_nmos pex |
+|---|---|---|---|---|
+| offset_sigma | 1.292 mV, +35 % | 1.158 mV, +42 % | 1.366 mV, +32 % | 1.212 mV, +39 % |
+| hold_step | 209.4 uV, +79 % | 226.3 uV, +77 % | 214.0 uV, +79 % | 317.8 uV, +68 % |
+| hold_step_change | 418.8 uV, +16 % | 346.5 uV, +31 % | 428.0 uV, +14 % | 343.1 uV, +31 % |
+| sfdr | 54.3 dB, +4.3 dB | 54.8 dB, +4.8 dB | 53.5 dB, +3.5 dB | 53.9 dB, +3.9 dB |
+| settling | 1.822 ns, +27 % | 1.922 ns, +23 % | 1.813 ns, +27 % | 1.912 ns, +24 % |
+| supply_current | 1.220 mA, +76 % | 1.224 mA, +76 % | 1.200 mA, +76 % | 1.203 mA, +76 % |
+| hbt_vce | 1.360 V, +15 % | 1.360 V, +15 % | 1.362 V, +15 % | 1.362 V, +15 % |
+| hbt_vcb | 520 mV, +68 % | 520 mV, +68 % | 520 mV, +68 % | 520 mV, +68 % |
+
+Stretch rows after extraction: hold_step_se 825 uV (fast200_nmos 1.16 mV, a miss); feedthrough
+-42.0 dB at ff_cold, a miss against -60 dB (fast200_nmos -49.9 dB). The C extraction couples EP to
+OUTP by 5.17 fF where fast200_nmos has 2.0 fF: the pmos switch and dummy bring 3.2 fF more of
+input-to-hold-node coupling (their interleaved E and OUT strips and the straps over them). It stands
+on the unmet list with its figure.
+
+**SW/SWB skew after extraction** (SWB's 50 % rise minus SW's 50 % fall at the hold start, over the
+five hold decks of each corner; budget from the hand model: the skews at which the predicted change
+reaches 500 uV at the worst corner):
+
+| corner | sch | pex | budget |
+|---|---|---|---|
+| tt | +0.50 .. +0.58 ps | +5.03 .. +5.11 ps | -26.0 .. +41.0 ps |
+| ss_hot | +0.03 .. +0.11 ps | +8.75 .. +8.84 ps | -26.0 .. +41.0 ps |
+| ff_cold | -1.35 .. -1.30 ps | +1.80 .. +1.87 ps | -26.0 .. +41.0 ps |
+
+Predicted (the delay laws, the drawing's loads): -2.09 ps. The extraction makes SWB 3-9 ps later
+than SW: SWB's one-stage line carries its extracted RC where the chain's stage 2 is stronger on
+SW. SWDB - SWD after extraction: +6.7, +7.0..7.2, +8.2..8.3 ps (tt, ss_hot, ff_cold).
+
+**Layout faults** (`tests/faults.sh fast200_tg`: every layout fault of fast200_nmos, and four of
+the TG's own, `spec/faults.tsv` switch `tgate`):
+
+| fault | damage (a copy) | check | caught by |
+|---|---|---|---|
+| pmos_nodummy | MDBP's gencell removed from the Magic script | LVS | device DBP missing |
+| pmos_finger_cut | MSBP drawn with 3 fingers (same finger width) | LVS | MSBP W 6.06 against 8.08 um |
+| nwell_tap | the P side's NWell tap not drawn (source edit) | LVS | MDBP, MSBP bulk not on VDD (mismatch) |
+| nwell_tap_drc | the same damage | DRC | LU.a, 2 violations (no NWell tie within 20 um) |
+
+So the missing tap is caught by both: LVS (the pmos bulk floats) and the kit's maximal DRC deck
+(latch-up rule LU.a). All 33 faults are caught on fast200_tg and its 5 undamaged twins pass.
 
 ## Not done (next step)
 
-The drawing of switch_tg and driver_tg, then the member's layout, DRC, LVS, the xschem views
-against the layout, guard ring, centroid, extraction, extracted benches and cross-check, and its
-layout faults. A driver that gives SWB both SW's edge and SW's crossing is still to be designed.
+A driver that gives SWB both SW's edge and SW's crossing is still to be designed; with the
+one-stage complement the pmos's charge does not cancel (above), and the TG buys 2 % of margin on
+the hold-step change over fast200_nmos. The feedthrough stretch row (above) is not yet reduced.
