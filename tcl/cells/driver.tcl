@@ -144,6 +144,15 @@ namespace eval cells::driver {
         return [list $x0 $yn $xin]
     }
 
+    # an output column's riser: from the pad row y_l by Metal4 up to its line at y_line (the net's)
+    proc riser {net x y_l y_line} {
+        on_net $net {
+            stack 2 4 $x $y_l
+            vwire metal4 $x $y_l $y_line 0.4
+            via 3 $x $y_line
+        }
+    }
+
     # both chains, drawn once: chain I on the P half, chain J mirrored on the N half
     proc draw {r fp side conn} {
         namespace upvar ::layout mx mx
@@ -189,13 +198,7 @@ namespace eval cells::driver {
             }
             pin $in metal4 $xc 0.4
             # stage 2 output: Metal4 up to its clock line under the caps
-            set xo [lindex [lindex $outs 1] 0]
-            set yl [dict get $fp $lk]
-            on_net $out {
-                stack 2 4 $xo $y_l
-                vwire metal4 $xo $y_l $yl 0.4
-                via 3 $xo $yl
-            }
+            riser $out [lindex [lindex $outs 1] 0] $y_l [dict get $fp $lk]
         }
         set mx 1
     }

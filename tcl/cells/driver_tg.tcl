@@ -179,12 +179,7 @@ namespace eval cells::driver_tg {
                 via 2 $xin $y_l
                 hwire metal3 [expr {$xin - 0.2}] [expr {$xc + 0.2}] $y_l 0.4
             }
-            set yl [dict get $fp $lk]
-            on_net $out {
-                stack 2 4 $x0 $y_l
-                vwire metal4 $x0 $y_l $yl 0.4
-                via 3 $x0 $yl
-            }
+            cells::driver::riser $out $x0 $y_l [dict get $fp $lk]
         }
         set mx 1
     }

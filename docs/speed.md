@@ -294,3 +294,24 @@ the floor is the work itself: fast200_nmos's 555 s, of which the extracted decks
 and the fault suite most of the rest. prec10_nmos's decks cost 1.2 times fast200_nmos's (424,757
 against 358,369 schematic timepoints, the same bench time scale in clock periods). Going lower
 would mean planting fewer faults or dropping benches the specification defines; neither was done.
+
+### Since: fast200_tg laid out (issue 20, c17f842, 2026-12-17 14:28)
+
+A clean clone on 2 cores (`taskset -c 0,1`) took 2036 s (33.9 min), 57 passed, 0 failed; the same
+commit on 6 cores (`taskset -c 2-7`, beside it) 901 s. fast200_tg now runs the whole flow as the
+other two members. Foreground stage times on 2 cores (sim runs in the background beside layout,
+DRC, LVS, xschem, guard ring, centroid and extraction):
+
+| part | stages | 2-core time |
+|---|---|---|
+| tests before the flow | unit, gate, spec_frozen, limits, xcheck_fake, xcache, bench_meas, minmax swaps | 81 s |
+| fast200_nmos | netlist 0, layout 10, drc 20, lvs 12, xschem 15, guard ring 3, centroid 4, pex 2, (sim 134), postsim 364, xcheck 6, datasheet 1 | 437 s |
+| fast200_tg | netlist 34, layout 11, drc 33, lvs 10, xschem 16, guard ring 4, centroid 2, pex 1, (sim 146), postsim 525, xcheck 7, datasheet 0, faults 1 | 644 s |
+| prec10_nmos | netlist 4, layout 11, drc 36, lvs 16, xschem 20, guard ring 3, centroid 4, pex 4, (sim 185), postsim 453, xcheck 23, datasheet 1 | 575 s |
+| the flow's machinery, on the default member | drc_crash 58, pex_rc 7, sim_fail 3, xfaults 39, mutants 31, mccheck 7 | 145 s |
+
+fast200_tg's postsim pool is the largest: its 53 extracted decks, the devices-only decks and 33
+planted-fault jobs (four of them its own: pmos_nodummy, pmos_finger_cut, nwell_tap, nwell_tap_drc;
+the DRC fault alone about 25 core-s). Its netlist stage, 34 s, is the sizing of the pmos width
+with its driver on the drawn floorplan (`driver_tg::fixed_wp`: each step draws the block for the
+lines' loads and integrates the hand model); it ran 19 s at the schematic step.
