@@ -76,7 +76,7 @@ member() {  # member VARIANT
   stage faults$d      tests/faults.sh $v report
 }
 # A member whose layout stands on the unmet list (spec/unmet.tsv "<v> stage:layout", with its
-# sign-off and extraction: the schematic step of a new member, e.g. fast200_tg) runs its schematic
+# sign-off and extraction: the schematic step of a new member, as fast200_tg was before issue 20; none is now) runs its schematic
 # stages only: generate, the schematic decks of both families, the cross-check on them, the spec
 # gate and its datasheet (schematic columns), its schematic planted faults. Its layout, DRC, LVS,
 # xschem-against-layout, guard-ring, centroid, extraction and extracted stages are not run, because
