@@ -240,9 +240,10 @@ reaches 500 uV at the worst corner):
 | ss_hot | +0.03 .. +0.11 ps | +8.75 .. +8.84 ps | -26.0 .. +41.0 ps |
 | ff_cold | -1.35 .. -1.30 ps | +1.80 .. +1.87 ps | -26.0 .. +41.0 ps |
 
-Predicted (the delay laws, the drawing's loads): -2.09 ps. The extraction makes SWB 3-9 ps later
-than SW: SWB's one-stage line carries its extracted RC where the chain's stage 2 is stronger on
-SW. SWDB - SWD after extraction: +6.7, +7.0..7.2, +8.2..8.3 ps (tt, ss_hot, ff_cold).
+Predicted (the delay laws, the drawing's loads): -2.09 ps. After extraction SWB crosses 1.8 to
+8.8 ps after SW, at least 32 ps inside the lag side of the budget; the schematic's skew was within
+1.4 ps. SWDB - SWD (no row holds it; the dummies switch after the hold has begun): +8.9, +10.1,
++9.7 ps after extraction at tt, ss_hot, ff_cold (schematic +8.7, +16.3, +5.8 ps).
 
 **Layout faults** (`tests/faults.sh fast200_tg`: every layout fault of fast200_nmos, and four of
 the TG's own, `spec/faults.tsv` switch `tgate`):
