@@ -99,8 +99,8 @@ whose results are the device constants in `tcl/kit.tcl`), `make clean`.
 - `prec10_nmos`: the precision member, a 12-bit converter's front end at 10 MS/s: the same cells,
   a parameter set of its own (`variants/prec10_nmos.tcl`): 10.4 pF per side (8 cap_cmim units of
   29.45 um, common centroid on 2 x 8), a 4.26 um switch, tail 450 uA per side. `make
-  VARIANT=prec10_nmos` runs its flow, `make family` every member's; CI runs both and prints both
-  datasheets.
+  VARIANT=prec10_nmos` runs its flow, `make family` every member's; CI runs every built member and prints
+  every datasheet.
 
 - `fast200_tg`: the transmission-gate member (issues 19 and 20): the cells `switch_tg` (nmos and
   pmos in parallel, each with its half-width dummy on its own delayed complementary clock, pmos
