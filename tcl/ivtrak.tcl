@@ -35,8 +35,8 @@ proc report {p} {
     if {[dict exists $p tg_wp_over_wn]} {
         lappend lines {*}[report_tg $p]
     } else {
-    lappend lines "  predicted hold step, single-ended: charge injection [$e [dict get $p hs_ci_se_v] V], clock feedthrough [$e [dict get $p hs_cf_se_v] V], no dummy [$e [dict get $p hs_se_nodummy_v] V], with dummy |dv| <= 1/5 of that: [$e [dict get $p hs_se_pred_v] V]"
-    lappend lines "  predicted hold step, differential at +FS: no dummy [$e [dict get $p hs_diff_nodummy_v] V], with dummy <= 1/5: [$e [dict get $p hs_diff_pred_v] V]; change over range <= [$e [dict get $p hs_change_pred_v] V]"
+        lappend lines "  predicted hold step, single-ended: charge injection [$e [dict get $p hs_ci_se_v] V], clock feedthrough [$e [dict get $p hs_cf_se_v] V], no dummy [$e [dict get $p hs_se_nodummy_v] V], with dummy |dv| <= 1/5 of that: [$e [dict get $p hs_se_pred_v] V]"
+        lappend lines "  predicted hold step, differential at +FS: no dummy [$e [dict get $p hs_diff_nodummy_v] V], with dummy <= 1/5: [$e [dict get $p hs_diff_pred_v] V]; change over range <= [$e [dict get $p hs_change_pred_v] V]"
     }
     lappend lines "  predicted SFDR from the curvature of tau(v) = (Ron(v) + 1/gm) C_H, HD3 = (tau(+A) - 2 tau(0) + tau(-A)) w / 8: beat test [format %.1f [dict get $p sfdr_beat_typ_pred_db]] dB typ, [format %.1f [dict get $p sfdr_beat_worst_pred_db]] dB worst (VDD min, hot emitter); near Nyquist [format %.1f [dict get $p sfdr_nyquist_typ_pred_db]] / [format %.1f [dict get $p sfdr_nyquist_worst_pred_db]] dB"
     lappend lines "  switch-gate drivers for [$e [dict get $p sw_gate_edge_s] s] edges (kit chain t = k C / Wn + t0, loads from the floorplan): SW [$e [dict get $p SW_load_f] F] (gates [$e [dict get $p sw_gate_cap_f] F], wiring and gencells [$e [dict get $p SW_par_f] F]) Wn [lindex [dict get $p drv_wn_um] 1] um, fall [$e [dict get $p sw_fall_pred_s] s]; SWD [$e [dict get $p SWD_load_f] F] (gates [$e [dict get $p swd_gate_cap_f] F], wiring and gencells [$e [dict get $p SWD_par_f] F]) Wn [lindex [dict get $p drv_wn_um] 3] um, rise [$e [dict get $p swd_rise_pred_s] s]"

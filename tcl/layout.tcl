@@ -286,6 +286,16 @@ namespace eval layout {
         return $yp
     }
 
+    # a switch-gate stub on net n: from the gate pad below a placed MOS at x, Metal2 down to its
+    # Metal3 line at y_line
+    proc gate_stub {n g x y_line} {
+        on_net $n {
+            set yp [gate_pad_below $g $x]
+            vwire metal2 $x $y_line $yp 0.4
+            via 2 $x $y_line
+        }
+    }
+
     # ---- floorplan ----------------------------------------------------------------------------
     # The block's devices by name, with the per-side groups the cells draw: Q<side> (the HBTs),
     # CH<side> (the hold-cap units), MTDUM<side> ({} if absent); r below.

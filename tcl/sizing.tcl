@@ -79,6 +79,10 @@ namespace eval sizing {
         set vch [expr {max(0.0, 0.9 * $vdd - $vs - [sw_vt_v $p $vs])}]
         return [expr {$w_um * ([kc $p cox_f_per_um2] * [dict get $p sw_l_um] * $vch / (0.8 * $vdd) + 2*[kc $p cov_f_per_um])}]
     }
+    # an inverter's own drain gencells per um of its nmos W (the pmos at twice the width)
+    proc driver_self_f_per_um {p} {
+        return [expr {[kc $p gencell_ndrain_f_per_um] + 2.0 * [kc $p gencell_pdrain_f_per_um]}]
+    }
     proc driver_cin_f {p wn_um l_um} {
         return [expr {3.0 * $wn_um * ([kc $p cox_f_per_um2] * $l_um + 2*[kc $p cov_f_per_um])}]
     }

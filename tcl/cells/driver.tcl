@@ -27,7 +27,7 @@ namespace eval cells::driver {
     # iterated until the widths repeat.
     proc size {p} {
         set l [dict get $p drv_l_um]
-        set self [expr {[kc $p gencell_ndrain_f_per_um] + 2.0 * [kc $p gencell_pdrain_f_per_um]}]
+        set self [driver_self_f_per_um $p]
         set gf [kc $p gencell_gate_f_per_finger]
         set fingers [dict create SW [dict get $p sw_gate_fingers] SWD [dict get $p swd_gate_fingers]]
         set wn {0.3 0.3 0.3 0.3}
@@ -153,7 +153,8 @@ namespace eval cells::driver {
         }
     }
 
-    # both chains, drawn once: chain I on the P half, chain J mirrored on the N half
+    # both chains, drawn once: chain I on the P half, chain J mirrored on the N half. Returns dict
+    # chain -> x of its clock input pad (the clock pin's Metal2-Metal4 stack, in its half's frame)
     proc draw {r fp side conn} {
         namespace upvar ::layout mx mx
         set pc [dict get $fp pc]
@@ -171,6 +172,7 @@ namespace eval cells::driver {
         set yv [expr {[dict get $fp y_m] - [dict get $fp yo_m]}]
         vwire metal4 0 $yv $y_pt 0.8
         via 3 0 $yv
+        set clock_pads {}
         foreach {chain in mid out} [chains $conn] m {1 -1} lk {y_sw y_swd} {
             set mx $m
             set cxs [list [expr {-1.5 * $pc}] [expr {-0.5 * $pc}]]
@@ -197,9 +199,11 @@ namespace eval cells::driver {
                 vwire metal4 $xc 0 $y_l 0.4
             }
             pin $in metal4 $xc 0.4
+            dict set clock_pads $chain $xc
             # stage 2 output: Metal4 up to its clock line under the caps
             riser $out [lindex [lindex $outs 1] 0] $y_l [dict get $fp $lk]
         }
         set mx 1
+        return $clock_pads
     }
 }

@@ -54,11 +54,8 @@ namespace eval cells::driver_tg {
     # the set at pmos width w: MK, ML sized on the floorplan drawn with w (the pmos gates are MK's
     # load, MK's edge the pmos gates' ramp in the hand model that sets Wp)
     proc at_wp {p w} {
-        set l [dict get $p drv_l_um]
-        set self [expr {[kc $p gencell_ndrain_f_per_um] + 2.0 * [kc $p gencell_pdrain_f_per_um]}]
-        set gf [kc $p gencell_gate_f_per_finger]
         set p [cells::switch_tg::set_wp $p $w]
-        return [size_kl $p [layout::wire_load $p] $self $gf $l]
+        return [size_kl $p [layout::wire_load $p]]
     }
     # the hand model's width at the set q minus q's own (the model's, before the finger rounding)
     proc wp_gap {q} {
@@ -90,8 +87,11 @@ namespace eval cells::driver_tg {
         dict set q tg_wp_gap_um [expr {abs($ga) <= abs($gb) ? $ga : $gb}]
         return $q
     }
-    # MK and ML for the present pmos width (see above)
-    proc size_kl {p wl self gf l} {
+    # MK and ML for the present pmos width on the wiring loads wl (layout::wire_load; see above)
+    proc size_kl {p wl} {
+        set l [dict get $p drv_l_um]
+        set self [driver_self_f_per_um $p]
+        set gf [kc $p gencell_gate_f_per_finger]
         set kl {}
         foreach line {SWB SWDB} twin {SW SWD} edge {rise fall} tedge {fall rise} mid {CKB1 CKD1} k2 {1 3} \
                 pred {swb_rise_pred_s swdb_fall_pred_s} {
@@ -165,16 +165,14 @@ namespace eval cells::driver_tg {
     # chain reaches its own
     proc draw {r fp side conn} {
         namespace upvar ::layout mx mx
-        cells::driver::draw $r $fp $side [dconn $conn]
+        set clock_pads [cells::driver::draw $r $fp $side [dconn $conn]]
         set pc [dict get $fp pc]
         set y_l [expr {([dict get $fp y_g1] + [dict get $fp y_g2]) / 2.0}]
         foreach {tag in out} [singles $conn] m {1 -1} chain {I J} lk {y_swb y_swdb} {
             set mx $m
             lassign [cells::driver::inverter $r $fp M$tag [expr {-2.5 * $pc}] $in $out] x0 yn xin
-            # the chain's stage-1 input pad (its clock pin's Metal2-Metal4 stack)
-            set d1 [dict get $r M${chain}1N]
-            set g1 [mos_geom nmos [dict get $d1 w_um] [dict get $d1 l_um] 1]
-            set xc [expr {-1.5 * $pc + [lindex [dict get $g1 xs] 1] + 0.45}]
+            # to the chain's clock input pad
+            set xc [dict get $clock_pads $chain]
             on_net $in {
                 via 2 $xin $y_l
                 hwire metal3 [expr {$xin - 0.2}] [expr {$xc + 0.2}] $y_l 0.4

@@ -135,7 +135,7 @@ namespace eval cells::switch_nmos {
         lassign [bars $wfs] yo_s hb_s
         # y_mid - y_swd: switch bottom, gate pads, the two clock lines (the dummy is centred on the
         # OUT strap, the switch between its two straps)
-        set d_swd [expr {max($yo_s + [dict get $gs gbar], [dict get $gdm gbar]) + 0.58 + 0.2 + [rule gap] + 0.25}]
+        set d_swd [line_d [expr {max($yo_s + [dict get $gs gbar], [dict get $gdm gbar])}]]
         # columns outward from the OUTP stack: the dummy, then the switch; the two lines, each out
         # to its own device: {key d_um xkey terminal}
         return [dict create wfs $wfs gs $gs gdm $gdm yo_s $yo_s hb_s $hb_s \
@@ -143,32 +143,34 @@ namespace eval cells::switch_nmos {
                     lines [list [list sw [expr {$d_swd + 1.0}] s SW] [list swd $d_swd dm SWD]]]
     }
 
+    # y_mid down to the first gate line under devices whose gate bars reach `reach` below y_mid:
+    # the gate pad 0.58 below the bar, its half width 0.2, the gap, the line's half width 0.25 (um)
+    proc line_d {reach} { return [expr {$reach + 0.58 + 0.2 + [rule gap] + 0.25}] }
+    # the strips of a placed pass device g: its OUT strips (parity nf % 2) on the OUT strap at
+    # y_out, the others on the E strap at y_e; returns {out ep}
+    proc strap_strips {g y_out y_e} {
+        set nf [dict get $g nf]
+        set out [strips $g [expr {$nf % 2}]]
+        set ep [strips $g [expr {($nf + 1) % 2}]]
+        strip_vias $g $out $y_out
+        strip_vias $g $ep $y_e
+        return [list $out $ep]
+    }
+
     proc draw {r fp side conn} {
         set y_mid [dict get $fp y_mid]; set yo [dict get $fp yo_s]; set hb [dict get $fp hb_s]
         set ys [expr {$y_mid - $yo}]
         set d [dict get $r MSW$side]
         set g [mos MSW$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_s] $ys]
-        set nf [dict get $g nf]
-        set out [strips $g [expr {$nf % 2}]]
-        set ep [strips $g [expr {($nf + 1) % 2}]]
-        strip_vias $g $out $y_mid
-        strip_vias $g $ep [expr {$ys - $yo}]
+        lassign [strap_strips $g $y_mid [expr {$ys - $yo}]] out ep
         set x_left [dict get $fp x_left]
         hwire metal3 [expr {[sx $g [lindex $out 0]] - 0.2}] $x_left $y_mid $hb
         set xt [dict get $fp x_trunk]
         hwire metal3 [expr {min($xt, [sx $g [lindex $ep 0]]) - 0.4}] [expr {max($xt, [sx $g [lindex $ep end]]) + 0.4}] [expr {$ys - $yo}] $hb
-        on_net [cells::net switch_nmos $conn SW] {
-            set yp [gate_pad_below $g [dict get $fp x_s]]
-            vwire metal2 [dict get $fp x_s] [dict get $fp y_sw] $yp 0.4
-            via 2 [dict get $fp x_s] [dict get $fp y_sw]
-        }
+        gate_stub [cells::net switch_nmos $conn SW] $g [dict get $fp x_s] [dict get $fp y_sw]
         set d [dict get $r MD$side]
         set g [mos MD$side nmos [wf $d] [dict get $d l_um] [dict get $d ng] [dict get $fp x_dm] $y_mid]
         strip_vias $g [strips $g all] $y_mid
-        on_net [cells::net switch_nmos $conn SWD] {
-            set yp [gate_pad_below $g [dict get $fp x_dm]]
-            vwire metal2 [dict get $fp x_dm] [dict get $fp y_swd] $yp 0.4
-            via 2 [dict get $fp x_dm] [dict get $fp y_swd]
-        }
+        gate_stub [cells::net switch_nmos $conn SWD] $g [dict get $fp x_dm] [dict get $fp y_swd]
     }
 }

@@ -315,8 +315,10 @@ namespace eval cells::switch_tg {
         foreach t [cells::switch_nmos::pins] { dict set c $t [cells::net switch_tg $conn $t] }
         return $c
     }
-    # the NWell drawn over the two pmos reaches this far beyond their gencells' boxes (um): Magic's
-    # extraction splits the substrate when the NWell's edge lies on a gencell's box edge
+    # the NWell drawn over the two pmos reaches this far beyond their gencells' boxes (um): a margin
+    # by choice (their own NWell stops 0.06 um inside the box at top and bottom, which the drawn one
+    # covers either way). It was added while a hold-cap net misnamed by the hierarchical C extraction
+    # was taken for a substrate split; flattening the extraction mended that (scripts/pex.sh)
     proc nw_margin {} { return 0.3 }
     proc footprint {p r} {
         set fs [cells::switch_nmos::footprint $p $r]
@@ -327,7 +329,7 @@ namespace eval cells::switch_tg {
         if {[dict get $gsb sd] < $yo + 0.13} {
             error "layout: pmos switch MSBP finger [format %.3f [wf $sb]] um does not reach the nmos switch's two straps (need >= [format %.3f [expr {2.0 * ($yo + 0.13 + 0.03)}]] um)"
         }
-        set d0 [expr {max($yo + [dict get $fs gs gbar], [dict get $fs gdm gbar], $yo + [dict get $gsb gbar], [dict get $gdb gbar]) + 0.58 + 0.2 + [rule gap] + 0.25}]
+        set d0 [cells::switch_nmos::line_d [expr {max($yo + [dict get $fs gs gbar], [dict get $fs gdm gbar], $yo + [dict get $gsb gbar], [dict get $gdb gbar])}]]
         # the pmos columns carry the NWell's margin beyond the gencells (nw_margin), 1.0 um from the
         # nmos switch's column
         set m [nw_margin]
@@ -347,25 +349,13 @@ namespace eval cells::switch_tg {
         # the pmos switch: OUT strips on the OUT strap, the others on the E strap
         set d [dict get $r MSB$side]
         set gsb [mos MSB$side pmos [wf $d] [dict get $d l_um] [dict get $d ng] $x_sb $ys]
-        set nf [dict get $gsb nf]
-        set out [strips $gsb [expr {$nf % 2}]]
-        set ep [strips $gsb [expr {($nf + 1) % 2}]]
-        strip_vias $gsb $out $y_mid
-        strip_vias $gsb $ep [expr {$ys - $yo}]
-        on_net [cells::net switch_tg $conn SWB] {
-            set yp [gate_pad_below $gsb $x_sb]
-            vwire metal2 $x_sb [dict get $fp y_swb] $yp 0.4
-            via 2 $x_sb [dict get $fp y_swb]
-        }
+        lassign [cells::switch_nmos::strap_strips $gsb $y_mid [expr {$ys - $yo}]] - ep
+        gate_stub [cells::net switch_tg $conn SWB] $gsb $x_sb [dict get $fp y_swb]
         # the pmos dummy: every strip on the OUT strap
         set d [dict get $r MDB$side]
         set gdb [mos MDB$side pmos [wf $d] [dict get $d l_um] [dict get $d ng] $x_db $y_mid]
         strip_vias $gdb [strips $gdb all] $y_mid
-        on_net [cells::net switch_tg $conn SWDB] {
-            set yp [gate_pad_below $gdb $x_db]
-            vwire metal2 $x_db [dict get $fp y_swdb] $yp 0.4
-            via 2 $x_db [dict get $fp y_swdb]
-        }
+        gate_stub [cells::net switch_tg $conn SWDB] $gdb $x_db [dict get $fp y_swdb]
         # the straps, continued over the pmos pair: OUT from the dummy's outer strip, E from the
         # pmos switch's outer E strip to the nmos switch's centre (inside switch_nmos's E strap)
         set hb [dict get $fp hb_s]
