@@ -155,18 +155,19 @@ run_twin() {  # view fault_file_of_that_view
 
 only=${IVTRAK_FAULTS:-*}    # glob: plant only the faults that match (development; CI plants all)
 IDS=""; SKIPPED=""
+declare -A view_of    # each planted fault's view, read once from its file
 for f in "$FDIR"/*.tcl; do
     id=$(basename "$f" .tcl); [[ $id != apply ]] || continue
     case $id in $only) ;; *) continue ;; esac
     fview=$(field "$f" view); fkinds=$(field "$f" kinds)
     if [[ $fkinds != all && " $fkinds " != *" $KIND "* ]]; then SKIPPED+="$id(for switch kinds $fkinds) "; continue; fi
     if [[ $LAYOUT_UNBUILT == yes && $fview != spice ]]; then SKIPPED+="$id(layout) "; continue; fi
-    IDS+="$id "
+    IDS+="$id "; view_of[$id]=$fview
 done
 [[ -n $IDS ]] || die "FAULTS $CELL: FAIL, no fault files in $FDIR"
 declare -A twin_of
 for id in $IDS; do
-    view=$(field "$FDIR/$id.tcl" view)
+    view=${view_of[$id]}
     [[ -n ${twin_of[$view]:-} ]] || twin_of[$view]=$FDIR/$id.tcl
 done
 # a fault's or a twin's cost for the pool's longest-first order (seconds on one core, measured):
@@ -182,7 +183,7 @@ cost_of() {  # view check clean
 case $STEP in
     jobs)
         for id in $IDS; do
-            view=$(field "$FDIR/$id.tcl" view); c=$(field "$FDIR/$id.tcl" check); clean=$(field "$FDIR/$id.tcl" clean)
+            view=${view_of[$id]}; c=$(field "$FDIR/$id.tcl" check); clean=$(field "$FDIR/$id.tcl" clean)
             printf '%s\t%s %s one %s\n' "$(cost_of "$view" "$c" "$clean")" "$FDIR/../faults.sh" "$V" "$id"
         done
         for view in "${!twin_of[@]}"; do
@@ -209,7 +210,7 @@ esac
 printf '%-14s %-7s %-10s %-7s %s\n' fault view check caught evidence
 bad=0
 for id in $IDS; do
-    view=$(field "$FDIR/$id.tcl" view)
+    view=${view_of[$id]}
     if [[ -s $OUT/$id/result ]]; then read -r ff c res ev < "$OUT/$id/result"; else c=?; res=ERROR; ev="no result"; fi
     printf '%-14s %-7s %-10s %-7s %s\n' "$id" "$view" "$c" "$res" "$ev"
     [[ $res == yes ]] || bad=$((bad + 1))

@@ -1,5 +1,5 @@
 # short: on the P side, a Metal3 bar across the switch joins the OUTP strap and the EP strap (an
-# edit of a scratch copy of tcl/layout.tcl). LVS must fail: two nets shorted.
+# edit of a scratch copy of tcl/cells/switch_nmos.tcl). LVS must fail: two nets shorted.
 set what  "OUTP strap shorted to the EP strap (Metal3)"
 set view  source
 set check lvs
